@@ -1,0 +1,36 @@
+# ketline
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+STAMP := $(VENV)/.installed
+CORNERS_ALL := tt_n40,tt_027,tt_125,ss_n40,ss_027,ss_125,ff_n40,ff_027,ff_125,ss_150
+
+.PHONY: setup run check test full clean
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml constraints.txt
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "ketline needs Python 3.11, found " + sys.version.split()[0])'
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
+	touch $@
+
+# Main job: the embedded sample of cells and corners, then signoff on it
+run: setup
+	$(BIN)/ketline characterise
+	signoff run signoff/cells.toml
+
+# Tests: unit tests, a fresh characterisation of the sample, and the pending list
+check: setup
+	$(BIN)/python -m pytest -q
+	$(BIN)/ketline characterise
+	$(BIN)/ketline pending
+
+test: setup
+	$(BIN)/python -m pytest -q
+
+full: setup
+	$(BIN)/ketline characterise --corners $(CORNERS_ALL)
+
+clean:
+	rm -rf build

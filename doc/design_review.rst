@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was read by three reviewers, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), and later by a second review that simulated nothing. This table records each finding, what was changed, and the test or run that now covers it. A finding whose part is not built yet points at its row in ``signoff/pending``, where the rule it sets is written down.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 The lumped test decided its own answer
+     - tau taken as the pad slew at C_t + C_rx grows with the line, so every net looked lumped and a 50 Ohm, 3 ns net was gated with a -19 to -29 % error.
+     - high
+     - tau is the pad's slew into a resistor Z0, for each corner, mode and edge; each edge is classified on its own, and the net set holds a low-Z0 net with T_D < tau < 2·T_D.
+     - Not built yet: ``ketline:pad:tau``, ``ketline:part4:nets``, ``ketline:part4:net_writer`` and the fault ``ketline:faults:lumped_test``.
+   * - R2 The weaker pad mode was sized wrong
+     - The 5.4 kOhm pull-up needs about 2.7 us at 100 pF, so a 100 ns window never settles, and a long window with a 1 ns step stalled ngspice.
+     - high
+     - Each run's length follows its load from a DC drive resistance, TMAX is always set, and every run is bounded by a count of accepted time points, so a stall fails with its deck and point named.
+     - Built for the hd benches: the DC drive run and the run length in ``ketline.characterise.combinational``, and the count bound in ``ketline.spice.binding``, tested in ``tests/test_spice_session.py`` (a run one point past its bound fails, one at its bound passes). The weak mode itself is not built yet: ``ketline:pad:weak_mode``.
+   * - R3 The CI budget did not close
+     - Nine corners of 7x7 tables, constraint searches, two pad corners and signoff's pad runs added up to 71 to 129 minutes on 8 cores.
+     - high
+     - One transient carries a cell copy for each load, the CI sample is fixed, a worker holds one circuit at a time, and the CI time is measured on 2 and 8 cores.
+     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, each worker process holds one libngspice and one circuit, and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
+   * - R4 Part 3 sampled where the waveform had not settled
+     - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
+     - high
+     - A far-end load of at most 0.5 pF, plateaus read three quarters into their window from the observed wavefront, and Z0 and T_D taken from the deck's own parameters in ngspice.
+     - Not built yet: ``ketline:part3:staircase``, ``ketline:part3:matched_width`` and the fault ``ketline:faults:z0_swapped``.
+   * - R5 The short-circuit energy measured the wrong thing
+     - On the rising output the supply integral holds the line's charge, 12 to 28 times the short-circuit part, and one fJ bound had no fixed scale.
+     - medium-high
+     - The input rises into a line charged to VDDIO, and the bound is fixed once at one stated corner, line and ramp.
+     - Not built yet: ``ketline:part3:short_circuit_energy`` (see case 3 below).
+   * - R6 The pad load index fell below the pin's own capacitance
+     - An index starting at 1 pF gives -0.12 to -0.16 pF of external load, which ngspice runs without a word.
+     - medium
+     - The index starts at the measured PAD capacitance plus 0.01 pF and ends at 120 pF; a negative external load fails the run.
+     - Not built yet: ``ketline:pad:library``.
+   * - R7 The cache key missed the point and the simulator
+     - Points applied with ``alter`` share one deck, and deep includes, the init text and the simulator version were outside the key.
+     - medium
+     - The key is the SHA-256 of the rendered deck, the ordered commands and measurements of the point, every file reached through includes, the init text and the ngspice version.
+     - ``tests/test_spice_cache.py``: a changed point, a model file two includes deep, the init text and the ngspice version each miss.
+   * - R8 The pad kit-median gate had no margin and no denominator
+     - One point showed the kit's pad table 30 % slower than ngspice, so the median sat on the 25 % bound and the error's denominator was open.
+     - medium
+     - Errors are divided by the kit's value, and the first pad work is one table against the kit.
+     - Built for the hd cells: ``ketline.kitref.error_percent`` divides by the kit's value, tested in ``tests/test_kitref.py``. The pad is not built yet: ``ketline:pad:first_table``, ``ketline:pad:kit_bound``.
+   * - R9 For pi nets, STA and SPICE measured different nodes
+     - OpenSTA's arrival at the port includes the pi's Elmore delay while ngspice was read at the PAD pin.
+     - medium
+     - Two delays, each at its own node, with every table naming its node.
+     - Not built yet: ``ketline:part5:paths``.
+
+Second review
+-------------
+
+The second review read the plan and simulated nothing. Every case below lies in a part that is not built yet, so no simulation could show it here; each rule is written into the part's pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Where it stands
+   * - 1 Widening the pad's kit bound
+     - The plan's own pad points have a 30 % median against a 25 % bound, and a class bound of up to 50 % would ship a pad about 1.3 ns early at 3.46 pF, while signoff and the path comparer, simulating the same unwired netlist, agree with the table.
+     - high
+     - The pad keeps the 25 % bound; a miss is fixed at its cause by extracting the pad's wiring and using that netlist for the tables, the path runs and signoff.
+     - ``ketline:pad:kit_bound``
+   * - 2 No hot pad corner is signed off
+     - CI builds the pad and paths at tt_027 only, so a session that left ss_125 at 27 C would shift table and path together and pass.
+     - high
+     - One ss_125 pad arc and path in CI, and ``make full`` running signoff and every gate at all corners before a release.
+     - ``ketline:pad:hot_corner``, ``ketline:release:make_full``
+   * - 3 The energy reference holds returned gate charge
+     - At 50 Ohm the matched PMOS has about 0.35 pF of gate, which returns about 0.5 pC to VDDIO against 0.2 to 0.4 pC of short-circuit charge.
+     - medium-high
+     - Integrate the PMOS channel conduction current without its capacitive terms, times VDDIO, and derive the bound, the K_a fit and the hand check from it.
+     - ``ketline:part3:short_circuit_energy``
+   * - 4 A lumped edge escapes the 10 % gate
+     - A net with a lumped fall and an unlumped rise is written as a pi and flagged as not gated, so a 20 % fall error passes.
+     - medium
+     - Write the class and the gated flag for each edge, and gate every edge with tau > 2·T_D whichever load was written.
+     - ``ketline:part4:net_writer``
+   * - 5 The lumped crossing cannot meet its bound
+     - Charge lost while the input ramps puts the crossing near 1.17·T_D against a 1.05·T_D limit, and an accuracy gate may not stand on the pending list.
+     - medium
+     - Predict the crossing as (2k-1)·T_D plus the delay from the charge lost in the ramp, from the fitted law, and keep 5 % or 2 ps.
+     - ``ketline:part3:lumped_crossing``

@@ -1,0 +1,192 @@
+# Kit header and cell pins
+import math
+
+from ketline.liberty import model
+from ketline.liberty.parse import LibertyError, Word, read_cell, read_header
+
+UNIT_FIELDS = (
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+)
+NUMBER_FIELDS = (
+    "default_max_transition",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+REQUIRED_FIELDS = UNIT_FIELDS + NUMBER_FIELDS + ("capacitive_load_unit",)
+OPTIONAL_FIELDS = ("technology",)
+GROUND_NAMES = ("VGND", "VNB", "VSS")
+VOLTAGE_TOLERANCE = 0.005
+
+
+def is_ground(name):
+    return name in GROUND_NAMES or "GND" in name
+
+
+def _check_voltage_map(args, corner, where):
+    shape_ok = isinstance(args, tuple) and len(args) == 2
+    if not shape_ok or not isinstance(args[0], str) or isinstance(args[0], Word) or not isinstance(args[1], float):
+        raise LibertyError(f"{where}: voltage_map must be (\"NAME\", volts), found {args}")
+    name, volts = args
+    if is_ground(name):
+        if volts != 0.0:
+            raise LibertyError(f"{where}: voltage_map {name} is {volts} V but a ground must be 0 V")
+    elif abs(volts - corner.vdd) > VOLTAGE_TOLERANCE + 1e-12:
+        raise LibertyError(
+            f"{where}: voltage_map {name} is {volts} V, more than {VOLTAGE_TOLERANCE * 1000:g} mV "
+            f"from the {corner.vdd} V supply of corner {corner.name}"
+        )
+
+
+def _check_field(statement, where):
+    name, value = statement.name, statement.value
+    if name in UNIT_FIELDS:
+        if statement.complex or not isinstance(value, str) or isinstance(value, Word):
+            raise LibertyError(f"{where}: {name} must be a quoted string, found {value!r}")
+    elif name in NUMBER_FIELDS:
+        if statement.complex or not isinstance(value, float) or not math.isfinite(value):
+            raise LibertyError(f"{where}: {name} must be a number, found {value!r}")
+    elif name == "capacitive_load_unit":
+        if not statement.complex or len(value) != 2 or not isinstance(value[0], float) or not isinstance(value[1], str):
+            raise LibertyError(f"{where}: capacitive_load_unit must be (number, \"unit\"), found {value!r}")
+
+
+def kit_header(path, corner):
+    """Header attributes of a kit hd Liberty as (name, value) or (name, args), in the kit's order."""
+    library = read_header(path)
+    header = []
+    seen = set()
+    voltage_names = set()
+
+    # Copy the wanted fields in file order
+    for statement in library.statements:
+        name = statement.name
+        where = f"{library.source}:{statement.line}"
+        if name == "voltage_map":
+            _check_voltage_map(statement.value, corner, where)
+            if statement.value[0] in voltage_names:
+                raise LibertyError(f"{where}: voltage_map {statement.value[0]} appears twice")
+            voltage_names.add(statement.value[0])
+        elif name in REQUIRED_FIELDS or name in OPTIONAL_FIELDS:
+            if name in seen:
+                raise LibertyError(f"{where}: {name} appears twice in the kit header")
+            _check_field(statement, where)
+            seen.add(name)
+        else:
+            continue
+        header.append((name, statement.value))
+
+    # Check that nothing required is missing
+    missing = [name for name in REQUIRED_FIELDS if name not in seen]
+    if missing:
+        raise LibertyError(f"{library.source}: kit header lacks {', '.join(missing)}")
+    if not voltage_names:
+        raise LibertyError(f"{library.source}: kit header has no voltage_map")
+    return header
+
+
+def _text(group, name):
+    value = group.attribute(name)
+    if value is None:
+        return None
+    if not isinstance(value, str):
+        raise LibertyError(f"{group.where()}: {name} of {group.kind} {group.name} must be text, found {value!r}")
+    return str(value)
+
+
+def kit_cell(path, cell_name):
+    """The kit's definition of a cell without any of its numbers except the area."""
+    cell = read_cell(path, cell_name)
+    area = cell.attribute("area")
+    if not isinstance(area, float) or not math.isfinite(area) or area < 0:
+        raise LibertyError(f"{cell.where()}: cell {cell_name} has no usable area: {area!r}")
+
+    # Take the supply pins
+    pg_pins = []
+    for group in cell.subgroups("pg_pin"):
+        pg_type = _text(group, "pg_type")
+        voltage_name = _text(group, "voltage_name")
+        if not pg_type or not voltage_name:
+            raise LibertyError(f"{group.where()}: pg_pin {group.name} of {cell_name} lacks pg_type or voltage_name")
+        pg_pins.append(model.PgPin(str(group.name), pg_type, voltage_name))
+
+    # Take the signal pins, leaving out timing, power and capacitance
+    pins = []
+    for group in cell.subgroups("pin"):
+        direction = _text(group, "direction")
+        if not direction:
+            raise LibertyError(f"{group.where()}: pin {group.name} of {cell_name} has no direction")
+        pins.append(
+            model.Pin(
+                name=str(group.name),
+                direction=direction,
+                function=_text(group, "function"),
+                related_power_pin=_text(group, "related_power_pin"),
+                related_ground_pin=_text(group, "related_ground_pin"),
+                three_state=_text(group, "three_state"),
+            )
+        )
+    if not pins:
+        raise LibertyError(f"{cell.where()}: cell {cell_name} has no pin groups")
+    return model.Cell(cell_name, area, pg_pins=pg_pins, pins=pins)
+
+
+def _copied(name):
+    return name in REQUIRED_FIELDS or name in OPTIONAL_FIELDS or name == "voltage_map"
+
+
+def _key(name, value):
+    return (name, value[0]) if name == "voltage_map" and value else (name,)
+
+
+def _same(first, second):
+    if isinstance(first, tuple) or isinstance(second, tuple):
+        return (
+            isinstance(first, tuple)
+            and isinstance(second, tuple)
+            and len(first) == len(second)
+            and all(_same(a, b) for a, b in zip(first, second))
+        )
+    return type(first) is type(second) and first == second
+
+
+def header_differences(written_path, kit_path, corner):
+    """Compare the copied header fields of a written library with the kit's; an empty list means equal."""
+    expected = kit_header(kit_path, corner)
+    written = read_header(written_path)
+    found = [(statement.name, statement.value) for statement in written.statements if _copied(statement.name)]
+    expected_map = {_key(*entry): entry[1] for entry in expected}
+    found_map = {}
+    differences = []
+
+    # Match fields by name, and voltage maps by supply name
+    for name, value in found:
+        key = _key(name, value)
+        if key in found_map:
+            differences.append(f"{' '.join(map(str, key))} appears twice in {written_path}")
+        found_map[key] = value
+    for key, value in expected_map.items():
+        label = " ".join(map(str, key))
+        if key not in found_map:
+            differences.append(f"{label} is missing from {written_path}")
+        elif not _same(found_map[key], value):
+            differences.append(f"{label} is {found_map[key]!r} in {written_path} but {value!r} in {kit_path}")
+    for key in found_map:
+        if key not in expected_map:
+            differences.append(f"{' '.join(map(str, key))} is in {written_path} but not in {kit_path}")
+
+    # Check the order once the contents agree
+    if not differences and [_key(*entry) for entry in found] != [_key(*entry) for entry in expected]:
+        differences.append(f"the header fields of {written_path} are not in the order of {kit_path}")
+    return differences

@@ -1,0 +1,90 @@
+# Pending list
+import fnmatch
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# Checks whose miss may never stand on the list: signoff's and the project's accuracy gates
+ACCURACY_GATES = {
+    "arcs",
+    "reference",
+    "kit_median",
+    "staircase",
+    "crossing",
+    "matched_width",
+    "energy",
+    "paths",
+}
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    key: str
+    reason: str
+    line: int
+
+    @property
+    def check(self):
+        parts = self.key.split(":")
+        return parts[1] if len(parts) > 1 else ""
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.match(r"^(\S+)\s+(\S.*)$", line)
+        if not match or ":" not in match.group(1):
+            raise PendingError(f"{path}:{number}: a row is a NAME:CHECK[:ITEM] key and its reason, not '{line}'")
+        rows.append(Row(match.group(1), match.group(2).strip(), number))
+    return rows
+
+
+def problems(rows):
+    found = []
+    seen = set()
+    for row in rows:
+        if row.key in seen:
+            found.append(f"pending line {row.line}: {row.key} is listed twice")
+        seen.add(row.key)
+        if row.check in ACCURACY_GATES:
+            found.append(f"pending line {row.line}: {row.key} names the accuracy gate '{row.check}', which may never be pending")
+    return found
+
+
+def covers(row, key):
+    return fnmatch.fnmatchcase(key, row.key)
+
+
+def unlisted(rows, left_out):
+    """Left-out cells or arcs whose key no row covers."""
+    return [
+        f"{item['key']} was left out of the library ({item['reason']}) but has no row in signoff/pending"
+        for item in left_out
+        if not any(covers(row, item["key"]) for row in rows)
+    ]
+
+
+def unjudged(config, folder):
+    """Written libraries that the configuration does not name, so that signoff would never read them."""
+    config = Path(config)
+    if not config.is_file():
+        return [f"{config} is missing"]
+    named = set()
+    for corner in tomllib.loads(config.read_text()).get("corner", []):
+        for pattern in corner.get("lib", []):
+            named.update(Path(match).resolve() for match in config.parent.parent.glob(pattern))
+    return [
+        f"{path.name} was written but {config.name} does not name it, so signoff never judges it"
+        for path in sorted(Path(folder).glob("ketline_hd__*.lib"))
+        if path.resolve() not in named
+    ]

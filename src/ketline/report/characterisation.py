@@ -1,0 +1,67 @@
+# Characterisation report
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def write(results, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "# Characterisation",
+        "",
+        "Worst off-grid error is the largest table error between grid points, as a share of the arcs bound "
+        "(5 % or 2 ps), over every simulated midpoint.",
+        "",
+        "| corner | cell | arc | grid | rounds | transients | worst off-grid error | pin capacitance rise/fall (fF) | time (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    ratios = {}
+    for result in sorted(results, key=lambda item: (item["corner"], item["cell"])):
+        capacitance = ", ".join(
+            f"{pin} {value['rise'] * 1000:.3f}/{value['fall'] * 1000:.3f}" for pin, value in result["capacitance"].items()
+        )
+        for entry in result["arcs"]:
+            worst = max(entry["worst"].items(), key=lambda item: item[1][0], default=None)
+            shown = f"{worst[1][0]:.2f} ({worst[0]})" if worst else "none simulated"
+            lines.append(
+                f"| {result['corner']} | {result['cell']} | {entry['related']}->{entry['output']} | "
+                f"{len(entry['index_1'])}x{len(entry['index_2'])} | {entry['rounds']} | {entry['transients']} | "
+                f"{shown} | {capacitance} | {result['seconds']:.0f} |"
+            )
+            ratios.setdefault(result["corner"], []).extend(value[0] for value in entry["worst"].values())
+    path = folder / "characterise.md"
+
+    # Compare each table's wall time with the time spent inside ngspice transients
+    lines += [
+        "",
+        "| corner | cell | arc | points simulated | wall (s) | circuit load (s) | transients (s) | wall / transients | most of the point bound used |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda item: (item["corner"], item["cell"])):
+        for entry in result.get("timing", []):
+            ratio = entry["wall_seconds"] / entry["transient_seconds"] if entry["transient_seconds"] else float("nan")
+            lines.append(
+                f"| {result['corner']} | {result['cell']} | {entry['arc']} | {entry['simulated']} | "
+                f"{entry['wall_seconds']:.1f} | {entry['load_seconds']:.1f} | {entry['transient_seconds']:.1f} | {ratio:.2f} | "
+                f"{entry.get('peak_point_share', 0):.0%} |"
+            )
+
+    # Plot the worst share of the bound for each corner
+    if ratios:
+        figure, axes = plt.subplots(figsize=(6, 3.5))
+        names = sorted(ratios)
+        axes.boxplot([ratios[name] for name in names], tick_labels=names)
+        axes.axhline(1.0, color="red", linewidth=1, label="arcs bound")
+        axes.set_ylabel("worst off-grid error / bound")
+        axes.set_title("Table error between grid points")
+        axes.legend()
+        figure.tight_layout()
+        figure.savefig(folder / "characterise_error.png", dpi=100)
+        plt.close(figure)
+        lines += ["", "![Table error between grid points](characterise_error.png)"]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,160 @@
+# Waveform measurements
+from dataclasses import dataclass
+
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossing(time, wave, level, edge, start=None, stop=None):
+    """First time in [start, stop] at which `wave` crosses `level` going `edge`, or None."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("the waveform and its time axis differ in length or are too short")
+    lo = 0 if start is None else max(int(np.searchsorted(time, start, side="left")) - 1, 0)
+    hi = time.size if stop is None else min(int(np.searchsorted(time, stop, side="right")) + 1, time.size)
+    t = time[lo:hi]
+    v = wave[lo:hi] - level
+    if edge == "rise":
+        hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    for index in hits:
+        t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+        at = t0 + (t1 - t0) * (-v0) / (v1 - v0)
+        if (start is None or at >= start) and (stop is None or at <= stop):
+            return float(at)
+    return None
+
+
+def integral(time, wave, start, stop):
+    """Trapezoidal integral of `wave` over [start, stop], with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    # Allow for the last time point landing a rounding error short of the stop time
+    slack = 1e-9 * (time[-1] - time[0])
+    if not (time[0] - slack <= start < stop <= time[-1] + slack):
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s lies outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    w = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return float(np.trapezoid(w, t))
+
+
+@dataclass(frozen=True)
+class Delay:
+    """From `trigger` crossing its threshold to `target` crossing its own, within a window."""
+
+    name: str
+    trigger: str
+    trigger_edge: str
+    target: str
+    target_edge: str
+    swing: float
+    start: float
+    stop: float
+    trigger_level: float = 0.5
+    target_level: float = 0.5
+
+    def evaluate(self, vectors):
+        time = vectors["time"]
+        t_in = crossing(time, vectors[self.trigger], self.trigger_level * self.swing, self.trigger_edge, self.start, self.stop)
+        t_out = crossing(time, vectors[self.target], self.target_level * self.swing, self.target_edge, self.start, self.stop)
+        if t_in is None:
+            raise MeasureError(f"{self.name}: {self.trigger} never crosses {self.trigger_level:.0%} ({self.trigger_edge}) in its window")
+        if t_out is None:
+            raise MeasureError(f"{self.name}: {self.target} never crosses {self.target_level:.0%} ({self.target_edge}) in its window")
+        return t_out - t_in
+
+
+@dataclass(frozen=True)
+class Slew:
+    """Time between the lower and upper thresholds of one edge of `node`."""
+
+    name: str
+    node: str
+    edge: str
+    swing: float
+    start: float
+    stop: float
+    lower: float = 0.2
+    upper: float = 0.8
+
+    def evaluate(self, vectors):
+        time = vectors["time"]
+        wave = vectors[self.node]
+        first, second = (self.lower, self.upper) if self.edge == "rise" else (self.upper, self.lower)
+        t_first = crossing(time, wave, first * self.swing, self.edge, self.start, self.stop)
+        t_second = crossing(time, wave, second * self.swing, self.edge, t_first, self.stop) if t_first is not None else None
+        if t_first is None or t_second is None:
+            raise MeasureError(f"{self.name}: {self.node} does not pass {self.lower:.0%} to {self.upper:.0%} ({self.edge}) in its window")
+        return t_second - t_first
+
+
+@dataclass(frozen=True)
+class Settled:
+    """Raises unless `node` sits within `tolerance` of `level` at time `at`; returns the value."""
+
+    name: str
+    node: str
+    level: float
+    tolerance: float
+    at: float
+
+    def evaluate(self, vectors):
+        value = float(np.interp(self.at, vectors["time"], vectors[self.node]))
+        if vectors["time"][-1] < self.at * (1 - 1e-6):
+            raise MeasureError(f"{self.name}: the run ended at {vectors['time'][-1]:.4g} s, before {self.at:.4g} s")
+        if abs(value - self.level) > self.tolerance:
+            raise MeasureError(
+                f"{self.name}: {self.node} is {value:.4g} V at {self.at:.4g} s and never reaches its final level "
+                f"{self.level:.4g} V (within {self.tolerance:.3g} V)"
+            )
+        return value
+
+
+@dataclass(frozen=True)
+class Charge:
+    """Integral of a branch current over a window, in coulombs."""
+
+    name: str
+    current: str
+    start: float
+    stop: float
+
+    def evaluate(self, vectors):
+        return integral(vectors["time"], vectors[self.current], self.start, self.stop)
+
+
+@dataclass(frozen=True)
+class Value:
+    """The last value of a vector, for an operating point."""
+
+    name: str
+    vector: str
+
+    def evaluate(self, vectors):
+        data = vectors[self.vector]
+        if len(data) == 0 or not np.isfinite(data[-1]):
+            raise MeasureError(f"{self.name}: {self.vector} holds no finite value")
+        return float(data[-1])
+
+
+def vectors_needed(measures):
+    names = set()
+    for measure in measures:
+        if not isinstance(measure, Value):
+            names.add("time")
+        for attribute in ("trigger", "target", "node", "current", "vector"):
+            value = getattr(measure, attribute, None)
+            if value:
+                names.add(value)
+    return sorted(names)

@@ -1,0 +1,9 @@
+* Made-up netlists for the cell view tests
+.subckt test_inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+.subckt test_ao A1_N A2_N B1
++ B2 VGND VNB VPB VPWR X
+R0 X VGND 1k
+.ends

@@ -1,0 +1,3 @@
+cell ("small_buf") {
+    area : 3.75;
+}

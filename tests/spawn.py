@@ -1,0 +1,22 @@
+# Fresh processes for simulations
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor, TimeoutError
+
+import pytest
+
+
+def in_fresh_process(function, *args, timeout=300):
+    """Runs `function` in a new process, since a process holds one libngspice and a session changes folder."""
+    context = multiprocessing.get_context("spawn")
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=context, max_tasks_per_child=1)
+    future = pool.submit(function, *args)
+    try:
+        result = future.result(timeout=timeout)
+    except TimeoutError:
+        pool.shutdown(wait=False, cancel_futures=True)
+        pytest.fail(f"{function.__name__} did not finish in {timeout} s")
+    except BaseException:
+        pool.shutdown(wait=True)
+        raise
+    pool.shutdown(wait=True)
+    return result

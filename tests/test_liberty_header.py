@@ -1,0 +1,316 @@
+# Kit header and cell tests
+import dataclasses
+import os
+import re
+
+import pytest
+
+from ketline import corners, kit
+from ketline.corners import Corner
+from ketline.liberty import model
+from ketline.liberty.header import REQUIRED_FIELDS, header_differences, kit_cell, kit_header
+from ketline.liberty.parse import LibertyError, read_header
+from ketline.liberty.writer import write_library
+
+COPIED = set(REQUIRED_FIELDS) | {"technology", "voltage_map"}
+NOT_COPIED = ("default_fanout_load", "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions")
+
+
+def kit_file(corner_name):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the kit tests need the sky130A hd Liberty files")
+    path = kit.nearest_hd_liberty(corners.corner(corner_name))[0]
+    if not path.is_file():
+        pytest.fail(f"kit Liberty {path} is missing")
+    return path
+
+
+def kit_copy(tmp_path, corner_name="tt_027", edit=None):
+    """Write the kit's header with one small cell after it, after an optional text edit of the header."""
+    text = kit_file(corner_name).read_text()
+    header = text[: re.search(r"^\s*cell \(", text, re.MULTILINE).start()]
+    if edit:
+        header = edit(header)
+    path = tmp_path / "sky130_fd_sc_hd__edited.lib"
+    path.write_text(header + '\n    cell ("ketline_probe") {\n        area : 1.0;\n    }\n}\n')
+    return path
+
+
+def replace_once(old, new):
+    def edit(text):
+        assert old in text, f"the kit header no longer holds {old!r}"
+        return text.replace(old, new, 1)
+
+    return edit
+
+
+def small_library(header, operating_conditions, cells):
+    index_1 = [0.01, 0.1, 1.0]
+    index_2 = [0.001, 0.01]
+    for cell in cells:
+        inputs = [pin.name for pin in cell.pins if pin.direction == "input"]
+        for pin in cell.pins:
+            if pin.direction != "output":
+                continue
+            for offset, related in enumerate(inputs):
+                values = [[0.1 * (offset + 1) + 0.01 * row + 0.001 * column for column in range(2)] for row in range(3)]
+                kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                tables = {kind: model.Table(index_1, index_2, values) for kind in kinds}
+                pin.arcs.append(model.Arc(related, "positive_unate", tables=tables))
+    return model.Library("ketline_header_test", header, operating_conditions, cells)
+
+
+# Copied fields
+@pytest.mark.parametrize("corner_name", ["tt_027", "ss_n40"])
+def test_kit_header_copies_only_the_listed_fields(corner_name):
+    corner = corners.corner(corner_name)
+    path = kit_file(corner_name)
+    header = kit_header(path, corner)
+    names = [name for name, _ in header]
+    print(f"{corner_name} from {path.name}: {len(header)} fields")
+
+    assert set(names) <= COPIED
+    assert set(REQUIRED_FIELDS) <= set(names)
+    assert not set(NOT_COPIED) & set(names)
+    assert "operating_conditions" not in names
+
+    # Keep the kit's order and every voltage map
+    kit_statements = [statement for statement in read_header(path).statements if statement.name in COPIED]
+    assert header == [(statement.name, statement.value) for statement in kit_statements]
+    assert sum(name == "voltage_map" for name in names) >= 2
+
+
+@pytest.mark.parametrize("corner_name", ["tt_027", "ss_n40", "ff_n40"])
+def test_written_header_equals_the_kit(tmp_path, corner_name):
+    corner = corners.corner(corner_name)
+    path = kit_file(corner_name)
+    header = kit_header(path, corner)
+    cells = [kit_cell(path, "sky130_fd_sc_hd__inv_1")]
+    conditions = model.OperatingConditions(corner_name, 1.0, corner.vdd, corner.temp)
+    written = write_library(small_library(header, conditions, cells), tmp_path / f"ketline_{corner_name}.lib")
+    print(f"wrote {written.name} with the header of {path.name}")
+
+    # Compare field by field after reading the written file back
+    kit_fields = [(s.name, s.value) for s in read_header(path).statements if s.name in COPIED]
+    back = read_header(written)
+    written_fields = [(s.name, s.value) for s in back.statements if s.name in COPIED]
+    assert written_fields == kit_fields
+    assert header_differences(written, path, corner) == []
+
+    # Take the nominal values from the corner, not from the kit
+    assert back.attribute("nom_temperature") == corner.temp
+    assert back.attribute("nom_voltage") == corner.vdd
+    assert back.subgroup("operating_conditions", corner_name).attribute("temperature") == corner.temp
+    assert back.attribute("default_fanout_load") is None
+
+
+CHANGES = {
+    "time_unit": ('time_unit : "1ns"', 'time_unit : "1ps"'),
+    "default_max_transition": ("default_max_transition : 1.5 ", "default_max_transition : 1.6 "),
+    "voltage_map VPWR": ('voltage_map("VPWR", 1.8)', 'voltage_map("VPWR", 1.7)'),
+    "slew_derate_from_library": ("slew_derate_from_library : 1.0 ;\n", ""),
+    "voltage_map VDDX": ('voltage_map("VPWR", 1.8);', 'voltage_map("VPWR", 1.8);\n    voltage_map("VDDX", 1.8);'),
+    "delay_model": ('delay_model : "table_lookup"', "delay_model : table_lookup"),
+}
+
+
+@pytest.mark.parametrize("field", sorted(CHANGES))
+def test_changed_written_field_is_caught(tmp_path, field):
+    corner = corners.corner("tt_027")
+    path = kit_file("tt_027")
+    conditions = model.OperatingConditions("tt_027", 1.0, corner.vdd, corner.temp)
+    written = write_library(small_library(kit_header(path, corner), conditions, []), tmp_path / "ketline.lib")
+
+    old, new = CHANGES[field]
+    text = written.read_text()
+    assert text.count(old) == 1
+    written.write_text(text.replace(old, new))
+    differences = header_differences(written, path, corner)
+    print(f"{field}: {differences}")
+    assert any(difference.startswith(field) for difference in differences)
+
+
+def test_reordered_written_header_is_caught(tmp_path):
+    corner = corners.corner("tt_027")
+    path = kit_file("tt_027")
+    conditions = model.OperatingConditions("tt_027", 1.0, corner.vdd, corner.temp)
+    written = write_library(small_library(kit_header(path, corner), conditions, []), tmp_path / "ketline.lib")
+    text = written.read_text()
+    first, second = '    time_unit : "1ns" ;\n', '    voltage_unit : "1V" ;\n'
+    written.write_text(text.replace(first + second, second + first))
+    expected = f"the header fields of {written} are not in the order of {path}"
+    assert header_differences(written, path, corner) == [expected]
+
+
+# Garbled kit headers
+GARBLES = {
+    "unclosed operating_conditions": replace_once('tree_type : "balanced_tree";\n    }\n', 'tree_type : "balanced_tree";\n'),
+    "extra closing brace": replace_once('    technology("cmos");\n', '    technology("cmos");\n    }\n'),
+    "cut inside a group": lambda text: text[: text.index('wire_load("Medium")') + 40],
+    "unreadable line": replace_once('time_unit : "1ns";', 'time_unit "1ns";'),
+    "bare value with spaces": replace_once("default_max_transition : 1.5000000000;", "default_max_transition : 1.5 ns;"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_garbled_kit_header_fails(tmp_path, garble):
+    path = kit_copy(tmp_path, edit=GARBLES[garble])
+    with pytest.raises(LibertyError) as error:
+        kit_header(path, corners.corner("tt_027"))
+    print(f"{garble}: {error.value}")
+    assert re.search(re.escape(str(path)) + r":\d+:", str(error.value))
+
+
+CUTS = {
+    "inside a string": (lambda text: text.index("values(") + 20, "string is not closed"),
+    "inside a group": (
+        lambda text: text.index("    operating_conditions") + 50,
+        "file ends inside the operating_conditions group",
+    ),
+    "before the first cell": (lambda text: text.index('    cell ("'), "file ends inside the library group"),
+}
+
+
+@pytest.mark.parametrize("cut", sorted(CUTS))
+def test_truncated_kit_file_fails(tmp_path, cut):
+    text = kit_file("tt_027").read_text()
+    position, message = CUTS[cut]
+    path = tmp_path / "cut.lib"
+    path.write_text(text[: position(text)])
+    with pytest.raises(LibertyError) as error:
+        kit_header(path, corners.corner("tt_027"))
+    print(f"cut {cut}: {error.value}")
+    assert re.search(r"cut\.lib:\d+: " + message, str(error.value))
+
+
+def test_unedited_kit_copy_passes(tmp_path):
+    path = kit_copy(tmp_path)
+    assert kit_header(path, corners.corner("tt_027")) == kit_header(kit_file("tt_027"), corners.corner("tt_027"))
+
+
+@pytest.mark.parametrize("field", REQUIRED_FIELDS)
+def test_missing_kit_field_fails(tmp_path, field):
+    pattern = re.compile(rf"^    {field}\s*[:(].*\n", re.MULTILINE)
+    path = kit_copy(tmp_path, edit=lambda text: pattern.sub("", text, count=1))
+    with pytest.raises(LibertyError) as error:
+        kit_header(path, corners.corner("tt_027"))
+    assert field in str(error.value) and str(path) in str(error.value)
+
+
+def test_kit_without_voltage_maps_fails(tmp_path):
+    path = kit_copy(tmp_path, edit=lambda text: re.sub(r"^    voltage_map\(.*\n", "", text, flags=re.MULTILINE))
+    with pytest.raises(LibertyError, match="no voltage_map"):
+        kit_header(path, corners.corner("tt_027"))
+
+
+def test_wrong_field_type_fails(tmp_path):
+    path = kit_copy(tmp_path, edit=replace_once('time_unit : "1ns";', "time_unit : 1;"))
+    with pytest.raises(LibertyError, match="time_unit must be a quoted string"):
+        kit_header(path, corners.corner("tt_027"))
+    path = kit_copy(tmp_path, edit=replace_once("slew_derate_from_library : 1.0000000000;", 'slew_derate_from_library : "1.0";'))
+    with pytest.raises(LibertyError, match="slew_derate_from_library must be a number"):
+        kit_header(path, corners.corner("tt_027"))
+
+
+def test_repeated_kit_field_fails(tmp_path):
+    path = kit_copy(tmp_path, edit=replace_once('time_unit : "1ns";', 'time_unit : "1ns";\n    time_unit : "1ns";'))
+    with pytest.raises(LibertyError, match="time_unit appears twice"):
+        kit_header(path, corners.corner("tt_027"))
+
+
+# Voltage maps against the corner
+@pytest.mark.parametrize(
+    "name, volts, passes",
+    [
+        ("VPWR", "1.8049", True),
+        ("VPWR", "1.8051", False),
+        ("VPWR", "1.7951", True),
+        ("VPWR", "1.7949", False),
+        ("KAPWR", "1.8051", False),
+        ("VGND", "0.0", True),
+        ("VGND", "0.001", False),
+        ("VNB", "-0.001", False),
+        ("VGND", "1.8", False),
+    ],
+)
+def test_voltage_map_against_corner(tmp_path, name, volts, passes):
+    pattern = re.compile(rf'voltage_map\("{name}", [0-9.]+\);')
+    path = kit_copy(tmp_path, edit=lambda text: pattern.sub(f'voltage_map("{name}", {volts});', text, count=1))
+    corner = corners.corner("tt_027")
+    if passes:
+        header = kit_header(path, corner)
+        assert (("voltage_map", (name, float(volts)))) in header
+        return
+    with pytest.raises(LibertyError) as error:
+        kit_header(path, corner)
+    print(f"{name} at {volts} V: {error.value}")
+    assert f"voltage_map {name}" in str(error.value) and str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("vdd, passes", [(1.8049, True), (1.8051, False), (1.7951, True), (1.7949, False)])
+def test_corner_supply_against_kit(vdd, passes):
+    corner = Corner("tt_027", "tt", vdd, 3.3, 27.0)
+    path = kit_file("tt_027")
+    if passes:
+        kit_header(path, corner)
+        return
+    with pytest.raises(LibertyError, match=r"voltage_map (KAPWR|LOWLVPWR|VPB|VPWR|VPWRIN) is 1.8 V"):
+        kit_header(path, corner)
+
+
+def test_missing_kit_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="nokit.lib"):
+        kit_header(tmp_path / "nokit.lib", corners.corner("tt_027"))
+    with pytest.raises(LibertyError, match="nokit.lib"):
+        kit_cell(tmp_path / "nokit.lib", "sky130_fd_sc_hd__inv_1")
+
+
+# Kit cells
+SUPPLY_PINS = [
+    model.PgPin("VGND", "primary_ground", "VGND"),
+    model.PgPin("VNB", "pwell", "VNB"),
+    model.PgPin("VPB", "nwell", "VPB"),
+    model.PgPin("VPWR", "primary_power", "VPWR"),
+]
+
+
+def numbers_in(value):
+    if isinstance(value, bool):
+        return []
+    if isinstance(value, (int, float)):
+        return [value]
+    if dataclasses.is_dataclass(value):
+        return [number for item in dataclasses.fields(value) for number in numbers_in(getattr(value, item.name))]
+    if isinstance(value, (list, tuple)):
+        return [number for item in value for number in numbers_in(item)]
+    if isinstance(value, dict):
+        return [number for item in value.values() for number in numbers_in(item)]
+    return []
+
+
+@pytest.mark.parametrize(
+    "cell_name, output, function",
+    [("sky130_fd_sc_hd__inv_1", "Y", "(!A)"), ("sky130_fd_sc_hd__buf_8", "X", "(A)")],
+)
+def test_kit_cell_pins_and_no_numbers(cell_name, output, function):
+    cell = kit_cell(kit_file("tt_027"), cell_name)
+    print(f"{cell_name}: area {cell.area}, pins {[pin.name for pin in cell.pins]}")
+    assert cell.name == cell_name and cell.area > 0
+    assert cell.pg_pins == SUPPLY_PINS
+    assert cell.pins == [
+        model.Pin("A", "input", related_power_pin="VPWR", related_ground_pin="VGND"),
+        model.Pin(output, "output", function=function, related_power_pin="VPWR", related_ground_pin="VGND"),
+    ]
+    assert numbers_in(cell) == [cell.area]
+
+
+def test_kit_cell_three_state():
+    cell = kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__ebufn_1")
+    output = [pin for pin in cell.pins if pin.direction == "output"]
+    assert [(pin.name, pin.function, pin.three_state) for pin in output] == [("Z", "(A)", "(TE_B)")]
+    assert numbers_in(cell) == [cell.area]
+
+
+def test_kit_cell_absent_fails():
+    with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__nokit_1"):
+        kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__nokit_1")

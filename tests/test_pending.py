@@ -1,0 +1,61 @@
+# Pending list tests
+import pytest
+
+from ketline import pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_rows_are_read_with_their_reasons(tmp_path):
+    rows = pending.read(write(tmp_path, "# note\n\ncells:liberty:x/tt_027/present   left out: 12% off\nketline:part3:line_driver  not built yet\n"))
+    assert [(row.key, row.check) for row in rows] == [("cells:liberty:x/tt_027/present", "liberty"), ("ketline:part3:line_driver", "part3")]
+    assert rows[0].reason == "left out: 12% off"
+    assert not pending.problems(rows)
+
+
+@pytest.mark.parametrize("text", ["cells:arcs:inv/tt_027/delay  open\n", "cells:reference:tt_027/extracted  too far\n", "ketline:kit_median:pad  later\n"])
+def test_a_row_on_an_accuracy_gate_is_a_problem(tmp_path, text):
+    assert pending.problems(pending.read(write(tmp_path, text)))
+
+
+@pytest.mark.parametrize("text", ["just words without a key\n", "cells:liberty\n", "nokey reason here\n"])
+def test_a_garbled_row_fails(tmp_path, text):
+    with pytest.raises(pending.PendingError):
+        pending.read(write(tmp_path, text))
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.read(tmp_path / "pending")
+
+
+def test_a_repeated_row_is_a_problem(tmp_path):
+    rows = pending.read(write(tmp_path, "a:b:c  one\na:b:c  two\n"))
+    assert pending.problems(rows)
+
+
+def test_left_out_items_need_a_row(tmp_path):
+    rows = pending.read(write(tmp_path, "cells:liberty:*/ss_n40/present  every cell out\n"))
+    left_out = [
+        {"key": "cells:liberty:sky130_fd_sc_hd__inv_1/ss_n40/present", "reason": "15%"},
+        {"key": "cells:liberty:sky130_fd_sc_hd__inv_1/ff_n40/present", "reason": "22%"},
+    ]
+    problems = pending.unlisted(rows, left_out)
+    assert len(problems) == 1 and "ff_n40" in problems[0]
+
+
+def test_a_written_library_that_signoff_never_reads_is_a_problem(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    folder = tmp_path / "build" / "liberty"
+    folder.mkdir(parents=True)
+    for corner in ("tt_027", "ss_n40"):
+        (folder / f"ketline_hd__{corner}.lib").write_text("library (x) { }\n")
+    config = tmp_path / "signoff" / "cells.toml"
+    config.write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_hd__tt_027.lib"]\n[[corner]]\nname = "ss_n40"\n')
+    problems = pending.unjudged(config, folder)
+    assert len(problems) == 1 and "ss_n40" in problems[0]
+    assert pending.unjudged(tmp_path / "signoff" / "missing.toml", folder)

@@ -1,0 +1,35 @@
+# Pin capacitance bench against a known capacitor
+from pathlib import Path
+
+import pytest
+from spawn import in_fresh_process
+
+NETLIST = Path(__file__).parent / "cases" / "cells" / "capacitor.spice"
+
+
+def measure(workdir, slew):
+    from ketline import corners, kit
+    from ketline.characterise import cells, pincap
+    from ketline.liberty import model
+    from ketline.spice.cache import NoCache
+
+    supplies = [
+        model.PgPin("VPWR", "primary_power", "VPWR"),
+        model.PgPin("VGND", "primary_ground", "VGND"),
+        model.PgPin("VPB", "nwell", "VPB"),
+        model.PgPin("VNB", "pwell", "VNB"),
+    ]
+    pins = [model.Pin("A", "input"), model.Pin("Y", "output", function="A")]
+    view = cells.view("test_cap", NETLIST, model.Cell("test_cap", 1.0, pg_pins=supplies, pins=pins))
+    arcs = cells.combinational_arcs(view)
+    bench = pincap.PinCapBench(view, arcs, corners.corner("tt_027"), kit.model_library(), workdir, NoCache(), slew, 0.005)
+    with bench:
+        return bench.measure()
+
+
+def test_a_known_capacitor_reads_back(tmp_path):
+    print("simulating the pin capacitance bench on a 2 fF input")
+    capacitance = in_fresh_process(measure, str(tmp_path), 0.1)
+    # Hand value: 1.5 fF plus 0.5 fF, each charged through the full 1.8 V swing
+    assert capacitance["A"]["rise"] == pytest.approx(0.002, rel=0.005)
+    assert capacitance["A"]["fall"] == pytest.approx(0.002, rel=0.005)

@@ -1,0 +1,35 @@
+# ketline
+
+ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and compares every table with the kit's where the kit ships that corner. The pad, the line-driver model and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
+
+## Set-up and use
+
+On a new machine, from a clone of the repository:
+
+```
+make run      # set up, characterise the embedded sample and run signoff on it
+make check    # set up, run the tests, characterise the sample afresh and check signoff/pending
+```
+
+Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__inv_1` at the corners tt_027, ss_n40, ff_n40 and ss_125. `make full` characterises every corner of the table (`ketline corners` prints it), and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
+
+The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | the package; numpy, scipy, lmfit, pandas, matplotlib, pytest |
+| ngspice 45 with `libngspice.so` | every simulation |
+| InSpice 1.5 | the binding to `libngspice.so` |
+| OpenSTA (`sta`), Yosys | reading the written Liberty |
+| `signoff` | netlist extraction and the project's sign-off |
+| `$PDK_ROOT/sky130A` | device models, cell netlists and the kit's Liberty |
+
+InSpice 1.6 cannot be imported on Python 3.11 (its sources use f-string syntax that 3.11 rejects), so 1.5 is pinned. A ctypes binding to `libngspice.so` with the same interface is the fallback: set `KETLINE_BINDING=ctypes` to use it, and `NGSPICE_LIBRARY_PATH` to name the library if it is not on the loader's path.
+
+## Sign-off
+
+`signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints the pending list.
+
+The user guide is `doc/guide.md`.
