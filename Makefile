@@ -20,14 +20,15 @@ run: setup
 	$(BIN)/ketline characterise
 	signoff run signoff/cells.toml
 
-# Tests: unit tests, a fresh characterisation of the sample, and the pending list
+# Tests: unit tests, a fresh characterisation of the sample, the tests of what it wrote, and the pending list
 check: setup
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -m "not built"
 	$(BIN)/ketline characterise
+	$(BIN)/python -m pytest -q -m built
 	$(BIN)/ketline pending
 
 test: setup
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -m "not built"
 
 full: setup
 	$(BIN)/ketline characterise --corners $(CORNERS_ALL)

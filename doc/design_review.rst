@@ -29,7 +29,7 @@ First review
      - Nine corners of 7x7 tables, constraint searches, two pad corners and signoff's pad runs added up to 71 to 129 minutes on 8 cores.
      - high
      - One transient carries a cell copy for each load, the CI sample is fixed, a worker holds one circuit at a time, and the CI time is measured on 2 and 8 cores.
-     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, each worker process holds one libngspice and one circuit, and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
+     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, ``ConstraintBench`` tries eight offsets and a reference in one transient over a fixed three rounds, a2bb2o_1 has no ``when``, each worker process holds one libngspice and one circuit, and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
    * - R4 Part 3 sampled where the waveform had not settled
      - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
      - high

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from ketline.characterise import cells
-from ketline.characterise.combinational import ArcBench
+from ketline.characterise.arcs import ArcBench
 from ketline.liberty import model
 
 NETLIST = Path(__file__).parent / "cases" / "cells" / "two_cells.spice"
@@ -64,26 +64,36 @@ def test_an_input_that_never_reaches_the_output_fails():
 
 class FakeSession:
     def __init__(self, currents):
-        self.currents = list(currents)
+        self.currents = currents
+        self.points = []
 
     def run(self, point):
-        return {"current": self.currents.pop(0)}
+        self.points.append(point)
+        return {measure.name: current for measure, current in zip(point.measures, self.currents)}
+
+
+def drive_bench(currents):
+    bench = object.__new__(ArcBench)
+    bench.session = FakeSession(currents)
+    bench.vdd = 1.8
+    bench.copies = 2
+    bench.pulled = False
+    bench.cell = cells.CellView("test_inv", NETLIST, [], 1.0, [], ["A"], {"Y": "!A"}, {})
+    bench.output = "Y"
+    bench.select(cells.ArcSpec("A", "Y", {}, "negative_unate"))
+    return bench
 
 
 @pytest.mark.parametrize("currents", [(1e-4, -4e-4), (-4e-4, 1e-4)])
 def test_drive_resistance_takes_the_weaker_side_in_either_order(currents):
-    bench = object.__new__(ArcBench)
-    bench.session = FakeSession(currents)
-    bench.vdd = 1.8
-    bench.spec = cells.ArcSpec("A", "Y", {}, "negative_unate")
+    bench = drive_bench(currents)
     assert bench.drive_resistance() == pytest.approx(0.9 / 1e-4)
+    # The current is sampled once each measured edge has settled, at the end of its window
+    (point,) = bench.session.points
+    assert [measure.name for measure in point.measures] == ["ir", "if"]
+    assert point.measures[0].at < point.measures[1].at
 
 
 def test_no_drive_current_fails():
-    bench = object.__new__(ArcBench)
-    bench.session = FakeSession((0.0, 1e-4))
-    bench.vdd = 1.8
-    bench.spec = cells.ArcSpec("A", "Y", {}, "negative_unate")
-    bench.cell = cells.CellView("test_inv", NETLIST, [], 1.0, [], [], {}, {})
     with pytest.raises(RuntimeError):
-        bench.drive_resistance()
+        drive_bench((0.0, 1e-4)).drive_resistance()

@@ -46,7 +46,7 @@ def test_a_median_just_past_the_bound_leaves_the_cell_out(median, out):
 def test_the_kit_tables_of_a_real_cell_compare_with_themselves():
     path = kit.nearest_hd_liberty(corners.corner("tt_027"))[0]
     arcs = kitref.kit_arcs(path, "sky130_fd_sc_hd__inv_1")
-    tables = arcs[("A", "Y")]
+    tables = arcs[("A", "Y", "combinational")]
     assert set(tables) == set(QUANTITIES)
     index_1, index_2, values = tables["cell_rise"]
     copied = {"related": "A", "output": "Y", "index_1": index_1, "index_2": index_2, "tables": {q: tables[q][2] for q in QUANTITIES}}

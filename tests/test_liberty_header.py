@@ -2,6 +2,7 @@
 import dataclasses
 import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +13,7 @@ from ketline.liberty.header import REQUIRED_FIELDS, header_differences, kit_cell
 from ketline.liberty.parse import LibertyError, read_header
 from ketline.liberty.writer import write_library
 
+CASES = Path(__file__).parent / "cases" / "liberty"
 COPIED = set(REQUIRED_FIELDS) | {"technology", "voltage_map"}
 NOT_COPIED = ("default_fanout_load", "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions")
 
@@ -298,7 +300,7 @@ def test_kit_cell_pins_and_no_numbers(cell_name, output, function):
     assert cell.name == cell_name and cell.area > 0
     assert cell.pg_pins == SUPPLY_PINS
     assert cell.pins == [
-        model.Pin("A", "input", related_power_pin="VPWR", related_ground_pin="VGND"),
+        model.Pin("A", "input", related_power_pin="VPWR", related_ground_pin="VGND", clock=False),
         model.Pin(output, "output", function=function, related_power_pin="VPWR", related_ground_pin="VGND"),
     ]
     assert numbers_in(cell) == [cell.area]
@@ -314,3 +316,93 @@ def test_kit_cell_three_state():
 def test_kit_cell_absent_fails():
     with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__nokit_1"):
         kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__nokit_1")
+
+
+def test_kit_cell_flip_flop():
+    cell = kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__dfrtp_4")
+    print(f"{cell.name}: ff {cell.ff}, clocks {[(pin.name, pin.clock) for pin in cell.pins]}")
+    assert cell.ff == {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert [(pin.name, pin.direction, pin.clock, pin.function) for pin in cell.pins] == [
+        ("CLK", "input", True, None),
+        ("D", "input", False, None),
+        ("Q", "output", None, "IQ"),
+        ("RESET_B", "input", False, None),
+    ]
+    assert all(pin.arcs == [] and pin.constraints == [] for pin in cell.pins)
+    assert cell.pg_pins == SUPPLY_PINS
+    assert numbers_in(cell) == [cell.area]
+
+
+def test_kit_cell_tie():
+    cell = kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__conb_1")
+    print(f"{cell.name}: pins {[(pin.name, pin.function) for pin in cell.pins]}")
+    assert cell.ff is None
+    assert cell.pins == [
+        model.Pin("HI", "output", function="1", related_power_pin="VPWR", related_ground_pin="VGND"),
+        model.Pin("LO", "output", function="0", related_power_pin="VPWR", related_ground_pin="VGND"),
+    ]
+    assert numbers_in(cell) == [cell.area]
+
+
+def test_kit_cell_three_state_with_clock_flags():
+    cell = kit_cell(kit_file("tt_027"), "sky130_fd_sc_hd__ebufn_2")
+    assert cell.ff is None
+    assert [(pin.name, pin.direction, pin.function, pin.three_state, pin.clock) for pin in cell.pins] == [
+        ("A", "input", None, None, False),
+        ("TE_B", "input", None, None, False),
+        ("Z", "output", "(A)", "(TE_B)", None),
+    ]
+    assert numbers_in(cell) == [cell.area]
+
+
+@pytest.mark.parametrize(
+    "cell_name, message",
+    [
+        ("sky130_fd_sc_hd__dlxtp_1", "has a latch group, which ketline does not handle"),
+        ("sky130_fd_sc_hd__dlclkp_1", "has a statetable group, which ketline does not handle"),
+        ("sky130_fd_sc_hd__dfbbp_1", "has clear_preset_var1, clear_preset_var2, which ketline does not handle"),
+    ],
+)
+def test_kit_cell_unhandled_state_fails(cell_name, message):
+    with pytest.raises(LibertyError) as error:
+        kit_cell(kit_file("tt_027"), cell_name)
+    print(f"{cell_name}: {error.value}")
+    assert message in str(error.value)
+    assert re.search(r"\.lib:\d+: ", str(error.value))
+
+
+def test_sequential_case_cells_read():
+    cell = kit_cell(CASES / "sequential.lib", "seq_dff")
+    assert cell.ff == {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"}
+    assert [(pin.name, pin.clock) for pin in cell.pins] == [("CLK", True), ("D", False), ("SET_B", None), ("Q", None)]
+    assert all(type(value) is str for key, value in cell.ff.items() if key != "names")
+
+    # Take bare state names and expressions as text
+    cell = kit_cell(CASES / "sequential.lib", "seq_bare_names")
+    assert cell.ff == {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D"}
+    assert all(type(name) is str for name in cell.ff["names"])
+    assert cell.pins[0].clock is True
+
+
+SEQUENTIAL_FAULTS = {
+    "seq_clock_garbled": (28, "clock of pin CLK must be true or false, found 'yes'"),
+    "seq_clock_number": (34, "clock of pin CLK must be true or false, found 1.0"),
+    "seq_one_state": (39, "ff of seq_one_state must name two states, found ('IQ',)"),
+    "seq_no_next_state": (46, "ff of seq_no_next_state has no next_state"),
+    "seq_no_clocked_on": (52, "ff of seq_no_clocked_on has no clocked_on"),
+    "seq_ff_twice": (59, "has 2 ff groups; ketline handles one"),
+    "seq_next_state_twice": (66, "ff of seq_next_state_twice gives next_state more than once"),
+    "seq_clear_preset_var": (73, "has clear_preset_var1, clear_preset_var2, which ketline does not handle"),
+    "seq_latch": (89, "cell seq_latch has a latch group"),
+    "seq_statetable": (96, "cell seq_statetable has a statetable group"),
+}
+
+
+@pytest.mark.parametrize("cell_name", sorted(SEQUENTIAL_FAULTS))
+def test_sequential_case_faults(cell_name):
+    line, message = SEQUENTIAL_FAULTS[cell_name]
+    with pytest.raises(LibertyError) as error:
+        kit_cell(CASES / "sequential.lib", cell_name)
+    print(f"{cell_name}: {error.value}")
+    assert f"sequential.lib:{line}: " in str(error.value)
+    assert message in str(error.value)

@@ -94,6 +94,126 @@ def two_cells():
     return [inverter, enabled]
 
 
+def constraint_tables(counter, kinds, rows=3, columns=3):
+    # Give every entry its own value, negative in the first row, as setup and hold often are
+    index_1 = [round(0.01 + 0.45 * row**1.5, 6) for row in range(rows)]
+    index_2 = [round(0.015 + 0.4 * column**1.5, 6) for column in range(columns)]
+    result = {}
+    for kind in kinds:
+        values = [
+            [round(0.0113 * next(counter) - (0.4 if row == 0 else 0.0), 9) for column in range(columns)]
+            for row in range(rows)
+        ]
+        result[kind] = model.Table(list(index_1), list(index_2), values)
+    return result
+
+
+def pulse_tables(counter, kinds, points=3):
+    index_1 = [round(0.01 + 0.5 * point**1.4, 6) for point in range(points)]
+    return {
+        kind: model.Table(list(index_1), None, [round(0.15 + 0.0171 * next(counter), 9) for _ in range(points)])
+        for kind in kinds
+    }
+
+
+def both_edges(counter, rows, columns, kinds=TABLE_KINDS):
+    every = tables(counter, rows, columns)
+    return {kind: every[kind] for kind in kinds}
+
+
+def flop_cell(counter):
+    setup_hold = ("rise_constraint", "fall_constraint")
+    return model.Cell(
+        "ketline_test_dfrtp",
+        25.024,
+        pg_pins=supplies(),
+        pins=[
+            supplied(
+                "CLK",
+                "input",
+                clock=True,
+                capacitance=0.0018,
+                constraints=[
+                    model.Constraint("CLK", "min_pulse_width", pulse_tables(counter, setup_hold), related_output_pin="Q"),
+                ],
+            ),
+            supplied(
+                "D",
+                "input",
+                clock=False,
+                capacitance=0.0019,
+                constraints=[
+                    model.Constraint("CLK", "setup_rising", constraint_tables(counter, setup_hold)),
+                    model.Constraint("CLK", "hold_rising", constraint_tables(counter, setup_hold)),
+                ],
+            ),
+            supplied(
+                "RESET_B",
+                "input",
+                capacitance=0.0035,
+                constraints=[
+                    model.Constraint("CLK", "recovery_rising", constraint_tables(counter, ("rise_constraint",))),
+                    model.Constraint("CLK", "removal_rising", constraint_tables(counter, ("rise_constraint",))),
+                    model.Constraint(
+                        "RESET_B", "min_pulse_width", pulse_tables(counter, ("fall_constraint",)), related_output_pin="Q"
+                    ),
+                ],
+            ),
+            supplied(
+                "Q",
+                "output",
+                function="IQ",
+                arcs=[
+                    model.Arc("CLK", "non_unate", "rising_edge", tables=tables(counter, 4, 3)),
+                    model.Arc(
+                        "RESET_B", "positive_unate", "clear",
+                        tables=both_edges(counter, 4, 3, ("cell_fall", "fall_transition")),
+                    ),
+                ],
+            ),
+        ],
+        ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+    )
+
+
+def three_state_cell(counter):
+    return model.Cell(
+        "ketline_test_ebufn",
+        10.0096,
+        pg_pins=supplies(),
+        pins=[
+            supplied("A", "input", capacitance=0.0018),
+            supplied("TE_B", "input", capacitance=0.0041),
+            supplied(
+                "Z",
+                "output",
+                function="A",
+                three_state="TE_B",
+                capacitance=0.0027,
+                arcs=[
+                    model.Arc("A", "positive_unate", tables=tables(counter, 4, 3)),
+                    model.Arc("TE_B", "negative_unate", "three_state_enable", tables=tables(counter, 4, 3)),
+                    model.Arc("TE_B", "positive_unate", "three_state_disable", tables=tables(counter, 4, 3)),
+                ],
+            ),
+        ],
+    )
+
+
+def tie_cell():
+    return model.Cell(
+        "ketline_test_conb",
+        3.7536,
+        pg_pins=supplies(),
+        pins=[supplied("HI", "output", function="1"), supplied("LO", "output", function="0")],
+    )
+
+
+def sequential_cells():
+    counter = itertools.count(1)
+    return [flop_cell(counter), three_state_cell(counter), tie_cell()]
+
+
 def small_library(cells=None):
     conditions = model.OperatingConditions("tt_027", 1.0, 1.8, 27.0)
     return model.Library(
@@ -110,11 +230,11 @@ def table(library, kind, cell=0, pin=1, index=0):
     return arc(library, cell, pin, index).tables[kind]
 
 
-def run_sta(path, tmp_path):
+def run_sta(path, tmp_path, extra=""):
     if shutil.which("sta") is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
     script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {{{path}}}\nforeach cell [get_lib_cells */*] {{ puts "cell [get_name $cell]" }}\n')
+    script.write_text(f'read_liberty {{{path}}}\nforeach cell [get_lib_cells */*] {{ puts "cell [get_name $cell]" }}\n{extra}')
     result = subprocess.run(
         ["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120
     )
@@ -272,6 +392,404 @@ def test_kit_header_and_pins_read_cleanly(tmp_path):
     assert names == sorted(cell.name for cell in cells)
     code, output = run_yosys(path)
     assert code == 0 and "Imported 3 cell types from liberty file." in output
+
+
+# Flip-flop, three-state and tie cells
+def kit_tt_header():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; this test needs the sky130A hd Liberty files")
+    corner = corners.corner("tt_027")
+    return kit_header(kit.nearest_hd_liberty(corner)[0], corner), corner
+
+
+def sequential_library(header=None, cells=None):
+    conditions = model.OperatingConditions("tt_027", 1.0, 1.8, 27.0)
+    cells = sequential_cells() if cells is None else cells
+    return model.Library("ketline_sequential", list(HEADER) if header is None else header, conditions, cells)
+
+
+def flop_pin(library, name):
+    return next(pin for pin in library.cells[0].pins if pin.name == name)
+
+
+def every_table(library):
+    for cell in library.cells:
+        for pin in cell.pins:
+            for timing in pin.arcs + pin.constraints:
+                yield from timing.tables.values()
+
+
+def expected_values(table):
+    # A one-dimensional table reads back as one row with an empty index_2
+    if not table.index_2:
+        return (table.index_1, [], [table.values])
+    return (table.index_1, table.index_2, table.values)
+
+
+def test_sequential_cells_round_trip(tmp_path):
+    header, _ = kit_tt_header()
+    library = sequential_library(header)
+    path = write_library(library, tmp_path / "ketline_sequential.lib")
+    back = read_library(path)
+    print(f"wrote {path.name}: {path.stat().st_size} bytes, {len(back.subgroups('cell'))} cells")
+
+    # Check that the test tables really differ everywhere
+    every_value = [value for table in every_table(library) for row in expected_values(table)[2] for value in row]
+    assert len(set(every_value)) == len(every_value)
+    assert min(every_value) < 0
+
+    templates = {group.name: group for group in back.subgroups("lu_table_template")}
+    assert sorted(templates) == ["constraint_template_3", "constraint_template_3x3", "delay_template_4x3"]
+    assert [s.value for s in templates["constraint_template_3"].statements if s.name.startswith("variable")] == [
+        "related_pin_transition"
+    ]
+    assert [s.value for s in templates["constraint_template_3x3"].statements if s.name.startswith("variable")] == [
+        "related_pin_transition",
+        "constrained_pin_transition",
+    ]
+
+    for cell in library.cells:
+        group = back.subgroup("cell", cell.name)
+        assert group.attribute("area") == cell.area
+
+        # Compare the ff group and the state names it lets functions use
+        ff_groups = group.subgroups("ff")
+        if cell.ff is None:
+            assert ff_groups == []
+        else:
+            assert len(ff_groups) == 1 and ff_groups[0].args == cell.ff["names"]
+            assert {s.name: s.value for s in ff_groups[0].statements} == {
+                key: value for key, value in cell.ff.items() if key != "names"
+            }
+            assert group.groups.index(ff_groups[0]) < group.groups.index(group.subgroups("pin")[0])
+
+        assert [pin.name for pin in group.subgroups("pin")] == [pin.name for pin in cell.pins]
+        for pin in cell.pins:
+            pin_group = group.subgroup("pin", pin.name)
+            for name in ("direction", "function", "capacitance", "three_state"):
+                assert pin_group.attribute(name) == getattr(pin, name), f"{cell.name} {pin.name} {name}"
+            assert pin_group.attribute("clock") == {True: "true", False: "false", None: None}[pin.clock]
+
+            # Compare every arc and constraint, table by table
+            timings = pin_group.subgroups("timing")
+            assert len(timings) == len(pin.arcs) + len(pin.constraints)
+            for timing, written in zip(timings, pin.arcs + pin.constraints):
+                assert timing.attribute("related_pin") == written.related_pin
+                assert timing.attribute("timing_type") == written.timing_type
+                if isinstance(written, model.Constraint):
+                    assert timing.attribute("related_output_pin") == written.related_output_pin
+                    assert timing.attribute("timing_sense") is None
+                else:
+                    assert timing.attribute("timing_sense") == written.timing_sense
+                assert sorted(table.kind for table in timing.groups) == sorted(written.tables)
+                for table_group in timing.groups:
+                    assert table_values(table_group) == expected_values(written.tables[table_group.kind])
+                    assert table_values(table_group, back) == expected_values(written.tables[table_group.kind])
+
+
+REPORTED = {
+    "ketline_test_dfrtp": ["CLK -> CLK", "width", "setup", "hold", "recovery", "removal", "Reg Clk to Q", "Reg Set/Clr",
+                           "RESET_B -> RESET_B", "Q output function=IQ"],
+    "ketline_test_ebufn": ["Z tristate enable=!TE_B function=A", "tristate enable", "tristate disable"],
+    "ketline_test_conb": ["HI output function=1", "LO output function=0"],
+}
+
+
+def test_opensta_reads_the_sequential_cells(tmp_path):
+    header, _ = kit_tt_header()
+    path = write_library(sequential_library(header), tmp_path / "ketline_sequential.lib")
+    report = tmp_path / "report.txt"
+    commands = "".join(f"report_lib_cell ketline_sequential/{name} >> {{{report}}}\n" for name in REPORTED)
+    code, complaints, cells = run_sta(path, tmp_path, commands)
+    assert code == 0
+    assert complaints == []
+    assert cells == sorted(REPORTED)
+
+    # Look for each cell's arcs in its report
+    if not report.is_file():
+        pytest.fail("OpenSTA wrote no report_lib_cell output")
+    sections = report.read_text().split("Cell ")[1:]
+    print(f"report_lib_cell gave {len(sections)} sections")
+    assert [section.split()[0] for section in sections] == list(REPORTED)
+    for section in sections:
+        for text in REPORTED[section.split()[0]]:
+            assert text in section, f"{section.split()[0]} report lacks {text!r}"
+
+
+def test_opensta_warns_about_a_state_name_without_the_ff_group(tmp_path):
+    header, _ = kit_tt_header()
+    path = write_library(sequential_library(header), tmp_path / "ketline_sequential.lib")
+    text = path.read_text()
+    start = text.index('        ff ("IQ", "IQ_N") {')
+    end = text.index("        }\n", start) + len("        }\n")
+    path.write_text(text[:start] + text[end:])
+    code, complaints, _ = run_sta(path, tmp_path)
+    assert complaints, "OpenSTA gave no warning for a function naming IQ with no ff group"
+
+
+def test_yosys_reads_the_sequential_cells(tmp_path):
+    header, _ = kit_tt_header()
+    path = write_library(sequential_library(header), tmp_path / "ketline_sequential.lib")
+    code, output = run_yosys(path)
+    print(output.strip().splitlines()[-1])
+    assert code == 0
+    assert "Imported 3 cell types from liberty file." in output
+
+
+def test_kit_sequential_definitions_read_cleanly(tmp_path):
+    header, corner = kit_tt_header()
+    source = kit.nearest_hd_liberty(corner)[0]
+    counter = itertools.count(1)
+    cells = []
+    for name in ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__conb_1"):
+        cells.append(kit_cell(source, name))
+    flop, buffer, tie = cells
+
+    # Put made-up numbers on the kit's pin definitions
+    pins = {pin.name: pin for pin in flop.pins}
+    for pin in flop.pins + buffer.pins:
+        if pin.direction == "input":
+            pin.capacitance = 0.002
+    pins["D"].constraints = [
+        model.Constraint("CLK", kind, constraint_tables(counter, ("rise_constraint", "fall_constraint")))
+        for kind in ("setup_rising", "hold_rising")
+    ]
+    pins["RESET_B"].constraints = [
+        model.Constraint("CLK", kind, constraint_tables(counter, ("rise_constraint",)))
+        for kind in ("recovery_rising", "removal_rising")
+    ]
+    pins["CLK"].constraints = [
+        model.Constraint("CLK", "min_pulse_width", pulse_tables(counter, ("rise_constraint", "fall_constraint")))
+    ]
+    pins["Q"].arcs = [
+        model.Arc("CLK", "non_unate", "rising_edge", tables=tables(counter, 7, 7)),
+        model.Arc("RESET_B", "positive_unate", "clear", tables=both_edges(counter, 7, 7, ("cell_fall", "fall_transition"))),
+    ]
+    output = next(pin for pin in buffer.pins if pin.name == "Z")
+    output.arcs = [
+        model.Arc("A", "positive_unate", tables=tables(counter, 7, 7)),
+        model.Arc("TE_B", "negative_unate", "three_state_enable", tables=tables(counter, 7, 7)),
+        model.Arc("TE_B", "positive_unate", "three_state_disable", tables=tables(counter, 7, 7)),
+    ]
+    conditions = model.OperatingConditions("tt_027", 1.0, corner.vdd, corner.temp)
+    path = write_library(model.Library("ketline_tt_027", header, conditions, cells), tmp_path / "ketline_tt_027.lib")
+
+    code, complaints, names = run_sta(path, tmp_path)
+    assert code == 0 and complaints == []
+    assert names == sorted(cell.name for cell in cells)
+    code, output = run_yosys(path)
+    assert code == 0 and "Imported 3 cell types from liberty file." in output
+    assert 'clock : false ;' in path.read_text()
+
+
+def test_sequential_limits_that_pass(tmp_path):
+    library = sequential_library()
+    flop = library.cells[0]
+
+    # Allow a zero and a negative check, a tiny pulse width and a zero slew point
+    setup = flop_pin(library, "D").constraints[0].tables["rise_constraint"]
+    setup.values[1][1] = 0.0
+    setup.values[2][2] = -1e-9
+    setup.index_1[0] = 0.0
+    setup.index_2[0] = 0.0
+    pulse = flop_pin(library, "CLK").constraints[0].tables["fall_constraint"]
+    pulse.values[1] = 1e-9
+    pulse.index_2 = []
+
+    # Allow an enable flop's next_state, a preset with its rise pair and falling-edge checks
+    flop.pins.insert(1, supplied("DE", "input", capacitance=0.0017))
+    flop.pins.insert(1, supplied("SET_B", "input", capacitance=0.0021))
+    flop.ff = {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)",
+               "clear": "!RESET_B", "preset": "!SET_B"}
+    counter = itertools.count(500)
+    flop_pin(library, "Q").arcs.append(
+        model.Arc("SET_B", "negative_unate", "preset", tables=both_edges(counter, 4, 3, ("cell_rise", "rise_transition")))
+    )
+    flop_pin(library, "DE").constraints = [
+        model.Constraint("CLK", kind, constraint_tables(counter, ("rise_constraint", "fall_constraint")))
+        for kind in ("setup_falling", "hold_falling")
+    ]
+    path = write_library(library, tmp_path / "ketline_sequential.lib")
+
+    back = read_library(path).subgroup("cell", "ketline_test_dfrtp")
+    timing = back.subgroup("pin", "D").subgroups("timing")[0]
+    values = table_values(timing.subgroup("rise_constraint", "constraint_template_3x3"))
+    assert values[0][0] == values[1][0] == 0.0
+    assert values[2][1][1] == 0.0 and values[2][2][2] == -1e-9
+    timing = back.subgroup("pin", "CLK").subgroups("timing")[0]
+    assert table_values(timing.subgroup("fall_constraint", "constraint_template_3"))[2][0][1] == 1e-9
+    assert back.subgroups("ff")[0].attribute("preset") == "!SET_B"
+
+    code, complaints, cells = run_sta(path, tmp_path)
+    assert code == 0 and complaints == []
+    assert "ketline_test_dfrtp" in cells
+
+
+def set_flop_ff(library, **fields):
+    library.cells[0].ff = {**library.cells[0].ff, **fields}
+
+
+def constraint(library, pin, index=0):
+    return flop_pin(library, pin).constraints[index]
+
+
+def clear_arc(library):
+    return flop_pin(library, "Q").arcs[1]
+
+
+def disable_arc(library):
+    return library.cells[1].pins[2].arcs[2]
+
+
+def add_table(tables, kind, source):
+    tables[kind] = model.Table(list(source.index_1), list(source.index_2), [list(row) for row in source.values])
+
+
+def preset_arc(library):
+    arc = clear_arc(library)
+    arc.timing_type = "preset"
+    arc.tables = {"cell_rise": arc.tables.pop("cell_fall"), "rise_transition": arc.tables.pop("fall_transition")}
+
+
+INVALID_SEQUENTIAL = {
+    "ff clocked_on names the output": ("clocked_on 'Q' names Q, which", lambda lib: set_flop_ff(lib, clocked_on="Q")),
+    "ff next_state names the output": ("next_state 'D & Q' names Q, which", lambda lib: set_flop_ff(lib, next_state="D & Q")),
+    "ff next_state names an unknown pin": ("next_state 'DATA' names DATA", lambda lib: set_flop_ff(lib, next_state="DATA")),
+    "ff clear names a supply": ("clear '!VPWR' names VPWR", lambda lib: set_flop_ff(lib, clear="!VPWR")),
+    "ff preset names a state": ("preset 'IQ_N' names IQ_N", lambda lib: set_flop_ff(lib, preset="IQ_N")),
+    "ff clear names the other state": ("clear 'IQ' names IQ", lambda lib: set_flop_ff(lib, clear="IQ")),
+    "ff without clocked_on": ("ff has no clocked_on", lambda lib: lib.cells[0].ff.pop("clocked_on")),
+    "ff without next_state": ("ff has no next_state", lambda lib: set_flop_ff(lib, next_state=None)),
+    "ff with an unknown field": ("unknown ff fields ['clear_preset_var1']", lambda lib: set_flop_ff(lib, clear_preset_var1="L")),
+    "ff state named as a pin": ("state name D is also a pin", lambda lib: set_flop_ff(lib, names=("D", "IQ_N"))),
+    "ff with one state name": ("names must be two state names", lambda lib: set_flop_ff(lib, names=("IQ",))),
+    "ff states alike": ("both IQ", lambda lib: set_flop_ff(lib, names=("IQ", "IQ"))),
+    "ff state with a space": ("is not a Liberty identifier", lambda lib: set_flop_ff(lib, names=("I Q", "IQ_N"))),
+    "function of the state without ff": ("names IQ, which", lambda lib: setattr(lib.cells[0], "ff", None)),
+    "function of a state of another name": ("names QS, which", lambda lib: setattr(flop_pin(lib, "Q"), "function", "QS")),
+    "clock on an output": ("clock on a pin that is not an input", lambda lib: setattr(flop_pin(lib, "Q"), "clock", True)),
+    "clock as text": ("clock must be True, False or None", lambda lib: setattr(flop_pin(lib, "CLK"), "clock", "true")),
+    "nan setup": (
+        "setup_rising from CLK rise_constraint: a value is not a finite number",
+        lambda lib: set_value(constraint(lib, "D").tables["rise_constraint"], 1, 2, math.nan),
+    ),
+    "infinite hold": (
+        "hold_rising from CLK fall_constraint: a value is not a finite number",
+        lambda lib: set_value(constraint(lib, "D", 1).tables["fall_constraint"], 2, 0, -math.inf),
+    ),
+    "infinite pulse width": (
+        "min_pulse_width from CLK rise_constraint: a value is not a finite number",
+        lambda lib: constraint(lib, "CLK").tables["rise_constraint"].values.__setitem__(0, math.inf),
+    ),
+    "zero pulse width": (
+        "a pulse width must be positive, found 0.0",
+        lambda lib: constraint(lib, "CLK").tables["fall_constraint"].values.__setitem__(2, 0.0),
+    ),
+    "negative pulse width": (
+        "a pulse width must be positive, found -1e-12",
+        lambda lib: constraint(lib, "RESET_B", 2).tables["fall_constraint"].values.__setitem__(0, -1e-12),
+    ),
+    "pulse width with an index_2": (
+        "a one-dimensional table has no index_2",
+        lambda lib: setattr(constraint(lib, "CLK").tables["rise_constraint"], "index_2", [0.01, 0.1, 1.0]),
+    ),
+    "pulse width with rows": (
+        "values of a one-dimensional table must be a flat list",
+        lambda lib: setattr(constraint(lib, "CLK").tables["rise_constraint"], "values", [[0.2, 0.3, 0.4]]),
+    ),
+    "pulse width one value short": (
+        "values shape does not match the 3 points of index_1: 2 values",
+        lambda lib: constraint(lib, "CLK").tables["rise_constraint"].values.pop(),
+    ),
+    "setup with flat values": (
+        "values must be a list of rows",
+        lambda lib: setattr(constraint(lib, "D").tables["rise_constraint"], "values", [0.1, 0.2, 0.3]),
+    ),
+    "setup without index_2": (
+        "index_2 must be a list of numbers",
+        lambda lib: setattr(constraint(lib, "D").tables["rise_constraint"], "index_2", None),
+    ),
+    "setup short row": ("values shape does not match the 3x3", lambda lib: constraint(lib, "D").tables["fall_constraint"].values[1].pop()),
+    "setup clock slew below zero": (
+        "index_1 starts below zero",
+        lambda lib: set_index(constraint(lib, "D").tables["rise_constraint"], "index_1", 0, -1e-12),
+    ),
+    "recovery data slews not increasing": (
+        "index_2 is not strictly increasing",
+        lambda lib: constraint(lib, "RESET_B").tables["rise_constraint"].index_2.reverse(),
+    ),
+    "unknown constraint type": ("'skew_rising' is not a constraint", lambda lib: setattr(constraint(lib, "D"), "timing_type", "skew_rising")),
+    "delay type as a constraint": ("'rising_edge' is not a constraint", lambda lib: setattr(constraint(lib, "D"), "timing_type", "rising_edge")),
+    "constraint type as an arc": ("'setup_rising' is not a delay arc", lambda lib: setattr(clear_arc(lib), "timing_type", "setup_rising")),
+    "unknown constraint table": (
+        "unknown constraint tables ['rise_transition']",
+        lambda lib: constraint(lib, "D").tables.update(rise_transition=constraint(lib, "D").tables["rise_constraint"]),
+    ),
+    "constraint without tables": ("no rise_constraint or fall_constraint", lambda lib: constraint(lib, "D").tables.clear()),
+    "constraint on an output": (
+        "constraints on a pin of direction output",
+        lambda lib: flop_pin(lib, "Q").constraints.append(constraint(lib, "D")),
+    ),
+    "setup related to an output": ("related_pin 'Q' is not an input", lambda lib: setattr(constraint(lib, "D"), "related_pin", "Q")),
+    "setup related to itself": ("relates D to itself", lambda lib: setattr(constraint(lib, "D"), "related_pin", "D")),
+    "pulse width related to another pin": (
+        "must relate to its own pin RESET_B, not CLK",
+        lambda lib: setattr(constraint(lib, "RESET_B", 2), "related_pin", "CLK"),
+    ),
+    "related_output_pin an input": (
+        "related_output_pin 'D' is not an output",
+        lambda lib: setattr(constraint(lib, "CLK"), "related_output_pin", "D"),
+    ),
+    "clear arc with cell_rise": (
+        "a clear arc carries only cell_fall and fall_transition, not cell_rise",
+        lambda lib: add_table(clear_arc(lib).tables, "cell_rise", clear_arc(lib).tables["cell_fall"]),
+    ),
+    "clear arc with rise_transition": (
+        "not rise_transition",
+        lambda lib: add_table(clear_arc(lib).tables, "rise_transition", clear_arc(lib).tables["fall_transition"]),
+    ),
+    "clear arc without cell_fall": ("a clear arc needs cell_fall", lambda lib: clear_arc(lib).tables.pop("cell_fall")),
+    "clear arc without fall_transition": (
+        "no fall_transition beside the delay tables",
+        lambda lib: clear_arc(lib).tables.pop("fall_transition"),
+    ),
+    "clear arc without a clear": ("needs an ff group with a clear", lambda lib: lib.cells[0].ff.pop("clear")),
+    "preset arc without a preset": ("needs an ff group with a preset", lambda lib: preset_arc(lib)),
+    "preset arc with cell_fall": (
+        "a preset arc carries only cell_rise and rise_transition, not cell_fall",
+        lambda lib: (set_flop_ff(lib, preset="!RESET_B"), setattr(clear_arc(lib), "timing_type", "preset")),
+    ),
+    "three_state_disable without transitions": (
+        "no rise_transition, fall_transition beside",
+        lambda lib: [disable_arc(lib).tables.pop(kind) for kind in ("rise_transition", "fall_transition")],
+    ),
+    "three_state_disable without fall_transition": (
+        "no fall_transition beside",
+        lambda lib: disable_arc(lib).tables.pop("fall_transition"),
+    ),
+    "three_state_disable without cell_fall": ("no cell_fall", lambda lib: disable_arc(lib).tables.pop("cell_fall")),
+}
+
+
+@pytest.mark.parametrize("case", sorted(INVALID_SEQUENTIAL))
+def test_invalid_sequential_library_writes_nothing(tmp_path, case):
+    expected, change = INVALID_SEQUENTIAL[case]
+    library = sequential_library()
+    change(library)
+    with pytest.raises(LibertyError) as error:
+        write_library(library, tmp_path / "ketline_sequential.lib")
+    print(f"{case}: {error.value}")
+    assert expected in str(error.value)
+    assert sorted(os.listdir(tmp_path)) == []
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.05, 0.0], [0.0, -0.05, 0.2], [-0.05, 0.2, 0.0]])
+def test_pulse_width_error_names_the_least(tmp_path, values):
+    library = sequential_library()
+    constraint(library, "CLK").tables["rise_constraint"].values = list(values)
+    with pytest.raises(LibertyError, match=r"a pulse width must be positive, found -0\.05\Z"):
+        write_library(library, tmp_path / "ketline_sequential.lib")
+    assert sorted(os.listdir(tmp_path)) == []
 
 
 # Refused inputs

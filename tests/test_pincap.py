@@ -21,8 +21,8 @@ def measure(workdir, slew):
     ]
     pins = [model.Pin("A", "input"), model.Pin("Y", "output", function="A")]
     view = cells.view("test_cap", NETLIST, model.Cell("test_cap", 1.0, pg_pins=supplies, pins=pins))
-    arcs = cells.combinational_arcs(view)
-    bench = pincap.PinCapBench(view, arcs, corners.corner("tt_027"), kit.model_library(), workdir, NoCache(), slew, 0.005)
+    cases = pincap.cases_for(view, cells.combinational_arcs(view))
+    bench = pincap.PinCapBench(view, cases, corners.corner("tt_027"), kit.model_library(), workdir, NoCache(), slew, 0.005)
     with bench:
         return bench.measure()
 

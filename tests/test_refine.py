@@ -3,13 +3,14 @@ import math
 
 import pytest
 
-from ketline.characterise import combinational
-from ketline.characterise.combinational import QUANTITIES, characterise_arc, interpolation_errors, worst_by_quantity
+from ketline.characterise import arcs as combinational
+from ketline.characterise.arcs import QUANTITIES, characterise_arc, interpolation_errors, worst_by_quantity
 from ketline.characterise.table import allowed, bilinear, geometric
 
 
 class Spec:
     label = "A->Y"
+    timing_type = "combinational"
 
 
 class FakeBench:
@@ -17,6 +18,7 @@ class FakeBench:
 
     def __init__(self, curvature=0.0, kink=None):
         self.spec = Spec()
+        self.tables = QUANTITIES
         self.results = {}
         self.transients = 0
         self.curvature = curvature
@@ -122,3 +124,13 @@ def test_a_share_just_past_the_bound_is_a_miss(monkeypatch, share, missed):
     monkeypatch.setattr(combinational, "geometric", lambda *args: index_1)
     result = characterise_arc(bench, log=quiet)
     assert bool(result.misses) is missed
+
+
+def test_a_disable_table_splits_only_its_slew_axis():
+    bench = FakeBench(curvature=3.0)
+    bench.spec.timing_type = "three_state_disable"
+    try:
+        result = characterise_arc(bench, log=quiet)
+    finally:
+        bench.spec.timing_type = "combinational"
+    assert len(result.index_1) > 7 and len(result.index_2) == 7

@@ -361,3 +361,32 @@ def test_vectors_needed():
     ]
     assert vectors_needed(measures) == ["in", "out", "time", "vsense#branch", "y"]
     assert vectors_needed([Value("v", "vforce#branch")]) == ["vforce#branch"]
+
+
+# Last crossing and turn-off
+def test_last_crossing_finds_the_final_fall_in_either_order():
+    time = np.linspace(0, 10, 11)
+    # Falls through 0.5 twice: between 2 and 3, and between 6 and 7
+    wave = np.array([1, 1, 1, 0, 0, 1, 1, 0, 0, 0, 0], dtype=float)
+    from ketline.spice.measure import last_crossing
+
+    assert last_crossing(time, wave, 0.5, "fall") == pytest.approx(6.5)
+    assert crossing(time, wave, 0.5, "fall") == pytest.approx(2.5)
+    assert last_crossing(time, wave, 0.5, "fall", stop=6.4) == pytest.approx(2.5)
+    assert last_crossing(time, wave[::-1], 0.5, "rise") == pytest.approx(10 - 2.5)
+    assert last_crossing(time, wave, 2.0, "fall") is None
+
+
+def test_turn_off_takes_the_current_that_stays_off():
+    from ketline.spice.measure import TurnOff
+
+    time = np.linspace(0, 10e-9, 1001)
+    trigger = np.clip((time - 1e-9) / 0.2e-9, 0, 1) * 1.8
+    # On at -2 mA, a dip to 5 % at 2 ns, back to 50 %, then off for good at about 4 ns
+    current = np.where(time < 1.5e-9, -2e-3, np.where(time < 2.5e-9, -0.1e-3, np.where(time < 3.5e-9, -1e-3, np.where(time < 4.5e-9, -1e-3 * (4.5e-9 - time) / 1e-9, 0.0))))
+    vectors = {"time": time, "te": trigger, "i": current}
+    delay = TurnOff("d", "te", "rise", "i", 1.8, 0.5e-9, 0.9e-9, 9e-9).evaluate(vectors)
+    # The last fall through 10 % of 2 mA (0.2 mA) is at 4.3 ns; the trigger crosses half supply at 1.1 ns
+    assert delay == pytest.approx(4.3e-9 - 1.1e-9, abs=0.02e-9)
+    with pytest.raises(MeasureError):
+        TurnOff("d", "te", "rise", "i", 1.8, 6e-9, 0.9e-9, 9e-9).evaluate(vectors)

@@ -53,12 +53,16 @@ def probe(corner, cell_names, root, slew=0.1, load=0.02, log=print):
     rows = []
     for name in cell_names:
         view = cell_views.view(name, c_only[name], kit_cell(kit_path, name))
-        spec = cell_views.combinational_arcs(view)[0]
+        specs = cell_views.combinational_arcs(view)
+        if not specs:
+            log(f"{corner.name} {name}: no combinational arc to probe")
+            continue
+        spec = specs[0]
         nets = {pin: ("high" if value else "low") for pin, value in spec.side.items()}
         nets.update({spec.related: "drv", spec.output: "y"})
         for output in view.outputs:
             nets.setdefault(output, f"o_{output.lower()}")
-        kit_tables = kitref.kit_arcs(kit_path, name)[(spec.related, spec.output)]
+        kit_tables = kitref.kit_arcs(kit_path, name)[(spec.related, spec.output, spec.timing_type)]
         kit_value = {}
         for edge, quantity in (("rise", "cell_rise"), ("fall", "cell_fall")):
             index_1, index_2, values = kit_tables[quantity]

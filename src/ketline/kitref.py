@@ -10,14 +10,18 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EXTRACTED_BOUND = 10.0
 
 
+DELAY_TYPES = ("combinational", "rising_edge", "clear", "three_state_enable", "three_state_disable")
+
+
 def kit_arcs(path, cell_name):
-    """The kit's delay and slew tables of a cell, keyed by (related pin, output pin)."""
+    """The kit's delay and slew tables of a cell, keyed by (related pin, output pin, timing type)."""
     header = read_header(path)
     cell = read_cell(path, cell_name)
     arcs = {}
     for pin in cell.subgroups("pin"):
         for timing in pin.subgroups("timing"):
-            if timing.attribute("timing_type", "combinational") != "combinational":
+            timing_type = timing.attribute("timing_type", "combinational")
+            if timing_type not in DELAY_TYPES:
                 continue
             related = timing.attribute("related_pin")
             if related is None:
@@ -26,8 +30,11 @@ def kit_arcs(path, cell_name):
             for quantity in QUANTITIES:
                 groups = timing.subgroups(quantity)
                 if groups:
-                    tables[quantity] = table_values(groups[0], header)
-            arcs[(str(related), str(pin.name))] = tables
+                    index_1, index_2, values = table_values(groups[0], header)
+                    # A scalar table, such as the kit's disable transitions, has nothing to compare point by point
+                    if index_1 and index_2:
+                        tables[quantity] = (index_1, index_2, values)
+            arcs[(str(related), str(pin.name), str(timing_type))] = tables
     return arcs
 
 
@@ -61,11 +68,13 @@ def cell_errors(result, kit_path):
     kit = kit_arcs(kit_path, result["cell"])
     errors = []
     for entry in result["arcs"]:
-        key = (entry["related"], entry["output"])
+        key = (entry["related"], entry["output"], entry.get("timing_type", "combinational"))
         if key not in kit:
-            raise LibertyError(f"{kit_path} has no arc {key[0]} to {key[1]} for {result['cell']}")
+            raise LibertyError(f"{kit_path} has no {key[2]} arc {key[0]} to {key[1]} for {result['cell']}")
         for quantity, slew, load, ours, kit_value in compare_arc(entry, kit[key]):
-            errors.append((quantity, slew, load, ours, kit_value, error_percent(ours, kit_value)))
+            # A zero kit entry has no relative error; it is left out of the median
+            if kit_value != 0:
+                errors.append((quantity, slew, load, ours, kit_value, error_percent(ours, kit_value)))
     if not errors:
         raise ValueError(f"{result['cell']}: no kit entry lies inside the characterised index")
     return errors

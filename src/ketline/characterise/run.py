@@ -1,13 +1,14 @@
 # Characterisation runs
+import ctypes
+import ctypes.util
 import json
 import multiprocessing
 import os
 import shutil
+import signal
 import subprocess
-import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import asdict
 from pathlib import Path
 
 from .. import corners as corner_table
@@ -15,11 +16,19 @@ from .. import kit
 from ..liberty import header as kit_liberty
 from ..spice.cache import Cache, NoCache
 from . import cells as cell_views
-from .combinational import ArcBench, characterise_arc
-from .pincap import PinCapBench
+from . import constraints
+from .arcs import ArcBench, characterise_arc
+from .pincap import PinCapBench, cases_for
 
-# Cells of the hd family that the design and the mapping test use, as built so far
-HD_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1")
+# Cells of the hd family that the design and the mapping test use
+HD_CELLS = (
+    "sky130_fd_sc_hd__buf_8",
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__dfrtp_4",
+    "sky130_fd_sc_hd__a2bb2o_1",
+    "sky130_fd_sc_hd__ebufn_2",
+    "sky130_fd_sc_hd__conb_1",
+)
 
 
 class RunError(Exception):
@@ -46,77 +55,165 @@ def kit_view(cell_name, corner, netlist):
     return cell_views.view(cell_name, netlist, kit_liberty.kit_cell(path, cell_name))
 
 
-def _cell_task(task):
-    """One cell at one corner, in a process of its own with its own libngspice."""
-    corner = corner_table.corner(task["corner"])
-    workdir = Path(task["workdir"])
-    cache = Cache(task["cache"]) if task["cache"] else NoCache()
-    lines = []
-    started = time.monotonic()
-
-    def log(message):
-        line = f"[{corner.name} {task['cell']}] {message}"
-        lines.append(line)
-        print(line, flush=True)
-
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
-    view = kit_view(task["cell"], corner, Path(task["netlist"]))
-    arcs = cell_views.combinational_arcs(view)
-    models = kit.model_library()
-
-    results = []
-    timing = []
-    for number, spec in enumerate(arcs):
-        arc_started = time.monotonic()
-        with ArcBench(view, spec, corner, models, workdir / f"arc{number}", cache, log=log) as bench:
-            result = characterise_arc(bench, log)
-            results.append(result)
-            timing.append(
-                {
-                    "arc": spec.label,
-                    "wall_seconds": time.monotonic() - arc_started,
-                    "load_seconds": bench.session.load_seconds,
-                    "transient_seconds": bench.session.run_seconds,
-                    "simulated": bench.session.simulated,
-                    "peak_point_share": bench.session.peak_share,
-                }
-            )
-
-    # Pin capacitance at the middle of the first arc's grid
-    first = results[0]
-    slew = first.index_1[len(first.index_1) // 2]
-    load = first.index_2[len(first.index_2) // 2]
-    with PinCapBench(view, arcs, corner, models, workdir / "pincap", cache, slew, load) as bench:
-        capacitance = bench.measure()
-    shown = ", ".join(f"{pin} {value['rise'] * 1000:.3f}/{value['fall'] * 1000:.3f} fF" for pin, value in capacitance.items())
-    log(f"pin capacitance {shown}")
-
-    elapsed = time.monotonic() - started
-    log(f"done in {elapsed:.1f} s")
+def _arc_entry(result, spec, timing, side_states):
     return {
-        "cell": view.name,
-        "corner": corner.name,
-        "netlist": str(task["netlist"]),
-        "arcs": [
-            {
-                "related": result.spec.related,
-                "output": result.spec.output,
-                "side": result.spec.side,
-                "sense": result.spec.sense,
-                "index_1": result.index_1,
-                "index_2": result.index_2,
-                "tables": result.tables,
-                "worst": {q: list(w) for q, w in result.worst.items()},
-                "misses": [list(m) for m in result.misses],
-                "rounds": result.rounds,
-                "transients": result.transients,
-            }
-            for result in results
-        ],
-        "capacitance": capacitance,
-        "seconds": elapsed,
+        "related": spec.related,
+        "output": spec.output,
+        "timing_type": spec.timing_type,
+        "side": spec.side,
+        "sense": spec.sense,
+        "index_1": result.index_1,
+        "index_2": result.index_2,
+        "tables": result.tables,
+        "worst": {q: list(w) for q, w in result.worst.items()},
+        "misses": [list(m) for m in result.misses],
+        "rounds": result.rounds,
+        "transients": result.transients,
+        "side_states": side_states,
         "timing": timing,
     }
+
+
+def slowest_side(bench, spec, log):
+    """Runs every side state of an arc at one point and keeps the slowest, with the spread for the report."""
+    if not spec.alternatives:
+        return spec, []
+    rows = []
+    for side in spec.states:
+        candidate = spec.with_side(side)
+        bench.select(candidate)
+        bench.drive_resistance()
+        index = bench.load_index()
+        slew, load = SIDE_PROBE_SLEW, index[len(index) // 2]
+        bench.simulate([slew], [load])
+        entry = bench.results[(slew, load)]
+        rows.append((side, {table: entry[table] for table in entry if table.startswith("cell_")}))
+    # Take the state whose slower edge is slowest
+    side, delays = max(rows, key=lambda row: max(row[1].values()))
+    spread = []
+    for other, other_delays in rows:
+        for table, value in other_delays.items():
+            spread.append({"side": other, "table": table, "delay_ns": value, "vs_slowest_pct": (value - delays[table]) / abs(delays[table]) * 100})
+    shown = "; ".join(f"{row['side']} {row['table']} {row['vs_slowest_pct']:+.1f}%" for row in spread if row["side"] != side)
+    log(f"{spec.related}->{spec.output}: slowest side state {side} at slew {SIDE_PROBE_SLEW} ns; the others {shown}")
+    return spec.with_side(side), spread
+
+
+SIDE_PROBE_SLEW = 0.122
+
+
+# Pin capacitance is charge over a full swing, which hardly moves with slew and load
+CAPACITANCE_SLEW = 0.1
+CAPACITANCE_LOAD = 0.005
+
+
+def _logger(corner, cell):
+    def log(message):
+        print(f"[{corner.name} {cell}] {message}", flush=True)
+
+    return log
+
+
+def _prepare(task):
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    corner = corner_table.corner(task["corner"])
+    cache = Cache(task["cache"]) if task["cache"] else NoCache()
+    return corner, cache, _logger(corner, task["cell"]), kit_view(task["cell"], corner, Path(task["netlist"]))
+
+
+def _arc_task(task):
+    """One table arc of one cell at one corner, in a process with its own libngspice."""
+    started = time.monotonic()
+    corner, cache, log, view = _prepare(task)
+    spec = cell_views.table_arcs(view)[task["arc"]]
+    workdir = Path(task["workdir"]) / f"arc{task['arc']}"
+    with ArcBench(view, spec.output, corner, kit.model_library(), workdir, cache, log=log) as bench:
+        chosen, spread = slowest_side(bench, spec, log)
+        result = characterise_arc(bench.select(chosen), log)
+        timing = {
+            "wall_seconds": time.monotonic() - started,
+            "load_seconds": bench.session.load_seconds,
+            "transient_seconds": bench.session.run_seconds,
+            "simulated": bench.session.simulated,
+            "peak_point_share": bench.session.peak_share,
+        }
+    log(f"{chosen.label} done in {timing['wall_seconds']:.1f} s")
+    entry = _arc_entry(result, chosen, timing, spread)
+    entry["order"] = task["arc"]
+    return {"kind": "arc", "cell": view.name, "corner": corner.name, "arc": entry, "seconds": timing["wall_seconds"]}
+
+
+def _capacitance_task(task):
+    """Every input's capacitance, and a three-state output's with its driver off."""
+    started = time.monotonic()
+    corner, cache, log, view = _prepare(task)
+    cases = cases_for(view, cell_views.table_arcs(view))
+    capacitance = {}
+    if cases:
+        bench = PinCapBench(view, cases, corner, kit.model_library(), Path(task["workdir"]) / "pincap", cache, CAPACITANCE_SLEW, CAPACITANCE_LOAD)
+        with bench:
+            capacitance = bench.measure()
+        shown = ", ".join(f"{pin} {value['rise'] * 1000:.3f}/{value['fall'] * 1000:.3f} fF" for pin, value in capacitance.items())
+        log(f"pin capacitance {shown}")
+    return {"kind": "capacitance", "cell": view.name, "corner": corner.name, "capacitance": capacitance, "netlist": task["netlist"], "seconds": time.monotonic() - started}
+
+
+def _constraint_task(task):
+    """The constraint tables of one flip-flop at one corner."""
+    started = time.monotonic()
+    corner, cache, log, view = _prepare(task)
+    workdir = Path(task["workdir"])
+    pins = constraints.FlopPins(*cell_views.flop_pins(view))
+    tables = []
+    with constraints.ConstraintBench(view, pins, corner, kit.model_library(), workdir / "constraints", cache, log=log) as bench:
+        for search in constraints.searches(pins):
+            result = bench.table(search, log)
+            tables.append(
+                {
+                    "timing_type": search.timing_type,
+                    "related": search.related,
+                    "constrained": search.constrained,
+                    "table": search.table,
+                    "index_1": result.index_1,
+                    "index_2": result.index_2,
+                    "values": result.values,
+                    "notes": result.notes,
+                    "transients": result.transients,
+                }
+            )
+    elapsed = time.monotonic() - started
+    log(f"constraints done in {elapsed:.1f} s")
+    return {"kind": "constraints", "cell": view.name, "corner": corner.name, "constraints": tables, "seconds": elapsed}
+
+
+def _merge(parts):
+    """One record a cell corner from its arc, capacitance and constraint tasks."""
+    merged = {}
+    for part in parts:
+        key = (part["corner"], part["cell"])
+        record = merged.setdefault(key, {"cell": part["cell"], "corner": part["corner"], "arcs": [], "capacitance": {}, "constraints": [], "seconds": 0.0})
+        record["seconds"] += part["seconds"]
+        if part["kind"] == "arc":
+            record["arcs"].append(part["arc"])
+        elif part["kind"] == "capacitance":
+            record.update({"capacitance": part["capacitance"], "netlist": part["netlist"]})
+        else:
+            record["constraints"] = part["constraints"]
+    for record in merged.values():
+        record["arcs"].sort(key=lambda entry: entry["order"])
+    return [merged[key] for key in sorted(merged)]
+
+
+def _die_with_parent():
+    # A worker whose parent is killed would run on unseen, so ask Linux to end it with the parent
+    try:
+        libc = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6", use_errno=True)
+        libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
+    except (OSError, AttributeError):
+        pass
+
+
+PR_SET_PDEATHSIG = 1
 
 
 def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=print):
@@ -128,40 +225,52 @@ def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=
     log(f"extracting {len(cell_names)} netlists with signoff extract")
     netlists = extract_netlists(config, cell_names, root)
 
+    # Constraint searches and flip-flop arcs take longest, so they go to the workers first
     tasks = []
     for corner_name in corner_names:
-        corner_table.corner(corner_name)
+        corner = corner_table.corner(corner_name)
         for cell_name in cell_names:
-            tasks.append(
-                {
-                    "cell": cell_name,
-                    "corner": corner_name,
-                    "netlist": str(netlists[cell_name]),
-                    "workdir": str(build / "run" / corner_name / cell_name),
-                    "cache": str(build / "cache") if use_cache else "",
-                }
-            )
+            task = {
+                "cell": cell_name,
+                "corner": corner_name,
+                "netlist": str(netlists[cell_name]),
+                "workdir": str(build / "run" / corner_name / cell_name),
+                "cache": str(build / "cache") if use_cache else "",
+            }
+            view = kit_view(cell_name, corner, netlists[cell_name])
+            slow = view.ff is not None
+            for number, spec in enumerate(cell_views.table_arcs(view)):
+                entry = (f"arc {spec.label}", _arc_task, dict(task, arc=number))
+                tasks.insert(0, entry) if slow else tasks.append(entry)
+            tasks.append(("capacitance", _capacitance_task, task))
+            if slow:
+                tasks.insert(0, ("constraints", _constraint_task, task))
     jobs = jobs or os.cpu_count() or 1
-    log(f"characterising {len(tasks)} cell corners on {min(jobs, len(tasks))} workers")
+    log(f"characterising {len(cell_names)} cells at {len(corner_names)} corners in {len(tasks)} tasks on {min(jobs, len(tasks))} workers")
+    if not tasks:
+        raise RunError("there is nothing to characterise")
 
-    results = []
+    parts = []
     failures = []
     context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context, max_tasks_per_child=1) as pool:
-        futures = {pool.submit(_cell_task, task): task for task in tasks}
+    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context, max_tasks_per_child=1, initializer=_die_with_parent) as pool:
+        futures = {pool.submit(function, task): (kind, task) for kind, function, task in tasks}
         for future in as_completed(futures):
-            task = futures[future]
+            kind, task = futures[future]
             try:
-                result = future.result()
+                part = future.result()
             except Exception as error:
-                failures.append(f"{task['corner']} {task['cell']}: {error}")
-                log(f"FAILED {task['corner']} {task['cell']}: {error}")
+                failures.append(f"{task['corner']} {task['cell']} {kind}: {error}")
+                log(f"FAILED {task['corner']} {task['cell']} {kind}: {error}")
                 continue
-            out = build / "char" / task["corner"] / f"{task['cell']}.json"
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps(result, indent=1))
-            results.append(result)
-            log(f"{len(results) + len(failures)} of {len(tasks)} done, {time.monotonic() - started:.0f} s")
+            parts.append(part)
+            log(f"{len(parts) + len(failures)} of {len(tasks)} tasks done, {time.monotonic() - started:.0f} s")
     if failures:
         raise RunError("characterisation failed:\n" + "\n".join(failures))
+
+    results = _merge(parts)
+    for result in results:
+        out = build / "char" / result["corner"] / f"{result['cell']}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(result, indent=1))
     return results

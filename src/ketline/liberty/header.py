@@ -27,6 +27,8 @@ NUMBER_FIELDS = (
 REQUIRED_FIELDS = UNIT_FIELDS + NUMBER_FIELDS + ("capacitive_load_unit",)
 OPTIONAL_FIELDS = ("technology",)
 GROUND_NAMES = ("VGND", "VNB", "VSS")
+FF_FIELDS = ("clocked_on", "next_state", "clear", "preset")
+UNHANDLED_STATE_GROUPS = ("latch", "statetable", "ff_bank", "latch_bank")
 VOLTAGE_TOLERANCE = 0.005
 
 
@@ -105,12 +107,58 @@ def _text(group, name):
     return str(value)
 
 
+def _flag(group, name):
+    value = group.attribute(name)
+    if value is None:
+        return None
+    if value in ("true", "false"):
+        return value == "true"
+    raise LibertyError(f"{group.where()}: {name} of {group.kind} {group.name} must be true or false, found {value!r}")
+
+
+def _ff(cell, cell_name):
+    for kind in UNHANDLED_STATE_GROUPS:
+        for group in cell.subgroups(kind):
+            raise LibertyError(f"{group.where()}: cell {cell_name} has a {kind} group, which ketline does not handle")
+    groups = cell.subgroups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{groups[1].where()}: cell {cell_name} has {len(groups)} ff groups; ketline handles one")
+    group = groups[0]
+    where = group.where()
+
+    if len(group.args) != 2 or not all(isinstance(arg, str) and arg for arg in group.args):
+        raise LibertyError(f"{where}: ff of {cell_name} must name two states, found {group.args!r}")
+
+    # Refuse what the ff dict cannot carry, such as clear_preset_var1, rather than drop it
+    names = [statement.name for statement in group.statements]
+    unknown = [name for name in names if name not in FF_FIELDS]
+    if unknown or group.groups:
+        found = ", ".join(unknown + [f"a {sub.kind} group" for sub in group.groups])
+        raise LibertyError(f"{where}: ff of {cell_name} has {found}, which ketline does not handle")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LibertyError(f"{where}: ff of {cell_name} gives {', '.join(repeated)} more than once")
+
+    ff = {"names": tuple(str(arg) for arg in group.args)}
+    for name in FF_FIELDS:
+        text = _text(group, name)
+        if text is not None:
+            ff[name] = text
+    missing = [name for name in ("clocked_on", "next_state") if name not in ff]
+    if missing:
+        raise LibertyError(f"{where}: ff of {cell_name} has no {', '.join(missing)}")
+    return ff
+
+
 def kit_cell(path, cell_name):
     """The kit's definition of a cell without any of its numbers except the area."""
     cell = read_cell(path, cell_name)
     area = cell.attribute("area")
     if not isinstance(area, float) or not math.isfinite(area) or area < 0:
         raise LibertyError(f"{cell.where()}: cell {cell_name} has no usable area: {area!r}")
+    ff = _ff(cell, cell_name)
 
     # Take the supply pins
     pg_pins = []
@@ -135,11 +183,12 @@ def kit_cell(path, cell_name):
                 related_power_pin=_text(group, "related_power_pin"),
                 related_ground_pin=_text(group, "related_ground_pin"),
                 three_state=_text(group, "three_state"),
+                clock=_flag(group, "clock"),
             )
         )
     if not pins:
         raise LibertyError(f"{cell.where()}: cell {cell_name} has no pin groups")
-    return model.Cell(cell_name, area, pg_pins=pg_pins, pins=pins)
+    return model.Cell(cell_name, area, pg_pins=pg_pins, pins=pins, ff=ff)
 
 
 def _copied(name):

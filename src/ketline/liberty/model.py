@@ -4,9 +4,11 @@ from dataclasses import dataclass, field
 
 @dataclass
 class Table:
-    index_1: list  # input_net_transition, ns
-    index_2: list  # total_output_net_capacitance, pF
-    values: list  # values[i][j] at index_1[i], index_2[j], ns
+    # Delay tables: input_net_transition (ns) by total_output_net_capacitance (pF).
+    # Constraint tables: related_pin_transition (ns) by constrained_pin_transition (ns).
+    index_1: list
+    index_2: list  # None or [] for a one-dimensional table
+    values: list  # values[i][j] at index_1[i], index_2[j], ns; a flat list for one dimension
 
 
 @dataclass
@@ -21,6 +23,16 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    related_pin: str
+    # setup_rising, hold_rising, recovery_rising, removal_rising, setup_falling, hold_falling, min_pulse_width
+    timing_type: str
+    # rise_constraint, fall_constraint; one-dimensional for min_pulse_width
+    tables: dict = field(default_factory=dict)
+    related_output_pin: str = None
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -31,7 +43,9 @@ class Pin:
     related_power_pin: str = None
     related_ground_pin: str = None
     three_state: str = None
+    clock: bool = None
     arcs: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -47,6 +61,8 @@ class Cell:
     area: float
     pg_pins: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    # A flip-flop's state: {"names": (IQ, IQ_N), "clocked_on": ..., "next_state": ..., "clear": ..., "preset": ...}
+    ff: dict = None
 
 
 @dataclass

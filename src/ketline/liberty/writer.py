@@ -10,7 +10,30 @@ from ketline.liberty.parse import LibertyError, Word
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TRANSITION_KINDS = ("rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable", "rising_edge", "falling_edge")
+TIMING_TYPES = (
+    "combinational",
+    "three_state_enable",
+    "three_state_disable",
+    "rising_edge",
+    "falling_edge",
+    "clear",
+    "preset",
+)
+
+# A clear drives its output only low and a preset only high
+ONE_EDGE_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+
+CONSTRAINT_TYPES = (
+    "setup_rising",
+    "hold_rising",
+    "recovery_rising",
+    "removal_rising",
+    "setup_falling",
+    "hold_falling",
+    "min_pulse_width",
+)
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+FF_FIELDS = ("clocked_on", "next_state", "clear", "preset")
 DIRECTIONS = ("input", "output", "inout", "internal")
 PG_TYPES = (
     "primary_power",
@@ -88,11 +111,19 @@ def _inputs(directions):
     return {name for name, direction in directions.items() if direction in ("input", "inout")}
 
 
+def _outputs(directions):
+    return {name for name, direction in directions.items() if direction in ("output", "inout")}
+
+
 def _check_expression(text, pins, where, what):
-    # Refuse names that are not pins: OpenSTA warns about them, and about the state names of flops
+    # Refuse names that are not pins: OpenSTA warns about them, and about flop state names outside an ff group
     unknown = sorted({name for name in _OPERAND.findall(text) if name not in pins})
     if unknown:
         _fail(where, f"{what} {text!r} names {', '.join(unknown)}, which are not input pins of the cell")
+
+
+def _template(family, shape):
+    return f"{family}_template_{'x'.join(str(size) for size in shape)}"
 
 
 # Validation and layout
@@ -188,12 +219,16 @@ class _Writer:
         self.attribute(1, "default_operating_conditions", name)
 
     def template_groups(self):
-        for (rows, columns), name in sorted(self.templates.items()):
+        variables = {
+            "delay": ("input_net_transition", "total_output_net_capacitance"),
+            "constraint": ("related_pin_transition", "constrained_pin_transition"),
+        }
+        for (family, shape), name in sorted(self.templates.items()):
             self.emit(1, f'lu_table_template ("{name}") {{')
-            self.attribute(2, "variable_1", "input_net_transition")
-            self.attribute(2, "variable_2", "total_output_net_capacitance")
-            self.emit(2, f'index_1("{", ".join(str(i + 1) for i in range(rows))}");')
-            self.emit(2, f'index_2("{", ".join(str(i + 1) for i in range(columns))}");')
+            for position in range(len(shape)):
+                self.attribute(2, f"variable_{position + 1}", variables[family][position])
+            for position, size in enumerate(shape):
+                self.emit(2, f'index_{position + 1}("{", ".join(str(i + 1) for i in range(size))}");')
             self.emit(1, "}")
 
     def cell(self, cell, voltage_names):
@@ -228,18 +263,63 @@ class _Writer:
             if pin.direction not in DIRECTIONS:
                 _fail(f"{where} pin {pin.name}", f"unknown direction {pin.direction!r}")
             directions[pin.name] = pin.direction
+        states = self.ff(cell.ff, where, directions, pg_names)
         for pin in cell.pins:
-            self.pin(pin, where, directions, pg_names)
+            self.pin(pin, where, directions, pg_names, cell.ff, states)
         self.emit(1, "}")
 
-    def pin(self, pin, cell_where, directions, pg_names):
+    def ff(self, ff, cell_where, directions, pg_names):
+        if ff is None:
+            return set()
+        where = f"{cell_where} ff"
+        if not isinstance(ff, dict):
+            _fail(where, f"ff must be a dict, found {ff!r}")
+        unknown = sorted(set(ff) - {"names", *FF_FIELDS})
+        if unknown:
+            _fail(where, f"unknown ff fields {unknown}")
+
+        # Check the state names
+        names = ff.get("names")
+        if not isinstance(names, (tuple, list)) or len(names) != 2:
+            _fail(where, f"names must be two state names, found {names!r}")
+        for name in names:
+            if not isinstance(name, str) or not _NAME.match(name):
+                _fail(where, f"state name {name!r} is not a Liberty identifier")
+            if name in directions or name in pg_names:
+                _fail(where, f"state name {name} is also a pin of the cell")
+        if names[0] == names[1]:
+            _fail(where, f"the two state names are both {names[0]}")
+
+        # Check the expressions; only next_state may read the state back
+        inputs = _inputs(directions)
+        for key in ("clocked_on", "next_state"):
+            if ff.get(key) is None:
+                _fail(where, f"ff has no {key}")
+        self.emit(2, f'ff ("{names[0]}", "{names[1]}") {{')
+        for key in FF_FIELDS:
+            text = ff.get(key)
+            if text is None:
+                continue
+            allowed = inputs | set(names) if key == "next_state" else inputs
+            self.attribute(3, key, _quoted(text, where, key))
+            _check_expression(text, allowed, where, key)
+        self.emit(2, "}")
+        return set(names)
+
+    def pin(self, pin, cell_where, directions, pg_names, ff, states):
         where = f"{cell_where} pin {pin.name}"
         self.emit(2, f"pin ({_quoted(pin.name, where, 'pin name')}) {{")
         self.attribute(3, "direction", _quoted(pin.direction, where, "direction"))
         inputs = _inputs(directions)
+        if pin.clock is not None:
+            if not isinstance(pin.clock, bool):
+                _fail(where, f"clock must be True, False or None, found {pin.clock!r}")
+            if pin.direction not in ("input", "inout"):
+                _fail(where, "clock on a pin that is not an input")
+            self.attribute(3, "clock", "true" if pin.clock else "false")
         if pin.function is not None:
             self.attribute(3, "function", _quoted(pin.function, where, "function"))
-            _check_expression(pin.function, inputs, where, "function")
+            _check_expression(pin.function, inputs | states, where, "function")
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             value = getattr(pin, name)
             if value is None:
@@ -263,10 +343,14 @@ class _Writer:
         if pin.arcs and pin.direction not in ("output", "inout"):
             _fail(where, f"timing arcs on a pin of direction {pin.direction}")
         for arc in pin.arcs:
-            self.arc(arc, where, directions)
+            self.arc(arc, where, directions, ff)
+        if pin.constraints and pin.direction not in ("input", "inout"):
+            _fail(where, f"constraints on a pin of direction {pin.direction}")
+        for constraint in pin.constraints:
+            self.constraint(constraint, pin.name, where, directions)
         self.emit(2, "}")
 
-    def arc(self, arc, pin_where, directions):
+    def arc(self, arc, pin_where, directions, ff):
         where = f"{pin_where} arc from {arc.related_pin}"
         if arc.related_pin not in _inputs(directions):
             _fail(where, f"related_pin {arc.related_pin!r} is not an input pin of the cell")
@@ -277,12 +361,25 @@ class _Writer:
         unknown = sorted(set(arc.tables) - set(TABLE_KINDS))
         if unknown:
             _fail(where, f"unknown tables {unknown}")
-        missing = [kind for kind in ("cell_rise", "cell_fall") if kind not in arc.tables]
-        if missing:
-            _fail(where, f"the cell_rise/cell_fall pair is incomplete: no {', '.join(missing)}")
 
-        # OpenSTA warns about a delay table that has no transition table beside it
-        missing = [kind for kind in TRANSITION_KINDS if kind not in arc.tables]
+        # Check the delay tables that the timing type calls for
+        if arc.timing_type in ONE_EDGE_TABLES:
+            delay, transition = ONE_EDGE_TABLES[arc.timing_type]
+            extra = [kind for kind in TABLE_KINDS if kind in arc.tables and kind not in (delay, transition)]
+            if extra:
+                _fail(where, f"a {arc.timing_type} arc carries only {delay} and {transition}, not {', '.join(extra)}")
+            if delay not in arc.tables:
+                _fail(where, f"a {arc.timing_type} arc needs {delay}")
+            if not ff or not ff.get(arc.timing_type):
+                _fail(where, f"a {arc.timing_type} arc needs an ff group with a {arc.timing_type} expression")
+        else:
+            missing = [kind for kind in ("cell_rise", "cell_fall") if kind not in arc.tables]
+            if missing:
+                _fail(where, f"the cell_rise/cell_fall pair is incomplete: no {', '.join(missing)}")
+
+        # OpenSTA warns about a delay table that has no transition table beside it, three_state_disable too
+        beside = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+        missing = [beside[kind] for kind in beside if kind in arc.tables and beside[kind] not in arc.tables]
         if missing:
             _fail(where, f"no {', '.join(missing)} beside the delay tables")
 
@@ -297,10 +394,52 @@ class _Writer:
             self.attribute(4, "sdf_cond", _quoted(arc.sdf_cond, where, "sdf_cond"))
         for kind in TABLE_KINDS:
             if kind in arc.tables:
-                self.table(kind, arc.tables[kind], f"{where} {kind}")
+                where_table = f"{where} {kind}"
+                self.table(kind, where_table, "delay", self.grid(arc.tables[kind], where_table))
         self.emit(3, "}")
 
-    def table(self, kind, table, where):
+    def constraint(self, constraint, pin_name, pin_where, directions):
+        timing_type = constraint.timing_type
+        where = f"{pin_where} {timing_type} from {constraint.related_pin}"
+        if timing_type not in CONSTRAINT_TYPES:
+            _fail(where, f"timing_type {timing_type!r} is not a constraint this writer handles")
+        if constraint.related_pin not in _inputs(directions):
+            _fail(where, f"related_pin {constraint.related_pin!r} is not an input pin of the cell")
+
+        # Relate a pulse width to its own pin, as the kit does, and any other check to another pin
+        if timing_type == "min_pulse_width" and constraint.related_pin != pin_name:
+            _fail(where, f"a min_pulse_width must relate to its own pin {pin_name}, not {constraint.related_pin}")
+        if timing_type != "min_pulse_width" and constraint.related_pin == pin_name:
+            _fail(where, f"a {timing_type} check relates {pin_name} to itself")
+        output = constraint.related_output_pin
+        if output is not None and output not in _outputs(directions):
+            _fail(where, f"related_output_pin {output!r} is not an output pin of the cell")
+
+        unknown = sorted(set(constraint.tables) - set(CONSTRAINT_KINDS))
+        if unknown:
+            _fail(where, f"unknown constraint tables {unknown}")
+        if not constraint.tables:
+            _fail(where, "no rise_constraint or fall_constraint table")
+
+        self.emit(3, "timing () {")
+        self.attribute(4, "related_pin", _quoted(constraint.related_pin, where, "related_pin"))
+        if output is not None:
+            self.attribute(4, "related_output_pin", _quoted(output, where, "related_output_pin"))
+        self.attribute(4, "timing_type", _quoted(timing_type, where, "timing_type"))
+        for kind in CONSTRAINT_KINDS:
+            if kind not in constraint.tables:
+                continue
+            table = constraint.tables[kind]
+            where_table = f"{where} {kind}"
+            if timing_type == "min_pulse_width":
+                layout = self.line(table, where_table)
+            else:
+                layout = self.grid(table, where_table)
+            self.table(kind, where_table, "constraint", layout)
+        self.emit(3, "}")
+
+    def grid(self, table, where):
+        """Check a two-dimensional table and give (indexes, rows)."""
         index_1 = self.index(table.index_1, where, "index_1")
         index_2 = self.index(table.index_2, where, "index_2")
         try:
@@ -311,14 +450,36 @@ class _Writer:
             found = f"{len(rows)} rows of {sorted({len(row) for row in rows})}"
             _fail(where, f"values shape does not match the {len(index_1)}x{len(index_2)} indexes: {found}")
         values = [[_finite(value, where, "a value") for value in row] for row in rows]
+        return (index_1, index_2), values
+
+    def line(self, table, where):
+        """Check a one-dimensional table and give (indexes, [row])."""
+        index_1 = self.index(table.index_1, where, "index_1")
+        if table.index_2 is not None and (not isinstance(table.index_2, (list, tuple)) or table.index_2):
+            _fail(where, f"a one-dimensional table has no index_2, found {table.index_2!r}")
+        try:
+            values = list(table.values)
+        except TypeError:
+            _fail(where, "values must be a flat list of numbers")
+        if any(isinstance(value, (list, tuple)) for value in values):
+            _fail(where, "values of a one-dimensional table must be a flat list, found rows")
+        if len(values) != len(index_1):
+            _fail(where, f"values shape does not match the {len(index_1)} points of index_1: {len(values)} values")
+        values = [_finite(value, where, "a value") for value in values]
+        return (index_1,), [values]
+
+    def table(self, kind, where, family, layout):
+        indexes, values = layout
         if kind in TRANSITION_KINDS and any(value < 0 for row in values for value in row):
             _fail(where, "negative transition")
+        if family == "constraint" and len(indexes) == 1 and any(value <= 0 for value in values[0]):
+            _fail(where, f"a pulse width must be positive, found {min(values[0])}")
 
-        shape = (len(index_1), len(index_2))
-        name = self.templates.setdefault(shape, f"delay_template_{shape[0]}x{shape[1]}")
+        shape = tuple(len(index) for index in indexes)
+        name = self.templates.setdefault((family, shape), _template(family, shape))
         self.emit(4, f'{kind} ("{name}") {{')
-        self.emit(5, f'index_1("{", ".join(_number(value) for value in index_1)}");')
-        self.emit(5, f'index_2("{", ".join(_number(value) for value in index_2)}");')
+        for position, index in enumerate(indexes):
+            self.emit(5, f'index_{position + 1}("{", ".join(_number(value) for value in index)}");')
         text = [f'"{", ".join(_number(value) for value in row)}"' for row in values]
         self.emit(5, "values(" + (", \\\n" + _INDENT * 6).join(text) + ");")
         self.emit(4, "}")

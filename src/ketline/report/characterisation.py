@@ -7,6 +7,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
+def _flat(values):
+    for value in values:
+        if isinstance(value, list):
+            yield from value
+        else:
+            yield value
+
+
 def write(results, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -28,7 +36,7 @@ def write(results, folder):
             worst = max(entry["worst"].items(), key=lambda item: item[1][0], default=None)
             shown = f"{worst[1][0]:.2f} ({worst[0]})" if worst else "none simulated"
             lines.append(
-                f"| {result['corner']} | {result['cell']} | {entry['related']}->{entry['output']} | "
+                f"| {result['corner']} | {result['cell']} | {entry['related']}->{entry['output']} {entry['timing_type']} | "
                 f"{len(entry['index_1'])}x{len(entry['index_2'])} | {entry['rounds']} | {entry['transients']} | "
                 f"{shown} | {capacitance} | {result['seconds']:.0f} |"
             )
@@ -42,13 +50,35 @@ def write(results, folder):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda item: (item["corner"], item["cell"])):
-        for entry in result.get("timing", []):
+        for arc in result["arcs"]:
+            entry = arc["timing"]
             ratio = entry["wall_seconds"] / entry["transient_seconds"] if entry["transient_seconds"] else float("nan")
             lines.append(
-                f"| {result['corner']} | {result['cell']} | {entry['arc']} | {entry['simulated']} | "
+                f"| {result['corner']} | {result['cell']} | {arc['related']}->{arc['output']} {arc['timing_type']} | {entry['simulated']} | "
                 f"{entry['wall_seconds']:.1f} | {entry['load_seconds']:.1f} | {entry['transient_seconds']:.1f} | {ratio:.2f} | "
                 f"{entry.get('peak_point_share', 0):.0%} |"
             )
+
+    # Constraint tables, in ps
+    rows = [
+        f"| {result['corner']} | {result['cell']} | {table['timing_type']} | {table['constrained']} from {table['related']} | {table['table']} | "
+        + ", ".join(f"{value * 1000:.0f}" for value in _flat(table["values"]))
+        + f" | {table['transients']} |"
+        for result in sorted(results, key=lambda item: (item["corner"], item["cell"]))
+        for table in result.get("constraints", [])
+    ]
+    if rows:
+        lines += ["", "| corner | cell | type | pin | table | values (ps), rows of the related slew | transients |", "|---|---|---|---|---|---|---|"] + rows
+
+    # Side states of arcs that have more than one
+    rows = []
+    for result in sorted(results, key=lambda item: (item["corner"], item["cell"])):
+        for arc in result["arcs"]:
+            for row in arc.get("side_states", []):
+                if row["vs_slowest_pct"] != 0:
+                    rows.append(f"| {result['corner']} | {result['cell']} | {arc['related']}->{arc['output']} | {row['side']} | {row['table']} | {row['vs_slowest_pct']:+.1f} |")
+    if rows:
+        lines += ["", "Side states against the slowest one, at one point of the grid:", "", "| corner | cell | arc | side state | table | against the slowest (%) |", "|---|---|---|---|---|---|"] + rows
 
     # Plot the worst share of the bound for each corner
     if ratios:

@@ -4,6 +4,9 @@ import json
 import os
 from pathlib import Path
 
+# A measurement is its code as much as its fields, so a change to the code misses the cache
+MEASURE_CODE = hashlib.sha256((Path(__file__).parent / "measure.py").read_bytes()).hexdigest()
+
 
 def point_key(deck_text, includes, commands, measures, init_text, version):
     """SHA-256 over everything that decides a point's result."""
@@ -12,6 +15,7 @@ def point_key(deck_text, includes, commands, measures, init_text, version):
         "includes": sorted(includes.items()),
         "commands": list(commands),
         "measures": [repr(measure) for measure in measures],
+        "measure_code": MEASURE_CODE,
         "init": init_text,
         "ngspice": version,
     }

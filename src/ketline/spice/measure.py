@@ -34,6 +34,19 @@ def crossing(time, wave, level, edge, start=None, stop=None):
     return None
 
 
+def last_crossing(time, wave, level, edge, start=None, stop=None):
+    """Last time in [start, stop] at which `wave` crosses `level` going `edge`, or None."""
+    found = None
+    at = start
+    while True:
+        hit = crossing(time, wave, level, edge, at, stop)
+        if hit is None:
+            return found
+        found = hit
+        # Step just past the crossing to look for a later one
+        at = np.nextafter(hit, np.inf)
+
+
 def integral(time, wave, start, stop):
     """Trapezoidal integral of `wave` over [start, stop], with the ends interpolated."""
     time = np.asarray(time, dtype=float)
@@ -63,11 +76,15 @@ class Delay:
     stop: float
     trigger_level: float = 0.5
     target_level: float = 0.5
+    # A search expects some points to fail: there a missing target crossing gives NaN
+    required: bool = True
 
     def evaluate(self, vectors):
         time = vectors["time"]
         t_in = crossing(time, vectors[self.trigger], self.trigger_level * self.swing, self.trigger_edge, self.start, self.stop)
         t_out = crossing(time, vectors[self.target], self.target_level * self.swing, self.target_edge, self.start, self.stop)
+        if t_out is None and t_in is not None and not self.required:
+            return float("nan")
         if t_in is None:
             raise MeasureError(f"{self.name}: {self.trigger} never crosses {self.trigger_level:.0%} ({self.trigger_edge}) in its window")
         if t_out is None:
@@ -132,6 +149,65 @@ class Charge:
 
     def evaluate(self, vectors):
         return integral(vectors["time"], vectors[self.current], self.start, self.stop)
+
+
+@dataclass(frozen=True)
+class TurnOff:
+    """How long a driver's current takes to die once its control pin switches.
+
+    The current is read at `before`, when the driver is on and settled. `part` "delay" runs from
+    the trigger's threshold to the current falling to `low` of that value, and "transition" from
+    `high` of it to `low` of it. Each is the last such crossing in the window, after which the
+    driver stays off: a current that dips and recovers as the gate couples back is not yet off.
+    """
+
+    name: str
+    trigger: str
+    trigger_edge: str
+    current: str
+    swing: float
+    before: float
+    start: float
+    stop: float
+    part: str = "delay"
+    low: float = 0.1
+    high: float = 0.9
+
+    def evaluate(self, vectors):
+        time = vectors["time"]
+        wave = np.asarray(vectors[self.current], dtype=float)
+        on = float(np.interp(self.before, time, wave))
+        if on == 0:
+            raise MeasureError(f"{self.name}: {self.current} carries no current at {self.before:.6g} s")
+        # Work on the current's size in the direction it flowed while on
+        size = wave / on
+        t_low = last_crossing(time, size, self.low, "fall", self.start, self.stop)
+        if t_low is None:
+            raise MeasureError(f"{self.name}: {self.current} never falls to {self.low:.0%} of its on value in its window")
+        if self.part == "delay":
+            t_in = crossing(time, vectors[self.trigger], 0.5 * self.swing, self.trigger_edge, self.start, self.stop)
+            if t_in is None:
+                raise MeasureError(f"{self.name}: {self.trigger} never crosses 50% ({self.trigger_edge}) in its window")
+            return t_low - t_in
+        t_high = last_crossing(time, size, self.high, "fall", self.start, t_low)
+        if t_high is None:
+            raise MeasureError(f"{self.name}: {self.current} never falls to {self.high:.0%} of its on value in its window")
+        return t_low - t_high
+
+
+@dataclass(frozen=True)
+class Sample:
+    """The value of a vector at one time, interpolated between time points."""
+
+    name: str
+    vector: str
+    at: float
+
+    def evaluate(self, vectors):
+        time = vectors["time"]
+        if not time[0] <= self.at <= time[-1]:
+            raise MeasureError(f"{self.name}: {self.at:.6g} s lies outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+        return float(np.interp(self.at, time, vectors[self.vector]))
 
 
 @dataclass(frozen=True)

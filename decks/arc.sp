@@ -1,4 +1,4 @@
-* combinational arc bench: ${cell} from ${related} at ${corner}
+* arc bench: ${cell} ${arc} at ${corner}
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
@@ -11,12 +11,13 @@ vvnb vnb 0 0
 vhigh high 0 ${vdd}
 vlow low 0 0
 
-* related pin ramp, one copy of the cell a load index
-vdrv drv 0 pwl(0 0 1 0)
+* driven pins, set point by point with alter
+${sources}
+
+* one copy of the cell a load index
 ${copies}
 
 * drive strength: the output held at half supply
-vhold hold 0 0
 vforce forced 0 ${half}
 ${driver}
 

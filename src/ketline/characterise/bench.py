@@ -1,0 +1,27 @@
+# Bench decks
+from ..spice.deck import render
+from ..spice.session import Session
+
+
+class Bench:
+    """A deck template filled for one cell at one corner, and the session that runs it."""
+
+    def open_deck(self, template, cell, corner, models, workdir, cache, values, context):
+        common = {
+            "cell": cell.name,
+            "corner": corner.name,
+            "models": models,
+            "process": corner.process,
+            "netlist": cell.netlist.resolve(),
+            "temp": corner.temp,
+            "vdd": corner.vdd,
+        }
+        deck = render(template, {**common, **values}, {"cell": cell.name, **context, "corner": corner.name})
+        self.session = Session(deck, workdir, cache)
+
+    def __enter__(self):
+        self.session.open()
+        return self
+
+    def __exit__(self, *exc):
+        self.session.close()

@@ -1,0 +1,139 @@
+# Constraint search tests
+import pytest
+
+from ketline.characterise import constraints
+from ketline.characterise.constraints import ConstraintBench, ConstraintError, FlopPins, searches
+
+PINS = FlopPins("CLK", "D", "RESET_B", 0, "Q")
+SETUP = searches(PINS)[0]
+PULSE = [search for search in searches(PINS) if search.kind == "pulse"][0]
+
+
+class FakeBench(ConstraintBench):
+    """Passes every offset at or above a made-up boundary, in ns, without simulating."""
+
+    def __init__(self, boundary, holes=()):
+        self.boundary = boundary
+        self.holes = holes
+        self.transients = 0
+        self.cell = type("Cell", (), {"name": "test_flop"})()
+        self.tried = []
+
+    def trial(self, search, offsets, related_slew, constrained_slew):
+        self.transients += 1
+        self.tried.append(list(offsets))
+        passes = [offset >= self.boundary or any(low <= offset <= high for low, high in self.holes) for offset in offsets]
+        return passes, 0.3
+
+
+def resolution(span, rounds):
+    # The first round spreads the copies over the span with its ends, later ones inside an interval
+    step = span / (constraints.COPIES - 1)
+    for _ in range(rounds - 1):
+        step /= constraints.COPIES + 1
+    return step
+
+
+@pytest.mark.parametrize("boundary", [-0.4321, 0.0123, 0.7777])
+def test_the_search_lands_just_above_the_boundary(boundary):
+    bench = FakeBench(boundary)
+    value, notes = bench.search(SETUP, 0.01, 0.01)
+    step = resolution(constraints.SPAN[1] - constraints.SPAN[0], constraints.ROUNDS)
+    # The value works and one step below it fails: just past the limit on both sides
+    assert boundary <= value < boundary + step * 1.0001
+    assert value - step < boundary
+    assert bench.transients == constraints.ROUNDS and not notes
+
+
+def test_a_neighbour_narrows_the_span_and_a_far_one_falls_back():
+    near = FakeBench(0.2)
+    value, _ = near.search(SETUP, 0.01, 0.01, near=0.21)
+    assert near.transients == constraints.NEAR_ROUNDS and 0.2 <= value < 0.2 + 0.01
+    # A neighbour whose span misses the boundary, below and above it, costs the narrow round and then a full search
+    for guess in (0.6, -0.3):
+        far = FakeBench(0.2)
+        value, _ = far.search(SETUP, 0.01, 0.01, near=guess)
+        assert far.transients == 1 + constraints.ROUNDS and 0.2 <= value < 0.21
+
+
+class ShiftingBench(FakeBench):
+    """A boundary that moves by a fraction of a step after the first round, as time steps do in ngspice."""
+
+    def trial(self, search, offsets, related_slew, constrained_slew):
+        if self.transients == 1:
+            self.boundary += 0.0005
+        return super().trial(search, offsets, related_slew, constrained_slew)
+
+
+def test_a_boundary_that_moves_between_rounds_still_gives_a_working_offset():
+    bench = ShiftingBench(0.3001)
+    value, _ = bench.search(SETUP, 0.01, 0.01)
+    assert 0.3006 <= value < 0.3006 + resolution(constraints.SPAN[1] - constraints.SPAN[0], constraints.ROUNDS) * 1.0001
+
+
+def test_no_working_offset_fails():
+    with pytest.raises(ConstraintError, match="no offset up to"):
+        FakeBench(5.0).search(SETUP, 0.01, 0.01)
+
+
+def test_every_offset_working_fails():
+    with pytest.raises(ConstraintError, match="holds no failing point"):
+        FakeBench(-5.0).search(SETUP, 0.01, 0.01)
+
+
+def test_a_pass_below_a_failing_offset_is_noted():
+    bench = FakeBench(0.5, holes=[(-1.05, -0.95)])
+    value, notes = bench.search(SETUP, 0.01, 0.01)
+    assert 0.5 <= value < 0.51
+    assert notes and "not between" in notes[0]
+
+
+def test_pulse_widths_start_above_zero():
+    bench = FakeBench(0.3)
+    bench.search(PULSE, 0.01, 0.01)
+    assert min(min(offsets) for offsets in bench.tried) >= constraints.PULSE_SPAN[0] > 0
+
+
+def test_pulse_waveform_keeps_its_width_when_narrower_than_its_ramp():
+    vdd = 1.8
+    wave = constraints._Wave(0, vdd)
+    wave.pulse(2e-9, 0.2e-9, 1.5)
+    (t0, v0), (t1, v1), (t2, v2) = wave.points[1:]
+    # Half swing is crossed at 2.0 ns going up and at 2.2 ns coming down
+    up = t0 + (t1 - t0) * (0.9 - v0) / (v1 - v0)
+    down = t1 + (t2 - t1) * (v1 - 0.9) / (v1 - v2)
+    assert up == pytest.approx(2e-9) and down == pytest.approx(2.2e-9)
+    assert 0.9 < v1 < vdd
+
+
+@pytest.mark.parametrize("search", searches(PINS), ids=lambda search: f"{search.kind}-{search.table}-{search.constrained}")
+def test_every_waveform_fits_the_run_at_the_extremes(search):
+    span = constraints.PULSE_SPAN if search.kind == "pulse" else constraints.SPAN
+    reference = constraints.PULSE_REFERENCE if search.kind == "pulse" else constraints.REFERENCE_OFFSET
+    end = constraints.T_END_PULSE if search.kind == "pulse" else constraints.T_END
+    for offset in (*span, reference):
+        for related, constrained in ((0.01, 0.01), (1.5, 1.5), (0.01, 1.5), (1.5, 0.01)):
+            waves = constraints.waveforms(search, PINS, offset, related, constrained, 1.8)
+            for pin, points in waves.items():
+                times = [time for time, _ in points[:-1]]
+                assert times == sorted(times), (pin, offset)
+                assert times[-1] < end - 0.3e-9, (pin, offset, related, constrained)
+
+
+@pytest.mark.parametrize("search", searches(PINS), ids=lambda search: f"{search.kind}-{search.table}-{search.constrained}")
+def test_every_search_lands_just_above_its_boundary(search):
+    span = constraints.PULSE_SPAN if search.kind == "pulse" else constraints.SPAN
+    boundary = span[0] + 0.37 * (span[1] - span[0])
+    bench = FakeBench(boundary)
+    value, _ = bench.search(search, 0.5, 0.01)
+    step = resolution(span[1] - span[0], constraints.ROUNDS)
+    assert boundary <= value < boundary + step * 1.0001
+
+
+def test_the_next_grid_point_is_guessed_from_its_neighbours():
+    assert constraints.predict([], []) is None
+    assert constraints.predict([], [0.1]) == 0.1
+    assert constraints.predict([], [0.1, 0.3]) == pytest.approx(0.5)
+    assert constraints.predict([[0.1, 0.3, 0.6]], []) == 0.1
+    # The row below sits 0.05 lower at its first point, so its second is guessed 0.05 below the one above
+    assert constraints.predict([[0.1, 0.3, 0.6]], [0.05]) == pytest.approx(0.25)

@@ -11,9 +11,9 @@ make run      # set up, characterise the embedded sample and run signoff on it
 make check    # set up, run the tests, characterise the sample afresh and check signoff/pending
 ```
 
-Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells `sky130_fd_sc_hd__buf_8` and `sky130_fd_sc_hd__inv_1` at the corners tt_027, ss_n40, ff_n40 and ss_125. `make full` characterises every corner of the table (`ketline corners` prints it), and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
+Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells of the design and of the mapping test (`sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`) at the corners tt_027, ss_n40, ff_n40 and ss_125. `make full` characterises every corner of the table (`ketline corners` prints it), and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
 
-The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`.
+The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
 
 ## Tools
 

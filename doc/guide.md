@@ -1,0 +1,121 @@
+# ketline user guide
+
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
+
+## Flow
+
+A characterisation run takes each cell at each corner through these steps, one cell corner to a worker process:
+
+1. `signoff extract` writes the cell's netlist with its extracted capacitances (`parasitics = "c"`) to `build/extracted/`.
+2. The kit's hd Liberty of the nearest corner gives the cell's pins, functions, supply pins and area, and the library header. No number of its tables is used.
+3. A copy of the cell whose output is held at half supply gives the drive resistance of each side once the output has settled, and the weaker side sets the load index and every run's length.
+4. Where an arc passes at several side states, each is run at one point and the slowest is kept.
+5. The arc bench runs one transient for each input slew, with one copy of the cell for each load, and measures every edge of every copy.
+6. The grid is refined until the table holds between its points (see below).
+7. The pin capacitance bench measures the charge that each input draws over a full swing.
+8. For a flip-flop, the constraint bench searches each setup, hold, recovery, removal and pulse width.
+9. Each cell is compared with the kit's tables where the kit ships the corner. Cells that miss are left out of the library.
+10. `build/liberty/ketline_hd__{corner}.lib` is written, and `build/report/characterise.md` summarises the run.
+
+Each arc, each cell's capacitances and each flip-flop's constraints are a task of their own, so the workers share them evenly.
+
+## Running
+
+| command | what it does |
+|---|---|
+| `make run` | sets up `.venv`, characterises the embedded sample and runs `signoff run signoff/cells.toml` |
+| `make check` | sets up, runs the tests, characterises the sample and checks `signoff/pending` |
+| `make full` | characterises every corner of the table and the ss_150 option |
+| `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers, `--no-cache` runs every point again |
+| `ketline corners` | prints the corner table |
+| `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
+| `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
+
+Every step prints a progress line with the cell, the corner and the time taken. The corners are:
+
+| corner | process | VCCD (V) | VDDIO (V) | temperature (C) |
+|---|---|---|---|---|
+| tt_n40, tt_027, tt_125 | tt | 1.80 | 3.30 | -40, 27, 125 |
+| ss_n40, ss_027, ss_125 | ss | 1.60 | 3.00 | -40, 27, 125 |
+| ff_n40, ff_027, ff_125 | ff | 1.95 | 3.60 | -40, 27, 125 |
+| ss_150 | ss | 1.60 | 3.00 | 150, beyond the models' range |
+
+The device models are the section of `libs.tech/combined/sky130.lib.spice` named by the process, which is what signoff simulates.
+
+## Decks and sessions
+
+The benches are plain ngspice decks in `decks/`, filled with Python's `string.Template`. A missing placeholder value is an error, never an empty string.
+
+A session loads one bench circuit into one libngspice and runs its points one after another, each point being a list of `alter` commands, an analysis and a set of measurements. A process holds exactly one libngspice, so each worker is a process of its own, with its own run folder under `build/run/` and a `.spiceinit` there that keeps ngspice from reading your own. ngspice runs on one thread (`set num_threads=1`).
+
+Every transient carries TMAX, and every run is bounded by a count of accepted time points, checked while it runs. A run that passes its count is stopped and fails. The bound is four times the run length over TMAX plus 5,000 points, and `build/report/characterise.md` gives the largest share of it that a run used. A run that ngspice aborts, a measurement that finds no crossing in its own window, and an output that has not reached its final rail (within 1 % of the supply) at the end of its window each raise an error that names the deck, its cell, arc and corner, and the point. Nothing is written for such a point, and the run fails.
+
+## Cache
+
+Measured values are cached under `build/cache/`. The key is the SHA-256 of the rendered deck, the point's ordered commands and measurements, its bound, the content of every file the deck reaches through `.include` and `.lib` (following only the named section of a library), the `.spiceinit` text and the ngspice version. A changed point, model file, option or simulator therefore runs again. The circuit of a session is only parsed when a point misses, so a run that hits throughout takes seconds. Delete `build/cache/` or pass `--no-cache` to start afresh.
+
+## Bindings
+
+The binding to `libngspice.so` is InSpice 1.5. InSpice 1.6 cannot be imported on Python 3.11, because its sources use f-string syntax that 3.11 rejects. A ctypes binding with the same interface is the fallback: set `KETLINE_BINDING=ctypes`. Set `NGSPICE_LIBRARY_PATH` if the loader cannot find the library. Both give the same delay on the test bench (`tests/test_spice_session.py`).
+
+## Tables
+
+The input slew index runs from 0.01 to 1.5 ns and the load index from 0.5 fF to the load at which the output slew reaches the library's 1.5 ns limit, computed from the drive resistance, each with 7 points in equal ratios. The input is a straight ramp whose 20 to 80 % time is the index slew, which is the kit's `normalized_driver_waveform`. Delays run from 50 % to 50 %, and slews are 20 to 80 %, as the kit's thresholds say.
+
+Each transient places a rising and then a falling ramp on the related pin. Each edge's window is the ramp plus 1.5 ns plus six times the drive resistance times the largest load, and TMAX is a tenth of the ramp or a hundredth of the window, whichever is larger; ngspice's own step control resolves the edges inside that bound. A phase that measures nothing, such as the clock's falling edge of `rising_edge`, lasts only the ramp plus 1.5 ns.
+
+Between grid points OpenSTA interpolates linearly in both axes, and signoff checks one such point against ngspice to 5 % or 2 ps. The characteriser therefore simulates every midpoint of the grid (geometric means in both axes) and compares it with the table. Where a midpoint misses 60 % of that bound, its interval is split, and the new midpoints are simulated, for up to four rounds. A cell whose table still misses the full bound at a midpoint is left out of the library, and the miss is reported with its measured values.
+
+Input pins get `rise_capacitance` and `fall_capacitance` from the charge they draw over each full swing, divided by the supply, and `capacitance` is their mean. The bench runs at a 0.1 ns slew with 5 fF on the output and the side inputs at the arc's side state, so the output switches. An input with no combinational arc of its own (the flip-flop's pins) is measured with the other inputs low and the clear released. The output of `ebufn_2` is measured the same way with its driver off (TE_B high, A low).
+
+## Arc kinds
+
+| arc | stimulus | tables |
+|---|---|---|
+| combinational | the related pin rises, then falls, at the index slew | cell_rise, cell_fall and both transitions |
+| `rising_edge` (CLK to Q) | the clear is released, then two rising clock edges load a 1 and a 0 | all four |
+| `clear` (RESET_B to Q) | a clock pulse loads a 1 while Q is also pulled to the supply through 100 Ohm, the pull lets go 50 ps before RESET_B falls | cell_fall, fall_transition |
+| `three_state_enable` (TE_B to Z) | Z is held at the other rail through 100 Ohm until 50 ps before TE_B falls | all four |
+| `three_state_disable` (TE_B to Z) | Z is held at half supply by an ideal source, and the delay runs from TE_B's 50 % point to the driver's current falling to 10 % of its on value; the transition is the 90 to 10 % fall of that current | all four, the same for every load |
+
+The disable arc, like the kit's, does not depend on the load, because the output does not move when its driver lets go. cell_rise is the output leaving 0 and cell_fall the output leaving 1, as Liberty names them. signoff does not simulate disable arcs; `tests/test_three_state.py` checks them against a plain ngspice deck with the same definition.
+
+`sky130_fd_sc_hd__a2bb2o_1` gets one arc for each input without `when`, at the side state whose slower edge is slowest. The spread between side states at one point of the grid is in `build/report/characterise.md`. `sky130_fd_sc_hd__conb_1` has its pins and functions and no timing.
+
+## Constraints
+
+Every constraint is measured from the 50 % point of one pin to the 50 % point of the other, with 5 fF on Q, over the slews 0.01, 0.5 and 1.5 ns of both pins. A point works when Q reaches its new level with a CLK to Q (or RESET_B to Q) delay at most 10 % above that of a reference copy whose constrained edge lies 1.6 ns away, and ends within 10 % of the supply of that level.
+
+| table | what is searched |
+|---|---|
+| setup (rise and fall) | the least time by which D leads the rising clock edge and is still loaded |
+| hold (rise and fall) | the least time by which D trails the clock edge and the old level is still loaded |
+| recovery | the least time by which RESET_B's release leads the clock edge and D is still loaded |
+| removal | the least time by which RESET_B's release trails the clock edge and Q stays clear |
+| min_pulse_width, CLK high and low | the narrowest clock pulse after which D is loaded |
+| min_pulse_width, RESET_B low | the narrowest low pulse that clears Q and leaves it clear |
+
+A pulse narrower than its ramp is a triangle that still crosses 50 % at both ends, so its width is kept at every slew. The search runs nine copies in one transient: eight offsets and the reference, whose constrained edge lies 2.5 ns away (a pulse 3.5 ns wide). The first round spreads the eight offsets over -1.5 to 2 ns (0.01 to 3 ns for pulse widths), and the table fails if the span holds no working offset or no failing one. Each later round spreads them strictly inside the interval where the copies changed from failing to working, since a point right on the boundary can change its verdict between transients whose other copies set other time steps. Three rounds give a step of 6.2 ps, and the table takes the working end. A grid point after the first searches 0.2 ns either side of a guess from the points already found (the step along a row, or the row above moved by the step between rows) in two rounds, and falls back to the full search when the answer lies outside. The constraint deck runs at `reltol=1e-3`, since the answer is a step of several ps; `tests/test_constraint_simulation.py` checks one setup time in a plain deck at `reltol=1e-4`.
+
+## Comparison with the kit
+
+Where the kit ships a corner within 2 C and 5 mV (tt_027, ss_n40 and ff_n40), every entry of the kit's delay and slew tables that lies inside the written index is compared with the written table at that point. Each error is divided by the kit's value. A cell whose median error exceeds 10 % is left out of the library and listed in `signoff/pending` with its measured error. A corner whose every cell is left out gets no library, and its `lib` is dropped from `signoff/cells.toml`.
+
+The gap is not in the characterisation: signoff's own ngspice runs agree with the written tables at every corner. It lies between ngspice on the kit's models and the kit's tables, and it differs by device and corner. The inv_1 pull-up is slower in ngspice than in the kit's tables at every kit corner, and buf_8 is about 20 % faster at ss_n40. `ketline kit-gap` shows at one point how the gap moves with RC extraction, with the `libs.tech/ngspice` models and with the schematic netlist; no variant brings both cells within 10 % at ss_n40 and ff_n40. The figures are in `doc/results.md`.
+
+## Sign-off and the pending list
+
+`signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+`signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `cells:liberty:CELL/CORNER/present`, a left-out corner as `cells:liberty:CORNER/present`. `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead. It also fails when a cell that the run left out has no row, and when a library was written that `signoff/cells.toml` does not name.
+
+## Errors
+
+| message | meaning |
+|---|---|
+| `deck comb_arc (...), point slew ... : ... passed its bound of N accepted time points` | the run took more steps than its bound; look for a stalled or oscillating circuit |
+| `... never crosses 50% (rise) in its window` | the output did not switch in the edge's window; the cell's side state or the window is wrong |
+| `... never reaches its final level` | the window was too short for the load, so the table would be measured on an unsettled edge |
+| `... (loading the circuit): ngspice failed` | the deck does not parse; the message quotes ngspice |
+| `the netlist ports ... differ from the kit's pins` | the extracted netlist and the kit's Liberty disagree on the cell's pins |
+| `signoff is not on PATH` | the netlists cannot be extracted, so nothing is characterised |
