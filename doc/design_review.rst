@@ -24,12 +24,12 @@ First review
      - The 5.4 kOhm pull-up needs about 2.7 us at 100 pF, so a 100 ns window never settles, and a long window with a 1 ns step stalled ngspice.
      - high
      - Each run's length follows its load from a DC drive resistance, TMAX is always set, and every run is bounded by a count of accepted time points, so a stall fails with its deck and point named.
-     - Built for the hd benches: the DC drive run and the run length in ``ketline.characterise.combinational``, and the count bound in ``ketline.spice.binding``, tested in ``tests/test_spice_session.py`` (a run one point past its bound fails, one at its bound passes). The weak mode itself is not built yet: ``ketline:pad:weak_mode``.
+     - Built for the hd benches: the DC drive run and the run length in ``ketline.characterise.arcs``, and the count bound in ``ketline.spice.binding``, tested in ``tests/test_spice_session.py`` (a run one point past its bound fails, one at its bound passes). The weak mode itself is not built yet: ``ketline:pad:weak_mode``.
    * - R3 The CI budget did not close
      - Nine corners of 7x7 tables, constraint searches, two pad corners and signoff's pad runs added up to 71 to 129 minutes on 8 cores.
      - high
      - One transient carries a cell copy for each load, the CI sample is fixed, a worker holds one circuit at a time, and the CI time is measured on 2 and 8 cores.
-     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, ``ConstraintBench`` tries eight offsets and a reference in one transient over a fixed three rounds, a2bb2o_1 has no ``when``, each worker process holds one libngspice and one circuit, and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
+     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, ``ConstraintBench`` tries eight offsets and a reference in one transient over a fixed three rounds, each constraint table is a task of its own, a2bb2o_1 has no ``when``, each worker process holds one libngspice and one circuit and serves the tasks of that circuit in turn (``tests/test_pool.py``), and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
    * - R4 Part 3 sampled where the waveform had not settled
      - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
      - high
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-The second review read the plan and simulated nothing. Every case below lies in a part that is not built yet, so no simulation could show it here; each rule is written into the part's pending row.
+The second review read the plan and simulated nothing. Every case lies in a part that is not built yet, so no simulation of this project could show it. Case 1 was settled by the simulations that the plan now records (the pad's layout extracted with its coupling, against the kit's pad tables), and its rule, like each other case's, is written into the part's pending row.
 
 .. list-table::
    :header-rows: 1
@@ -76,27 +76,27 @@ The second review read the plan and simulated nothing. Every case below lies in 
      - Rule
      - Where it stands
    * - 1 Widening the pad's kit bound
-     - The plan's own pad points have a 30 % median against a 25 % bound, and a class bound of up to 50 % would ship a pad about 1.3 ns early at 3.46 pF, while signoff and the path comparer, simulating the same unwired netlist, agree with the table.
+     - The plan's own pad points miss the kit by a 30 % median on the schematic netlist, and a class bound of up to 50 % would ship a pad about 1.3 ns early at 3.46 pF, while signoff and the path comparer, simulating the same unwired netlist, agree with the table.
      - high
-     - The pad keeps the 25 % bound; a miss is fixed at its cause by extracting the pad's wiring and using that netlist for the tables, the path runs and signoff.
-     - ``ketline:pad:kit_bound``
+     - The pad is characterised, simulated on paths and signed off on a netlist extracted from the kit's own layout with its coupling kept, which brought the median delay error to 5 % at tt; its kit median is held to the extracted bound of 10 %, and no bound is widened.
+     - Not built yet: ``ketline:pad:kit_bound``, ``ketline:pad:netlist``
    * - 2 No hot pad corner is signed off
      - CI builds the pad and paths at tt_027 only, so a session that left ss_125 at 27 C would shift table and path together and pass.
      - high
-     - One ss_125 pad arc and path in CI, and ``make full`` running signoff and every gate at all corners before a release.
-     - ``ketline:pad:hot_corner``, ``ketline:release:make_full``
+     - The pad at ss_125 in CI as well, the line-driver benches run inside signoff with its corner header, and ``make full`` running signoff and every gate at all corners before a release.
+     - Not built yet: ``ketline:pad:hot_corner``, ``ketline:release:make_full``, and the fault ``ketline:faults:fit_temperature``
    * - 3 The energy reference holds returned gate charge
      - At 50 Ohm the matched PMOS has about 0.35 pF of gate, which returns about 0.5 pC to VDDIO against 0.2 to 0.4 pC of short-circuit charge.
      - medium-high
      - Integrate the PMOS channel conduction current without its capacitive terms, times VDDIO, and derive the bound, the K_a fit and the hand check from it.
-     - ``ketline:part3:short_circuit_energy``
+     - Not built yet: ``ketline:part3:short_circuit_energy``
    * - 4 A lumped edge escapes the 10 % gate
      - A net with a lumped fall and an unlumped rise is written as a pi and flagged as not gated, so a 20 % fall error passes.
      - medium
      - Write the class and the gated flag for each edge, and gate every edge with tau > 2·T_D whichever load was written.
-     - ``ketline:part4:net_writer``
+     - Not built yet: ``ketline:part4:net_writer``
    * - 5 The lumped crossing cannot meet its bound
      - Charge lost while the input ramps puts the crossing near 1.17·T_D against a 1.05·T_D limit, and an accuracy gate may not stand on the pending list.
      - medium
      - Predict the crossing as (2k-1)·T_D plus the delay from the charge lost in the ramp, from the fitted law, and keep 5 % or 2 ps.
-     - ``ketline:part3:lumped_crossing``
+     - Not built yet: ``ketline:part3:lumped_crossing``

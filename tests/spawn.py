@@ -20,3 +20,20 @@ def in_fresh_process(function, *args, timeout=300):
         raise
     pool.shutdown(wait=True)
     return result
+
+
+# Plain decks for second simulations, at tt_027 with the kit's combined models
+PLAIN_HEADER = """* {title}
+.lib "{models}" tt
+.include "{netlist}"
+.temp 27
+.option method=gear reltol=1e-4
+vvpwr vpwr 0 1.8
+vvgnd vgnd 0 0
+vvpb vpb 0 1.8
+vvnb vnb 0 0
+"""
+
+
+def plain_deck(title, models, netlist, body):
+    return PLAIN_HEADER.format(title=title, models=models, netlist=netlist) + body

@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from spawn import in_fresh_process
+from spawn import in_fresh_process, plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -25,16 +25,7 @@ def setup_time(workdir, path):
     return search.timing_type, search.table, value
 
 
-DECK = """* second simulation of a dfrtp_4 setup time
-.lib "{models}" tt
-.include "{netlist}"
-.temp 27
-.option method=gear reltol=1e-4
-vvpwr vpwr 0 1.8
-vvgnd vgnd 0 0
-vvpb vpb 0 1.8
-vvnb vnb 0 0
-vrb rb 0 pwl(0 0 0.1n 0 0.12n 1.8)
+BODY = """vrb rb 0 pwl(0 0 0.1n 0 0.12n 1.8)
 vclk clk 0 pwl(0 0 {clock} 0 {clock_end} 1.8)
 {flops}
 .tran 1p 6n 0 2p
@@ -65,12 +56,11 @@ def test_setup_time_holds_in_a_plain_deck(tmp_path):
         flops.append(f"c_{name} q_{name} 0 5f")
         measures.append(f".meas tran t_{name} when v(q_{name})=0.9 rise=1")
     values = {
-        "models": kit.model_library(), "netlist": path,
         "clock": f"{clock - ramp / 2:.6f}n", "clock_end": f"{clock + ramp / 2:.6f}n",
         "flops": "\n".join(flops), "measures": "\n".join(measures),
     }
     deck = tmp_path / "second.sp"
-    deck.write_text(DECK.format(**values))
+    deck.write_text(plain_deck("second simulation of a dfrtp_4 setup time", kit.model_library(), path, BODY.format(**values)))
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     print(f"setup time {value * 1000:.1f} ps; checking {MARGIN * 1000:.0f} ps either side in a plain deck")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)

@@ -106,6 +106,44 @@ def test_pulse_waveform_keeps_its_width_when_narrower_than_its_ramp():
     assert 0.9 < v1 < vdd
 
 
+def half_swing_crossings(points, vdd):
+    """Times at which a PWL waveform crosses half supply, in order."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - vdd / 2) * (v1 - vdd / 2) < 0:
+            found.append(t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("level", [0, 1], ids=["high pulse", "low pulse"])
+@pytest.mark.parametrize("width", [0.2e-9, 0.9e-9, 3.0e-9], ids=["triangle", "short", "full"])
+def test_a_pulse_crosses_half_swing_at_both_ends_from_either_level(level, width):
+    vdd = 1.8
+    wave = constraints._Wave(level, vdd)
+    wave.pulse(2e-9, width, 1.5)
+    assert half_swing_crossings(wave.points, vdd) == pytest.approx([2e-9, 2e-9 + width])
+    # The pulse heads for the other rail and never passes it
+    peak = max(value for _, value in wave.points) if level == 0 else min(value for _, value in wave.points)
+    assert 0 <= peak <= vdd and abs(peak - level * vdd) > vdd / 2
+
+
+@pytest.mark.parametrize("clear_level, release", [(0, "rise"), (1, "fall")], ids=["active low", "active high"])
+def test_recovery_and_removal_are_searched_on_the_release_edge(clear_level, release):
+    pins = FlopPins("CLK", "D", "CLR", clear_level, "Q")
+    found = {search.kind: search for search in searches(pins) if search.constrained == "CLR"}
+    assert found["recovery"].edge == release and found["removal"].edge == release
+    # The clear's pulse width is taken on the asserting edge, the other one
+    assert found["pulse"].edge != release
+
+    # In the waveform, the clear moves to its released level at the constrained instant
+    offset = 0.3
+    clear = constraints.waveforms(found["recovery"], pins, offset, 0.01, 0.01, 1.8)["CLR"]
+    event = constraints.T_EVENT - offset * constraints.NS
+    before = [value for time, value in clear if time < event - 0.1e-9][-1]
+    after = [value for time, value in clear if time > event + 0.1e-9][0]
+    assert before == pytest.approx(clear_level * 1.8) and after == pytest.approx((1 - clear_level) * 1.8)
+
+
 @pytest.mark.parametrize("search", searches(PINS), ids=lambda search: f"{search.kind}-{search.table}-{search.constrained}")
 def test_every_waveform_fits_the_run_at_the_extremes(search):
     span = constraints.PULSE_SPAN if search.kind == "pulse" else constraints.SPAN
@@ -137,3 +175,22 @@ def test_the_next_grid_point_is_guessed_from_its_neighbours():
     assert constraints.predict([[0.1, 0.3, 0.6]], []) == 0.1
     # The row below sits 0.05 lower at its first point, so its second is guessed 0.05 below the one above
     assert constraints.predict([[0.1, 0.3, 0.6]], [0.05]) == pytest.approx(0.25)
+
+
+class SweepBench(FakeBench):
+    """Q takes its new level from one offset and meets the delay criterion from a later one."""
+
+    def __init__(self, captured, works):
+        super().__init__(works)
+        self.capture_boundary = captured
+
+    def trial(self, search, offsets, related_slew, constrained_slew):
+        self.captured = [offset >= self.capture_boundary for offset in offsets]
+        return super().trial(search, offsets, related_slew, constrained_slew)
+
+
+def test_the_sweep_finds_both_boundaries_on_its_fine_step():
+    step = (constraints.SWEEP_SPAN[1] - constraints.SWEEP_SPAN[0]) / (constraints.COPIES - 1) / (constraints.COPIES + 1) ** (constraints.SWEEP_ROUNDS - 1)
+    captured, works = SweepBench(0.0267, 0.0450).sweep(SETUP, 0.01, 0.01)
+    assert 0.0267 <= captured < 0.0267 + step * 1.0001 and 0.0450 <= works < 0.0450 + step * 1.0001
+    assert step < 0.3e-3

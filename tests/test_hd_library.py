@@ -23,7 +23,7 @@ def result(cell="sky130_fd_sc_hd__inv_1", output="Y", sense="negative_unate", mi
 
 
 def test_written_library_reads_back(tmp_path):
-    path, library, left_out, comparisons = hd.write(CORNER, [result(), result("sky130_fd_sc_hd__buf_8", "X", "positive_unate")], tmp_path, {})
+    path, library, left_out = hd.write(CORNER, [result(), result("sky130_fd_sc_hd__buf_8", "X", "positive_unate")], tmp_path, {})
     assert not left_out
     parsed = read_library(path)
     cell = parsed.subgroup("cell", "sky130_fd_sc_hd__inv_1")
@@ -49,7 +49,7 @@ def test_opensta_reads_it_without_complaint(tmp_path):
 
 def test_a_cell_whose_table_misses_between_points_is_left_out(tmp_path):
     missed = result(misses=[("cell_rise", 0.0316, 0.00316, 0.110, 0.100)])
-    path, library, left_out, comparisons = hd.write(CORNER, [missed, result("sky130_fd_sc_hd__buf_8", "X", "positive_unate")], tmp_path, {})
+    path, library, left_out = hd.write(CORNER, [missed, result("sky130_fd_sc_hd__buf_8", "X", "positive_unate")], tmp_path, {})
     assert [cell.name for cell in library.cells] == ["sky130_fd_sc_hd__buf_8"]
     (cell, reason), = left_out
     assert cell == "sky130_fd_sc_hd__inv_1" and "+10.0%" in reason
@@ -59,7 +59,7 @@ def test_no_library_is_written_when_every_cell_is_out(tmp_path):
     stale = tmp_path / "ketline_hd__tt_027.lib"
     stale.write_text("stale")
     missed = result(misses=[("cell_rise", 0.0316, 0.00316, 0.110, 0.100)])
-    path, library, left_out, _ = hd.write(CORNER, [missed], tmp_path, {})
+    path, library, left_out = hd.write(CORNER, [missed], tmp_path, {})
     assert path is None and not stale.exists() and len(left_out) == 1
 
 
@@ -79,8 +79,16 @@ def test_a_missing_pin_capacitance_fails(tmp_path):
         hd.write(CORNER, [broken], tmp_path, {})
 
 
-def test_kit_comparison_runs_where_the_kit_ships_the_corner():
-    # Tables far from the kit's leave the cell out at tt_027, and ss_125 has no kit tables to compare
-    comparisons = hd.kit_comparison(CORNER, [result()])
-    assert comparisons["sky130_fd_sc_hd__inv_1"]["median_abs_pct"] > 10
-    assert hd.kit_comparison(corners.corner("ss_125"), [result()]) == {}
+def test_an_excluded_cell_is_left_out_with_its_reason(tmp_path):
+    excluded = {"sky130_fd_sc_hd__inv_1": "furthest from the kit"}
+    path, library, left_out = hd.write(CORNER, [result(), result("sky130_fd_sc_hd__buf_8", "X", "positive_unate")], tmp_path, excluded)
+    assert [cell.name for cell in library.cells] == ["sky130_fd_sc_hd__buf_8"]
+    assert left_out == [("sky130_fd_sc_hd__inv_1", "furthest from the kit")]
+    assert "sky130_fd_sc_hd__inv_1" not in path.read_text()
+
+
+def test_a_miss_between_points_outranks_an_exclusion(tmp_path):
+    missed = result(misses=[("cell_rise", 0.0316, 0.00316, 0.110, 0.100)])
+    _, _, left_out = hd.write(CORNER, [missed], tmp_path, {"sky130_fd_sc_hd__inv_1": "furthest from the kit"})
+    (cell, reason), = left_out
+    assert "between grid points" in reason

@@ -135,6 +135,13 @@ def test_library_without_an_inverter_fails(tmp_path):
         map_design(library, DESIGN, tmp_path / "work")
 
 
+def test_library_without_a_buffer_fails(tmp_path):
+    # ABC maps nothing onto a library that holds no buffer, even a design that needs none
+    library = without_cell(tmp_path, "small_buf")
+    with pytest.raises(MappingError):
+        map_design(library, DESIGN, tmp_path / "work")
+
+
 def test_library_without_a_reset_flop_fails(tmp_path):
     library = garbled(tmp_path, "flop_without_clear", 'clear : "!RESET_B" ;', "")
     with pytest.raises(MappingError, match="cannot be legalized"):

@@ -282,3 +282,38 @@ def test_errors_survive_pickling():
         copy = pickle.loads(pickle.dumps(error))
         assert type(copy) is type(error) and str(copy) == str(error)
         assert vars(copy) == vars(error)
+
+
+# A circuit kept between sessions of one deck
+def run_resident(root):
+    from ketline.spice.session import Session
+
+    def rc_with(resistance):
+        template = string.Template((CASES / "rc.sp").read_text())
+        text = template.substitute(resistance=resistance, capacitance="1p", rise="1n", rise_end="1.001n", fall="20n", fall_end="20.001n", swing="1")
+        return Deck("rc", text, {"r": resistance})
+
+    outcome = {}
+    for step, (resistance, point) in enumerate([("1k", "good"), ("1k", "good"), ("2k", "good"), ("2k", "halted"), ("2k", "good")]):
+        with Session(rc_with(resistance), Path(root) / "run") as session:
+            try:
+                values = session.run(rc_point(point, limit=5 if point == "halted" else LIMIT))
+            except SimulationError:
+                values = None
+            outcome[step] = {"loaded": session.load_seconds > 0, "values": values}
+    return outcome
+
+
+@pytest.mark.spice
+def test_a_session_of_the_same_deck_reuses_the_circuit(tmp_path):
+    outcome = in_fresh_process(run_resident, str(tmp_path))
+    print({step: entry["loaded"] for step, entry in outcome.items()})
+    # The second session of the 1k deck parses nothing and gives the same delay
+    assert outcome[0]["loaded"] and not outcome[1]["loaded"]
+    assert outcome[1]["values"] == outcome[0]["values"]
+    # Another deck is parsed afresh, and its delay doubles with its resistance
+    assert outcome[2]["loaded"]
+    assert outcome[2]["values"]["delay"] == pytest.approx(2 * outcome[0]["values"]["delay"], rel=0.01)
+    # After a halted run the circuit is parsed again, and gives the same delay as before
+    assert outcome[3]["values"] is None
+    assert outcome[4]["loaded"] and outcome[4]["values"] == outcome[2]["values"]

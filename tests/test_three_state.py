@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from spawn import in_fresh_process
+from spawn import in_fresh_process, plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__ebufn_2"
@@ -57,16 +57,7 @@ def test_z_capacitance_is_taken_with_the_driver_off(tmp_path):
     assert on["rise"] > 10 * off["rise"]
 
 
-DECK = """* second simulation of the ebufn_2 turn-off
-.lib "{models}" tt
-.include "{netlist}"
-.temp 27
-.option method=gear reltol=1e-4
-vvpwr vpwr 0 1.8
-vvgnd vgnd 0 0
-vvpb vpb 0 1.8
-vvnb vnb 0 0
-va a 0 pwl(0 0 {a_up} 0 {a_up_end} 1.8)
+BODY = """va a 0 pwl(0 0 {a_up} 0 {a_up_end} 1.8)
 vte te_b 0 pwl(0 0 {off1} 0 {off1_end} 1.8 {on2} 1.8 {on2_end} 0 {off2} 0 {off2_end} 1.8)
 vz z 0 0.9
 x1 a te_b vgnd vnb vpb vpwr z {cell}
@@ -96,7 +87,7 @@ def test_disable_delays_agree_with_a_second_simulation(tmp_path):
     ramp = 0.1 / 0.6
     off1, on2, off2 = 2.0, 4.0, 6.0
     values = {
-        "models": kit.model_library(), "netlist": path, "cell": CELL,
+        "cell": CELL,
         "a_up": "3n", "a_up_end": "3.02n",
         "off1": f"{off1 - ramp / 2}n", "off1_end": f"{off1 + ramp / 2}n",
         "on2": f"{on2 - ramp / 2}n", "on2_end": f"{on2 + ramp / 2}n",
@@ -104,7 +95,7 @@ def test_disable_delays_agree_with_a_second_simulation(tmp_path):
         "before1": f"{off1 - ramp / 2 - 0.01}n", "before2": f"{off2 - ramp / 2 - 0.01}n", "stop": "8n",
     }
     deck = tmp_path / "second.sp"
-    deck.write_text(DECK.format(**values))
+    deck.write_text(plain_deck("second simulation of the ebufn_2 turn-off", kit.model_library(), path, BODY.format(**values)))
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     print("turn-off of ebufn_2 in a plain ngspice deck")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)

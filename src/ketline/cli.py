@@ -23,6 +23,7 @@ def _say(message):
 
 
 def characterise(args):
+    from . import kit, reference
     from .characterise import run
     from .liberty import hd
 
@@ -31,37 +32,67 @@ def characterise(args):
     cell_names = [name.strip() for name in args.cells.split(",") if name.strip()]
     started = time.monotonic()
     results = run.characterise(corner_names, cell_names, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+    by_corner = {name: [result for result in results if result["corner"] == name] for name in corner_names}
+    folder = root / "build" / "liberty"
 
     # Write one library a corner, leaving out cells whose tables miss between points
-    left_out = []
-    kit_results = []
-    for corner_name in corner_names:
-        corner = corner_table.corner(corner_name)
-        mine = [result for result in results if result["corner"] == corner_name]
-        path, library, missed, comparisons = hd.write(corner, mine, root / "build" / "liberty")
+    missed = {}
+
+    def write(corner_name, excluded):
+        path, library, left_out = hd.write(corner_table.corner(corner_name), by_corner[corner_name], folder, excluded)
+        missed[corner_name] = [(cell, reason) for cell, reason in left_out if cell not in excluded]
         if path:
             _say(f"wrote {path.relative_to(root)} with {len(library.cells)} cells")
         else:
             _say(f"wrote no library for {corner_name}: every cell was left out")
-        for cell, comparison in sorted(comparisons.items()):
-            kit_results.append({"corner": corner_name, "cell": cell, **comparison})
-            _say(f"{corner_name} {cell}: median error against the kit {comparison['median_abs_pct']:.1f}% over {comparison['entries']} entries")
-        for cell, reason in missed:
+        return path
+
+    written = [name for name in corner_names if write(name, {})]
+
+    # signoff's reference check decides which cells stay where the kit ships the corner
+    judged = [name for name in written if kit.kit_matches(corner_table.corner(name), kit.nearest_hd_liberty(corner_table.corner(name)))]
+    outcome = reference.Outcome({})
+    if judged:
+        _say(f"running signoff's reference check on {', '.join(judged)}")
+        tables = reference.report_folder(root) / "models"
+        outcome = reference.settle(
+            judged,
+            write,
+            lambda corners: reference.read_verdicts(reference.run_signoff(root), corners),
+            lambda corner: reference.cell_medians(tables / f"reference.{corner}.csv"),
+            log=_say,
+        )
+        for corner, verdict in sorted(outcome.verdicts.items()):
+            _say(f"{corner}: signoff's reference median {verdict.median_pct:.2f}% (at most {verdict.bound_pct:g}%), {verdict.furthest} furthest at {verdict.furthest_pct:g}%")
+
+    left_out = []
+    for corner_name in corner_names:
+        cells = missed.get(corner_name, [])
+        if not (folder / f"{hd.library_name(corner_table.corner(corner_name))}.lib").is_file():
+            reasons = "; ".join(f"{cell}: {reason}" for cell, reason in cells)
+            reasons += "".join(f"; {record.cell}: {record.reason}" for record in outcome.left_out if record.corner == corner_name)
+            left_out.append({"key": f"cells:liberty:{corner_name}/present", "reason": f"left out, every cell: {reasons.strip('; ')}"})
+            continue
+        for cell, reason in cells:
             _say(f"LEFT OUT {cell} at {corner_name}: {reason}")
-        if path is None:
-            reasons = "; ".join(f"{cell}: {reason}" for cell, reason in missed)
-            left_out.append({"key": f"cells:liberty:{corner_name}/present", "reason": f"left out, every cell: {reasons}"})
-        else:
-            for cell, reason in missed:
-                left_out.append({"key": f"cells:liberty:{cell}/{corner_name}/present", "reason": f"left out: {reason}"})
+            left_out.append({"key": f"cells:liberty:{cell}/{corner_name}/present", "reason": f"left out: {reason}"})
+        for record in outcome.left_out:
+            if record.corner == corner_name:
+                _say(f"LEFT OUT {record.cell} at {corner_name}: {record.reason}")
+                left_out.append({"key": record.key, "reason": record.reason})
     summary = root / "build" / "char" / "left_out.json"
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps(left_out, indent=1))
-    (summary.parent / "kit_comparison.json").write_text(json.dumps(kit_results, indent=1))
+    medians = [
+        {"corner": corner, "cell": cell, "median_pct": median, "entries": entries}
+        for corner, cells in sorted(outcome.cell_medians.items())
+        for cell, (median, entries) in sorted(cells.items())
+    ]
+    (summary.parent / "reference.json").write_text(json.dumps({"runs": outcome.runs, "cells": medians}, indent=1))
 
     from .report import characterisation
 
-    report = characterisation.write(results, root / "build" / "report")
+    report = characterisation.write(results, root / "build" / "report", medians)
     _say(f"wrote {report.relative_to(root)}")
     _say(f"characterisation took {time.monotonic() - started:.0f} s")
     return 0
@@ -90,6 +121,19 @@ def kit_gap(args):
     cell_names = [name.strip() for name in args.cells.split(",") if name.strip()]
     for corner in corner_table.parse_list(args.corners):
         kitgap.probe(corner, cell_names, root, args.slew, args.load, log=_say)
+    return 0
+
+
+def constraint_sweep(args):
+    from .characterise import sweep
+
+    root = _root()
+    corner_names = [corner.name for corner in corner_table.parse_list(args.corners)]
+    tables = [name.strip() for name in args.tables.split(",") if name.strip()]
+    slews = [float(value) for value in args.slews.split(",") if value.strip()]
+    rows = sweep.sweep(corner_names, args.cell, tables, slews, args.constrained_slew, root, use_cache=not args.no_cache, log=_say)
+    path = sweep.write(rows, root / "build" / "report", args.cell)
+    _say(f"wrote {path.relative_to(root)} and its plot")
     return 0
 
 
@@ -123,6 +167,15 @@ def main(argv=None):
     step.add_argument("--slew", type=float, default=0.1, help="input slew, ns")
     step.add_argument("--load", type=float, default=0.02, help="output load, pF")
     step.set_defaults(func=kit_gap)
+
+    step = commands.add_parser("constraint-sweep", help="a flip-flop's constraint boundaries against the clock slew, on a fine step")
+    step.add_argument("--corners", default="ff_n40,tt_027")
+    step.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_4")
+    step.add_argument("--tables", default="setup_rising/rise_constraint,hold_rising/rise_constraint", help="comma-separated TIMING_TYPE/TABLE")
+    step.add_argument("--slews", default="0.01,0.1,0.25,0.5,0.75,1.0,1.5", help="clock slews, ns")
+    step.add_argument("--constrained-slew", type=float, default=0.01, help="slew of the constrained pin, ns")
+    step.add_argument("--no-cache", action="store_true", help="run every point again")
+    step.set_defaults(func=constraint_sweep)
 
     step = commands.add_parser("corners", help="print the corner table")
     step.set_defaults(func=corners)

@@ -24,6 +24,9 @@ NEAR = 0.2
 NEAR_ROUNDS = 2
 REFERENCE_OFFSET = 2.5
 PULSE_REFERENCE = 3.5
+# The sweep of a single point: a narrower span and one more round, for a step of 0.24 ps
+SWEEP_SPAN = (-0.6, 0.6)
+SWEEP_ROUNDS = 4
 
 # A point passes when the output reaches its new level no more than this much later than the reference
 DEGRADE = 0.10
@@ -149,23 +152,23 @@ class _Wave:
 
 def waveforms(search, pins, offset, related_slew, constrained_slew, vdd):
     """Each driven pin's points for one copy; `offset` is the constraint under test, in ns."""
-    data_final = 1 if search.final_q == 1 else 0
     released = 1 - pins.clear_level
     clock = _Wave(0, vdd)
-    data = _Wave(1 - search.start_q, vdd)
     clear = _Wave(pins.clear_level, vdd)
-
-    # Release the clear, and load the starting level with one clock pulse
-    clear.move(T_RELEASE, released)
-    data.move(T_RELEASE, search.start_q)
     if search.kind in ("recovery", "removal"):
-        data.move(T_RESTORE, 1)
-    elif search.kind == "pulse" and search.constrained == pins.clear:
-        data.move(T_RESTORE, 1)
-    if search.start_q == 1 or search.kind == "pulse" and search.constrained == pins.clear:
-        clock.move(T_LOAD_RISE, 1).move(T_LOAD_FALL, 0)
-    if search.kind in ("recovery", "removal"):
-        clear.move(T_RESTORE, pins.clear_level)
+        # The clear holds Q low with D high from the operating point on. A clear that was released and
+        # asserted again 4 ns before the event left the latches short of their settled state, and moved
+        # the ff_n40 removal 15 to 30 ps below what a run from the operating point gives
+        data = _Wave(1, vdd)
+    else:
+        # Release the clear, and load the starting level with one clock pulse
+        data = _Wave(1 - search.start_q, vdd)
+        clear.move(T_RELEASE, released)
+        data.move(T_RELEASE, search.start_q)
+        if search.kind == "pulse" and search.constrained == pins.clear:
+            data.move(T_RESTORE, 1)
+        if search.start_q == 1 or search.kind == "pulse" and search.constrained == pins.clear:
+            clock.move(T_LOAD_RISE, 1).move(T_LOAD_FALL, 0)
 
     event = T_EVENT
     shift = offset * NS
@@ -277,6 +280,8 @@ class ConstraintBench(Bench):
             else:
                 delay = values[f"d{k}"]
                 passes.append(final_ok[k] and math.isfinite(delay) and delay <= (1 + DEGRADE) * reference)
+        # Whether each copy ends at its new level, whatever its delay, for the sweep
+        self.captured = final_ok[:-1]
         return passes, reference
 
     def search(self, search, related_slew, constrained_slew, near=None):
@@ -290,7 +295,14 @@ class ConstraintBench(Bench):
         low, high = PULSE_SPAN if search.kind == "pulse" else SPAN
         return self._search(search, related_slew, constrained_slew, low, high, ROUNDS)
 
-    def _search(self, search, related_slew, constrained_slew, low, high, rounds, narrow=False):
+    def sweep(self, search, related_slew, constrained_slew):
+        """Two boundaries of one point on a fine step: where Q first ends at its new level, and where it also meets the delay criterion."""
+        low, high = SWEEP_SPAN
+        captured, _ = self._search(search, related_slew, constrained_slew, low, high, SWEEP_ROUNDS, verdict="captured")
+        works, _ = self._search(search, related_slew, constrained_slew, low, high, SWEEP_ROUNDS)
+        return captured, works
+
+    def _search(self, search, related_slew, constrained_slew, low, high, rounds, narrow=False, verdict="passes"):
         notes = []
         for round_number in range(rounds):
             # The first round spans the ends; later ones lie strictly between the last failing and the first
@@ -301,6 +313,8 @@ class ConstraintBench(Bench):
             else:
                 offsets = [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
             passes, _ = self.trial(search, offsets, related_slew, constrained_slew)
+            if verdict == "captured":
+                passes = list(self.captured)
             if round_number == 0:
                 if narrow and (not passes[-1] or passes[0]):
                     raise _OutsideSpan()

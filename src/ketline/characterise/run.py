@@ -1,14 +1,9 @@
 # Characterisation runs
-import ctypes
-import ctypes.util
 import json
-import multiprocessing
 import os
 import shutil
-import signal
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import corners as corner_table
@@ -19,6 +14,7 @@ from . import cells as cell_views
 from . import constraints
 from .arcs import ArcBench, characterise_arc
 from .pincap import PinCapBench, cases_for
+from .pool import Pool, Task
 
 # Cells of the hd family that the design and the mapping test use
 HD_CELLS = (
@@ -29,6 +25,14 @@ HD_CELLS = (
     "sky130_fd_sc_hd__ebufn_2",
     "sky130_fd_sc_hd__conb_1",
 )
+
+
+# Side states are compared at one mid slew, in ns
+SIDE_PROBE_SLEW = 0.122
+
+# Pin capacitance is charge over a full swing, which hardly moves with slew and load
+CAPACITANCE_SLEW = 0.1
+CAPACITANCE_LOAD = 0.005
 
 
 class RunError(Exception):
@@ -99,13 +103,6 @@ def slowest_side(bench, spec, log):
     return spec.with_side(side), spread
 
 
-SIDE_PROBE_SLEW = 0.122
-
-
-# Pin capacitance is charge over a full swing, which hardly moves with slew and load
-CAPACITANCE_SLEW = 0.1
-CAPACITANCE_LOAD = 0.005
-
 
 def _logger(corner, cell):
     def log(message):
@@ -159,31 +156,35 @@ def _capacitance_task(task):
 
 
 def _constraint_task(task):
-    """The constraint tables of one flip-flop at one corner."""
+    """One constraint table of one flip-flop at one corner."""
     started = time.monotonic()
     corner, cache, log, view = _prepare(task)
-    workdir = Path(task["workdir"])
     pins = constraints.FlopPins(*cell_views.flop_pins(view))
-    tables = []
-    with constraints.ConstraintBench(view, pins, corner, kit.model_library(), workdir / "constraints", cache, log=log) as bench:
-        for search in constraints.searches(pins):
-            result = bench.table(search, log)
-            tables.append(
-                {
-                    "timing_type": search.timing_type,
-                    "related": search.related,
-                    "constrained": search.constrained,
-                    "table": search.table,
-                    "index_1": result.index_1,
-                    "index_2": result.index_2,
-                    "values": result.values,
-                    "notes": result.notes,
-                    "transients": result.transients,
-                }
-            )
-    elapsed = time.monotonic() - started
-    log(f"constraints done in {elapsed:.1f} s")
-    return {"kind": "constraints", "cell": view.name, "corner": corner.name, "constraints": tables, "seconds": elapsed}
+    search = constraints.searches(pins)[task["table"]]
+    with constraints.ConstraintBench(view, pins, corner, kit.model_library(), Path(task["workdir"]) / "constraints", cache, log=log) as bench:
+        result = bench.table(search, log)
+        timing = {
+            "wall_seconds": time.monotonic() - started,
+            "load_seconds": bench.session.load_seconds,
+            "transient_seconds": bench.session.run_seconds,
+            "simulated": bench.session.simulated,
+            "peak_point_share": bench.session.peak_share,
+        }
+    table = {
+        "order": task["table"],
+        "timing_type": search.timing_type,
+        "related": search.related,
+        "constrained": search.constrained,
+        "table": search.table,
+        "index_1": result.index_1,
+        "index_2": result.index_2,
+        "values": result.values,
+        "notes": result.notes,
+        "transients": result.transients,
+        "timing": timing,
+    }
+    log(f"{search.timing_type} {search.table} of {search.constrained} done in {timing['wall_seconds']:.1f} s")
+    return {"kind": "constraint", "cell": view.name, "corner": corner.name, "constraint": table, "seconds": timing["wall_seconds"]}
 
 
 def _merge(parts):
@@ -198,22 +199,11 @@ def _merge(parts):
         elif part["kind"] == "capacitance":
             record.update({"capacitance": part["capacitance"], "netlist": part["netlist"]})
         else:
-            record["constraints"] = part["constraints"]
+            record["constraints"].append(part["constraint"])
     for record in merged.values():
         record["arcs"].sort(key=lambda entry: entry["order"])
+        record["constraints"].sort(key=lambda entry: entry["order"])
     return [merged[key] for key in sorted(merged)]
-
-
-def _die_with_parent():
-    # A worker whose parent is killed would run on unseen, so ask Linux to end it with the parent
-    try:
-        libc = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6", use_errno=True)
-        libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM)
-    except (OSError, AttributeError):
-        pass
-
-
-PR_SET_PDEATHSIG = 1
 
 
 def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=print):
@@ -226,7 +216,7 @@ def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=
     netlists = extract_netlists(config, cell_names, root)
 
     # Constraint searches and flip-flop arcs take longest, so they go to the workers first
-    tasks = []
+    slow, fast = [], []
     for corner_name in corner_names:
         corner = corner_table.corner(corner_name)
         for cell_name in cell_names:
@@ -238,35 +228,31 @@ def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=
                 "cache": str(build / "cache") if use_cache else "",
             }
             view = kit_view(cell_name, corner, netlists[cell_name])
-            slow = view.ff is not None
+            flop = cell_views.flop_pins(view)
+            queue = slow if flop else fast
+            if flop:
+                for number, search in enumerate(constraints.searches(constraints.FlopPins(*flop))):
+                    label = f"{search.timing_type} {search.table} of {search.constrained}"
+                    queue.append(Task(label, _constraint_task, dict(task, table=number), (corner_name, cell_name, "constraints")))
             for number, spec in enumerate(cell_views.table_arcs(view)):
-                entry = (f"arc {spec.label}", _arc_task, dict(task, arc=number))
-                tasks.insert(0, entry) if slow else tasks.append(entry)
-            tasks.append(("capacitance", _capacitance_task, task))
-            if slow:
-                tasks.insert(0, ("constraints", _constraint_task, task))
+                queue.append(Task(f"arc {spec.label}", _arc_task, dict(task, arc=number), (corner_name, cell_name, "arc", spec.output)))
+            fast.append(Task("capacitance", _capacitance_task, task, (corner_name, cell_name, "capacitance")))
+    tasks = slow + fast
     jobs = jobs or os.cpu_count() or 1
     log(f"characterising {len(cell_names)} cells at {len(corner_names)} corners in {len(tasks)} tasks on {min(jobs, len(tasks))} workers")
     if not tasks:
         raise RunError("there is nothing to characterise")
 
-    parts = []
-    failures = []
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=context, max_tasks_per_child=1, initializer=_die_with_parent) as pool:
-        futures = {pool.submit(function, task): (kind, task) for kind, function, task in tasks}
-        for future in as_completed(futures):
-            kind, task = futures[future]
-            try:
-                part = future.result()
-            except Exception as error:
-                failures.append(f"{task['corner']} {task['cell']} {kind}: {error}")
-                log(f"FAILED {task['corner']} {task['cell']} {kind}: {error}")
-                continue
-            parts.append(part)
-            log(f"{len(parts) + len(failures)} of {len(tasks)} tasks done, {time.monotonic() - started:.0f} s")
+    pool = Pool(jobs)
+    outcomes = pool.run(tasks, log)
+    failures = [f"{o.task.payload['corner']} {o.task.payload['cell']} {o.task.name}: {o.error}" for o in outcomes if o.error]
+    for failure in failures:
+        log(f"FAILED {failure}")
+    memory = ", ".join(f"{value:.0f}" for _, value in sorted(pool.peak_memory_mb.items()))
+    log(f"peak memory of each worker slot (MB): {memory}; {pool.replaced} workers replaced to change circuit")
     if failures:
         raise RunError("characterisation failed:\n" + "\n".join(failures))
+    parts = [outcome.result for outcome in outcomes]
 
     results = _merge(parts)
     for result in results:

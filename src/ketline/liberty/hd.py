@@ -1,7 +1,7 @@
 # hd library assembly
 from pathlib import Path
 
-from .. import kit, kitref
+from .. import kit
 from . import model
 from .header import kit_cell, kit_header
 from .writer import write_library
@@ -44,44 +44,31 @@ def worst_miss(result):
     return worst
 
 
-def kit_comparison(corner, results, kit_entry=None):
-    """Each cell's median error against the kit's tables, where the kit ships this corner."""
-    kit_entry = kit_entry or kit.nearest_hd_liberty(corner)
-    if not kit.kit_matches(corner, kit_entry):
-        return {}
-    # A tie cell has no table to compare
-    return {result["cell"]: kitref.summary(kitref.cell_errors(result, kit_entry[0])) for result in results if result["arcs"]}
-
-
-def leave_out_reason(result, comparison):
-    """Why a cell stays out of the library, or None."""
-    reasons = []
+def leave_out_reason(result):
+    """Why a cell's own tables keep it out of the library, or None."""
     miss = worst_miss(result)
-    if miss is not None:
-        share, arc, quantity, slew, load, table_value, measured = miss
-        error = (table_value - measured) / abs(measured) * 100 if measured else float("inf")
-        reasons.append(
-            f"{arc} {quantity} misses between grid points by {error:+.1f}% "
-            f"({table_value * 1000:.2f} ps against ngspice {measured * 1000:.2f} ps at slew {slew:g} ns, load {load:g} pF)"
-        )
-    if comparison and comparison["median_abs_pct"] > kitref.EXTRACTED_BOUND:
-        signed = ", ".join(f"{quantity} {value:+.1f}%" for quantity, value in comparison["signed_median_pct"].items())
-        reasons.append(
-            f"median error against the kit's tables {comparison['median_abs_pct']:.1f}% "
-            f"(bound {kitref.EXTRACTED_BOUND:g}%, {comparison['entries']} kit entries; signed medians {signed})"
-        )
-    return "; ".join(reasons) or None
+    if miss is None:
+        return None
+    share, arc, quantity, slew, load, table_value, measured = miss
+    error = (table_value - measured) / abs(measured) * 100 if measured else float("inf")
+    return (
+        f"{arc} {quantity} misses between grid points by {error:+.1f}% "
+        f"({table_value * 1000:.2f} ps against ngspice {measured * 1000:.2f} ps at slew {slew:g} ns, load {load:g} pF)"
+    )
 
 
-def build_library(corner, results, kit_path=None, comparisons=None):
-    """A Library of every cell that holds between grid points and near the kit; the rest are returned apart."""
+def build_library(corner, results, kit_path=None, excluded=None):
+    """A Library of every cell that holds between grid points and is not `excluded`; the rest are returned apart.
+
+    `excluded` maps a cell to the reason it stays out, such as signoff's reference check.
+    """
     kit_path = kit_path or kit.nearest_hd_liberty(corner)[0]
-    comparisons = comparisons or {}
+    excluded = excluded or {}
     header = kit_header(kit_path, corner)
     cells = []
     left_out = []
     for result in sorted(results, key=lambda item: item["cell"]):
-        reason = leave_out_reason(result, comparisons.get(result["cell"]))
+        reason = leave_out_reason(result) or excluded.get(result["cell"])
         if reason is not None:
             left_out.append((result["cell"], reason))
             continue
@@ -129,15 +116,13 @@ def build_library(corner, results, kit_path=None, comparisons=None):
     return library, left_out
 
 
-def write(corner, results, folder, comparisons=None):
-    if comparisons is None:
-        comparisons = kit_comparison(corner, results)
-    library, left_out = build_library(corner, results, comparisons=comparisons)
+def write(corner, results, folder, excluded=None):
+    library, left_out = build_library(corner, results, excluded=excluded)
     Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / f"{library_name(corner)}.lib"
     # A library with no cell is not written, so that the corner is plainly absent
     if not library.cells:
         path.unlink(missing_ok=True)
-        return None, library, left_out, comparisons
+        return None, library, left_out
     write_library(library, path)
-    return path, library, left_out, comparisons
+    return path, library, left_out

@@ -15,7 +15,14 @@ def _flat(values):
             yield value
 
 
-def write(results, folder):
+def _ratio(timing):
+    # A table read whole from the cache ran no transient
+    if not timing["transient_seconds"]:
+        return "cached"
+    return f"{timing['wall_seconds'] / timing['transient_seconds']:.2f}"
+
+
+def write(results, folder, medians=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [
@@ -46,16 +53,16 @@ def write(results, folder):
     # Compare each table's wall time with the time spent inside ngspice transients
     lines += [
         "",
-        "| corner | cell | arc | points simulated | wall (s) | circuit load (s) | transients (s) | wall / transients | most of the point bound used |",
+        "| corner | cell | table | points simulated | wall (s) | circuit load (s) | transients (s) | wall / transients | most of the point bound used |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda item: (item["corner"], item["cell"])):
-        for arc in result["arcs"]:
-            entry = arc["timing"]
-            ratio = entry["wall_seconds"] / entry["transient_seconds"] if entry["transient_seconds"] else float("nan")
+        named = [(f"{arc['related']}->{arc['output']} {arc['timing_type']}", arc["timing"]) for arc in result["arcs"]]
+        named += [(f"{table['constrained']} {table['timing_type']} {table['table']}", table["timing"]) for table in result.get("constraints", []) if "timing" in table]
+        for name, entry in named:
             lines.append(
-                f"| {result['corner']} | {result['cell']} | {arc['related']}->{arc['output']} {arc['timing_type']} | {entry['simulated']} | "
-                f"{entry['wall_seconds']:.1f} | {entry['load_seconds']:.1f} | {entry['transient_seconds']:.1f} | {ratio:.2f} | "
+                f"| {result['corner']} | {result['cell']} | {name} | {entry['simulated']} | "
+                f"{entry['wall_seconds']:.1f} | {entry['load_seconds']:.1f} | {entry['transient_seconds']:.1f} | {_ratio(entry)} | "
                 f"{entry.get('peak_point_share', 0):.0%} |"
             )
 
@@ -79,6 +86,17 @@ def write(results, folder):
                     rows.append(f"| {result['corner']} | {result['cell']} | {arc['related']}->{arc['output']} | {row['side']} | {row['table']} | {row['vs_slowest_pct']:+.1f} |")
     if rows:
         lines += ["", "Side states against the slowest one, at one point of the grid:", "", "| corner | cell | arc | side state | table | against the slowest (%) |", "|---|---|---|---|---|---|"] + rows
+
+    # Each cell's median against the kit, from the table that signoff's reference check wrote
+    if medians:
+        lines += [
+            "",
+            "Median error against the kit's tables, from signoff's `models/reference.CORNER.csv` of the last reference run:",
+            "",
+            "| corner | cell | median (%) | entries |",
+            "|---|---|---|---|",
+        ]
+        lines += [f"| {row['corner']} | {row['cell']} | {row['median_pct']:.1f} | {row['entries']} |" for row in medians]
 
     # Plot the worst share of the bound for each corner
     if ratios:

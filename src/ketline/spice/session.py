@@ -50,8 +50,11 @@ class Point:
             raise DeckError(f"point {self.label}: the bound on accepted time points must be positive")
 
 
-# One libngspice a process; sessions in the same process take turns with its circuits
+# One libngspice a process, holding at most one circuit. A session whose deck is the one already
+# loaded runs on it without parsing the models again, so a worker that serves several tasks of
+# one bench pays the load once
 _binding = None
+_resident = None
 
 
 def process_binding(name=None):
@@ -63,6 +66,20 @@ def process_binding(name=None):
     elif name and _binding.name != name:
         raise bindings.BindingError("open binding", [f"this process already holds the {_binding.name} binding"])
     return _binding
+
+
+def release():
+    """Removes the circuit that this process holds, if any."""
+    global _resident
+    if _resident is None or _binding is None:
+        _resident = None
+        return
+    _resident = None
+    try:
+        _binding.command("destroy all")
+        _binding.command("remcirc")
+    except bindings.BindingError:
+        pass
 
 
 class Session:
@@ -95,23 +112,27 @@ class Session:
 
     # Parse the circuit on the first point that the cache does not hold
     def _load(self, label):
+        global _resident
         if self._loaded:
             return
-        started = time.monotonic()
-        try:
-            self.binding.load(self.deck.lines)
+        if _resident != self.deck.text:
+            release()
+            started = time.monotonic()
+            try:
+                self.binding.load(self.deck.lines)
+            except bindings.BindingError as error:
+                raise SimulationError(self.deck.describe(), f"{label} (loading the circuit)", str(error)) from None
             self.load_seconds += time.monotonic() - started
-        except bindings.BindingError as error:
-            raise SimulationError(self.deck.describe(), f"{label} (loading the circuit)", str(error)) from None
+            _resident = self.deck.text
         self._loaded = True
 
+    # The circuit stays loaded for the next session of the same deck
     def close(self):
         if self.binding is not None and self._loaded:
             try:
                 self.binding.command("destroy all")
-                self.binding.command("remcirc")
             except bindings.BindingError:
-                pass
+                release()
         self.binding = None
 
     def __enter__(self):
@@ -141,6 +162,9 @@ class Session:
             self.peak_share = max(self.peak_share, count / point.limit)
             vectors = {name: self.binding.vector(name) for name in vectors_needed(point.measures)}
         except (bindings.BindingError, bindings.CountExceeded) as error:
+            # A circuit left by a failed or halted run is not trusted for the next point
+            release()
+            self._loaded = False
             raise SimulationError(where, point.label, str(error)) from None
         finally:
             try:

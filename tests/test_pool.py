@@ -1,0 +1,85 @@
+# Worker pool tests
+import os
+import time
+
+import pytest
+
+from ketline.characterise import pool
+from ketline.characterise.pool import Pool, Task
+
+
+def square(payload):
+    return payload["x"] ** 2
+
+
+def refuse(payload):
+    raise ValueError(f"point {payload['x']} does not converge")
+
+
+def die(payload):
+    os._exit(3)
+
+
+def process_id(payload):
+    time.sleep(payload.get("seconds", 0))
+    return os.getpid()
+
+
+def test_every_task_ends_with_its_result_or_error():
+    tasks = [Task(f"square {x}", square, {"x": x}) for x in range(5)] + [Task("refuse", refuse, {"x": 7})]
+    outcomes = Pool(2).run(tasks, log=print)
+    results = {outcome.task.name: outcome.result for outcome in outcomes if outcome.error is None}
+    assert results == {f"square {x}": x * x for x in range(5)}
+    (failed,) = [outcome for outcome in outcomes if outcome.error]
+    assert failed.task.name == "refuse" and failed.error == "point 7 does not converge"
+
+
+def test_a_worker_that_dies_is_named_and_replaced():
+    tasks = [Task("die", die, {}), *[Task(f"square {x}", square, {"x": x}) for x in range(4)]]
+    outcomes = Pool(1).run(tasks, log=print)
+    (died,) = [outcome for outcome in outcomes if outcome.error]
+    assert died.task.name == "die" and "exit code 3" in died.error
+    assert sorted(outcome.result for outcome in outcomes if outcome.error is None) == [0, 1, 4, 9]
+
+
+def test_tasks_of_one_circuit_stay_on_one_worker():
+    # Each worker has a task of its own circuit waiting whenever it comes back
+    tasks = [Task(f"{circuit} {n}", process_id, {"seconds": 0.5}, (circuit,)) for n in range(2) for circuit in ("a", "b")]
+    outcomes = Pool(2).run(tasks, log=print)
+    workers = {}
+    for outcome in outcomes:
+        workers.setdefault(outcome.task.circuit, set()).add(outcome.result)
+    assert len(workers[("a",)]) == 1 and len(workers[("b",)]) == 1 and workers[("a",)] != workers[("b",)]
+
+
+class Held:
+    def __init__(self, circuit):
+        self.circuit = circuit
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_an_idle_worker_takes_its_own_circuit_first_in_either_order(order):
+    pending = [Task("other", square, {}, ("b",)), Task("own", square, {}, ("a",))]
+    if order:
+        pending.reverse()
+    worker = Held(("a",))
+    assert pending[pool._choose(pending, worker, [worker, Held(("b",))])].name == "own"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_fresh_worker_leaves_a_circuit_that_another_holds(order):
+    pending = [Task("held", square, {}, ("b",)), Task("free", square, {}, ("c",))]
+    if order:
+        pending.reverse()
+    worker = Held(None)
+    assert pending[pool._choose(pending, worker, [worker, Held(("b",))])].name == "free"
+    # With nothing else left, it shares the held circuit
+    assert pool._choose([Task("held", square, {}, ("b",))], worker, [worker, Held(("b",))]) == 0
+
+
+def test_a_worker_that_changes_circuit_is_a_fresh_process():
+    tasks = [Task("a 0", process_id, {}, ("a",)), Task("a 1", process_id, {}, ("a",)), Task("b 0", process_id, {}, ("b",))]
+    work = Pool(1)
+    outcomes = {outcome.task.name: outcome.result for outcome in work.run(tasks, log=print)}
+    assert outcomes["a 0"] == outcomes["a 1"] != outcomes["b 0"]
+    assert work.replaced == 1

@@ -4,7 +4,7 @@ ketline writes Liberty for the sky130 hd cells of an output path from its own ng
 
 ## Flow
 
-A characterisation run takes each cell at each corner through these steps, one cell corner to a worker process:
+A characterisation run takes each cell at each corner through these steps:
 
 1. `signoff extract` writes the cell's netlist with its extracted capacitances (`parasitics = "c"`) to `build/extracted/`.
 2. The kit's hd Liberty of the nearest corner gives the cell's pins, functions, supply pins and area, and the library header. No number of its tables is used.
@@ -14,22 +14,24 @@ A characterisation run takes each cell at each corner through these steps, one c
 6. The grid is refined until the table holds between its points (see below).
 7. The pin capacitance bench measures the charge that each input draws over a full swing.
 8. For a flip-flop, the constraint bench searches each setup, hold, recovery, removal and pulse width.
-9. Each cell is compared with the kit's tables where the kit ships the corner. Cells that miss are left out of the library.
-10. `build/liberty/ketline_hd__{corner}.lib` is written, and `build/report/characterise.md` summarises the run.
+9. `build/liberty/ketline_hd__{corner}.lib` is written with every cell whose tables hold between grid points.
+10. Where the kit ships the corner, `signoff run signoff/cells.toml --only reference` judges the libraries against the kit's tables (see below), and the cell that it names furthest from the kit is left out of a failing corner until the corner passes.
+11. `build/report/characterise.md` summarises the run.
 
-Each arc, each cell's capacitances and each flip-flop's constraints are a task of their own, so the workers share them evenly.
+Each arc, each cell's capacitances and each constraint table is a task of its own. One worker process a core serves the tasks, and each worker keeps its libngspice and the last circuit it loaded, so the next task on the same bench (another arc of the same output, another constraint table of the same flip-flop) runs without parsing the models again. An idle worker takes a task of its own circuit first, then one whose circuit no other worker holds. A worker ends with the command that started it, so a run that is stopped or killed leaves no worker running, and a worker that dies mid-task fails that task by name and is replaced. The run prints each worker's peak memory at the end.
 
 ## Running
 
 | command | what it does |
 |---|---|
 | `make run` | sets up `.venv`, characterises the embedded sample and runs `signoff run signoff/cells.toml` |
-| `make check` | sets up, runs the tests, characterises the sample and checks `signoff/pending` |
+| `make check` | sets up, runs the tests, characterises the sample, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
 | `make full` | characterises every corner of the table and the ss_150 option |
 | `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers, `--no-cache` runs every point again |
 | `ketline corners` | prints the corner table |
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
+| `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
 
@@ -52,7 +54,7 @@ Every transient carries TMAX, and every run is bounded by a count of accepted ti
 
 ## Cache
 
-Measured values are cached under `build/cache/`. The key is the SHA-256 of the rendered deck, the point's ordered commands and measurements, its bound, the content of every file the deck reaches through `.include` and `.lib` (following only the named section of a library), the `.spiceinit` text and the ngspice version. A changed point, model file, option or simulator therefore runs again. The circuit of a session is only parsed when a point misses, so a run that hits throughout takes seconds. Delete `build/cache/` or pass `--no-cache` to start afresh.
+Measured values are cached under `build/cache/`. The key is the SHA-256 of the rendered deck, the point's ordered commands and measurements, the code of the measurements, its bound, the content of every file the deck reaches through `.include` and `.lib` (following only the named section of a library), the `.spiceinit` text and the ngspice version. A changed point, measurement, model file, option or simulator therefore runs again. The circuit of a session is only parsed when a point misses, so a run that hits throughout takes seconds. Delete `build/cache/` or pass `--no-cache` to start afresh.
 
 ## Bindings
 
@@ -84,7 +86,7 @@ The disable arc, like the kit's, does not depend on the load, because the output
 
 ## Constraints
 
-Every constraint is measured from the 50 % point of one pin to the 50 % point of the other, with 5 fF on Q, over the slews 0.01, 0.5 and 1.5 ns of both pins. A point works when Q reaches its new level with a CLK to Q (or RESET_B to Q) delay at most 10 % above that of a reference copy whose constrained edge lies 1.6 ns away, and ends within 10 % of the supply of that level.
+Every constraint is measured from the 50 % point of one pin to the 50 % point of the other, with 5 fF on Q, over the slews 0.01, 0.5 and 1.5 ns of both pins. A point works when Q reaches its new level with a CLK to Q (or RESET_B to Q) delay at most 10 % above that of a reference copy whose constrained edge lies 2.5 ns away (a pulse 3.5 ns wide), and ends within 10 % of the supply of that level.
 
 | table | what is searched |
 |---|---|
@@ -95,13 +97,15 @@ Every constraint is measured from the 50 % point of one pin to the 50 % point of
 | min_pulse_width, CLK high and low | the narrowest clock pulse after which D is loaded |
 | min_pulse_width, RESET_B low | the narrowest low pulse that clears Q and leaves it clear |
 
-A pulse narrower than its ramp is a triangle that still crosses 50 % at both ends, so its width is kept at every slew. The search runs nine copies in one transient: eight offsets and the reference, whose constrained edge lies 2.5 ns away (a pulse 3.5 ns wide). The first round spreads the eight offsets over -1.5 to 2 ns (0.01 to 3 ns for pulse widths), and the table fails if the span holds no working offset or no failing one. Each later round spreads them strictly inside the interval where the copies changed from failing to working, since a point right on the boundary can change its verdict between transients whose other copies set other time steps. Three rounds give a step of 6.2 ps, and the table takes the working end. A grid point after the first searches 0.2 ns either side of a guess from the points already found (the step along a row, or the row above moved by the step between rows) in two rounds, and falls back to the full search when the answer lies outside. The constraint deck runs at `reltol=1e-3`, since the answer is a step of several ps; `tests/test_constraint_simulation.py` checks one setup time in a plain deck at `reltol=1e-4`.
+A pulse narrower than its ramp is a triangle that still crosses 50 % at both ends, so its width is kept at every slew. The search runs nine copies in one transient: eight offsets and the reference, whose constrained edge lies 2.5 ns away (a pulse 3.5 ns wide). The first round spreads the eight offsets over -1.5 to 2 ns (0.01 to 3 ns for pulse widths), and the table fails if the span holds no working offset or no failing one. Each later round spreads them strictly inside the interval where the copies changed from failing to working, since a point right on the boundary can change its verdict between transients whose other copies set other time steps. Three rounds give a step of 6.2 ps, and the table takes the working end. A grid point after the first searches 0.2 ns either side of a guess from the points already found (the step along a row, or the row above moved by the step between rows) in two rounds, and falls back to the full search when the answer lies outside. The constraint deck runs at `reltol=1e-3`, since the answer is a step of several ps; `tests/test_constraint_simulation.py` checks one setup time in a plain deck at `reltol=1e-4`. Recovery and removal start from the operating point with the clear asserted and D high, so the latches are settled when the clear is released; every other search first releases the clear and, where it starts from a 1, loads it with one clock pulse.
+
+`ketline constraint-sweep` runs the same search on one point at a time over a narrower span and one more round, for a step of 0.24 ps, at several clock slews. It gives two boundaries: where Q first ends at its new level, and where it also meets the 10 % delay criterion. Where the two bend together, the shape of a table comes from the cell and not from the criterion.
 
 ## Comparison with the kit
 
-Where the kit ships a corner within 2 C and 5 mV (tt_027, ss_n40 and ff_n40), every entry of the kit's delay and slew tables that lies inside the written index is compared with the written table at that point. Each error is divided by the kit's value. A cell whose median error exceeds 10 % is left out of the library and listed in `signoff/pending` with its measured error. A corner whose every cell is left out gets no library, and its `lib` is dropped from `signoff/cells.toml`.
+Where the kit ships a corner within 2 C and 5 mV (tt_027, ss_n40 and ff_n40), signoff's reference check takes the median error of every delay and slew entry of the corner's library against the kit's tables, each divided by the kit's value, and names the cell furthest from the kit. The project does not compute that median itself. After writing the libraries, `ketline characterise` runs the check alone (about 15 s), and where a corner fails it leaves out the cell that signoff names, writes the library again and runs the check once more, until every corner passes or has no cell left. Each cell left out this way stands in `signoff/pending` as `cells:liberty:CELL/CORNER/present` with signoff's figures: the corner's median with the cell and without it, and the cell's own median over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv`. The per-cell medians of `build/report/characterise.md` come from the same table. A corner with no cell left gets no library, and its `lib` must then be dropped from `signoff/cells.toml`.
 
-The gap is not in the characterisation: signoff's own ngspice runs agree with the written tables at every corner. It lies between ngspice on the kit's models and the kit's tables, and it differs by device and corner. The inv_1 pull-up is slower in ngspice than in the kit's tables at every kit corner, and buf_8 is about 20 % faster at ss_n40. `ketline kit-gap` shows at one point how the gap moves with RC extraction, with the `libs.tech/ngspice` models and with the schematic netlist; no variant brings both cells within 10 % at ss_n40 and ff_n40. The figures are in `doc/results.md`.
+The gap is not in the characterisation: where signoff simulates the written tables again, they agree with its ngspice runs. It lies between ngspice on the kit's models and the kit's tables, and it differs by device and corner. `ketline kit-gap` shows at one point how the gap of buf_8 and inv_1 moves with RC extraction, with the `libs.tech/ngspice` models and with the schematic netlist. The figures are in `doc/results.md`.
 
 ## Sign-off and the pending list
 
