@@ -15,15 +15,18 @@ $(STAMP): pyproject.toml constraints.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
-# Main job: the embedded sample of cells and corners, then signoff on it
+# Main job: the embedded sample of cells and corners and the device fit at every corner, then signoff on them
 run: setup
 	$(BIN)/ketline characterise
+	$(BIN)/ketline fit
 	signoff run signoff/cells.toml
+	signoff run signoff/driver.toml
 
-# Tests: unit tests, a fresh characterisation of the sample, the tests of what it wrote, and the pending list
+# Tests: unit tests, a fresh characterisation of the sample and fit, the tests of what they wrote, and the pending list
 check: setup
 	$(BIN)/python -m pytest -q -m "not built"
 	$(BIN)/ketline characterise
+	$(BIN)/ketline fit
 	$(BIN)/python -m pytest -q -m built
 	$(BIN)/ketline pending
 
@@ -32,6 +35,8 @@ test: setup
 
 full: setup
 	$(BIN)/ketline characterise --corners $(CORNERS_ALL)
+	$(BIN)/ketline fit
+	signoff run signoff/full/driver.toml
 
 clean:
 	rm -rf build

@@ -84,7 +84,7 @@ The second review read the plan and simulated nothing. Every case lies in a part
      - CI builds the pad and paths at tt_027 only, so a session that left ss_125 at 27 C would shift table and path together and pass.
      - high
      - The pad at ss_125 in CI as well, the line-driver benches run inside signoff with its corner header, and ``make full`` running signoff and every gate at all corners before a release.
-     - Not built yet: ``ketline:pad:hot_corner``, ``ketline:release:make_full``, and the fault ``ketline:faults:fit_temperature``
+     - The fit's part is built: ``signoff/driver.toml`` runs the fit and its playback at tt_027 and ss_125 under signoff's header, and its ``[[fault]]`` that sweeps the devices at 27 C on the 125 C corners raises the ss_125 playback error from 1.4 % to 24.8 % and is caught (``doc/results.md``). The pad's part is not built yet: ``ketline:pad:hot_corner``, ``ketline:release:make_full``.
    * - 3 The energy reference holds returned gate charge
      - At 50 Ohm the matched PMOS has about 0.35 pF of gate, which returns about 0.5 pC to VDDIO against 0.2 to 0.4 pC of short-circuit charge.
      - medium-high

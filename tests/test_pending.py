@@ -59,3 +59,23 @@ def test_a_written_library_that_signoff_never_reads_is_a_problem(tmp_path):
     problems = pending.unjudged(config, folder)
     assert len(problems) == 1 and "ss_n40" in problems[0]
     assert pending.unjudged(tmp_path / "signoff" / "missing.toml", folder)
+
+
+def test_a_row_on_an_accuracy_spec_row_is_a_problem(tmp_path):
+    config = tmp_path / "driver.toml"
+    config.write_text('name = "driver"\n[[spec]]\nname = "playback"\nfigure = "driver.playback_error_pct"\nmax = 5\n')
+    specs = pending.accuracy_specs([config])
+    assert specs == ["driver:spec:playback"]
+    for text in ("driver:spec:playback  later\n", "driver:spec:*  later\n", "driver:spec:playback/ss_125  later\n"):
+        assert pending.problems(pending.read(write(tmp_path, text)), specs), text
+    # Another configuration's row of the same name, and a row of another check, stand
+    assert not pending.problems(pending.read(write(tmp_path, "pad:spec:playback  later\ndriver:faults:x  later\n")), specs)
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "driver.toml"
+    config.write_text("name = \n")
+    with pytest.raises(pending.PendingError):
+        pending.accuracy_specs([config])
+    with pytest.raises(pending.PendingError):
+        pending.accuracy_specs([tmp_path / "missing.toml"])

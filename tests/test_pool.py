@@ -83,3 +83,13 @@ def test_a_worker_that_changes_circuit_is_a_fresh_process():
     outcomes = {outcome.task.name: outcome.result for outcome in work.run(tasks, log=print)}
     assert outcomes["a 0"] == outcomes["a 1"] != outcomes["b 0"]
     assert work.replaced == 1
+
+
+def test_the_default_workers_follow_the_cores_this_process_may_use():
+    allowed = os.sched_getaffinity(0)
+    assert pool.available_cores() == len(allowed)
+    try:
+        os.sched_setaffinity(0, {min(allowed)})
+        assert pool.available_cores() == 1
+    finally:
+        os.sched_setaffinity(0, allowed)

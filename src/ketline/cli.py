@@ -101,7 +101,8 @@ def characterise(args):
 def check_pending(args):
     root = _root()
     rows = pending.read(root / "signoff" / "pending")
-    problems = pending.problems(rows)
+    configs = sorted((root / "signoff").glob("*.toml")) + sorted((root / "signoff").glob("full/*.toml"))
+    problems = pending.problems(rows, pending.accuracy_specs(configs))
     left_out = root / "build" / "char" / "left_out.json"
     if left_out.is_file():
         problems += pending.unlisted(rows, json.loads(left_out.read_text()))
@@ -134,6 +135,44 @@ def constraint_sweep(args):
     rows = sweep.sweep(corner_names, args.cell, tables, slews, args.constrained_slew, root, use_cache=not args.no_cache, log=_say)
     path = sweep.write(rows, root / "build" / "report", args.cell)
     _say(f"wrote {path.relative_to(root)} and its plot")
+    return 0
+
+
+def fit(args):
+    from .fit import run
+
+    root = _root()
+    started = time.monotonic()
+    corner_names = [corner.name for corner in corner_table.parse_list(args.corners)]
+    records, path = run.fit_corners(corner_names, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+    _say(f"wrote {len(records)} fits to build/fit/, their plots to build/report/fit/ and {path.relative_to(root)}")
+    _say(f"the fit took {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def driver(args):
+    import os
+
+    from .fit import run
+
+    corner = corner_table.corner(args.corner)
+    # Under signoff, its corner must be the table's, so that the header and the fit agree
+    signoff_corner = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("process", "temp", "vddio")}
+    if args.header and any(value is None for value in signoff_corner.values()):
+        raise SystemExit("ketline: --header is signoff's, and SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDDIO must be set with it")
+    if args.header:
+        mine = {"process": corner.process, "temp": corner.temp, "vddio": corner.vddio}
+        for key, value in signoff_corner.items():
+            same = value == mine[key] if key == "process" else abs(float(value) - mine[key]) < 1e-6
+            if not same:
+                raise SystemExit(f"ketline: signoff's corner {args.corner} has {key} {value}, the corner table {mine[key]}")
+    out = Path(args.out or _root() / "build" / "driver" / corner.name)
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    figures = run.driver(corner, out, header_path=args.header, log=_say)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    _say(f"the fit and playback at {corner.name} took {time.monotonic() - started:.0f} s")
     return 0
 
 
@@ -177,6 +216,18 @@ def main(argv=None):
     step.add_argument("--no-cache", action="store_true", help="run every point again")
     step.set_defaults(func=constraint_sweep)
 
+    step = commands.add_parser("fit", help="sweep the pad's driver units and fit the nth-power law at each corner")
+    step.add_argument("--corners", default=",".join(corner_table.CORNERS), help="comma-separated corner names (default: every corner)")
+    step.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a corner)")
+    step.add_argument("--no-cache", action="store_true", help="run every point again")
+    step.set_defaults(func=fit)
+
+    step = commands.add_parser("driver", help="fit and play back the law at one corner, printing the figures that signoff judges")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--header", default=None, help="signoff's header file, which sets the models, the temperature and vddio")
+    step.add_argument("--out", default=None, help="folder for the runs and driver.json (default: build/driver/CORNER)")
+    step.set_defaults(func=driver)
+
     step = commands.add_parser("corners", help="print the corner table")
     step.set_defaults(func=corners)
 
@@ -187,3 +238,7 @@ def main(argv=None):
         # Name the failure in one line; the traceback helps nobody at a terminal
         print(f"ketline: error: {error}", file=sys.stderr)
         return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,7 +49,21 @@ def read(path):
     return rows
 
 
-def problems(rows):
+def accuracy_specs(configs):
+    """NAME:spec:ROW for every [[spec]] row of the given configurations; each is an accuracy gate."""
+    keys = []
+    for config in configs:
+        config = Path(config)
+        try:
+            data = tomllib.loads(config.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise PendingError(f"{config} cannot be read: {error}") from None
+        name = data.get("name", config.stem)
+        keys += [f"{name}:spec:{row['name']}" for row in data.get("spec", []) if "name" in row]
+    return keys
+
+
+def problems(rows, specs=()):
     found = []
     seen = set()
     for row in rows:
@@ -58,6 +72,10 @@ def problems(rows):
         seen.add(row.key)
         if row.check in ACCURACY_GATES:
             found.append(f"pending line {row.line}: {row.key} names the accuracy gate '{row.check}', which may never be pending")
+        # A row may cover a spec row by a pattern or by one of its items
+        gates = [key for key in specs if fnmatch.fnmatchcase(key, row.key) or row.key.startswith(key + "/")]
+        if gates:
+            found.append(f"pending line {row.line}: {row.key} covers the accuracy spec row {gates[0]}, which may never be pending")
     return found
 
 

@@ -1,9 +1,9 @@
 # Bench decks
 from ..spice.deck import render
-from ..spice.session import Session
+from ..spice.session import Session, SessionBench
 
 
-class Bench:
+class Bench(SessionBench):
     """A deck template filled for one cell at one corner, and the session that runs it."""
 
     def open_deck(self, template, cell, corner, models, workdir, cache, values, context):
@@ -18,10 +18,3 @@ class Bench:
         }
         deck = render(template, {**common, **values}, {"cell": cell.name, **context, "corner": corner.name})
         self.session = Session(deck, workdir, cache)
-
-    def __enter__(self):
-        self.session.open()
-        return self
-
-    def __exit__(self, *exc):
-        self.session.close()

@@ -3,6 +3,7 @@ import ctypes
 import ctypes.util
 import multiprocessing
 import multiprocessing.connection
+import os
 import signal
 import time
 from dataclasses import dataclass, field
@@ -37,6 +38,14 @@ class _Worker:
     task: Task = None
     started: float = 0.0
     served: list = field(default_factory=list)
+
+
+def available_cores():
+    """The cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 def _die_with_parent():

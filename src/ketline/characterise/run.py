@@ -14,7 +14,7 @@ from . import cells as cell_views
 from . import constraints
 from .arcs import ArcBench, characterise_arc
 from .pincap import PinCapBench, cases_for
-from .pool import Pool, Task
+from .pool import Pool, Task, available_cores
 
 # Cells of the hd family that the design and the mapping test use
 HD_CELLS = (
@@ -104,6 +104,17 @@ def slowest_side(bench, spec, log):
 
 
 
+def _timing(session, started):
+    # Wall time against the time inside ngspice, for the report
+    return {
+        "wall_seconds": time.monotonic() - started,
+        "load_seconds": session.load_seconds,
+        "transient_seconds": session.run_seconds,
+        "simulated": session.simulated,
+        "peak_point_share": session.peak_share,
+    }
+
+
 def _logger(corner, cell):
     def log(message):
         print(f"[{corner.name} {cell}] {message}", flush=True)
@@ -127,13 +138,7 @@ def _arc_task(task):
     with ArcBench(view, spec.output, corner, kit.model_library(), workdir, cache, log=log) as bench:
         chosen, spread = slowest_side(bench, spec, log)
         result = characterise_arc(bench.select(chosen), log)
-        timing = {
-            "wall_seconds": time.monotonic() - started,
-            "load_seconds": bench.session.load_seconds,
-            "transient_seconds": bench.session.run_seconds,
-            "simulated": bench.session.simulated,
-            "peak_point_share": bench.session.peak_share,
-        }
+        timing = _timing(bench.session, started)
     log(f"{chosen.label} done in {timing['wall_seconds']:.1f} s")
     entry = _arc_entry(result, chosen, timing, spread)
     entry["order"] = task["arc"]
@@ -163,13 +168,7 @@ def _constraint_task(task):
     search = constraints.searches(pins)[task["table"]]
     with constraints.ConstraintBench(view, pins, corner, kit.model_library(), Path(task["workdir"]) / "constraints", cache, log=log) as bench:
         result = bench.table(search, log)
-        timing = {
-            "wall_seconds": time.monotonic() - started,
-            "load_seconds": bench.session.load_seconds,
-            "transient_seconds": bench.session.run_seconds,
-            "simulated": bench.session.simulated,
-            "peak_point_share": bench.session.peak_share,
-        }
+        timing = _timing(bench.session, started)
     table = {
         "order": task["table"],
         "timing_type": search.timing_type,
@@ -238,7 +237,7 @@ def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=
                 queue.append(Task(f"arc {spec.label}", _arc_task, dict(task, arc=number), (corner_name, cell_name, "arc", spec.output)))
             fast.append(Task("capacitance", _capacitance_task, task, (corner_name, cell_name, "capacitance")))
     tasks = slow + fast
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or available_cores()
     log(f"characterising {len(cell_names)} cells at {len(corner_names)} corners in {len(tasks)} tasks on {min(jobs, len(tasks))} workers")
     if not tasks:
         raise RunError("there is nothing to characterise")

@@ -13,7 +13,7 @@ from .. import kit
 from ..spice.cache import Cache, NoCache
 from . import cells as cell_views
 from . import constraints
-from .pool import Pool, Task
+from .pool import Pool, Task, available_cores
 from .run import RunError, extract_netlists, kit_view
 
 
@@ -51,7 +51,7 @@ def sweep(corner_names, cell_name, tables, slews, constrained_slew, root, use_ca
                 "cache": str(root / "build" / "cache") if use_cache else "",
             }
             tasks.append(Task(f"{corner_name} {table}", _sweep_task, payload, (corner_name, cell_name, "constraints")))
-    outcomes = Pool(len(tasks)).run(tasks, log)
+    outcomes = Pool(min(len(tasks), available_cores())).run(tasks, log)
     failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
     if failures:
         raise RunError("the sweep failed:\n" + "\n".join(failures))

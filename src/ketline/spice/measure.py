@@ -224,10 +224,56 @@ class Value:
         return float(data[-1])
 
 
+@dataclass(frozen=True)
+class Plateaus:
+    """The near end of a line three quarters into each round trip, timed from its own first wavefront.
+
+    The wavefront is the first time after `start` that `node` moves `leave` volts from `initial` in
+    the edge's direction; plateau k is read at t0 + (2k - 0.5) T_D. The end of each window is avoided,
+    since the returning edge is preceded there by the reflected Miller dip of the input edge. Returns
+    t0 and then the level of each plateau.
+    """
+
+    name: str
+    node: str
+    initial: float
+    edge: str
+    leave: float
+    td: float
+    count: int
+    start: float = 0.0
+
+    def evaluate(self, vectors):
+        time = np.asarray(vectors["time"], dtype=float)
+        wave = np.asarray(vectors[self.node], dtype=float)
+        sign = 1 if self.edge == "rise" else -1
+        t0 = crossing(time, wave, self.initial + sign * self.leave, self.edge, self.start)
+        if t0 is None:
+            raise MeasureError(f"{self.name}: {self.node} never leaves {self.initial:.4g} V by {self.leave:.3g} V ({self.edge})")
+        samples = [t0 + (2 * k - 0.5) * self.td for k in range(1, self.count + 1)]
+        if samples[-1] > time[-1]:
+            raise MeasureError(f"{self.name}: the run ends at {time[-1]:.4g} s, before plateau {self.count} at {samples[-1]:.4g} s")
+        return [float(t0)] + [float(value) for value in np.interp(samples, time, wave)]
+
+
+@dataclass(frozen=True)
+class Trace:
+    """A whole vector, such as a DC sweep's current, as a list."""
+
+    name: str
+    vector: str
+
+    def evaluate(self, vectors):
+        data = np.asarray(vectors[self.vector], dtype=float)
+        if data.size == 0:
+            raise MeasureError(f"{self.name}: {self.vector} holds no point")
+        return [float(value) for value in data]
+
+
 def vectors_needed(measures):
     names = set()
     for measure in measures:
-        if not isinstance(measure, Value):
+        if not isinstance(measure, (Value, Trace)):
             names.add("time")
         for attribute in ("trigger", "target", "node", "current", "vector"):
             value = getattr(measure, attribute, None)

@@ -181,3 +181,14 @@ class Session:
         self.simulated += 1
         self.cache.put(key, values, f"{where}, point {point.label}")
         return values
+
+
+class SessionBench:
+    """A bench whose `session` opens and closes with a with block."""
+
+    def __enter__(self):
+        self.session.open()
+        return self
+
+    def __exit__(self, *exc):
+        self.session.close()

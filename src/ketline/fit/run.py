@@ -1,0 +1,136 @@
+# Device fit and playback runs
+import json
+import time
+from pathlib import Path
+
+from .. import corners as corner_table
+from .. import kit
+from ..characterise.pool import Pool, Task, available_cores
+from ..spice.cache import Cache, NoCache
+from . import devices, fit, playback, plot, sweep
+
+
+class DriverError(Exception):
+    pass
+
+
+def fit_temperature(corner):
+    """The temperature at which a corner's devices are swept, from the corner table."""
+    return corner.temp
+
+
+def fit_corner(corner, units, temp, workdir, cache, header_path=None, log=print):
+    """Sweeps both units on both grids and fits each; returns the record of the corner."""
+    started = time.monotonic()
+    with sweep.SweepBench(units, corner, temp, kit.model_library(), workdir, cache, header_path) as bench:
+        grids = {(polarity, offset): bench.sweep(polarity, offset) for polarity in "np" for offset in (0.0, sweep.STEP / 2)}
+    record = {
+        "corner": corner.name,
+        "process": corner.process,
+        "vddio": corner.vddio,
+        "temp": temp,
+        "extrapolated": corner.extrapolated,
+        "devices": {},
+    }
+    laws, sweeps = {}, {}
+    for polarity in "np":
+        unit = units[polarity]
+        fitted, checked = grids[(polarity, 0.0)], grids[(polarity, sweep.STEP / 2)]
+        law = fit.fit(fitted, unit.w_over_l)
+        on = float(fitted.current[-1, -1])
+        found = fit.errors(law, checked, on)
+        laws[polarity], sweeps[polarity] = law, (fitted, checked)
+        record["devices"][polarity] = {
+            "model": unit.model,
+            "unit": unit.cell,
+            "w_um": unit.w,
+            "l_um": unit.l,
+            "m": unit.m,
+            "units_in_stage": unit.count,
+            "law": law.as_dict(),
+            "i_on_a": on,
+            "check_points": found.points,
+            "worst_relative_pct": found.relative_pct,
+            "worst_relative_at": found.relative_at,
+            "worst_on_pct": found.on_pct,
+            "worst_on_at": found.on_at,
+        }
+        log(
+            f"{corner.name} {polarity} unit: n {law.n:.3f}, V_T {law.vt:.3f} V; worst check error {found.relative_pct:.1f}% "
+            f"of the current above V_T + {fit.OVERDRIVE:g} V, {found.on_pct:.2f}% of I_on below"
+        )
+    record["seconds"] = time.monotonic() - started
+    return record, laws, sweeps
+
+
+def _fit_task(task):
+    corner = corner_table.corner(task["corner"])
+    cache = Cache(task["cache"]) if task["cache"] else NoCache()
+    units = devices.driver_units()
+
+    def log(message):
+        print(f"[{corner.name} fit] {message}", flush=True)
+
+    record, laws, sweeps = fit_corner(corner, units, fit_temperature(corner), Path(task["workdir"]), cache, log=log)
+    out = Path(task["out"]) / f"{corner.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1))
+    for polarity in "np":
+        plot.residuals(sweeps[polarity], laws[polarity], corner, Path(task["plots"]) / f"{corner.name}_{polarity}fet.png")
+    return record
+
+
+def fit_corners(corner_names, root, jobs=None, use_cache=True, log=print):
+    """`build/fit/CORNER.json` and the residual plots for each corner, a corner to a worker."""
+    root = Path(root).resolve()
+    devices.driver_units()
+    tasks = [
+        Task(
+            f"fit {name}",
+            _fit_task,
+            {
+                "corner": name,
+                "workdir": str(root / "build" / "run" / name / "fit"),
+                "cache": str(root / "build" / "cache") if use_cache else "",
+                "out": str(root / "build" / "fit"),
+                "plots": str(root / "build" / "report" / "fit"),
+            },
+            (name, "fit"),
+        )
+        for name in corner_names
+    ]
+    outcomes = Pool(min(jobs or available_cores(), len(tasks))).run(tasks, log)
+    failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
+    if failures:
+        raise DriverError("the device fit failed:\n" + "\n".join(failures))
+    records = sorted((outcome.result for outcome in outcomes), key=lambda record: corner_table.STANDARD.index(record["corner"]) if record["corner"] in corner_table.STANDARD else 99)
+    path = plot.table(records, root / "build" / "report" / "fit.md")
+    return records, path
+
+
+def driver(corner, out, header_path=None, use_cache=False, log=print):
+    """The fit and its playback at one corner; returns the figures that signoff judges."""
+    out = Path(out)
+    cache = NoCache() if not use_cache else Cache(out / "cache")
+    units = devices.driver_units()
+    temp = fit_temperature(corner)
+    record, laws, _ = fit_corner(corner, units, temp, out / "sweep", cache, header_path, log)
+    # The transistors of the playback run at the corner's own temperature, whatever the fit's was
+    header_text = sweep.header(corner, kit.model_library(), path=header_path)
+    with playback.PlaybackBench(units, laws, corner, header_text, out / "playback", cache) as bench:
+        rows = bench.run()
+    worst = playback.worst(rows)
+    record["playback"] = {"rows": rows, "worst": worst}
+    (out / "driver.json").write_text(json.dumps(record, indent=1))
+    log(
+        f"{corner.name} playback: worst plateau error {worst['error_pct']:.2f}% at plateau {worst['k']}, "
+        f"{worst['edge']} into {worst['z0']:g} ohm and {worst['td_ns']:g} ns with {worst['units']} units"
+    )
+    return {
+        "playback_error_pct": worst["error_pct"],
+        "fit_n_worst_relative_pct": record["devices"]["n"]["worst_relative_pct"],
+        "fit_p_worst_relative_pct": record["devices"]["p"]["worst_relative_pct"],
+        "fit_n_worst_on_pct": record["devices"]["n"]["worst_on_pct"],
+        "fit_p_worst_on_pct": record["devices"]["p"]["worst_on_pct"],
+        "fit_temp": temp,
+    }

@@ -1,19 +1,19 @@
 # ketline
 
-ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. The pad, the line-driver model and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
+ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at every corner and plays the fitted law back on a lossless line against the transistors. The pad's Liberty, the rest of the line-driver model and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
 On a new machine, from a clone of the repository:
 
 ```
-make run      # set up, characterise the embedded sample and run signoff on it
-make check    # set up, run the tests, characterise the sample afresh and check signoff/pending
+make run      # set up, characterise the embedded sample, fit the driver devices and run signoff on both
+make check    # set up, run the tests, characterise and fit afresh, test what was written and check signoff/pending
 ```
 
-Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells of the design and of the mapping test (`sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`) at the corners tt_027, ss_n40, ff_n40 and ss_125. `make full` characterises every corner of the table (`ketline corners` prints it), and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
+Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells of the design and of the mapping test (`sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`) at the corners tt_027, ss_n40, ff_n40 and ss_125. The device fit runs at every corner of the table (`ketline corners` prints it). `make full` characterises every corner and runs signoff on the fit at each, and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
 
-The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
+The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`; the fits to `build/fit/{corner}.json`, with their residual plots in `build/report/fit/` and a table in `build/report/fit.md`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
 
 ## Tools
 
@@ -30,6 +30,6 @@ InSpice 1.6 cannot be imported on Python 3.11 (its sources use f-string syntax t
 
 ## Sign-off
 
-`signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints the pending list.
+`signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables, and `signoff run signoff/driver.toml` runs the device fit and its playback at tt_027 and ss_125 under signoff's own corner header and holds the playback error to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints the pending list.
 
 The user guide is `doc/guide.md`.

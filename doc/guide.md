@@ -1,6 +1,6 @@
 # ketline user guide
 
-ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad and plays the law back on a line. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
 
 ## Flow
 
@@ -27,10 +27,12 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `make run` | sets up `.venv`, characterises the embedded sample and runs `signoff run signoff/cells.toml` |
 | `make check` | sets up, runs the tests, characterises the sample, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
 | `make full` | characterises every corner of the table and the ss_150 option |
-| `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers, `--no-cache` runs every point again |
+| `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers (by default one for each core that the command may use, so `taskset` counts), `--no-cache` runs every point again |
 | `ketline corners` | prints the corner table |
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
+| `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
+| `ketline driver --corner C` | the fit and its playback on a line at one corner, printing the figures that signoff judges |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -106,6 +108,34 @@ A pulse narrower than its ramp is a triangle that still crosses 50 % at both end
 Where the kit ships a corner within 2 C and 5 mV (tt_027, ss_n40 and ff_n40), signoff's reference check takes the median error of every delay and slew entry of the corner's library against the kit's tables, each divided by the kit's value, and names the cell furthest from the kit. The project does not compute that median itself. After writing the libraries, `ketline characterise` runs the check alone (about 15 s), and where a corner fails it leaves out the cell that signoff names, writes the library again and runs the check once more, until every corner passes or has no cell left. Each cell left out this way stands in `signoff/pending` as `cells:liberty:CELL/CORNER/present` with signoff's figures: the corner's median with the cell and without it, and the cell's own median over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv`. The per-cell medians of `build/report/characterise.md` come from the same table. A corner with no cell left gets no library, and its `lib` must then be dropped from `signoff/cells.toml`.
 
 The gap is not in the characterisation: where signoff simulates the written tables again, they agree with its ngspice runs. It lies between ngspice on the kit's models and the kit's tables, and it differs by device and corner. `ketline kit-gap` shows at one point how the gap of buf_8 and inv_1 moves with RC extraction, with the `libs.tech/ngspice` models and with the schematic netlist. The figures are in `doc/results.md`.
+
+## Device fit
+
+The pad's strong output stage is a row of unit transistors, and the closed-form line-driver model of "Some Aspects on Modeling and Characterization of Deep Submicrometer CMOS Gates Driving Lossless Transmission Lines" (section on the nth power law MOSFET model) describes each with the law of Sakurai and Newton:
+
+| region | current |
+|---|---|
+| saturation, V_DS >= V_Dsat | I_D = (W/L) B (V_GS - V_T)^n (1 + lam V_DS) |
+| linear, V_DS < V_Dsat | I_D = I_Dsat (2 - V_DS/V_Dsat) V_DS/V_Dsat |
+| | V_Dsat = K (V_GS - V_T)^m |
+
+`ketline fit` finds the units in the kit's netlist of `sky130_fd_io__top_gpiov2` by walking its hierarchy to the strong pull-down and pull-up stages (`sky130_fd_io__com_pddrvr_unit_2_5` and `sky130_fd_io__gpio_pudrvr_unit_2_5`, each a g5v0d10v5 device of W = 5 um, L = 0.6 um, m = 2), and fails by name if either is missing. `decks/device_sweep.sp` holds one unit of each kind with its source and bulk grounded, and `.dc` sweeps |V_GS| and |V_DS| from 0 to VDDIO in 0.1 V steps, once on that grid and once on a grid offset by 0.05 V in both. A sweep with a missing point, a value that is not a number or a current that flows the wrong way fails with the unit and the corner named.
+
+lmfit fits B, n, K, m, lam and V_T to the first grid alone. Each point's error counts as a share of I_on (the current at V_GS = V_DS = VDDIO), so the fit is closest at full gate drive, where a line driver's plateaus are set. The offset grid never enters the fit and gives the reported error in two forms: relative to ngspice where V_GS is at least 0.5 V above the fitted V_T, and in per cent of I_on below that. The devices are swept at the corner's temperature from the corner table, which is written into each parameter set. The 150 C option is fitted and marked as extrapolated beyond the models in its file, its plots and the table.
+
+| output | contents |
+|---|---|
+| `build/fit/CORNER.json` | the units, the law of each, I_on, the check errors, the temperature |
+| `build/report/fit/CORNER_nfet.png`, `CORNER_pfet.png` | I_D against V_DS at five gate voltages, ngspice points and fitted lines, and the offset grid's errors beneath |
+| `build/report/fit.md` | the parameters of every corner |
+
+Below V_DS = 0 the law carries on in its linear form with the channel-length term held at 1. Taken as written, 1 + lam V_DS changes sign at -1/lam, which gave ngspice a second operating point with the output near 11 V.
+
+## Playback on a line
+
+`ketline driver` plays the fitted law back in ngspice. `decks/inverter_line.sp` places, for each case, an inverter of the kit's transistors (m = twice the number of units) and an inverter whose pull-up and pull-down are the fitted law as B sources, each driving its own lossless line (a T element whose Z0 and T_D come from the deck's own `.param` expressions of L_t and C_t) with 0.1 pF at the far end. The input ramps in a quarter of T_D. The cases are three lines (30 Ohm and 0.5 ns, 50 Ohm and 1 ns, 75 Ohm and 2 ns), three stage widths (4, 12 and 28 units) and both output edges, all in one transient. The near end is sampled three quarters into each round trip, at t0 + (2k - 0.5) T_D for k = 1 to 4, where t0 is the instant it leaves its initial level by 2 % of VDDIO. The figure is the worst difference between the two inverters' plateaus, in per cent of the transistor inverter's swing at that plateau.
+
+`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as a `[[bench]]` command. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
 
 ## Sign-off and the pending list
 

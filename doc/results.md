@@ -1,0 +1,152 @@
+# Results
+
+Every figure here names the run that made it. The runs were made on this machine (8 cores, AMD EPYC) on 2026-12-19 and 2026-12-20.
+
+## Libraries
+
+Clean-clone `.ci/run` of the commit that moved the kit comparison to signoff (c57a83a), empty HOME, 8 cores: `ketline characterise` on the embedded sample, then `signoff run signoff/cells.toml`, which ended SIGNOFF OPEN with every failure on the pending list. signoff simulated every written table again and passed 324 of 324 arcs items, the constraint checks of dfrtp_4 at every corner among them.
+
+| corner | cells written | left out |
+|---|---|---|
+| tt_027 | all six | none |
+| ss_n40 | inv_1, dfrtp_4, a2bb2o_1, ebufn_2, conb_1 | buf_8 (signoff's reference check) |
+| ff_n40 | buf_8, dfrtp_4, conb_1 | inv_1 and a2bb2o_1 (signoff's reference check); ebufn_2 (its disable fall_transition misses 9.8 % between grid points at the smallest slews) |
+| ss_125 | all six | none; the kit ships no table at this corner |
+
+signoff's reference check took three runs. Its corner medians, against the bound of 10 %:
+
+| corner | first run | left out | last run |
+|---|---|---|---|
+| tt_027 | 8.10 % | none | 8.10 % |
+| ss_n40 | 10.37 % (buf_8 furthest, 21.7 %) | buf_8 | 9.28 % |
+| ff_n40 | 17.01 % (inv_1 furthest, 24.6 %), then 15.54 % (a2bb2o_1, 22.9 %) | inv_1, a2bb2o_1 | 9.64 % |
+
+Each written cell's median error against the kit's tables, taken over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv` of the last run (`build/char/reference.json`):
+
+| cell | tt_027 | ss_n40 | ff_n40 |
+|---|---|---|---|
+| sky130_fd_sc_hd__buf_8 | 6.1 % | left out | 6.8 % |
+| sky130_fd_sc_hd__inv_1 | 10.0 % | 14.8 % | left out |
+| sky130_fd_sc_hd__dfrtp_4 | 3.0 % | 13.7 % | 10.5 % |
+| sky130_fd_sc_hd__a2bb2o_1 | 10.0 % | 4.0 % | left out |
+| sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.0 % | left out |
+
+The mapping test maps the counter onto the tt_027 and ss_125 libraries. The ss_n40 library has no buffer, and ABC maps nothing onto a library without one; the ff_n40 library has no inverter. Both stand in `signoff/pending` as listed misses.
+
+## Kit gap at one point
+
+`ketline kit-gap --cells sky130_fd_sc_hd__buf_8,sky130_fd_sc_hd__inv_1` (slew 0.1 ns, load 0.02 pF), error against the kit's table value at that point, run on 2026-12-20 before the changes above:
+
+| corner | cell | extracted C, combined models | extracted RC, combined | extracted C, libs.tech/ngspice | schematic, combined |
+|---|---|---|---|---|---|
+| tt_027 | buf_8 rise / fall | -5.9 / -3.7 % | +7.2 / +6.2 % | -12.0 / -8.1 % | -16.8 / -14.5 % |
+| tt_027 | inv_1 rise / fall | +23.5 / -2.8 % | +30.0 / +2.2 % | +14.2 / -10.8 % | +19.4 / -5.5 % |
+| ss_n40 | buf_8 rise / fall | -20.6 / -18.8 % | -9.5 / -10.9 % | -12.2 / -4.7 % | -30.0 / -30.2 % |
+| ss_n40 | inv_1 rise / fall | +21.4 / -12.6 % | +27.3 / -8.3 % | +34.7 / -10.4 % | +17.0 / -15.2 % |
+| ff_n40 | buf_8 rise / fall | +6.3 / +8.1 % | +24.4 / +19.4 % | -15.3 / -8.0 % | -6.7 / -3.1 % |
+| ff_n40 | inv_1 rise / fall | +37.8 / +6.6 % | +44.7 / +13.2 % | +10.9 / -8.4 % | +33.6 / +4.1 % |
+
+The first column is the setup that is characterised and signed off. No variant brings both cells within 10 % of the kit at ss_n40 and ff_n40, so the gap is between ngspice on the kit's models and the kit's tables, not in the benches. `tests/test_kitgap.py` repeats the inv_1 row at tt_027 and gave the same four pairs.
+
+## Side states of a2bb2o_1
+
+From the same CI run (`build/report/characterise.md`), at a slew of 0.122 ns and the middle load: A1_N and A2_N are slowest with B2 high and B1 low; with B2 low as well their cell_fall is 24 % faster, with B1 high instead 11 % faster, and their cell_rise 2 % faster. B1 and B2 differ by at most 0.2 % between side states. The arcs are written at the slowest state without `when`.
+
+## Constraints
+
+### Recovery and removal from a settled flip-flop
+
+signoff's arcs check failed the dfrtp_4 removal at ff_n40 (CLK slew 10 ps, RESET_B slew 500 ps) once the cell entered that library: the table gave 303 ps and the cell still failed at 318 ps in signoff's run. In a plain deck of signoff's stimulus the cell kept Q low from 322 to 326 ps on, with this project's load and tolerances too. The project's search released the clear at 0.1 ns and asserted it again at 0.9 ns, 3.9 ns before the clock edge, and with that history the boundary lay at 300 to 303 ps. Recovery and removal now start from the operating point with the clear asserted and D high. In the CI run above the ff_n40 removal table moved by +18 to +38 ps (328 ps at the failing point) and recovery by at most 13 ps, and signoff passed every constraint item.
+
+### The ff_n40 setup and hold tables
+
+`ketline constraint-sweep` (its defaults, 2026-12-20) searched setup_rising and hold_rising rise_constraint of dfrtp_4 with D at 10 ps, at seven clock slews, on a 0.24 ps step, giving two boundaries: where Q first ends at its new level, and where it also meets the 10 % delay criterion. The plot is `build/report/constraint_sweep.png`, and the rows are kept in `tests/cases/constraints/sweep.json`.
+
+| clock slew (ns) | 0.01 | 0.1 | 0.25 | 0.5 | 0.75 | 1.0 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| ff_n40 setup, Q takes the level (ps) | 26.7 | 10.5 | 3.4 | 5.5 | 14.0 | 26.7 | 56.8 |
+| ff_n40 setup, delay criterion met (ps) | 45.0 | 23.2 | 14.5 | 16.1 | 24.6 | 37.3 | 68.3 |
+| ff_n40 hold, delay criterion met (ps) | -22.0 | -6.0 | 0.6 | -1.8 | -11.6 | -24.3 | -56.1 |
+| tt_027 setup, Q takes the level (ps) | 45.0 | 21.5 | 1.3 | -15.2 | -22.0 | -25.5 | -22.0 |
+| tt_027 setup, delay criterion met (ps) | 69.0 | 39.6 | 16.3 | -0.4 | -8.3 | -10.9 | -7.2 |
+
+Q itself, with no delay criterion, takes its new level latest at the slowest clock at ff_n40, so the bend is the cell's and not the search's. Both corners show a minimum, at 0.25 to 0.5 ns at ff_n40 and near 1 ns at tt_027, so only ff_n40's three-point index (0.01, 0.5, 1.5 ns) shows it. Moving the clock edge 10 ns later moved none of the ff_n40 boundaries at 0.01, 0.5 and 1.5 ns. `tests/test_constraint_tables.py` holds the written tables to the sweep within one search step below and two above, and holds the bend.
+
+### Where a constraint transient's time goes
+
+Each of the 18 setup, hold, recovery, removal and pulse-width tables of dfrtp_4 at tt_027 and ff_n40 was searched again in a process of its own, two at a time, with one setting changed, and compared with the tables of the CI run (TMAX 20 ps, `reltol=1e-3`, eight offsets and a reference a transient):
+
+| change | transient time of the 18 tables | transients | tables that moved | largest move |
+|---|---|---|---|---|
+| none (run again) | 727 s | 294 | 0 | 0 |
+| TMAX 50 ps | 524 s | 292 | 12 | 6.3 ps |
+| `reltol=2e-3` | 656 s | 294 | 9 | 6.3 ps |
+| `reltol=5e-4` | 886 s | 294 | 7 | 6.3 ps |
+| three offsets and a reference, five rounds | 472 s | 546 | 18 | 5.7 ps |
+
+Every cheaper setting moved some tables by one search step, and so did the tighter tolerance, so the answer is settled only to one step of 6.3 ps. That exceeds a tenth of the check's margin for the small values (a hold of -19 ps has 6 ps between the constraint and 30 % short of it), so no setting was changed. Splitting the constraints into one task a table lets them spread over the workers instead.
+
+### Circuits in one libngspice
+
+Loading arc benches of inv_1 and buf_8 in turn into one libngspice took 5, 16, 31, 56 and 92 s, and loading the same inv_1 bench again after each removal 7, 24, 50 and 83 s; the peak memory grew only from 123 to 293 MB. A worker therefore keeps its circuit while its tasks use it and is replaced by a fresh process when it changes circuit. In the CI run above, 45 of 104 tasks started a new worker, the circuits took 3.2 of the 68.9 task-minutes to load, and the workers' peak memory was 255 to 350 MB.
+
+## Device fit
+
+`ketline fit` (all ten corners, 6 workers, 2026-12-20, 19 s): the nth-power law fitted to one unit of each side of the pad's strong output stage (g5v0d10v5, W = 5 um, L = 0.6 um, m = 2), with the worst error on the offset grid.
+
+| corner | temp (C) | unit | B | n | K | m | lam | V_T (V) | I_on (mA) | worst above V_T + 0.5 V (%) | worst below (% of I_on) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_n40 | -40 | n | 7.025e-05 | 1.133 | 0.802 | 0.479 | 0.0479 | 1.033 | 3.355 | 12.9 | 1.81 |
+| tt_n40 | -40 | p | 2.37e-05 | 1.325 | 0.961 | 0.623 | 0.1102 | 1.086 | 1.513 | 11.1 | 1.19 |
+| tt_027 | 27 | n | 5.51e-05 | 1.190 | 0.869 | 0.495 | 0.0586 | 0.957 | 2.951 | 11.8 | 1.75 |
+| tt_027 | 27 | p | 1.831e-05 | 1.367 | 0.980 | 0.660 | 0.1171 | 0.952 | 1.337 | 9.7 | 0.94 |
+| tt_125 | 125 | n | 3.917e-05 | 1.244 | 0.920 | 0.526 | 0.0716 | 0.844 | 2.414 | 14.1 | 1.36 |
+| tt_125 | 125 | p | 1.366e-05 | 1.401 | 0.995 | 0.687 | 0.1239 | 0.760 | 1.170 | 8.5 | 0.65 |
+| ss_n40 | -40 | n | 6.581e-05 | 1.173 | 0.786 | 0.471 | 0.0580 | 1.059 | 2.741 | 9.9 | 1.88 |
+| ss_n40 | -40 | p | 2.181e-05 | 1.367 | 0.931 | 0.632 | 0.1236 | 1.121 | 1.157 | 10.1 | 1.07 |
+| ss_027 | 27 | n | 5.101e-05 | 1.235 | 0.846 | 0.498 | 0.0702 | 0.981 | 2.393 | 11.0 | 1.70 |
+| ss_027 | 27 | p | 1.676e-05 | 1.409 | 0.947 | 0.673 | 0.1302 | 0.984 | 1.026 | 8.7 | 0.89 |
+| ss_125 | 125 | n | 3.576e-05 | 1.291 | 0.889 | 0.537 | 0.0846 | 0.866 | 1.944 | 10.7 | 1.45 |
+| ss_125 | 125 | p | 1.274e-05 | 1.421 | 0.970 | 0.692 | 0.1365 | 0.804 | 0.905 | 8.3 | 0.62 |
+| ff_n40 | -40 | n | 7.277e-05 | 1.119 | 0.802 | 0.500 | 0.0403 | 0.985 | 3.986 | 14.3 | 1.92 |
+| ff_n40 | -40 | p | 2.589e-05 | 1.280 | 0.993 | 0.612 | 0.0994 | 1.055 | 1.899 | 12.5 | 1.21 |
+| ff_027 | 27 | n | 5.923e-05 | 1.152 | 0.886 | 0.496 | 0.0497 | 0.932 | 3.529 | 15.3 | 1.59 |
+| ff_027 | 27 | p | 2.004e-05 | 1.327 | 1.015 | 0.647 | 0.1062 | 0.921 | 1.679 | 11.8 | 0.86 |
+| ff_125 | 125 | n | 4.267e-05 | 1.204 | 0.947 | 0.518 | 0.0614 | 0.822 | 2.908 | 14.4 | 1.46 |
+| ff_125 | 125 | p | 1.48e-05 | 1.373 | 1.026 | 0.676 | 0.1132 | 0.723 | 1.463 | 9.6 | 0.63 |
+| ss_150, extrapolated beyond the models | 150 | n | 3.299e-05 | 1.296 | 0.897 | 0.542 | 0.0875 | 0.840 | 1.844 | 12.3 | 1.28 |
+| ss_150, extrapolated beyond the models | 150 | p | 1.194e-05 | 1.427 | 0.972 | 0.697 | 0.1377 | 0.755 | 0.883 | 8.3 | 0.62 |
+
+B is in A/V^n per square, K in V^(1-m) and lam in 1/V. The largest relative errors lie just above V_T + 0.5 V at a V_DS of 0.5 V or less, where the current is small. At full gate drive the law is within 3 % of ngspice above a V_DS of 0.4 V (tt_027, offset grid). Weighting each fit point by its own current instead of by I_on left 7 to 10 % at full gate drive and V_DS = VDDIO at tt_027, which is where a line driver's plateaus are set.
+
+### Playback
+
+`signoff run signoff/driver.toml` (2026-12-20): the worst plateau error of the fitted law against the transistor inverter, V1 to V4 over three lines, three widths and both edges, against the `[[spec]]` limit of 5 %:
+
+| corner | worst plateau error | where |
+|---|---|---|
+| tt_027 | 1.32 % | falling, 30 Ohm and 0.5 ns, 28 units, plateau 1 |
+| ss_125 | 1.41 % | falling, 30 Ohm and 0.5 ns, 4 units, plateau 1 |
+
+The `[[fault]]` that sweeps the devices at 27 C on the 125 C corners raised the ss_125 error to 24.8 %, and signoff counted it caught. The fit and playback at one corner take 36 s (two circuit loads, four sweeps and one transient of 36 inverters).
+
+## Second simulations and hand calculations
+
+`pytest -s` of the named tests, at tt_027:
+
+| figure | project's value | second value | test |
+|---|---|---|---|
+| pin capacitance of a made-up 2 fF input, rise and fall | within 0.5 % of 2 fF | 2 fF by hand | `tests/test_pincap.py` |
+| ebufn_2 disable, 0 to Z and 1 to Z, slew 0.1 ns | 76.31 / 29.28 ps | 76.32 / 29.18 ps in a plain deck | `tests/test_three_state.py` |
+| dfrtp_4 setup, D rising, 10 ps slews | 74.1 ps | 12 ps above it, CLK to Q 411.1 ps against 390.3 ps with D settled, within 10 %; 12 ps below, 447.7 ps, disturbed | `tests/test_constraint_simulation.py` |
+| RC delay and 20 to 80 % slew | within 1 % of 0.69 RC and 1.39 RC | by hand | `tests/test_spice_measure.py` |
+| first plateau of the fitted law on a 50 Ohm, 1 ns line, 4 units, rising and falling | 0.2569 V and 2.7381 V | eq. (6) by hand, the same to four digits | `tests/test_playback.py` |
+| the fit on currents made by the law itself | every parameter within 0.1 % | the law's own | `tests/test_fit.py` |
+
+## CI time
+
+| run | cores | whole `.ci/run` | tests before characterisation | characterisation | signoff |
+|---|---|---|---|---|---|
+| clean clone of c57a83a, empty HOME | 8 | 764 s | 114 s | 593 s | 12 s |
+
+The characterisation ran 104 tasks, 68.9 task-minutes in all, 65.3 of them inside ngspice transients: dfrtp_4's constraint tables 20.4, its clear arcs 20.1 and its clock arcs 8.5, a2bb2o_1 7.2, ebufn_2 8.4, buf_8 3.4 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 68.0 s of wall time, of which 60.5 s were inside ngspice transients and 6.9 s parsing the circuit: a ratio of 1.13.
