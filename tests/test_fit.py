@@ -142,6 +142,27 @@ def test_the_sweep_header_puts_the_fit_temperature_last(tmp_path):
     assert own == ['.lib "models.lib" ss', ".temp 125", ".param vddio=3"]
 
 
+SS_125 = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "125", "SIGNOFF_VDDIO": "3.0"}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"SIGNOFF_TEMP": "27"}, "temp 27, the corner table 125"),
+        ({"SIGNOFF_TEMP": "125.00001"}, "temp 125.00001"),
+        ({"SIGNOFF_VDDIO": "3.3"}, "vddio 3.3"),
+        ({"SIGNOFF_PROCESS": "tt"}, "process tt"),
+        ({"SIGNOFF_VDDIO": "three"}, "not a number"),
+        ({"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP is not set"),
+    ],
+)
+def test_a_signoff_corner_unlike_the_table_is_refused(change, message):
+    environ = {key: value for key, value in {**SS_125, **change}.items() if value is not None}
+    with pytest.raises(run.DriverError, match=message):
+        run.check_signoff_corner(corners.corner("ss_125"), environ)
+    run.check_signoff_corner(corners.corner("ss_125"), {**SS_125, "SIGNOFF_TEMP": "125.0000001"})
+
+
 def test_the_fit_temperature_is_each_corner_s_own():
     temps = {name: run.fit_temperature(corners.corner(name)) for name in ("tt_027", "ss_125", "ff_n40", "ss_150")}
     assert temps == {"tt_027": 27.0, "ss_125": 125.0, "ff_n40": -40.0, "ss_150": 150.0}

@@ -156,16 +156,8 @@ def driver(args):
     from .fit import run
 
     corner = corner_table.corner(args.corner)
-    # Under signoff, its corner must be the table's, so that the header and the fit agree
-    signoff_corner = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("process", "temp", "vddio")}
-    if args.header and any(value is None for value in signoff_corner.values()):
-        raise SystemExit("ketline: --header is signoff's, and SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDDIO must be set with it")
     if args.header:
-        mine = {"process": corner.process, "temp": corner.temp, "vddio": corner.vddio}
-        for key, value in signoff_corner.items():
-            same = value == mine[key] if key == "process" else abs(float(value) - mine[key]) < 1e-6
-            if not same:
-                raise SystemExit(f"ketline: signoff's corner {args.corner} has {key} {value}, the corner table {mine[key]}")
+        run.check_signoff_corner(corner, os.environ)
     out = Path(args.out or _root() / "build" / "driver" / corner.name)
     out.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()

@@ -14,6 +14,24 @@ class DriverError(Exception):
     pass
 
 
+def check_signoff_corner(corner, environ):
+    """Refuses a signoff corner whose process, temperature or VDDIO differ from the corner table's."""
+    mine = {"process": corner.process, "temp": corner.temp, "vddio": corner.vddio}
+    for key, value in mine.items():
+        given = environ.get(f"SIGNOFF_{key.upper()}")
+        if given is None:
+            raise DriverError(f"signoff's header is given but SIGNOFF_{key.upper()} is not set")
+        if key == "process":
+            same = given == value
+        else:
+            try:
+                same = abs(float(given) - value) < 1e-6
+            except ValueError:
+                raise DriverError(f"SIGNOFF_{key.upper()} is '{given}', not a number") from None
+        if not same:
+            raise DriverError(f"signoff's corner {corner.name} has {key} {given}, the corner table {value}")
+
+
 def fit_temperature(corner):
     """The temperature at which a corner's devices are swept, from the corner table."""
     return corner.temp

@@ -84,7 +84,7 @@ Input pins get `rise_capacitance` and `fall_capacitance` from the charge they dr
 
 The disable arc, like the kit's, does not depend on the load, because the output does not move when its driver lets go. cell_rise is the output leaving 0 and cell_fall the output leaving 1, as Liberty names them. signoff does not simulate disable arcs; `tests/test_three_state.py` checks them against a plain ngspice deck with the same definition.
 
-`sky130_fd_sc_hd__a2bb2o_1` gets one arc for each input without `when`, at the side state whose slower edge is slowest. The spread between side states at one point of the grid is in `build/report/characterise.md`. `sky130_fd_sc_hd__conb_1` has its pins and functions and no timing.
+`sky130_fd_sc_hd__a2bb2o_1` gets one arc for each input without `when`, at the side state whose slower edge is slowest. The spread between side states at one point of the grid is in `build/report/characterise.md`. For A1_N and A2_N it reaches 24 % in cell_fall, which asks for arcs with `when`; until they are written, the single slowest arc is pessimistic for max and optimistic for min delay, and the pending list says so. `sky130_fd_sc_hd__conb_1` has its pins and functions and no timing.
 
 ## Constraints
 

@@ -145,8 +145,9 @@ The `[[fault]]` that sweeps the devices at 27 C on the 125 C corners raised the 
 
 ## CI time
 
-| run | cores | whole `.ci/run` | tests before characterisation | characterisation | signoff |
-|---|---|---|---|---|---|
-| clean clone of c57a83a, empty HOME | 8 | 764 s | 114 s | 593 s | 12 s |
+| run | cores | whole `.ci/run` | tests before characterisation | characterisation | device fit | signoff, cells and driver |
+|---|---|---|---|---|---|---|
+| clean clone of becc1ff, empty HOME | 8 | 791 s | 130 s | 576 s | 17 s | 13 s and 18 s |
+| the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | 35 s and 17 s |
 
-The characterisation ran 104 tasks, 68.9 task-minutes in all, 65.3 of them inside ngspice transients: dfrtp_4's constraint tables 20.4, its clear arcs 20.1 and its clock arcs 8.5, a2bb2o_1 7.2, ebufn_2 8.4, buf_8 3.4 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 68.0 s of wall time, of which 60.5 s were inside ngspice transients and 6.9 s parsing the circuit: a ratio of 1.13.
+The characterisation ran 104 tasks, 67.6 task-minutes in all, 63.7 of them inside ngspice transients and 3.4 loading circuits: dfrtp_4's constraint tables 20.7, its clear arcs 18.1 and its clock arcs 9.1, a2bb2o_1 7.3, ebufn_2 8.1, buf_8 3.2 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 61.5 s of wall time, of which 55.6 s were inside ngspice transients and 5.4 s parsing the circuit: a ratio of 1.11. Both runs end well inside the 60 minutes of CI. Run apart on the same clone, the device fit at all ten corners took 20 s on 8 cores and 44 s on 2, and `signoff run signoff/driver.toml` took 18 s in the 8-core CI run above and 15 s on 2 cores.
