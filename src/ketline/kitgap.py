@@ -1,8 +1,6 @@
 # Kit gap probe
-import os
 import re
 import subprocess
-import tempfile
 from pathlib import Path
 
 from . import kit, kitref
