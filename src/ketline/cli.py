@@ -161,10 +161,12 @@ def driver(args):
     out = Path(args.out or _root() / "build" / "driver" / corner.name)
     out.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
-    figures = run.driver(corner, out, header_path=args.header, log=_say)
+    plots = Path(args.plots) if args.plots else _root() / "build" / "report" / "line"
+    parts = run.PARTS if args.part == "all" else (args.part,)
+    figures = run.driver(corner, out, header_path=args.header, plots=plots, parts=parts, log=_say)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    _say(f"the fit and playback at {corner.name} took {time.monotonic() - started:.0f} s")
+    _say(f"the fit and {' and '.join(parts)} at {corner.name} took {time.monotonic() - started:.0f} s")
     return 0
 
 
@@ -214,10 +216,12 @@ def main(argv=None):
     step.add_argument("--no-cache", action="store_true", help="run every point again")
     step.set_defaults(func=fit)
 
-    step = commands.add_parser("driver", help="fit and play back the law at one corner, printing the figures that signoff judges")
+    step = commands.add_parser("driver", help="fit the law, play it back and compare the line-driver model at one corner, printing the figures that signoff judges")
     step.add_argument("--corner", required=True)
     step.add_argument("--header", default=None, help="signoff's header file, which sets the models, the temperature and vddio")
-    step.add_argument("--out", default=None, help="folder for the runs and driver.json (default: build/driver/CORNER)")
+    step.add_argument("--out", default=None, help="folder for the runs, driver.json and line.json (default: build/driver/CORNER)")
+    step.add_argument("--plots", default=None, help="folder for the line plots and report (default: build/report/line)")
+    step.add_argument("--part", choices=("all", "playback", "line"), default="all", help="the part to run after the fit (default: all)")
     step.set_defaults(func=driver)
 
     step = commands.add_parser("corners", help="print the corner table")

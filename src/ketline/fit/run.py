@@ -7,6 +7,8 @@ from .. import corners as corner_table
 from .. import kit
 from ..characterise.pool import Pool, Task, available_cores
 from ..spice.cache import Cache, NoCache
+from ..line import plot as line_plot
+from ..line import run as line_run
 from . import devices, fit, playback, plot, sweep
 
 
@@ -126,29 +128,56 @@ def fit_corners(corner_names, root, jobs=None, use_cache=True, log=print):
     return records, path
 
 
-def driver(corner, out, header_path=None, use_cache=False, log=print):
-    """The fit and its playback at one corner; returns the figures that signoff judges."""
+# Parts of `ketline driver`, each a [[bench]] of signoff/driver.toml, so that one that cannot run
+# leaves the other's figures standing
+PARTS = ("playback", "line")
+
+
+def driver(corner, out, header_path=None, use_cache=False, plots=None, parts=PARTS, log=print):
+    """The fit at one corner and the chosen parts on it; returns the figures that signoff judges."""
     out = Path(out)
     cache = NoCache() if not use_cache else Cache(out / "cache")
     units = devices.driver_units()
     temp = fit_temperature(corner)
     record, laws, _ = fit_corner(corner, units, temp, out / "sweep", cache, header_path, log)
-    # The transistors of the playback run at the corner's own temperature, whatever the fit's was
-    header_text = sweep.header(corner, kit.model_library(), path=header_path)
-    with playback.PlaybackBench(units, laws, corner, header_text, out / "playback", cache) as bench:
-        rows = bench.run()
-    worst = playback.worst(rows)
-    record["playback"] = {"rows": rows, "worst": worst}
+    figures = {}
+
+    if "playback" in parts:
+        # The transistors of the playback run at the corner's own temperature, whatever the fit's was
+        header_text = sweep.header(corner, kit.model_library(), path=header_path)
+        with playback.PlaybackBench(units, laws, corner, header_text, out / "playback", cache) as bench:
+            rows = bench.run()
+        worst = playback.worst(rows)
+        record["playback"] = {"rows": rows, "worst": worst}
+        log(
+            f"{corner.name} playback: worst plateau error {worst['error_pct']:.2f}% at plateau {worst['k']}, "
+            f"{worst['edge']} into {worst['z0']:g} ohm and {worst['td_ns']:g} ns with {worst['units']} units"
+        )
+        figures.update(
+            {
+                "playback_error_pct": worst["error_pct"],
+                "fit_n_worst_relative_pct": record["devices"]["n"]["worst_relative_pct"],
+                "fit_p_worst_relative_pct": record["devices"]["p"]["worst_relative_pct"],
+                "fit_n_worst_on_pct": record["devices"]["n"]["worst_on_pct"],
+                "fit_p_worst_on_pct": record["devices"]["p"]["worst_on_pct"],
+                "fit_temp": temp,
+            }
+        )
     (out / "driver.json").write_text(json.dumps(record, indent=1))
-    log(
-        f"{corner.name} playback: worst plateau error {worst['error_pct']:.2f}% at plateau {worst['k']}, "
-        f"{worst['edge']} into {worst['z0']:g} ohm and {worst['td_ns']:g} ns with {worst['units']} units"
-    )
-    return {
-        "playback_error_pct": worst["error_pct"],
-        "fit_n_worst_relative_pct": record["devices"]["n"]["worst_relative_pct"],
-        "fit_p_worst_relative_pct": record["devices"]["p"]["worst_relative_pct"],
-        "fit_n_worst_on_pct": record["devices"]["n"]["worst_on_pct"],
-        "fit_p_worst_on_pct": record["devices"]["p"]["worst_on_pct"],
-        "fit_temp": temp,
-    }
+
+    if "line" in parts:
+        rows, found = line_run.compare_corner(corner, laws, out / "line", header_path=header_path, use_cache=use_cache, log=log)
+        worst_line = line_run.figures(rows, log=log)
+        line_run.write(rows, found, corner, out)
+        plots = Path(plots) if plots else out / "plots"
+        written = [
+            line_plot.staircases(rows, corner, plots / f"{corner.name}_staircases.png"),
+            line_plot.crossing(rows, corner, plots / f"{corner.name}_crossing.png"),
+            line_plot.drift(rows, corner, plots / f"{corner.name}_drift.png"),
+            line_plot.report(rows, worst_line, found, corner, plots / f"{corner.name}.md"),
+        ]
+        log(f"{corner.name} line: wrote " + ", ".join(str(path) for path in written if path))
+        for name, (kind, key) in line_run.FIGURES.items():
+            if worst_line.get(kind) is not None:
+                figures[name] = worst_line[kind][key]
+    return figures

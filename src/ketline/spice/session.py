@@ -41,6 +41,8 @@ class Point:
     limit: int
     measures: list
     commands: list = field(default_factory=list)
+    # Commands run after the analysis, such as `let` lines that turn complex vectors into real ones
+    after: list = field(default_factory=list)
 
     def __post_init__(self):
         words = self.analysis.split()
@@ -142,7 +144,7 @@ class Session:
         self.close()
 
     def key(self, point):
-        commands = list(point.commands) + [point.analysis, f"limit {point.limit}"]
+        commands = list(point.commands) + [point.analysis, f"limit {point.limit}"] + [f"after {command}" for command in point.after]
         return point_key(self.deck.text, self._includes, commands, point.measures, INIT_TEXT, self._version)
 
     def run(self, point):
@@ -160,6 +162,8 @@ class Session:
             count = self.binding.run_counted(point.analysis, point.limit)
             self.run_seconds += time.monotonic() - started
             self.peak_share = max(self.peak_share, count / point.limit)
+            for command in point.after:
+                self.binding.command(command)
             vectors = {name: self.binding.vector(name) for name in vectors_needed(point.measures)}
         except (bindings.BindingError, bindings.CountExceeded) as error:
             # A circuit left by a failed or halted run is not trusted for the next point

@@ -1,6 +1,6 @@
 # ketline user guide
 
-ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad and plays the law back on a line. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the rest of the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
 
 ## Flow
 
@@ -32,7 +32,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
-| `ketline driver --corner C` | the fit and its playback on a line at one corner, printing the figures that signoff judges |
+| `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback` or `--part line` for one of them) |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -135,7 +135,60 @@ Below V_DS = 0 the law carries on in its linear form with the channel-length ter
 
 `ketline driver` plays the fitted law back in ngspice. `decks/inverter_line.sp` places, for each case, an inverter of the kit's transistors (m = twice the number of units) and an inverter whose pull-up and pull-down are the fitted law as B sources, each driving its own lossless line (a T element whose Z0 and T_D come from the deck's own `.param` expressions of L_t and C_t) with 0.1 pF at the far end. The input ramps in a quarter of T_D. The cases are three lines (30 Ohm and 0.5 ns, 50 Ohm and 1 ns, 75 Ohm and 2 ns), three stage widths (4, 12 and 28 units) and both output edges, all in one transient. The near end is sampled three quarters into each round trip, at t0 + (2k - 0.5) T_D for k = 1 to 4, where t0 is the instant it leaves its initial level by 2 % of VDDIO. The figure is the worst difference between the two inverters' plateaus, in per cent of the transistor inverter's swing at that plateau.
 
-`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as a `[[bench]]` command. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
+`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as two `[[bench]]` commands, `--part playback` and `--part line`, each of which fits the devices afresh under the corner's header. A part that cannot run then leaves the other's figures standing. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
+
+## Line-driver model
+
+`src/ketline/line/` holds the closed-form near end of an inverter of the fitted pad devices driving a lossless line whose far end holds 0.1 pF, from the reference paper's sections on the CMOS inverter driving a lossless transmission line, on the capacitive approximation and on the matching condition. A line is given as (L_t, C_t), and `line_parameters` is the only function in the model that turns it into Z0 and T_D. The decks compute their own from the same `.param` values.
+
+| quantity | model |
+|---|---|
+| first wave V1 | eq. (6) |
+| later waves V_k, device saturated | eq. (7), with V1 replaced by the sum of the earlier waves |
+| later waves V_k, device linear, P_(k-1) <= 1 | eq. (9) |
+| later waves V_k, device linear, P_(k-1) > 1 | eq. (8) solved with the whole fitted law |
+| plateau after step k | twice the earlier waves plus V_k |
+| plateaus with lambda = 0 | (2k - 1) I_ps1 Z0, eq. (10), reported only |
+| rising edge of each step | V0(t) of eq. (5) |
+| matched width | eq. (15), in units of the fitted device |
+
+The region of each step is decided by the condition before eq. (8), applied to the first step as well with an empty sum. Eq. (9) linearises the linear-region current about V_k = 0, which only lies in the linear region when P_(k-1) <= 1. Where P_(k-1) > 1 the device is still saturated at V_k = 0 and enters the linear region on the way to V_k, so eq. (8) is solved directly instead. The printed eq. (9) has 4 I_ps1 (1 - P) / V_dsp1 in its denominator and leaves out Z0. Linearising eq. (8) gives Z0 I_ps1 (2 - P) P / (1 + 2 Z0 I_ps1 (1 - P) / V_dsp1), which is what the model uses. The rising edge uses the PMOS law and the falling edge the NMOS law, both as swings from the start level.
+
+### Comparison with ngspice
+
+`ketline driver` runs the comparison after the playback. Each case is an inverter whose p and n widths are the same share W/W_M of their matched widths from eq. (15), driving a T element (`rel=10 abs=10`, `.option method=gear`) with 0.1 pF at the far end. A second copy of the same inverter drives a capacitor of C_t plus 0.1 pF. One transient holds every width, Z0 and edge of one T_D and ramp, so a corner runs twelve transients on its workers.
+
+| points | values |
+|---|---|
+| W/W_M | 0.2, 0.3, 0.5, 0.75, 1.0, 1.2 |
+| Z0 (Ohm) | 30, 50, 75 |
+| T_D (ns) | 0.5, 1, 2 |
+| tau / T_D, gated | 0.1, 0.25, 0.5 |
+| tau / T_D, reported only, at T_D = 1 ns | 1.2, 1.5, 1.8 |
+
+None of these points is used by the fit. Plateau k is sampled at t0 + (2k - 0.5) T_D for k = 1 to 6, where t0 is the instant the near end leaves its initial level by 2 % of VDDIO.
+
+| figure | how it is measured | limit |
+|---|---|---|
+| plateau error | model plateau against ngspice, in per cent of the ngspice swing | 5 % |
+| step time | when the near end leaves plateau k - 1 for step k by 2 % of VDDIO, from t0; the model's step leaves 2 (k - 1) T_D after its own wavefront, delayed by V0(t)'s time to reach that share of the step | 5 % of the ngspice time or 2 ps |
+| crossing | when the lumped copy reaches the line's plateau k, from the start of the input ramp, where the plateau is at most 0.9 VDDIO | 5 % or 2 ps |
+
+Steps under 5 % of VDDIO are not timed. The step-time and crossing figures are printed as the error divided by its limit, so 1 is the limit.
+
+The crossing is predicted by integrating the fitted law's current into the lumped node, with the input ramping and the device's V_DS taken from the node's own voltage, until it holds the plateau's level. The node holds C_t, the far-end 0.1 pF and the drain capacitance of both devices. While the input moves, the gate-to-drain capacitance of both devices takes its charge out of the node. Both capacitances come from an ac run of one unit of each device at the corner (`decks/driver_capacitance.sp`, drain at VDDIO/2, gate at either input level). With lambda = 0, no device capacitance and a device that saturates at once, the prediction is the paper's (2k - 1) T_D plus the charge lost while the input ramps divided by I_ps1, which a test checks. The report also gives the crossing predicted without the device capacitances.
+
+### Outputs
+
+| output | contents |
+|---|---|
+| `build/driver/CORNER/line.json` (or `$SIGNOFF_DIR/line.json`) | every case: widths, t0, ngspice and model plateaus, the equation of each step, step times, crossings |
+| `build/report/line/CORNER.md` | the worst of each figure with its case, the equations used and the sweep against tau / T_D |
+| `build/report/line/CORNER_staircases.png` | ngspice and model near ends at the worst case, a typical one and one that uses the linear region |
+| `build/report/line/CORNER_crossing.png` | a line and its lumped copy with the measured and predicted crossings |
+| `build/report/line/CORNER_drift.png` | the worst plateau error and crossing error against tau / T_D, gated and reported |
+
+The inverter's widths belong to the point: they are the share W/W_M of the matched widths at the Z0 that names the point, so the decks take nothing from the model's own Z0. `signoff/driver.toml` holds the three figures to their limits as `[[spec]]` rows `staircase`, `step_time` and `crossing` of the `line` bench. Its `[[fault]]` `tests/faults/z0_swapped.patch` computes Z0 as sqrt(C_t/L_t) in `line_parameters` and must fail the staircase row, since the decks keep their own Z0. A figure that no gated case holds is not printed, so signoff fails its row for want of a value.
 
 ## Sign-off and the pending list
 
