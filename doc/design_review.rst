@@ -34,12 +34,12 @@ First review
      - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
      - high
      - A far-end load of at most 0.5 pF, plateaus read three quarters into their window from the observed wavefront, and Z0 and T_D taken from the deck's own parameters in ngspice.
-     - The staircase is built: 0.1 pF at the far end, plateaus read at t0 + (2k - 0.5)·T_D from the observed wavefront (``tests/test_line_compare.py`` holds the sampler to a staircase with a Miller dip before each step), T elements whose Z0 and T_D come from the deck's ``.param`` values, the ``staircase`` row of ``signoff/driver.toml``, and the fault ``tests/faults/z0_swapped.patch``, caught at 99.98 % (``doc/results.md``). The matched width is not built yet: ``ketline:part3:matched_width``.
+     - The staircase is built: 0.1 pF at the far end, plateaus read at t0 + (2k - 0.5)·T_D from the observed wavefront (``tests/test_line_compare.py`` holds the sampler to a staircase with a Miller dip before each step), T elements whose Z0 and T_D come from the deck's ``.param`` values, the ``staircase`` row of ``signoff/driver.toml``, and the fault ``tests/faults/z0_swapped.patch``, caught at 99.98 % (``doc/results.md``). The matched width is built too: the ``matched_width`` row holds the near end within 5 % of VDDIO from 2·T_D + tau + 3·Z0·C_far after the wavefront, the instant the report states.
    * - R5 The short-circuit energy measured the wrong thing
      - On the rising output the supply integral holds the line's charge, 12 to 28 times the short-circuit part, and one fJ bound had no fixed scale.
      - medium-high
      - The input rises into a line charged to VDDIO, and the bound is fixed once at one stated corner, line and ramp.
-     - Not built yet: ``ketline:part3:short_circuit_energy`` (see case 3 below).
+     - Built: the input rises into a line charged to VDDIO, and the bound, 59 fJ, was set once at tt_027, 50 Ohm, T_D = 1 ns, tau = 0.25 ns from the first reference run and is the ``energy`` row of ``signoff/driver.toml``; the other corners are a stretch row (see case 3 below).
    * - R6 The pad load index fell below the pin's own capacitance
      - An index starting at 1 pF gives -0.12 to -0.16 pF of external load, which ngspice runs without a word.
      - medium
@@ -89,7 +89,7 @@ The second review read the plan and simulated nothing. Every case lies in a part
      - At 50 Ohm the matched PMOS has about 0.35 pF of gate, which returns about 0.5 pC to VDDIO against 0.2 to 0.4 pC of short-circuit charge.
      - medium-high
      - Integrate the PMOS channel conduction current without its capacitive terms, times VDDIO, and derive the bound, the K_a fit and the hand check from it.
-     - Not built yet: ``ketline:part3:short_circuit_energy``
+     - Built: the reference is VDDIO times the integral of the PMOS's own ``id``. ``tests/test_line_energy.py`` reads it beside the source terminal and the gate at W/W_M = 1: the source terminal's net charge over the ramp is negative while the channel's is positive, and they differ by most of the gate charge; a hand calculation checks the channel energy within a third. Because the reference holds no capacitive term, the gated eq. (21) leaves out I_GS too, and the printed form with the measured I_GS1 and I_GS2 is reported beside the paper's own quantity, which is 0 fJ at every width here (``doc/results.md``).
    * - 4 A lumped edge escapes the 10 % gate
      - A net with a lumped fall and an unlumped rise is written as a pi and flagged as not gated, so a 20 % fall error passes.
      - medium

@@ -163,7 +163,9 @@ def driver(args):
     started = time.monotonic()
     plots = Path(args.plots) if args.plots else _root() / "build" / "report" / "line"
     parts = run.PARTS if args.part == "all" else (args.part,)
-    figures = run.driver(corner, out, header_path=args.header, plots=plots, parts=parts, log=_say)
+    if args.fit and args.header:
+        raise SystemExit("ketline: a signoff run fits under its own header, so --fit and --header do not go together")
+    figures = run.driver(corner, out, header_path=args.header, plots=plots, parts=parts, fit_file=args.fit, log=_say)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     _say(f"the fit and {' and '.join(parts)} at {corner.name} took {time.monotonic() - started:.0f} s")
@@ -221,7 +223,8 @@ def main(argv=None):
     step.add_argument("--header", default=None, help="signoff's header file, which sets the models, the temperature and vddio")
     step.add_argument("--out", default=None, help="folder for the runs, driver.json and line.json (default: build/driver/CORNER)")
     step.add_argument("--plots", default=None, help="folder for the line plots and report (default: build/report/line)")
-    step.add_argument("--part", choices=("all", "playback", "line"), default="all", help="the part to run after the fit (default: all)")
+    step.add_argument("--fit", default=None, help="take the laws from a fit file that `ketline fit` wrote (build/fit/CORNER.json) instead of fitting afresh")
+    step.add_argument("--part", choices=("all", "playback", "line", "matched", "energy"), default="all", help="the part to run after the fit (default: all)")
     step.set_defaults(func=driver)
 
     step = commands.add_parser("corners", help="print the corner table")

@@ -7,9 +7,13 @@ from .. import corners as corner_table
 from .. import kit
 from ..characterise.pool import Pool, Task, available_cores
 from ..spice.cache import Cache, NoCache
+from ..line import energy as line_energy
+from ..line import matching
 from ..line import plot as line_plot
 from ..line import run as line_run
 from . import devices, fit, playback, plot, sweep
+from . import law as law_module
+from .law import Law
 
 
 class DriverError(Exception):
@@ -128,18 +132,52 @@ def fit_corners(corner_names, root, jobs=None, use_cache=True, log=print):
     return records, path
 
 
+def load_fit(path, corner):
+    """The n and p laws of a written fit file, refusing one that is missing, garbled or of another corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriverError(f"the fit file {path} is missing; `ketline fit --corners {corner.name}` writes it")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise DriverError(f"the fit file {path} cannot be read: {error}") from None
+    if not isinstance(record, dict) or record.get("corner") != corner.name:
+        found = record.get("corner") if isinstance(record, dict) else None
+        raise DriverError(f"the fit file {path} is for corner {found!r}, not {corner.name}")
+    laws = {}
+    for polarity in "np":
+        try:
+            values = record["devices"][polarity]["law"]
+            laws[polarity] = Law(**{name: float(values[name]) for name in law_module.NAMES + ("w_over_l",)})
+        except (KeyError, TypeError, ValueError) as error:
+            raise DriverError(f"the fit file {path} holds no complete {polarity} law ({error!r})") from None
+    try:
+        temp = float(record.get("temp"))
+    except (TypeError, ValueError):
+        temp = None
+    if temp is None or abs(temp - corner.temp) > 1e-6:
+        raise DriverError(f"the fit file {path} was fitted at {record.get('temp')!r} C, not at {corner.name}'s {corner.temp:g} C")
+    return record, laws
+
+
 # Parts of `ketline driver`, each a [[bench]] of signoff/driver.toml, so that one that cannot run
 # leaves the other's figures standing
-PARTS = ("playback", "line")
+PARTS = ("playback", "line", "matched", "energy")
 
 
-def driver(corner, out, header_path=None, use_cache=False, plots=None, parts=PARTS, log=print):
-    """The fit at one corner and the chosen parts on it; returns the figures that signoff judges."""
+def driver(corner, out, header_path=None, use_cache=False, plots=None, parts=PARTS, fit_file=None, log=print):
+    """The fit at one corner, or the laws of a written fit file, and the chosen parts on it; returns
+    the figures that signoff judges."""
     out = Path(out)
     cache = NoCache() if not use_cache else Cache(out / "cache")
     units = devices.driver_units()
     temp = fit_temperature(corner)
-    record, laws, _ = fit_corner(corner, units, temp, out / "sweep", cache, header_path, log)
+    if fit_file is not None:
+        record, laws = load_fit(fit_file, corner)
+        log(f"{corner.name}: the laws of {fit_file}")
+    else:
+        record, laws, _ = fit_corner(corner, units, temp, out / "sweep", cache, header_path, log)
+    plots = Path(plots) if plots else out / "plots"
     figures = {}
 
     if "playback" in parts:
@@ -169,7 +207,6 @@ def driver(corner, out, header_path=None, use_cache=False, plots=None, parts=PAR
         rows, found = line_run.compare_corner(corner, laws, out / "line", header_path=header_path, use_cache=use_cache, log=log)
         worst_line = line_run.figures(rows, log=log)
         line_run.write(rows, found, corner, out)
-        plots = Path(plots) if plots else out / "plots"
         written = [
             line_plot.staircases(rows, corner, plots / f"{corner.name}_staircases.png"),
             line_plot.crossing(rows, corner, plots / f"{corner.name}_crossing.png"),
@@ -180,4 +217,19 @@ def driver(corner, out, header_path=None, use_cache=False, plots=None, parts=PAR
         for name, (kind, key) in line_run.FIGURES.items():
             if worst_line.get(kind) is not None:
                 figures[name] = worst_line[kind][key]
+
+    matched_rows = sizes = energy_result = None
+    if "matched" in parts:
+        matched_rows, sizes, worst_matched = matching.matched_corner(corner, laws, out / "matched", header_path=header_path, use_cache=use_cache, log=log)
+        line_plot.matched(matched_rows, corner, plots / f"{corner.name}_matched.png")
+        figures["matched_settling_pct"] = worst_matched["settling_pct"]
+    if "energy" in parts:
+        energy_result = matching.energy_corner(corner, laws, out / "energy", header_path=header_path, use_cache=use_cache, log=log)
+        matching.check_fit_points(energy_result["rows"])
+        line_plot.energy(energy_result, corner, line_energy.BOUND_FJ, plots / f"{corner.name}_energy.png")
+        figures["energy_error_fj"] = energy_result["worst"]["error_fj"]
+        figures["energy_k_a"] = energy_result["correction"]
+    if matched_rows is not None or energy_result is not None:
+        path = line_plot.matching_report(matched_rows, sizes, energy_result, line_energy.BOUND_FJ, corner, plots / f"{corner.name}_{'_'.join(part for part in ('matched', 'energy') if part in parts)}.md")
+        log(f"{corner.name}: wrote {path}")
     return figures

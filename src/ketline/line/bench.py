@@ -112,8 +112,9 @@ def _decimate(time, wave, stop):
 class LineBench(SessionBench):
     """Every case of one line delay and ramp in one transient, each inverter on its own line and on C_t."""
 
-    def __init__(self, units, laws, corner, header_text, cases, workdir, cache):
+    def __init__(self, units, laws, corner, header_text, cases, workdir, cache, given_widths=None):
         self.cases = list(cases)
+        self.name = "line" if given_widths is None else "matched"
         delays = {case.td_ns for case in self.cases}
         shares = {case.ramp_share for case in self.cases}
         if len(delays) != 1 or len(shares) != 1:
@@ -121,13 +122,15 @@ class LineBench(SessionBench):
         self.td = delays.pop() * NS
         self.ramp = shares.pop() * self.td
         self.vddio = corner.vddio
-        self.widths = [widths(case, laws, self.vddio) for case in self.cases]
+        self.widths = list(given_widths) if given_widths is not None else [widths(case, laws, self.vddio) for case in self.cases]
+        if len(self.widths) != len(self.cases):
+            raise BenchError(f"{len(self.widths)} widths were given for {len(self.cases)} cases")
         lines, saves = [], []
         for number, (case, width) in enumerate(zip(self.cases, self.widths)):
             lines += _copy(number, case, units, width, self.vddio)
             saves += [f"v(out_t{number})", f"v(out_c{number})"]
         values = {"corner": corner.name, "header": header_text, "vddio": f"{self.vddio:g}", "copies": "\n".join(lines), "saves": " ".join(saves)}
-        context = {"bench": "line", "corner": corner.name, "T_D": f"{self.td / NS:g} ns", "tau": f"{self.ramp / NS:g} ns"}
+        context = {"bench": self.name, "corner": corner.name, "T_D": f"{self.td / NS:g} ns", "tau": f"{self.ramp / NS:g} ns"}
         deck = render("inverter_line", values, context)
         self.session = Session(deck, workdir, cache)
 

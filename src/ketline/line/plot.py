@@ -169,3 +169,121 @@ def report(rows, worst, found, corner, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+def matched(rows, corner, path):
+    """Near ends at half, once and 1.2 times the matched width and at the linear rule's width, each Z0 and edge."""
+    figure, axes = plt.subplots(2, 3, figsize=(12, 6.5), sharex=True)
+    for column, z0 in enumerate(sorted({row["z0"] for row in rows})):
+        for line_number, edge in enumerate(("rise", "fall")):
+            plot = axes[line_number][column]
+            chosen = [row for row in rows if row["z0"] == z0 and row["edge"] == edge]
+            for row in chosen:
+                axis = np.linspace(0.0, row["trace"]["stop_ns"], len(row["trace"]["line"]))
+                style = "--" if row["kind"] == "linear rule" else "-"
+                plot.plot(axis, row["trace"]["line"], style, label=f"{row['kind']} ({row['settling_pct']:.1f}%)")
+            final = corner.vddio if edge == "rise" else 0.0
+            plot.axhspan(final - 0.05 * corner.vddio, final + 0.05 * corner.vddio, color="grey", alpha=0.15)
+            plot.axvline(chosen[0]["check_ns"], color="k", linestyle=":", linewidth=1)
+            plot.set_title(f"{edge}, {z0:g} ohm, T_D 1 ns, tau 0.25 ns", fontsize=8)
+            plot.grid(True, alpha=0.3)
+            plot.legend(fontsize=6)
+    for plot in axes[1]:
+        plot.set_xlabel("time (ns)")
+    for line_axes in axes:
+        line_axes[0].set_ylabel("near end (V)")
+    figure.suptitle(f"{corner.name}: matched widths; the band is 5 % of VDDIO, the dotted line 2 T_D + tau + 3 Z0 C_far after t0", fontsize=9)
+    return _save(figure, path)
+
+
+def energy(result, corner, bound, path):
+    """Short-circuit energy against W/W_M: the ngspice channel reference, eq. (21) with K_a, and the paper's own quantity."""
+    rows = result["rows"]
+    ratios = [row["ratio"] for row in rows]
+    figure, plot = plt.subplots(figsize=(7, 4.5))
+    plot.plot(ratios, [row["reference_fj"] for row in rows], "o-", label="ngspice, VDDIO x PMOS channel charge")
+    plot.plot(ratios, [row["corrected_fj"] for row in rows], "s--", label=f"eq. (21) without I_GS, K_a {result['correction']:.3f}")
+    plot.plot(ratios, [row["paper_fj"] for row in rows], "^:", label="ngspice, positive area of the PMOS source current")
+    plot.plot(ratios, [row["printed_fj"] for row in rows], "v:", label="eq. (21) with the measured I_GS1, I_GS2, K_a = 1")
+    if bound is not None:
+        upper = [row["reference_fj"] + bound for row in rows]
+        lower = [row["reference_fj"] - bound for row in rows]
+        plot.fill_between(ratios, lower, upper, color="C0", alpha=0.12, label=f"reference +- {bound:g} fJ")
+    for row in rows:
+        if not row["gated"]:
+            plot.annotate("K_a fit", (row["ratio"], row["corrected_fj"]), fontsize=7, textcoords="offset points", xytext=(4, -10))
+    plot.set_xlabel("W / W_M")
+    plot.set_ylabel("energy per input edge (fJ)")
+    plot.set_title(f"{corner.name}: short-circuit energy, 50 ohm, T_D 1 ns, tau 0.25 ns", fontsize=9)
+    plot.grid(True, alpha=0.3)
+    plot.legend(fontsize=7)
+    return _save(figure, path)
+
+
+# Short-circuit energy of Table 1 of the reference paper (0.25 um process), quoted for comparison only
+TABLE_1 = {1.2: (481.35, 472.67), 1.0: (332.70, 324.70), 0.75: (187.50, 181.55), 0.5: (53.0, 48.22), 0.3: (7.0, 5.38), 0.2: (0.0, 0.0)}
+
+
+def matching_report(matched_rows, sizes, energy_result, bound, corner, path):
+    """Widths, settling, sizing rules and energies of one corner in Markdown."""
+    subjects = [name for name, result in (("Matched width", matched_rows), ("short-circuit energy", energy_result)) if result is not None]
+    lines = [f"# {' and '.join(subjects).capitalize()} at {corner.name}", ""]
+    if matched_rows is not None:
+        lines += [
+            "Widths in units of the fitted device (one unit is W = 5 um, L = 0.6 um, m = 2):",
+            "",
+            "| Z0 (ohm) | W_PM, eq. (15) | W_NM, eq. (15) | p, linear rule | n, linear rule |",
+            "|---|---|---|---|---|",
+        ]
+        for z0, size in sorted(sizes.items()):
+            lines.append(f"| {z0:g} | {size['eq15']['p']:.2f} | {size['eq15']['n']:.2f} | {size['linear']['p']:.2f} | {size['linear']['n']:.2f} |")
+        lines += [
+            "",
+            "Largest distance of the near end from its final level from 2 T_D + tau + 3 Z0 C_far after t0 to the end of the run, in per cent of VDDIO (limit 5 % for W/W_M 1):",
+            "",
+            "| Z0 (ohm) | edge | W/W_M 0.5 | W/W_M 1 | W/W_M 1.2 | linear rule |",
+            "|---|---|---|---|---|---|",
+        ]
+        for z0 in sorted({row["z0"] for row in matched_rows}):
+            for edge in ("rise", "fall"):
+                values = {row["kind"]: row for row in matched_rows if row["z0"] == z0 and row["edge"] == edge}
+                cells = [f"{values[kind]['settling_pct']:.2f}" for kind in ("W/W_M 0.5", "W/W_M 1", "W/W_M 1.2", "linear rule")]
+                lines.append(f"| {z0:g} | {edge} | " + " | ".join(cells) + " |")
+        reached = {kind: sum(row["settled"] for row in matched_rows if row["kind"] == kind) for kind in ("W/W_M 1", "linear rule")}
+        total = len([row for row in matched_rows if row["kind"] == "W/W_M 1"])
+        lines += [
+            "",
+            f"Within 5 % of the final level after one round trip: eq. (15) in {reached['W/W_M 1']} of {total} cases, "
+            f"the linear-region rule in {reached['linear rule']} of {total}.",
+        ]
+    if energy_result is not None:
+        if lines[-1]:
+            lines.append("")
+        lines += [
+            f"Short-circuit energy on 50 ohm, T_D 1 ns, tau 0.25 ns; K_a {energy_result['correction']:.3f} fitted on W/W_M 0.5 and 1.0"
+            + (f"; bound {bound:g} fJ at tt_027." if bound is not None else "."),
+            "",
+            "| W/W_M | ngspice channel (fJ) | eq. (21) x K_a (fJ) | error (fJ) | paper's quantity (fJ) | eq. (21) with I_GS (fJ) | C_GS linear, saturated (fF) | Table 1, SPICE and analytical (fJ) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for row in energy_result["rows"]:
+            error = f"{row['error_fj']:.1f}" if row["gated"] else f"{row['error_fj']:.1f} (fitted)"
+            table = TABLE_1.get(row["ratio"])
+            lines.append(
+                f"| {row['ratio']:g} | {row['reference_fj']:.1f} | {row['corrected_fj']:.1f} | {error} | {row['paper_fj']:.1f} | {row['printed_fj']:.1f} | "
+                f"{row['gate_source_linear_ff']:.0f}, {row['gate_source_saturated_ff']:.0f} | {table[0]:g}, {table[1]:g} |"
+            )
+        printed = energy_result["printed_correction"]
+        if printed is None:
+            lines += ["", "Eq. (21) as printed, with the measured I_GS1 and I_GS2, gives no energy at the fit widths, so it has no K_a."]
+        else:
+            worst = max((row for row in energy_result["rows"] if row["gated"]), key=lambda row: row["printed_error_fj"])
+            lines += [
+                "",
+                f"Eq. (21) as printed, with the measured I_GS1 and I_GS2 and its own K_a ({printed:.1f}), misses the channel reference by "
+                f"up to {worst['printed_error_fj']:.1f} fJ at the gated widths (W/W_M {worst['ratio']:g}).",
+            ]
+        lines += ["", "Table 1 of the reference paper is for a 0.25 um process and is quoted for comparison, never as a pass mark."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

@@ -142,12 +142,24 @@ def capacitances(corner, header_path, workdir, cache):
         return capacitance_bench.run()
 
 
+def _capacitance_task(task):
+    corner = corner_table.corner(task["corner"])
+    cache = Cache(task["cache"]) if task["cache"] else NoCache()
+    found = capacitances(corner, task["header"], task["workdir"], cache)
+    return [[list(key), value] for key, value in found.items()]
+
+
 def compare_corner(corner, laws, out, header_path=None, use_cache=False, jobs=None, log=print):
     """Every line case at one corner against the model; returns the rows and the capacitances."""
     out = Path(out).resolve()
     cache_dir = str(out / "cache") if use_cache else ""
     started = clock.monotonic()
-    found = capacitances(corner, header_path, out / "capacitance", Cache(cache_dir) if cache_dir else NoCache())
+    # The capacitance run has a worker of its own, since a further circuit in this process's
+    # libngspice would parse more slowly than the first
+    outcome = Pool(1).run([Task(f"unit capacitances {corner.name}", _capacitance_task, {"corner": corner.name, "header": str(Path(header_path).resolve()) if header_path else None, "workdir": str(out / "capacitance"), "cache": cache_dir}, (corner.name, "capacitance"))], log)[0]
+    if outcome.error:
+        raise LineRunError(f"the unit capacitance run failed: {outcome.error}")
+    found = {tuple(key): value for key, value in outcome.result}
     log(
         f"{corner.name} unit capacitances (fF): "
         + ", ".join(f"{p} {driven} at gate {gate:g} V {value * 1e15:.2f}" for (p, gate, driven), value in sorted(found.items()))

@@ -133,6 +133,16 @@ def matched_units(law, vdd, z0):
     return vdd / (2 * z0 * current)
 
 
+def linear_rule_units(law, vdd, z0):
+    """The width whose device, fully on with VDD/2 across it, passes VDD / (2 Z0), in units.
+
+    This is the matching of "CMOS Sizing Rule for High Performance Long Interconnects" (section I):
+    the driver's resistance equals Z0 at the operating point of the first plateau, in whichever
+    region the fitted law puts the device there. Where VDD/2 is past V_Dsat it equals eq. (15).
+    """
+    return vdd / (2 * z0 * float(law.current(vdd, vdd / 2)))
+
+
 def launched(drive, z0, tau, time):
     """V0(t) of eq. (5) for an input ramp of `tau` starting at t = 0, after which it holds V1."""
     law = drive.law

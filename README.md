@@ -1,6 +1,6 @@
 # ketline
 
-ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at every corner, plays the fitted law back on a lossless line against the transistors, and compares the near-end staircase and the lumped-capacitance crossing of the reference paper's line-driver model with ngspice. The pad's Liberty, the matched width, the short-circuit energy and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
+ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at every corner, plays the fitted law back on a lossless line against the transistors, and compares the reference paper's line-driver model with ngspice: the near-end staircase, the lumped-capacitance crossing, the matched width and the short-circuit energy. The pad's Liberty and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
@@ -31,5 +31,7 @@ InSpice 1.6 cannot be imported on Python 3.11 (its sources use f-string syntax t
 ## Sign-off
 
 `signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables, and `signoff run signoff/driver.toml` runs the device fit, its playback and the line-driver comparison at tt_027 and ss_125 under signoff's own corner header and holds their errors to their limits. The line-driver plots and reports are written to `build/report/line/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) runs `make check`, then `signoff run` on every configuration, and prints the pending list.
+
+The short-circuit energy of the line driver is held to one absolute bound, 59 fJ, at tt_027 on a 50 Ohm line with T_D = 1 ns and a 0.25 ns input ramp. It was set once, before K_a was fitted, as 5 % of the ngspice energy at W/W_M = 1.2 on that point (1187.6 fJ, VDDIO times the PMOS channel charge over the ramp, first run of the energy bench on 2026-12-20), rounded down to two significant figures, and it is not changed afterwards.
 
 The user guide is `doc/guide.md`.

@@ -1,6 +1,6 @@
 # ketline user guide
 
-ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the rest of the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model (staircase, lumped crossing, matched width and short-circuit energy) with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the rest of the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
 
 ## Flow
 
@@ -32,7 +32,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
-| `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback` or `--part line` for one of them) |
+| `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -135,7 +135,7 @@ Below V_DS = 0 the law carries on in its linear form with the channel-length ter
 
 `ketline driver` plays the fitted law back in ngspice. `decks/inverter_line.sp` places, for each case, an inverter of the kit's transistors (m = twice the number of units) and an inverter whose pull-up and pull-down are the fitted law as B sources, each driving its own lossless line (a T element whose Z0 and T_D come from the deck's own `.param` expressions of L_t and C_t) with 0.1 pF at the far end. The input ramps in a quarter of T_D. The cases are three lines (30 Ohm and 0.5 ns, 50 Ohm and 1 ns, 75 Ohm and 2 ns), three stage widths (4, 12 and 28 units) and both output edges, all in one transient. The near end is sampled three quarters into each round trip, at t0 + (2k - 0.5) T_D for k = 1 to 4, where t0 is the instant it leaves its initial level by 2 % of VDDIO. The figure is the worst difference between the two inverters' plateaus, in per cent of the transistor inverter's swing at that plateau.
 
-`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as two `[[bench]]` commands, `--part playback` and `--part line`, each of which fits the devices afresh under the corner's header. A part that cannot run then leaves the other's figures standing. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
+`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as four `[[bench]]` commands, `--part playback`, `line`, `matched` and `energy`, each of which fits the devices afresh under the corner's header. A part that cannot run then leaves the other's figures standing. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
 
 ## Line-driver model
 
@@ -189,6 +189,34 @@ The crossing is predicted by integrating the fitted law's current into the lumpe
 | `build/report/line/CORNER_drift.png` | the worst plateau error and crossing error against tau / T_D, gated and reported |
 
 The inverter's widths belong to the point: they are the share W/W_M of the matched widths at the Z0 that names the point, so the decks take nothing from the model's own Z0. `signoff/driver.toml` holds the three figures to their limits as `[[spec]]` rows `staircase`, `step_time` and `crossing` of the `line` bench. Its `[[fault]]` `tests/faults/z0_swapped.patch` computes Z0 as sqrt(C_t/L_t) in `line_parameters` and must fail the staircase row, since the decks keep their own Z0. A figure that no gated case holds is not printed, so signoff fails its row for want of a value.
+
+## Matched width and short-circuit energy
+
+`ketline driver --part matched` sizes each inverter from eq. (15) with the fitted laws, W_PM for the PMOS and W_NM for the NMOS, at Z0 of 30, 50 and 75 Ohm (Z0 from `line_parameters`). It also sizes it by the linear-region rule of "CMOS Sizing Rule for High Performance Long Interconnects" (section I): the width whose device, fully on with VDD/2 across it, passes VDD/(2 Z0) by the fitted law in whichever region the law puts it. Where V_Dsat at full gate drive lies below VDD/2, that width equals eq. (15). One transient holds, for each Z0 and edge, the inverter at half, once and 1.2 times the matched width and at the linear rule's width, each on a 1 ns line with a 0.25 ns ramp and 0.1 pF at the far end. The matched width passes when the near end is within 5 % of VDDIO of its final level from 2 T_D + tau + 3 Z0 C_far after its first wavefront to the end of the run, 13 T_D later.
+
+`ketline driver --part energy` measures the short-circuit energy on the stated point: tt_027, 50 Ohm, T_D = 1 ns, tau = 0.25 ns, W/W_M of 0.2, 0.3, 0.5, 0.75, 1.0 and 1.2. The input rises and the output falls from a line that the operating point charged to VDDIO. A zero-volt source on each PMOS's source reads that terminal, and a second on its gate reads the gate charge.
+
+| quantity | how it is found |
+|---|---|
+| reference energy | VDDIO times the integral over the input ramp of the PMOS's own `id` (`@m.xNAME.msky130_fd_pr__pfet_g5v0d10v5[id]`), which holds no capacitive term |
+| the paper's own quantity | VDDIO times the positive area of the PMOS source-terminal current over the ramp, for comparison with the paper's Table 1 |
+| t_n, t_s, t_p | the input at V_Tn, t_n + 0.65 (t_p - t_n) (eq. (20)), the input at VDD - abs(V_Tp) |
+| I_p,max | the fitted PMOS law at t_s, with V_SD the output's fall so far from eq. (5) with the NMOS driving |
+| I_GS1, I_GS2 | C_GS times VDD / tau (eq. (19)), C_GS of one PMOS unit from an ac run at the middle of the linear phase (t_n to t_s) and of the saturated phase (t_s to t_p), times the units |
+| model energy | eq. (21): VDD / 2 (t_x (I_p,max - I_GS1) + t_y (I_p,max - I_GS2)) K_a, with t_x = (I_p,max - I_GS1) theta (t_p - t_n) / I_p,max and t_y = (I_p,max - I_GS2) (1 - theta) (t_p - t_n) / I_p,max |
+
+The printed t_x and t_y read (I_p,max - I_GS) / (theta (t_p - t_n)), which is not a time. They are the bases of the triangle's parts above I_GS, so the slope I_p,max / (theta (t_p - t_n)) is restored. A side whose I_GS exceeds I_p,max adds nothing.
+
+The reference holds no capacitive term, so the gated model is eq. (21) without I_GS as well. At the stated point I_GS1 and I_GS2 are about as large as I_p,max (`doc/results.md` gives the run), so eq. (21) with them predicts the paper's own quantity, the positive area of the source current, and not the channel's. That form is reported beside it, with its own K_a.
+
+K_a is fitted by least squares on W/W_M = 0.5 and 1.0 only, and the error of K_a times eq. (21) against the reference is held at 0.2, 0.3, 0.75 and 1.2 to the bound of the README, 59 fJ, at tt_027. The other corners print the same figure with their own K_a, as a stretch row of `signoff/driver.toml` that gates nothing.
+
+| output | contents |
+|---|---|
+| `build/report/line/CORNER_matched.md`, `CORNER_matched.png` | the widths of both rules, the settling of each run and the near-end waveforms |
+| `build/report/line/CORNER_energy.md`, `CORNER_energy.png` | K_a, each width's reference, model, error, the paper's quantity, eq. (21) with I_GS and the paper's Table 1 |
+
+`--fit build/fit/CORNER.json` takes the laws from a fit that `ketline fit` wrote instead of fitting afresh, for a quick look; a missing or garbled file fails with its path named. signoff always fits afresh under its own header.
 
 ## Sign-off and the pending list
 

@@ -164,6 +164,34 @@ Three choices in the model were made after looking at its errors on these same g
 
 The driver's capacitance per unit, from the corner's ac run, is 3.0 to 4.3 fF at the drain and 2.1 to 7.4 fF from gate to drain. The off n unit's drain value agrees with a ramped-drain transient to four digits (`tests/test_line_bench.py`). A corner's line comparison (twelve transients of 36 inverter pairs each on its workers, one ac run, the fit before it) took 48 s at tt_027 on 8 cores and 101 s (tt_027) and 96 s (ss_125) under `taskset -c 0,1`, run apart with `ketline driver --part line`. The whole `signoff run signoff/driver.toml`, both benches at both corners and both faults, took 71 s on 8 cores.
 
+## Matched width, sizing rule and short-circuit energy
+
+`signoff run signoff/driver.toml` (2026-12-20, SIGNOFF PASS). The matched widths of eq. (15) and of the linear-region rule, in units of the fitted device (W = 5 um, L = 0.6 um, m = 2, so one unit is 10 um of width):
+
+| corner | Z0 (Ohm) | W_PM | W_NM | p, linear rule | n, linear rule |
+|---|---|---|---|---|---|
+| tt_027 | 30, 50, 75 | 47.00, 28.20, 18.80 | 19.83, 11.90, 7.93 | 47.08, 28.25, 18.83 | 19.83, 11.90, 7.93 |
+| ss_125 | 30, 50, 75 | 63.92, 38.35, 25.57 | 27.98, 16.79, 11.19 | 64.60, 38.76, 25.84 | 27.98, 16.79, 11.19 |
+
+On a 1 ns line with a 0.25 ns ramp, the matched width keeps the near end within 3.27 % (tt_027, falling, 30 Ohm) and 2.07 % (ss_125) of VDDIO from 2 T_D + tau + 3 Z0 C_far after its wavefront to the end of the run, against 5 %. Half the width misses by 29 to 31 % and 1.2 times it stays within 4.7 %. The NMOS's V_Dsat at full drive (1.32 V at tt_027) lies below VDD/2, so the linear-region rule gives exactly W_NM; the PMOS's (1.72 V) lies just above it, so the rule is 0.2 % (tt_027) to 1.1 % (ss_125) wider. Both rules reach VDDIO within one round trip at every Z0, edge and CI corner, and the linear rule's rising near end settles 0.05 to 0.3 points closer. These 5 V devices at 3.3 V leave the second reference's point, that a matched driver works mainly in its linear region, with little to act on here.
+
+The same check on the staircase runs (W/W_M = 1 at every gated line and ramp, reported only) misses at fast ramps on short lines: 9.3 % (tt_027) and 13.7 % (ss_125) at 75 Ohm, T_D = 0.5 ns and tau = 0.05 ns, falling, where the reflected Miller dip of the input edge is still ringing at the check instant (probe on the prototype runs of 2026-12-20).
+
+Short-circuit energy on 50 Ohm, T_D = 1 ns, tau = 0.25 ns, with the bound of 59 fJ at tt_027:
+
+| W/W_M | tt_027 reference (fJ) | tt_027 eq. (21) x K_a (fJ) | error (fJ) | ss_125 reference (fJ) | ss_125 eq. (21) x K_a (fJ) | error (fJ) | Table 1 of the paper, SPICE (fJ) |
+|---|---|---|---|---|---|---|---|
+| 0.2 | 74.8 | 61.0 | 13.8 | 72.3 | 59.2 | 13.1 | 0 |
+| 0.3 | 149.4 | 130.7 | 18.7 | 145.4 | 127.0 | 18.4 | 7 |
+| 0.5 | 339.0 | 326.2 | fitted | 333.6 | 318.9 | fitted | 53 |
+| 0.75 | 619.9 | 629.6 | 9.7 | 616.2 | 621.6 | 5.4 | 187.5 |
+| 1.0 | 928.7 | 933.1 | fitted | 929.8 | 934.8 | fitted | 332.7 |
+| 1.2 | 1187.6 | 1140.0 | 47.6 | 1194.1 | 1152.5 | 41.6 | 481.35 |
+
+K_a is 1.573 at tt_027 and 1.947 at ss_125; the ss_125 figures are reported only. The bound was set from the first run of the energy bench, before any K_a was fitted: 5 % of 1187.6 fJ is 59.38 fJ, rounded down to 59 fJ. The paper's Table 1 is for a 0.25 um process and is quoted only for scale.
+
+The paper's own quantity, the positive area of the PMOS source-terminal current, is 0.0 fJ at every width and both corners. While the input rises, the gate charge that returns through the source terminal outweighs the channel current: at W/W_M = 1 (tt_027) the source terminal's net charge over the ramp is -832 fC against +281 fC through the channel, with 1562 fC into the PMOS gate. I_GS1 and I_GS2 from the measured C_GS (9.0 and 6.8 fF a unit at tt_027) are 1.7 and 1.3 mA at W/W_M = 0.5 against I_p,max = 1.2 mA, so eq. (21) with them gives 0.0 to 19.9 fJ. Fitted with its own K_a (66.4 at tt_027) it misses the channel reference by up to 338 fJ at the gated widths, and at ss_125 it gives no energy at the fit widths at all. The gated comparison therefore uses eq. (21) without I_GS, the same quantity as the reference.
+
 ## Second simulations and hand calculations
 
 `pytest -s` of the named tests, at tt_027:
@@ -180,6 +208,8 @@ The driver's capacitance per unit, from the corner's ac run, is 3.0 to 4.3 fF at
 | matched width of eq. (15), 50 Ohm | 24.985 units | by hand | `tests/test_line_staircase.py` |
 | lumped crossing of a constant-current driver | within 0.2 % of (2k-1) T_D plus the ramp's lost charge | by hand | `tests/test_line_staircase.py` |
 | drain capacitance of an off n unit at VDDIO/2 | 3.071 fF from the ac run | 3.071 fF from a ramped drain | `tests/test_line_bench.py` |
+| eq. (21) at 28 p and 12 n units, 50 Ohm, tau 0.25 ns, without and with 100 and 80 fF of C_GS | 610.2 and 258.9 fJ | by hand | `tests/test_line_energy.py` |
+| channel energy at W/W_M = 1 (24.99 p, 12.99 n units of the test's laws) | 850.8 fJ | 789.2 fJ by hand, the law's current over the ramp with eq. (5)'s output | `tests/test_line_energy.py` |
 
 ## CI time
 
