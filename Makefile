@@ -15,18 +15,22 @@ $(STAMP): pyproject.toml constraints.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
-# Main job: the embedded sample of cells and corners and the device fit at every corner, then signoff on them
+# Main job: the embedded sample of cells and corners, the device fit at every corner and the pad's
+# strongest mode at tt_027, then signoff
 run: setup
 	$(BIN)/ketline characterise
 	$(BIN)/ketline fit
+	$(BIN)/ketline pad
 	signoff run signoff/cells.toml
 	signoff run signoff/driver.toml
 
-# Tests: unit tests, a fresh characterisation of the sample and fit, the tests of what they wrote, and the pending list
+# Tests: unit tests, a fresh characterisation of the sample, the fit and the pad (whose median against
+# the kit's table must hold), the tests of what they wrote, and the pending list
 check: setup
 	$(BIN)/python -m pytest -q -m "not built"
 	$(BIN)/ketline characterise
 	$(BIN)/ketline fit
+	$(BIN)/ketline pad
 	$(BIN)/python -m pytest -q -m built
 	$(BIN)/ketline pending
 

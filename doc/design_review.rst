@@ -79,7 +79,7 @@ The second review read the plan and simulated nothing. Every case lies in a part
      - The plan's own pad points miss the kit by a 30 % median on the schematic netlist, and a class bound of up to 50 % would ship a pad about 1.3 ns early at 3.46 pF, while signoff and the path comparer, simulating the same unwired netlist, agree with the table.
      - high
      - The pad is characterised, simulated on paths and signed off on a netlist extracted from the kit's own layout with its coupling kept, which brought the median delay error to 5 % at tt; its kit median is held to the extracted bound of 10 %, and no bound is widened.
-     - Not built yet: ``ketline:pad:kit_bound``, ``ketline:pad:netlist``
+     - Built: the pad netlist is extracted from the kit's layout with its coupling kept (``src/ketline/pad/netlist.py``, its MOS counts per model held to the schematic's by ``tests/test_pad_netlist.py``), and ``ketline pad`` holds the median of the tt_027 OUT to PAD table against the kit's at 10 % in ``make check``: 5.78 % over 128 entries (``doc/results.md``). The pad's library and signoff run are not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
    * - 2 No hot pad corner is signed off
      - CI builds the pad and paths at tt_027 only, so a session that left ss_125 at 27 C would shift table and path together and pass.
      - high

@@ -172,6 +172,41 @@ def driver(args):
     return 0
 
 
+def pad(args):
+    from .pad import kitcheck
+    from .pad import netlist as pad_netlist
+    from .pad import report as pad_report
+    from .pad import run
+
+    root = _root()
+    started = time.monotonic()
+    path = Path(args.netlist) if args.netlist else root / "build" / "netlists" / "sky130_fd_io__top_gpiov2.spice"
+    if not path.is_file():
+        if args.netlist:
+            raise SystemExit(f"ketline: the pad netlist {path} is missing")
+        _say("extracting the pad netlist from the kit's layout")
+        path = pad_netlist.build(root, log=_say)
+    missed = []
+    for corner in corner_table.parse_list(args.corners):
+        record = run.characterise(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+        _say(f"wrote {run.write(record, root).relative_to(root)}")
+        if args.tau:
+            _, tau_path = run.measure_tau(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+            _say(f"wrote {tau_path.relative_to(root)}")
+        if corner.name == run.KIT_CORNER:
+            entries, median = run.kit_check(record)
+            report = pad_report.kit(record, entries, median, root / "build" / "report" / "pad")
+            _say(f"{corner.name}: OUT to PAD, DM=110, against the kit's table: median error {median:.2f}% (at most {kitcheck.MEDIAN_LIMIT_PCT:g}%) over {len(entries)} entries; {report.relative_to(root)}")
+            if not median <= kitcheck.MEDIAN_LIMIT_PCT:
+                missed.append(f"{corner.name}: the pad's median error against the kit is {median:.2f}%, over {kitcheck.MEDIAN_LIMIT_PCT:g}%")
+    _say(f"the pad took {time.monotonic() - started:.0f} s")
+    if missed:
+        for line in missed:
+            _say(f"FAILED: {line}")
+        return 1
+    return 0
+
+
 def corners(args):
     print(f"{'corner':8} {'process':8} {'VCCD':>6} {'VDDIO':>6} {'temp':>6}")
     for corner in corner_table.CORNERS.values():
@@ -226,6 +261,14 @@ def main(argv=None):
     step.add_argument("--fit", default=None, help="take the laws from a fit file that `ketline fit` wrote (build/fit/CORNER.json) instead of fitting afresh")
     step.add_argument("--part", choices=("all", "playback", "line", "matched", "energy"), default="all", help="the part to run after the fit (default: all)")
     step.set_defaults(func=driver)
+
+    step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist and check tt_027 against the kit's table")
+    step.add_argument("--corners", default="tt_027", help="corners to run (default tt_027; ss_125 does not settle in its windows yet, see signoff/pending)")
+    step.add_argument("--netlist", default=None, help="a prepared pad netlist (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing)")
+    step.add_argument("--jobs", type=int, default=None)
+    step.add_argument("--no-cache", action="store_true")
+    step.add_argument("--tau", action="store_true", help="also run the tau bench, whose windows are not settled yet (signoff/pending)")
+    step.set_defaults(func=pad)
 
     step = commands.add_parser("corners", help="print the corner table")
     step.set_defaults(func=corners)

@@ -1,0 +1,240 @@
+# OUT to PAD bench on the extracted pad
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit
+from ..characterise import stimulus as stimuli
+from ..spice.deck import render
+from ..spice.measure import Charge, Delay, Settled, Slew, Trace, crossing
+from ..spice.session import Point, Session, SessionBench, tran
+
+NS = 1e-9
+PF = 1e-12
+CELL = "sky130_fd_io__top_gpiov2"
+
+# Rails: the pin, and whether it follows VDDIO or VCCD
+SUPPLIES = {
+    "VDDIO": "vddio", "VDDIO_Q": "vddio", "VDDA": "vddio", "VSWITCH": "vddio",
+    "VCCD": "vccd", "VCCHIB": "vccd",
+    "VSSD": "0", "VSSIO": "0", "VSSIO_Q": "0", "VSSA": "0",
+}
+# The strongest mode, DM = 3'b110 and SLOW = 0, with the input path and analog mux off: each
+# control at the level of its own supply (VDDIO-level controls are level-shifted inside)
+STRONG = {
+    "DM[2]": "vccd", "DM[1]": "vccd", "DM[0]": "0", "SLOW": "0", "OE_N": "0",
+    "ENABLE_H": "vddio", "HLD_H_N": "vddio", "ENABLE_INP_H": "0", "ENABLE_VDDA_H": "vddio",
+    "ENABLE_VSWITCH_H": "vddio", "ENABLE_VDDIO": "vccd", "INP_DIS": "vccd", "HLD_OVR": "0",
+    "VTRIP_SEL": "0", "IB_MODE_SEL": "0", "ANALOG_EN": "0", "ANALOG_POL": "0", "ANALOG_SEL": "0",
+}
+# The pad's drive resistance is well under this at every corner; each edge gets 6 R C to settle
+DRIVE_OHM = 60.0
+EDGE_TIME = 6 * NS
+POINTS_PER_NS = 400
+TMAX_PER_WINDOW = 200
+TMAX_CEILING = 0.25 * NS
+POINTS_SPARE = 20000
+
+
+class PadBenchError(Exception):
+    pass
+
+
+def schematic_ports(path=None):
+    """The port order of the kit's schematic subcircuit, which the prepared netlist keeps."""
+    path = Path(path or kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "spice" / "sky130_fd_io.spice")
+    if not path.is_file():
+        raise PadBenchError(f"the kit's pad netlist {path} is missing")
+    words, reading = [], False
+    for line in path.read_text(errors="replace").splitlines():
+        if not reading and re.match(rf"^\.subckt\s+{re.escape(CELL)}\s", line, re.IGNORECASE):
+            reading = True
+            words += line.split()[2:]
+        elif reading and line.startswith("+"):
+            words += line[1:].split()
+        elif reading:
+            break
+    if not words:
+        raise PadBenchError(f"{path} holds no subcircuit {CELL}")
+    return words
+
+
+def node(port):
+    return re.sub(r"[^a-z0-9]+", "_", port.lower()).strip("_")
+
+
+@dataclass(frozen=True)
+class Edges:
+    """Two cycles of OUT; the second cycle's edges are measured."""
+
+    slew: float
+    window: float
+    start: float = 1 * NS
+
+    @property
+    def ramp(self):
+        # The index slew is the 20 to 80 % time of a straight ramp
+        return self.slew / 0.6
+
+    def times(self):
+        return [self.start + k * self.window for k in range(4)]
+
+    @property
+    def stop(self):
+        return self.start + 4 * self.window
+
+
+def window(load):
+    """Time from one OUT edge to the next at a total load in farads."""
+    return EDGE_TIME + 6 * DRIVE_OHM * load
+
+
+class PadArcBench(SessionBench):
+    """One pad in its mode, OUT toggled twice per point, the external load set by alter."""
+
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, driven=None, load="cload pad 0 1p", name="OUT to PAD", saves="v(out) v(pad)"):
+        self.corner = corner
+        self.vddio, self.vccd = corner.vddio, corner.vccd
+        ports = ports or schematic_ports()
+        levels = {"vddio": self.vddio, "vccd": self.vccd, "0": 0.0}
+        supplies = [f"v{node(pin)} {node(pin)} 0 {levels[rail]:g}" for pin, rail in SUPPLIES.items()]
+        missing = [pin for pin in list(SUPPLIES) + list(static) + ["OUT", "PAD"] if pin not in ports]
+        if missing:
+            raise PadBenchError(f"the pad's ports lack {', '.join(missing)}")
+        held = [f"v{node(pin)} {node(pin)} 0 {levels[rail]:g}" for pin, rail in static.items()]
+        values = {
+            "arc": name,
+            "corner": corner.name,
+            "header": header_text,
+            "netlist": str(Path(netlist).resolve()),
+            "supplies": "\n".join(supplies),
+            "static": "\n".join(held),
+            "driven": driven or "vout out 0 pwl(0 0 1 0)",
+            "load": load,
+            "ports": " ".join(node(port) for port in ports),
+            "saves": saves,
+        }
+        deck = render("pad_arc", values, {"bench": f"pad {name}", "corner": corner.name})
+        self.session = Session(deck, workdir, cache)
+
+    def run(self, slew, load, pad_capacitance):
+        """Delay and slew of the second OUT cycle's rise and fall at one slew (ns) and total load (pF)."""
+        external = load - pad_capacitance
+        if external < 0:
+            raise PadBenchError(f"a total load of {load:g} pF is below the PAD pin's own {pad_capacitance:g} pF")
+        edges = Edges(slew * NS, window(load * PF))
+        first_rise, first_fall, rise, fall = edges.times()
+        points = [(0.0, 0.0)]
+        for at, level in ((first_rise, self.vccd), (first_fall, 0.0), (rise, self.vccd), (fall, 0.0)):
+            points += [(at, self.vccd - level), (at + edges.ramp, level)]
+        commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}", f"alter cload = {external * PF:.6g}"]
+        share = self.vccd / self.vddio
+        measures = [
+            Delay("cell_rise", "out", "rise", "pad", "rise", self.vddio, rise, fall, trigger_level=0.5 * share),
+            Delay("cell_fall", "out", "fall", "pad", "fall", self.vddio, fall, edges.stop, trigger_level=0.5 * share),
+            Slew("rise_transition", "pad", "rise", self.vddio, rise, fall),
+            Slew("fall_transition", "pad", "fall", self.vddio, fall, edges.stop),
+            Settled("high", "pad", self.vddio, 0.02 * self.vddio, fall),
+            Settled("low", "pad", 0.0, 0.02 * self.vddio, edges.stop),
+        ]
+        # TMAX follows the edge's own time scale, so a 120 pF tail is not stepped at the fast edge's rate
+        tmax = min(edges.window / TMAX_PER_WINDOW, TMAX_CEILING)
+        limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
+        point = Point(f"slew {slew:g} ns, load {load:g} pF", tran(tmax / 10, edges.stop, tmax), limit, measures, commands)
+        values = self.session.run(point)
+        return {name: values[name] / NS for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+# PAD's capacitance: the driver off, PAD swung by an ideal source over a ramp of CAP_RAMP
+CAP_RAMP = 1 * NS
+CAP_SETTLE = 5 * NS
+
+
+class PadCapacitanceBench(PadArcBench):
+    """PAD's own capacitance with the driver off (OE_N high), from the charge that a full swing draws."""
+
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+        off = dict(static, OE_N="vccd")
+        super().__init__(corner, header_text, netlist, workdir, cache, static=off, ports=ports,
+                         driven="vout out 0 0\nvforce pad 0 pwl(0 0 1 0)", load="", name="PAD capacitance", saves="v(pad) i(vforce)")
+
+    def measure(self):
+        """Rise and fall capacitance of PAD, in pF."""
+        rise_at = CAP_SETTLE
+        fall_at = rise_at + CAP_RAMP + CAP_SETTLE
+        stop = fall_at + CAP_RAMP + CAP_SETTLE
+        points = [(0.0, 0.0), (rise_at, 0.0), (rise_at + CAP_RAMP, self.vddio), (fall_at, self.vddio), (fall_at + CAP_RAMP, 0.0), (stop, 0.0)]
+        commands = [f"alter @vforce[pwl] = {stimuli.pwl(points)}"]
+        measures = [Charge("rise", "vforce#branch", rise_at, fall_at), Charge("fall", "vforce#branch", fall_at, stop)]
+        tmax = CAP_RAMP / 50
+        point = Point("PAD swing", tran(tmax / 10, stop, tmax), int(4 * stop / tmax) + POINTS_SPARE, measures, commands)
+        values = self.session.run(point)
+        # The source's current runs from PAD through it, so the charge into PAD is its negative
+        rise = -values["rise"] / self.vddio / PF
+        fall = values["fall"] / self.vddio / PF
+        if not (rise > 0 and fall > 0):
+            raise PadBenchError(f"PAD draws no charge at {self.corner.name} ({rise:.4g} pF rising, {fall:.4g} pF falling)")
+        return {"rise": rise, "fall": fall}
+
+
+def step_tau(time, wave, start, stop):
+    """tau of one edge: its 20 to 80 % time between the level at `start` and the level at `stop`, over 0.6."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.shape != wave.shape or not time[0] <= start < stop <= time[-1]:
+        raise PadBenchError(f"the edge's window {start:.4g} to {stop:.4g} s does not lie in a run of {time.size} points")
+    initial, final = float(np.interp(start, time, wave)), float(np.interp(stop, time, wave))
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise PadBenchError(f"PAD does not move in its window ({initial:.4g} to {final:.4g} V)")
+    edge = "rise" if step > 0 else "fall"
+    lower = crossing(time, wave, initial + 0.2 * step, edge, start, stop)
+    upper = crossing(time, wave, initial + 0.8 * step, edge, lower, stop) if lower is not None else None
+    if lower is None or upper is None:
+        raise PadBenchError(f"PAD does not pass 20 to 80 % of its step ({edge}) in its window")
+    return (upper - lower) / 0.6, initial, final
+
+
+# Line impedances of the tau bench, in ohm. Into a resistor to the other rail the strong pull-down
+# turns on over tens of ns (PAD at 1.95 V and still falling 10 ns after OUT at 30 ohm, tt_027),
+# so each edge gets a long window, and its last TAU_SETTLE must move less than TAU_SETTLE_SHARE of
+# the step
+IMPEDANCES = (30.0, 50.0, 75.0)
+TAU_WINDOW = 80 * NS
+TAU_TMAX = 0.05 * NS
+TAU_SETTLE = 5 * NS
+TAU_SETTLE_SHARE = 0.01
+
+
+class PadTauBench(PadArcBench):
+    """PAD into a resistor Z0 to VSSIO (rise) or VDDIO (fall), the line's first round trip."""
+
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+        super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports,
+                         load="rz pad zrail 50\nvzrail zrail 0 0", name="tau into Z0")
+
+    def run(self, slew, z0, edge):
+        """tau in ns of one edge of the second OUT cycle into `z0` ohm, with the step's levels."""
+        edges = Edges(slew * NS, TAU_WINDOW)
+        first_rise, first_fall, rise, fall = edges.times()
+        points = [(0.0, 0.0)]
+        for at, level in ((first_rise, self.vccd), (first_fall, 0.0), (rise, self.vccd), (fall, 0.0)):
+            points += [(at, self.vccd - level), (at + edges.ramp, level)]
+        rail = 0.0 if edge == "rise" else self.vddio
+        commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}", f"alter rz = {z0:g}", f"alter vzrail = {rail:g}"]
+        tmax = TAU_TMAX
+        limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
+        point = Point(f"{edge} into {z0:g} ohm, slew {slew:g} ns", tran(tmax / 10, edges.stop, tmax), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands)
+        values = self.session.run(point)
+        # Each level is read just before the next edge, and the last one just before the run ends
+        start, stop = (rise, fall) if edge == "rise" else (fall, edges.stop - 0.01 * edges.window)
+        tau, initial, final = step_tau(values["time"], values["pad"], start, stop)
+        # The level must have stopped moving before the window ends, or the step's top is not known
+        late = float(np.interp(stop - TAU_SETTLE, values["time"], values["pad"]))
+        if abs(final - late) > TAU_SETTLE_SHARE * abs(final - initial):
+            raise PadBenchError(
+                f"PAD still moves from {late:.4g} to {final:.4g} V in the last {TAU_SETTLE / NS:g} ns of its {edge} into {z0:g} ohm; the window is too short"
+            )
+        return {"tau_ns": tau / NS, "initial_v": initial, "final_v": final}

@@ -1,0 +1,74 @@
+# The pad's kit comparison: reading the kit's arc, interpolation and the median
+import pytest
+
+from ketline import kit
+from ketline.pad import kitcheck
+
+# A plane with unequal corners, f = 1 + 2 s + 3 c + 0.5 s c, exact under bilinear interpolation
+SLEWS = [0.1, 0.5, 1.5]
+LOADS = [1.0, 4.0, 20.0, 100.0]
+
+
+def plane(slew, load):
+    return 1 + 2 * slew + 3 * load + 0.5 * slew * load
+
+
+TABLE = (SLEWS, LOADS, [[plane(s, c) for c in LOADS] for s in SLEWS])
+
+
+@pytest.mark.parametrize(
+    "slew, load",
+    [(0.3, 2.5), (1.2, 60.0), (0.1, 1.0), (1.5, 100.0), (1.49, 99.0), (0.5, 20.0)],
+)
+def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval(slew, load):
+    assert kitcheck.interpolate(TABLE, slew, load) == pytest.approx(plane(slew, load))
+
+
+def test_interpolation_between_points_of_a_curved_table_is_bilinear():
+    curved = ([0.0, 1.0], [0.0, 1.0], [[1.0, 2.0], [4.0, 8.0]])
+    # Corners 1, 2, 4, 8: at (0.25, 0.75) the rows give 1.75 and 7.0, then 1.75 + 0.25 x 5.25
+    assert kitcheck.interpolate(curved, 0.25, 0.75) == pytest.approx(3.0625)
+    # The axes are not swapped: (0.75, 0.25) gives 1.25 + 0.75 x (5.0 - 1.25)
+    assert kitcheck.interpolate(curved, 0.75, 0.25) == pytest.approx(4.0625)
+
+
+@pytest.mark.parametrize("slew, load", [(0.05, 2.0), (1.6, 2.0), (0.5, 0.9), (0.5, 101.0)])
+def test_a_point_outside_the_kit_s_index_fails(slew, load):
+    with pytest.raises(kitcheck.KitCheckError):
+        kitcheck.interpolate(TABLE, slew, load)
+
+
+def test_the_errors_are_divided_by_the_kit_s_value_and_the_median_is_of_magnitudes():
+    kit_tables = {quantity: TABLE for quantity in kitcheck.QUANTITIES}
+    ours = {quantity: ([0.5], [4.0, 20.0], [[plane(0.5, 4.0) * 1.1, plane(0.5, 20.0) * 0.8]]) for quantity in kitcheck.QUANTITIES}
+    entries = kitcheck.compare(ours, kit_tables)
+    assert len(entries) == 8
+    assert sorted({round(entry["error_pct"], 6) for entry in entries}) == [-20.0, 10.0]
+    assert kitcheck.median_error(entries) == pytest.approx(15.0)
+    with pytest.raises(kitcheck.KitCheckError):
+        kitcheck.median_error([])
+
+
+@pytest.mark.parametrize("median, passes", [(10.01, False), (9.99, True)])
+def test_the_median_limit_just_either_side(median, passes):
+    assert (median <= kitcheck.MEDIAN_LIMIT_PCT) is passes
+
+
+def test_the_kit_s_strong_arc_is_read_by_its_when():
+    path = kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "lib" / "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
+    tables = kitcheck.kit_tables(path)
+    slews, loads, values = tables["cell_rise"]
+    print(f"kit strong arc: slews {slews}, loads {loads}, cell_rise at 0.26 ns, 3.46 pF {values[1][3]} ns")
+    assert loads[0] == pytest.approx(1.12721) and loads[-1] == pytest.approx(551.117)
+    assert values[1][3] == pytest.approx(3.821, abs=0.01)
+    # The same terms in another order and spacing name the same arc
+    assert kitcheck.kit_tables(path, when="( !SLOW & DM[1] & !OE_N & DM[2] & !DM[0] )")["cell_fall"] == tables["cell_fall"]
+
+
+def test_a_missing_or_garbled_kit_file_fails(tmp_path):
+    with pytest.raises(kitcheck.KitCheckError, match="missing"):
+        kitcheck.kit_tables(tmp_path / "nokit.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library (x) { cell ("sky130_fd_io__top_gpiov2") { pin (PAD) { timing () { related_pin : "OUT" ')
+    with pytest.raises(kitcheck.KitCheckError):
+        kitcheck.kit_tables(garbled)

@@ -1,19 +1,19 @@
 # ketline
 
-ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at every corner, plays the fitted law back on a lossless line against the transistors, and compares the reference paper's line-driver model with ngspice: the near-end staircase, the lumped-capacitance crossing, the matched width and the short-circuit energy. The pad's Liberty and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
+ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at every corner, plays the fitted law back on a lossless line against the transistors, and compares the reference paper's line-driver model with ngspice: the near-end staircase, the lumped-capacitance crossing, the matched width and the short-circuit energy. It extracts the pad's netlist from the kit's layout, characterises its strongest drive mode at tt_027 and holds that table to the kit's within a 10 % median. The pad's Liberty and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
 On a new machine, from a clone of the repository:
 
 ```
-make run      # set up, characterise the embedded sample, fit the driver devices and run signoff on both
-make check    # set up, run the tests, characterise and fit afresh, test what was written and check signoff/pending
+make run      # set up, characterise the embedded sample, fit the driver devices, characterise the pad and run signoff
+make check    # set up, run the tests, characterise, fit and check the pad afresh, test what was written and check signoff/pending
 ```
 
 Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample is the hd cells of the design and of the mapping test (`sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`) at the corners tt_027, ss_n40, ff_n40 and ss_125. The device fit runs at every corner of the table (`ketline corners` prints it). `make full` characterises every corner and runs signoff on the fit at each, and `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
 
-The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`; the fits to `build/fit/{corner}.json`, with their residual plots in `build/report/fit/` and a table in `build/report/fit.md`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
+The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`; the fits to `build/fit/{corner}.json`, with their residual plots in `build/report/fit/` and a table in `build/report/fit.md`. The pad's tables go to `build/pad/{corner}.json`, its netlist to `build/netlists/` and the comparison with the kit's table to `build/report/pad/`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
 
 ## Tools
 
@@ -24,6 +24,7 @@ The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summ
 | InSpice 1.5 | the binding to `libngspice.so` |
 | OpenSTA (`sta`), Yosys | reading the written Liberty |
 | `signoff` | netlist extraction and the project's sign-off |
+| Magic 8.3 | the pad's netlist, extracted from the kit's layout |
 | `$PDK_ROOT/sky130A` | device models, cell netlists and the kit's Liberty |
 
 InSpice 1.6 cannot be imported on Python 3.11 (its sources use f-string syntax that 3.11 rejects), so 1.5 is pinned. A ctypes binding to `libngspice.so` with the same interface is the fallback: set `KETLINE_BINDING=ctypes` to use it, and `NGSPICE_LIBRARY_PATH` to name the library if it is not on the loader's path.

@@ -33,6 +33,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
+| `ketline pad` | extracts the pad netlist when it is missing, measures PAD's capacitance and the OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), and checks tt_027 against the kit's table |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -217,6 +218,29 @@ K_a is fitted by least squares on W/W_M = 0.5 and 1.0 only, and the error of K_a
 | `build/report/line/CORNER_energy.md`, `CORNER_energy.png` | K_a, each width's reference, model, error, the paper's quantity, eq. (21) with I_GS and the paper's Table 1 |
 
 `--fit build/fit/CORNER.json` takes the laws from a fit that `ketline fit` wrote instead of fitting afresh, for a quick look; a missing or garbled file fails with its path named. signoff always fits afresh under its own header.
+
+## Pad
+
+The pad is simulated on a netlist extracted from the kit's own layout of `sky130_fd_io__top_gpiov2`, because the kit's schematic lacks the layout's wiring and is 32 to 40 % faster than the kit's Liberty. `ketline pad` builds it when `build/netlists/sky130_fd_io__top_gpiov2.spice` is missing (`python -m ketline.pad.netlist` builds it alone):
+
+| step | what is done |
+|---|---|
+| extraction | Magic with the kit's `sky130A.magicrc` loads the cell from the kit's `mag` folder, flattens it and extracts capacitance with coupling kept and no resistance (`decks/magic_extract.tcl`); its files go to `build/netlists/magic/` |
+| ports | the flat netlist is wrapped as `sky130_fd_io__top_gpiov2` in the port order of the kit's schematic subcircuit |
+| islands | metal islands that touch no device or port are removed by the star-mesh transform of their capacitors, which is exact for a capacitor network; parallel capacitors are merged and zero-valued ones dropped |
+| ESD nfets | the two `sky130_fd_pr__esd_nfet_g5v0d10v5` of the input path (W = 5.57 um) are mapped to a copy of the kit's device whose bin starts at 1 um instead of 17.495 um, written at build time |
+
+A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts.
+
+`decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns plus 6 x 60 Ohm x the total load to settle, which suits tt_027, and a point whose PAD does not reach within 2 % of its rail before the next edge fails with its deck and point named.
+
+| quantity | bench |
+|---|---|
+| PAD capacitance | OE_N high, PAD swung over VDDIO by an ideal source in 1 ns, the charge it draws divided by VDDIO, each edge |
+| OUT to PAD | cell_rise and cell_fall from OUT's 50 % (of VCCD) to PAD's 50 % (of VDDIO), rise and fall transitions 20 to 80 % of VDDIO |
+| tau (`--tau`, not settled yet) | PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its start level to its settled level, divided by 0.6, with OUT at a 0.1 ns slew; a window whose last 5 ns still move by 1 % of the step fails |
+
+The load index is the total load on PAD, as OpenSTA counts it, and runs in eight equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.3, 0.8 and 1.5 ns. `ketline pad` writes `build/pad/CORNER.json`, and with `--tau` also `build/tau/CORNER.json`. Its default corner is tt_027 alone, because at ss_125 the edges do not settle in these windows yet (`signoff/pending`). At tt_027 it also compares the OUT to PAD table with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`, `when` of DM = 3'b110, SLOW = 0, OE_N low), interpolating the kit's table bilinearly at each of the 128 entries, and divides each error by the kit's value. The median magnitude must be at most 10 %, and the command fails otherwise; `make check` runs it, so CI holds this gate. The report is `build/report/pad/kit_tt_027.md` with its plot.
 
 ## Sign-off and the pending list
 

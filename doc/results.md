@@ -192,6 +192,24 @@ K_a is 1.573 at tt_027 and 1.947 at ss_125; the ss_125 figures are reported only
 
 The paper's own quantity, the positive area of the PMOS source-terminal current, is 0.0 fJ at every width and both corners. While the input rises, the gate charge that returns through the source terminal outweighs the channel current: at W/W_M = 1 (tt_027) the source terminal's net charge over the ramp is -832 fC against +281 fC through the channel, with 1562 fC into the PMOS gate. I_GS1 and I_GS2 from the measured C_GS (9.0 and 6.8 fF a unit at tt_027) are 1.7 and 1.3 mA at W/W_M = 0.5 against I_p,max = 1.2 mA, so eq. (21) with them gives 0.0 to 19.9 fJ. Fitted with its own K_a (66.4 at tt_027) it misses the channel reference by up to 338 fJ at the gated widths, and at ss_125 it gives no energy at the fit widths at all. The gated comparison therefore uses eq. (21) without I_GS, the same quantity as the reference.
 
+## Pad against the kit
+
+`ketline pad --corners tt_027` on 6 cores (2026-12-20, with a CI run sharing the machine): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad, 4 slews by 8 total loads from 1.96 to 120 pF, against the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
+
+| quantity | median error | smallest | largest |
+|---|---|---|---|
+| cell_rise | 2.10 % | -6.2 % | 5.5 % |
+| cell_fall | 6.91 % | 1.9 % | 14.0 % |
+| rise_transition | 6.70 % | -8.8 % | 6.8 % |
+| fall_transition | 6.88 % | -3.4 % | 23.6 % |
+| all 128 entries | 5.78 % (limit 10 %) | -8.8 % | 23.6 % |
+
+The largest errors lie at 20.6, 37.1 and 66.7 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. PAD's capacitance with the driver off is 1.96 pF rising and 1.94 pF falling at tt_027, against the 1.117 pF that the kit's Liberty declares; the load index and the deck's capacitor follow the measured value.
+
+At ss_125 the same windows are too short: `ketline pad --corners ss_125` (2026-12-20) ran 21 of its 32 points past them, with PAD at 2.87 V of 3.0 V when the next edge began or short of its 20 to 80 % swing at a 1.5 ns slew, so ss_125 is not characterised yet. Into a 30 Ohm resistor to VDDIO at tt_027, PAD was still falling 0.13 V/ns 10 ns after OUT fell, at 1.95 V, which is why tau is not settled yet either.
+
+The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. The build takes about 12 s on one core. An OUT to PAD point (two OUT cycles) takes about 70 s of one core at 3.5 and 15.6 pF after a 21 s load, and the whole tt_027 table took 32.7 task-minutes (418 s on 6 cores), with PAD's capacitance run 70 s before it.
+
 ## Second simulations and hand calculations
 
 `pytest -s` of the named tests, at tt_027:
