@@ -104,11 +104,6 @@ def _copy(number, case, units, width, vddio):
     return lines
 
 
-def _decimate(time, wave, stop):
-    grid = np.linspace(0.0, stop, PLOT_POINTS)
-    return np.interp(grid, time, wave).round(5).tolist()
-
-
 class LineBench(SessionBench):
     """Every case of one line delay and ramp in one transient, each inverter on its own line and on C_t."""
 

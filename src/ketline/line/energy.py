@@ -1,6 +1,4 @@
 # Short-circuit energy of an inverter on a line
-from dataclasses import dataclass
-
 import numpy as np
 
 from ..spice.deck import render
@@ -223,17 +221,3 @@ class GateSourceBench(SessionBench):
             if not (np.isfinite(value) and value > 0):
                 raise EnergyError(f"the p unit's C_GS at gate {gate:.4g} V, drain {drain:.4g} V reads {value!r}")
         return found
-
-
-@dataclass
-class EnergyRow:
-    ratio: float
-    reference_fj: float
-    paper_fj: float
-    model_fj: float
-    corrected_fj: float
-    gated: bool
-
-    @property
-    def error_fj(self):
-        return abs(self.corrected_fj - self.reference_fj)
