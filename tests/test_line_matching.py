@@ -57,3 +57,10 @@ def test_the_linear_rule_is_eq_15_where_half_the_supply_saturates_and_wider_wher
     late = Law(B=2e-5, n=1.4, K=1.6, m=0.66, lam=0.12, vt=0.95, w_over_l=10 / 0.6)
     # V_Dsat = 1.6 x 2.35^0.66 = 2.81 V: at VDD / 2 the device is linear and passes less than eq. (15) assumes
     assert model.linear_rule_units(late, VDD, 50.0) > 1.05 * model.matched_units(late, VDD, 50.0)
+
+
+def test_the_largest_distance_is_found_early_or_late():
+    early = wave(lambda t: np.where(t < 3e-9, VDD * 0.92, VDD * 0.99))
+    late = wave(lambda t: np.where(t < 8e-9, VDD * 0.99, VDD * 0.92))
+    assert matching.settling(TIME, early, VDD, VDD, CHECK) == pytest.approx(8.0)
+    assert matching.settling(TIME, late, VDD, VDD, CHECK) == pytest.approx(8.0)

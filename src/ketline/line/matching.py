@@ -144,7 +144,7 @@ def matched_corner(corner, laws, out, header_path=None, use_cache=False, log=pri
             }
         )
     matched = [row for row in rows if row["kind"] == "W/W_M 1"]
-    worst = max(matched, key=lambda row: row["settling_pct"])
+    worst = compare.worst(matched, "settling_pct")
     log(
         f"{corner.name} matched width: worst distance from the final level {worst['settling_pct']:.2f}% of VDDIO "
         f"({worst['edge']}, {worst['z0']:g} ohm) from 2 T_D + tau + 3 Z0 C_far on, in {clock.monotonic() - started:.0f} s"
@@ -220,7 +220,7 @@ def energy_corner(corner, laws, out, header_path=None, use_cache=False, log=prin
             }
         )
     gated = [row for row in rows if row["gated"]]
-    worst = max(gated, key=lambda row: row["error_fj"])
+    worst = compare.worst(gated, "error_fj")
     log(
         f"{corner.name} energy: K_a {correction:.3f}, worst error {worst['error_fj']:.1f} fJ at W/W_M {worst['ratio']:g}; "
         f"5% of the energy at W/W_M {energy.BOUND_RATIO:g} is {energy.bound_from_reference(reference[energy.BOUND_RATIO]):g} fJ, in {clock.monotonic() - started:.0f} s"

@@ -231,9 +231,13 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 ## CI time
 
-| run | cores | whole `.ci/run` | tests before characterisation | characterisation | device fit | signoff, cells and driver |
-|---|---|---|---|---|---|---|
-| clean clone of becc1ff, empty HOME | 8 | 791 s | 130 s | 576 s | 17 s | 13 s and 18 s |
-| the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | 35 s and 17 s |
+| run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
+|---|---|---|---|---|---|---|---|
+| clean clone of 41d12b1, empty HOME | 8 | 1431 s | 320 s | 587 s | 22 s | 378 s | 14 s and 59 s |
+| the same, under `taskset -c 0,1` | 2 | 3532 s | 267 s | 2099 s | 45 s | 906 s | 25 s and 152 s |
+| clean clone of becc1ff, before parts 3 and the pad | 8 | 791 s | 130 s | 576 s | 17 s | none | 13 s and 18 s |
+| the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | none | 35 s and 17 s |
 
-The characterisation ran 104 tasks, 67.6 task-minutes in all, 63.7 of them inside ngspice transients and 3.4 loading circuits: dfrtp_4's constraint tables 20.7, its clear arcs 18.1 and its clock arcs 9.1, a2bb2o_1 7.3, ebufn_2 8.1, buf_8 3.2 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 61.5 s of wall time, of which 55.6 s were inside ngspice transients and 5.4 s parsing the circuit: a ratio of 1.11. Both runs end well inside the 60 minutes of CI. Run apart on the same clone, the device fit at all ten corners took 20 s on 8 cores and 44 s on 2, and `signoff run signoff/driver.toml` took 18 s in the 8-core CI run above and 15 s on 2 cores.
+Both runs of 41d12b1 end inside the 60 minutes of CI, the 2-core run by 68 s. The pad step is the netlist extraction and the tt_027 table with PAD's capacitance run, 32 points of about 70 s of one core each; on 2 cores it is a quarter of the run, after the hd characterisation's 35 minutes. The unit tests grew by the pad netlist's tests (the netlist built once, the ESD copy and an operating point at two corners each, one transient) and by the short simulations of the line and energy benches. `signoff run signoff/driver.toml` runs four benches at two corners and two faults; on 2 cores it took 152 s.
+
+The hd characterisation ran 104 tasks, 67.6 task-minutes in all at becc1ff, 63.7 of them inside ngspice transients and 3.4 loading circuits: dfrtp_4's constraint tables 20.7, its clear arcs 18.1 and its clock arcs 9.1, a2bb2o_1 7.3, ebufn_2 8.1, buf_8 3.2 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 61.5 s of wall time, of which 55.6 s were inside ngspice transients and 5.4 s parsing the circuit: a ratio of 1.11.
