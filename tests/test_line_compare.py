@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from ketline.line import compare
-from ketline.spice.measure import MeasureError
+from ketline.fit.playback import LEAVE_SHARE
+from ketline.spice.measure import MeasureError, plateaus, wavefront
 
 TD = 1e-9
 VDD = 3.3
@@ -29,29 +30,29 @@ def staircase(levels=LEVELS, end=None, dip=0.12):
 
 def test_the_plateaus_are_read_three_quarters_into_each_window():
     time, wave = staircase()
-    t0 = compare.wavefront(time, wave, 0.0, "rise", compare.LEAVE_SHARE * VDD)
+    t0 = wavefront(time, wave, 0.0, "rise", LEAVE_SHARE * VDD)
     assert t0 == pytest.approx(T0 + EDGE * 0.066 / 0.6, abs=2e-12)
-    levels = compare.plateaus(time, wave, t0, TD, len(LEVELS))
+    levels = plateaus(time, wave, t0, TD, len(LEVELS))
     assert levels == pytest.approx(LEVELS, abs=1e-6)
 
 
 def test_a_run_that_ends_before_the_last_plateau_fails():
     time, wave = staircase(end=T0 + 7.2 * TD)
     with pytest.raises(MeasureError, match="before plateau 4"):
-        compare.plateaus(time, wave, T0, TD, 4)
+        plateaus(time, wave, T0, TD, 4)
 
 
 def test_a_garbled_waveform_fails():
     time, wave = staircase()
     with pytest.raises(MeasureError):
-        compare.plateaus(time, wave[:-5], T0, TD, 2)
+        plateaus(time, wave[:-5], T0, TD, 2)
     with pytest.raises(MeasureError):
-        compare.wavefront(time, np.zeros_like(time), 0.0, "rise", 0.066)
+        wavefront(time, np.zeros_like(time), 0.0, "rise", 0.066)
 
 
 def test_the_steps_leave_their_plateau_after_the_dip():
     time, wave = staircase()
-    t0 = compare.wavefront(time, wave, 0.0, "rise", compare.LEAVE_SHARE * VDD)
+    t0 = wavefront(time, wave, 0.0, "rise", LEAVE_SHARE * VDD)
     found = compare.step_times(time, wave, t0, 0.0, LEVELS, TD, VDD)
     # Each step leaves by 0.066 V a share of its own 20 ps edge after 2 (k - 1) T_D
     expected = [2 * (k - 1) * TD + EDGE * 0.066 / (LEVELS[k - 1] - LEVELS[k - 2]) + T0 - t0 for k in range(2, 5)]
@@ -63,7 +64,7 @@ def test_the_steps_leave_their_plateau_after_the_dip():
 def test_a_step_under_five_per_cent_of_the_supply_is_not_timed():
     levels = [0.6, 1.5, 1.5 + 0.049 * VDD, 2.9]
     time, wave = staircase(levels)
-    t0 = compare.wavefront(time, wave, 0.0, "rise", compare.LEAVE_SHARE * VDD)
+    t0 = wavefront(time, wave, 0.0, "rise", LEAVE_SHARE * VDD)
     found = compare.step_times(time, wave, t0, 0.0, levels, TD, VDD)
     assert found[1] is None and found[0] is not None and found[2] is not None
 
@@ -71,7 +72,7 @@ def test_a_step_under_five_per_cent_of_the_supply_is_not_timed():
 def test_a_falling_step_is_timed_downwards():
     levels = [1.9, 3.45, 3.2]
     time, wave = staircase(levels, dip=-0.1)
-    t0 = compare.wavefront(time, wave, 0.0, "rise", compare.LEAVE_SHARE * VDD)
+    t0 = wavefront(time, wave, 0.0, "rise", LEAVE_SHARE * VDD)
     found = compare.step_times(time, wave, t0, 0.0, levels, TD, VDD)
     assert found[1] == pytest.approx(4 * TD + EDGE * 0.066 / 0.25 + T0 - t0, abs=1.5e-12)
 

@@ -22,13 +22,13 @@ N_DRIVE = model.Drive(N_LAW, 12, 3.3)
 TAU = 0.25e-9
 
 
-def test_eq_20_times_by_hand():
+def test_eq_20_times_in_closed_form():
     # t_n = 0.96 / 3.3 x 250 ps, t_p = (1 - 0.95 / 3.3) x 250 ps, t_s = t_n + 0.65 (t_p - t_n)
     start, at, stop = energy.ramp_times(P_LAW, N_LAW, 3.3, TAU)
     assert (start, at, stop) == pytest.approx((72.727e-12, 141.174e-12, 178.030e-12), rel=1e-4)
 
 
-def test_peak_current_by_hand():
+def test_peak_current_in_closed_form():
     # At t_s the input is 1.8635 V: the NMOS's 8.853 mA into 50 ohm has pulled the output down by
     # 0.5166 V (eq. (5)); the PMOS with 0.4865 V of overdrive has V_Dsat 0.6215 V, so it is linear:
     # 3.6147 mA x (2 - 0.8312) x 0.8312 = 3.5117 mA
@@ -36,7 +36,7 @@ def test_peak_current_by_hand():
     assert energy.peak_current(P_DRIVE, N_DRIVE, 50.0, TAU) == pytest.approx(3.5117e-3, rel=1e-4)
 
 
-def test_eq_21_by_hand():
+def test_eq_21_in_closed_form():
     # Without I_GS the two triangles make VDD / 2 x I_p,max x (t_p - t_n) = 1.65 x 3.5117 mA x 105.30 ps
     assert energy.model_energy(P_DRIVE, N_DRIVE, 50.0, TAU, 0.0, 0.0) == pytest.approx(610.2e-15, rel=1e-3)
     # With C_GS of 100 fF and 80 fF: I_GS1 1.32 mA, I_GS2 1.056 mA; t_x 42.72 ps, t_y 25.77 ps;
@@ -126,7 +126,7 @@ def one_width(workdir):
         return bench.run()[1.0], bench.widths[0]
 
 
-def hand_energy(width):
+def law_energy(width):
     """VDDIO times the fitted PMOS law's current over the ramp, its V_SD the output's fall of eq. (5)."""
     p_drive, n_drive = model.Drive(P_LAW, width["p"], 3.3), model.Drive(N_LAW, width["n"], 3.3)
     time = np.linspace(0.0, TAU, 11)
@@ -136,16 +136,16 @@ def hand_energy(width):
 
 
 @pytest.mark.spice
-def test_the_channel_energy_at_the_matched_width_by_hand_and_against_the_supply(tmp_path):
+def test_the_channel_energy_at_the_matched_width_against_the_law_and_the_supply(tmp_path):
     measured, width = in_fresh_process(one_width, str(tmp_path))
-    by_hand = hand_energy(width)
+    from_law = law_energy(width)
     print(
         f"W/W_M 1 ({width['p']:.2f} p and {width['n']:.2f} n units): channel {measured['reference_j'] * 1e15:.1f} fJ, "
-        f"by hand {by_hand * 1e15:.1f} fJ; charges over the ramp: channel {measured['channel_charge_c'] * 1e15:.0f} fC, "
+        f"from the law {from_law * 1e15:.1f} fJ; charges over the ramp: channel {measured['channel_charge_c'] * 1e15:.0f} fC, "
         f"source terminal {measured['source_charge_c'] * 1e15:.0f} fC, gate {measured['gate_charge_c'] * 1e15:.0f} fC"
     )
     # Within a third either way: a factor of 2, or the other edge's charging current, is caught
-    assert 0.75 < measured["reference_j"] / by_hand < 1.33
+    assert 0.75 < measured["reference_j"] / from_law < 1.33
     # The supply's terminal returns gate charge while the input rises: its net charge is negative,
     # and it differs from the channel's by most of the gate charge
     difference = measured["channel_charge_c"] - measured["source_charge_c"]

@@ -45,7 +45,7 @@ def test_a_run_that_ends_before_the_check_or_a_garbled_one_fails():
         matching.settling(TIME, np.zeros(5), VDD, VDD, CHECK)
 
 
-def test_the_check_instant_by_hand():
+def test_the_check_instant_in_closed_form():
     # 2 x 1 ns + 0.25 ns + 3 x 50 ohm x 0.1 pF after t0 = 0.3 ns
     assert matching.settle_time(0.3e-9, 1e-9, 0.25e-9, 50.0) == pytest.approx(2.565e-9)
 

@@ -1,4 +1,4 @@
-# The staircase equations against hand calculations
+# The staircase equations against their closed forms
 import pytest
 
 from ketline.fit.law import Law
@@ -11,23 +11,23 @@ DRIVE = model.Drive(LAW, 10, 3.3)
 Z0 = 50.0
 
 
-def test_saturation_current_and_voltage_by_hand():
+def test_saturation_current_and_voltage_in_closed_form():
     # 3.3 - 0.95 = 2.35 V; 2.35^1.4 = 3.3076; 10 x 16.667 x 2e-5 x 3.3076 = 11.025 mA; 2.35^0.66 = 1.7575
     assert DRIVE.saturation_current == pytest.approx(11.025e-3, rel=1e-4)
     assert DRIVE.saturation_voltage == pytest.approx(1.7575, rel=1e-4)
 
 
-def test_eq_6_by_hand():
+def test_eq_6_in_closed_form():
     # V1 = 11.025 mA x (1 + 0.12 x 3.3) x 50 / (1 + 0.12 x 11.025 mA x 50) = 0.76953 / 1.06615
     assert model.first_wave(DRIVE, Z0) == pytest.approx(0.72179, rel=1e-4)
 
 
-def test_eq_7_by_hand():
+def test_eq_7_in_closed_form():
     # V2 = 11.025 mA x (1 + 0.12 x (3.3 - 2 x 0.72179)) x 50 / 1.06615 = 0.67404 / 1.06615
     assert model.saturated_wave(DRIVE, Z0, 0.72179) == pytest.approx(0.63222, rel=1e-4)
 
 
-def test_eq_9_by_hand():
+def test_eq_9_in_closed_form():
     # After 1.2 V of waves: P = (3.3 - 2.4) / 1.7575 = 0.51208; 50 x 11.025 mA x (2 - P) P = 0.42008;
     # the denominator 1 + 2 x 50 x 11.025 mA x (1 - P) / 1.7575 = 1.30626
     assert model.linear_wave(DRIVE, Z0, 1.2) == pytest.approx(0.32159, rel=1e-4)
@@ -70,11 +70,11 @@ def test_the_staircase_uses_each_equation_where_it_belongs():
     assert narrow[-1].level == pytest.approx(3.3, abs=0.3)
 
 
-def test_eq_10_by_hand():
+def test_eq_10_in_closed_form():
     assert model.ideal_levels(DRIVE, Z0, 3) == pytest.approx([0.55124, 1.65373, 2.75622], rel=1e-4)
 
 
-def test_eq_15_by_hand():
+def test_eq_15_in_closed_form():
     # 3.3 / (2 x 50 x 16.667 x 2e-5 x 3.3076 x (1 + 0.12 x 1.65))
     assert model.matched_units(LAW, 3.3, Z0) == pytest.approx(24.985, rel=1e-4)
 
@@ -107,7 +107,7 @@ def test_the_miller_charge_delays_the_lumped_crossing_by_its_charge_over_the_cur
     assert second - first == pytest.approx(59.9e-12, rel=0.01)
 
 
-def test_ramp_delay_by_hand():
+def test_ramp_delay_in_closed_form():
     # Without V_T or lambda and n = 1 the current rises linearly, so half the ramp is lost
     linear = Law(B=1e-4, n=1.0, K=1e-3, m=1.0, lam=0.0, vt=0.0, w_over_l=1.0)
     assert model.ramp_delay(linear, 3.3, 1e-9) == pytest.approx(0.5e-9, rel=1e-4)

@@ -189,3 +189,19 @@ class Pool:
                 worker.process.terminate()
                 worker.process.join(timeout=5)
         self.workers = []
+
+
+class AloneError(Exception):
+    pass
+
+
+def run_alone(name, function, payload, log=print):
+    """One task in a fresh worker of its own, whose result is returned; its error is raised.
+
+    Each further circuit that one libngspice parses loads more slowly, so a bench that follows
+    another in the same command gets a process of its own.
+    """
+    outcome = Pool(1).run([Task(name, function, payload, (name,))], log)[0]
+    if outcome.error:
+        raise AloneError(f"{name}: {outcome.error}")
+    return outcome.result

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..fit.playback import FAR_END, START
 from ..spice.deck import render
 from ..spice.measure import Trace, Value
 from ..spice.session import Point, Session, SessionBench, tran
@@ -21,9 +22,7 @@ RAMP_SHARES = (0.1, 0.25, 0.5)
 DRIFT_SHARES = (1.2, 1.5, 1.8)
 DRIFT_DELAY_NS = 1.0
 
-FAR_END = 0.1 * PF
 PLATEAUS = 6
-START = 0.2 * NS
 # TMAX as a share of the ramp, and the bound on accepted time points over the expected count
 TMAX_PER_RAMP = 20
 POINTS_SPARE = 20000
@@ -175,18 +174,23 @@ class CapacitanceBench(SessionBench):
 
     def run(self):
         """{(polarity, gate level, 'drain' or 'gate'): farads}, each a magnitude."""
-        omega = f"(2*pi*{AC_FREQUENCY:g})"
-        after = [f"let c{k} = abs(imag(vd{k}#branch))/{omega}" for k in range(len(self.keys))]
-        measures = [Value(f"c{k}", f"c{k}") for k in range(len(self.keys))]
-        point = Point("unit capacitances", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", 100, measures, after=after)
-        values = self.session.run(point)
+        values = ac_capacitances(self.session, [f"vd{k}#branch" for k in range(len(self.keys))], "unit capacitances")
         found = {}
-        for k, key in enumerate(self.keys):
-            value = values[f"c{k}"]
+        for key, value in zip(self.keys, values):
             if not (np.isfinite(value) and value > 0):
                 raise BenchError(f"the {key[0]} unit's {key[2]} capacitance at gate {key[1]:g} V reads {value!r}")
-            found[key] = float(value)
+            found[key] = value
         return found
+
+
+def ac_capacitances(session, branches, label):
+    """Each source current's imaginary part over omega, in farads, from one ac point at AC_FREQUENCY."""
+    omega = f"(2*pi*{AC_FREQUENCY:g})"
+    after = [f"let c{k} = abs(imag({branch}))/{omega}" for k, branch in enumerate(branches)]
+    measures = [Value(f"c{k}", f"c{k}") for k in range(len(branches))]
+    point = Point(label, f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", 100, measures, after=after)
+    values = session.run(point)
+    return [float(values[f"c{k}"]) for k in range(len(branches))]
 
 
 def lumped_load(case, width, capacitances, vddio):

@@ -1,12 +1,11 @@
 # Staircase and crossing figures against ngspice
 import numpy as np
 
+from ..fit.playback import LEAVE_SHARE
 from ..spice.measure import MeasureError, crossing
 from . import staircase as model
 
-# The near end counts as leaving a level at LEAVE_SHARE of VDDIO; a step smaller than STEP_SHARE of
-# VDDIO has no time of its own and is not timed
-LEAVE_SHARE = 0.02
+# A step smaller than STEP_SHARE of VDDIO has no time of its own and is not timed
 STEP_SHARE = 0.05
 # Limits: a share of the reference, or the floor in seconds where that is larger
 LEVEL_LIMIT_PCT = 5.0
@@ -33,33 +32,12 @@ def level_error_pct(measured, predicted):
     return abs(predicted - measured) / abs(measured) * 100
 
 
-def wavefront(time, wave, initial, edge, leave, start=0.0):
-    """The instant the near end first moves `leave` volts from `initial` in the edge's direction."""
-    sign = 1 if edge == "rise" else -1
-    found = crossing(time, wave, initial + sign * leave, edge, start)
-    if found is None:
-        raise MeasureError(f"the near end never leaves {initial:.4g} V by {leave:.3g} V ({edge})")
-    return found
-
-
-def plateaus(time, wave, t0, td, count):
-    """The near end three quarters into each round trip, at t0 + (2k - 0.5) T_D, k = 1 to `count`."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size < 2 or time.shape != wave.shape:
-        raise MeasureError("the waveform and its time axis differ in length or are too short")
-    samples = [t0 + (2 * k - 0.5) * td for k in range(1, count + 1)]
-    if samples[-1] > time[-1]:
-        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before plateau {count} at {samples[-1]:.4g} s")
-    return [float(value) for value in np.interp(samples, time, wave)]
-
-
 def _timed(previous, level, vddio):
     return abs(level - previous) >= STEP_SHARE * vddio
 
 
-def step_times(time, wave, t0, initial, levels, td, vddio):
-    """When the near end leaves each plateau for the next, from t0; steps 2 to len(levels).
+def _passes(time, wave, t0, initial, levels, td, vddio, first, threshold, what):
+    """When the near end passes `threshold(previous, level)` in each step from `first` on, from t0.
 
     Step k is sought from the sample of plateau k - 1 to that of plateau k, so the reflected Miller
     dip ahead of it, which moves the other way, is passed over. A step smaller than STEP_SHARE of
@@ -67,18 +45,25 @@ def step_times(time, wave, t0, initial, levels, td, vddio):
     """
     found = []
     levels = [initial] + list(levels)
-    for k in range(2, len(levels)):
+    for k in range(first, len(levels)):
         previous, level = levels[k - 1], levels[k]
         if not _timed(previous, level, vddio):
             found.append(None)
             continue
-        sign = 1 if level > previous else -1
-        begin, end = t0 + (2 * k - 2.5) * td, t0 + (2 * k - 0.5) * td
-        at = crossing(time, wave, previous + sign * LEAVE_SHARE * vddio, "rise" if sign > 0 else "fall", begin, end)
+        begin = None if k == 1 else t0 + (2 * k - 2.5) * td
+        at = crossing(time, wave, threshold(previous, level), "rise" if level > previous else "fall", begin, t0 + (2 * k - 0.5) * td)
         if at is None:
-            raise MeasureError(f"the near end never leaves plateau {k - 1} at {previous:.4g} V for step {k}")
+            raise MeasureError(f"step {k} never {what} from {previous:.4g} V to {level:.4g} V")
         found.append(at - t0)
     return found
+
+
+def step_times(time, wave, t0, initial, levels, td, vddio):
+    """When the near end leaves each plateau by LEAVE_SHARE of VDDIO for the next; steps 2 onward."""
+    def leaving(previous, level):
+        return previous + (LEAVE_SHARE if level > previous else -LEAVE_SHARE) * vddio
+
+    return _passes(time, wave, t0, initial, levels, td, vddio, 2, leaving, "leaves its plateau")
 
 
 def model_step_times(drive, z0, td, tau, steps):
@@ -106,20 +91,8 @@ def model_step_times(drive, z0, td, tau, steps):
 
 
 def half_times(time, wave, t0, initial, levels, td, vddio):
-    """When the near end passes halfway through each step, from t0; steps 1 to len(levels)."""
-    found = []
-    levels = [initial] + list(levels)
-    for k in range(1, len(levels)):
-        previous, level = levels[k - 1], levels[k]
-        if not _timed(previous, level, vddio):
-            found.append(None)
-            continue
-        begin = None if k == 1 else t0 + (2 * k - 2.5) * td
-        at = crossing(time, wave, 0.5 * (previous + level), "rise" if level > previous else "fall", begin, t0 + (2 * k - 0.5) * td)
-        if at is None:
-            raise MeasureError(f"step {k} never passes halfway from {previous:.4g} V to {level:.4g} V")
-        found.append(at - t0)
-    return found
+    """When the near end passes halfway through each step; steps 1 onward."""
+    return _passes(time, wave, t0, initial, levels, td, vddio, 1, lambda previous, level: 0.5 * (previous + level), "passes halfway")
 
 
 def model_half_times(drive, z0, td, tau, steps):
@@ -134,11 +107,6 @@ def model_half_times(drive, z0, td, tau, steps):
         found.append(half + 2 * (step.k - 1) * td if _timed(previous, step.level, drive.vdd) else None)
         previous = step.level
     return found
-
-
-def level_time(time, wave, level, edge, start):
-    """When `wave` first passes `level` in the edge's direction after `start`, or None."""
-    return crossing(time, wave, level, edge, start)
 
 
 def worst(rows, key):

@@ -2,9 +2,10 @@
 import numpy as np
 
 from ..spice.deck import render
-from ..spice.measure import Trace, Value
+from ..spice.measure import Trace
 from ..spice.session import Point, Session, SessionBench, tran
 from . import staircase as model
+from .bench import FAR_END, START, ac_capacitances
 from .model import LineError, from_z0_td, line_parameters
 
 NS = 1e-9
@@ -19,15 +20,12 @@ Z0 = 50.0
 TD = 1.0 * NS
 TAU = 0.25 * NS
 THETA = 0.65
-FAR_END = 0.1 * PF
-START = 0.2 * NS
 GATED_CORNER = "tt_027"
 
 # The bound in fJ, set once from the first reference run and never changed: 5 % of the ngspice
 # energy at W/W_M = 1.2 on the stated point, rounded down to two significant figures
 BOUND_FJ = 59.0
 
-AC_FREQUENCY = 1e6
 TMAX = TAU / 100
 POINTS_SPARE = 20000
 
@@ -211,12 +209,7 @@ class GateSourceBench(SessionBench):
 
     def run(self):
         """C_GS of one unit at each bias, in farads."""
-        omega = f"(2*pi*{AC_FREQUENCY:g})"
-        after = [f"let cgs{k} = abs(imag(vs{k}#branch))/{omega}" for k in range(len(self.biases))]
-        measures = [Value(f"cgs{k}", f"cgs{k}") for k in range(len(self.biases))]
-        point = Point("gate-source capacitances", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", 100, measures, after=after)
-        values = self.session.run(point)
-        found = [values[f"cgs{k}"] for k in range(len(self.biases))]
+        found = ac_capacitances(self.session, [f"vs{k}#branch" for k in range(len(self.biases))], "gate-source capacitances")
         for (gate, drain), value in zip(self.biases, found):
             if not (np.isfinite(value) and value > 0):
                 raise EnergyError(f"the p unit's C_GS at gate {gate:.4g} V, drain {drain:.4g} V reads {value!r}")

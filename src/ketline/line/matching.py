@@ -7,10 +7,12 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import kit
-from ..characterise.pool import Pool, Task
+from ..characterise.pool import Pool, Task, run_alone
 from ..fit import devices, sweep
 from ..fit.law import Law
+from ..fit.playback import LEAVE_SHARE
 from ..spice.cache import Cache, NoCache
+from ..spice.measure import wavefront
 from . import bench, compare, energy
 from . import staircase as model
 from .model import LineError, from_z0_td, line_parameters
@@ -62,14 +64,6 @@ def _gate_source_task(task):
         return gate_bench.run()
 
 
-def run_apart(name, function, payload, log):
-    """One bench in a fresh worker, since each further circuit that one libngspice parses loads slower."""
-    outcome = Pool(1).run([Task(name, function, payload, (name,))], log)[0]
-    if outcome.error:
-        raise MatchingError(f"{name}: {outcome.error}")
-    return outcome.result
-
-
 def settle_time(t0, td, tau, z0):
     """When the near end must be within 5 % of its final level: 2 T_D + tau + 3 Z0 C_far after t0."""
     return t0 + 2 * td + tau + 3 * z0 * bench.FAR_END
@@ -114,7 +108,7 @@ def matched_corner(corner, laws, out, header_path=None, use_cache=False, log=pri
             cases.append(bench.Case(share, z0_named, DELAY_NS, RAMP_SHARE, edge))
             given.append(dict(sizes[z0_named]["linear"]))
             kinds.append("linear rule")
-    outcome = run_apart(
+    outcome = run_alone(
         f"matched widths {corner.name}",
         _matched_task,
         {
@@ -131,7 +125,7 @@ def matched_corner(corner, laws, out, header_path=None, use_cache=False, log=pri
         z0, td = line_parameters(*case.lc)
         tau = case.ramp_share * td
         initial, final = (0.0, corner.vddio) if case.edge == "rise" else (corner.vddio, 0.0)
-        t0 = compare.wavefront(time, line, initial, case.edge, compare.LEAVE_SHARE * corner.vddio, bench.START)
+        t0 = wavefront(time, line, initial, case.edge, LEAVE_SHARE * corner.vddio, bench.START)
         check = settle_time(t0, td, tau, z0)
         distance = settling(time, line, final, corner.vddio, check)
         rows.append(

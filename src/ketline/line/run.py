@@ -8,11 +8,12 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import kit
-from ..characterise.pool import Pool, Task, available_cores
+from ..characterise.pool import Pool, Task, available_cores, run_alone
 from ..fit import devices, sweep
 from ..fit.law import Law
+from ..fit.playback import LEAVE_SHARE
 from ..spice.cache import Cache, NoCache
-from ..spice.measure import MeasureError
+from ..spice.measure import MeasureError, crossing, plateaus, wavefront
 from . import bench, compare
 from . import staircase as model
 from .model import LineError, line_parameters
@@ -34,8 +35,8 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
     sign = 1 if case.edge == "rise" else -1
 
     # Plateaus, as swings from the start level
-    t0 = compare.wavefront(time, line, initial, case.edge, compare.LEAVE_SHARE * vddio, bench.START)
-    levels = compare.plateaus(time, line, t0, td, bench.PLATEAUS)
+    t0 = wavefront(time, line, initial, case.edge, LEAVE_SHARE * vddio, bench.START)
+    levels = plateaus(time, line, t0, td, bench.PLATEAUS)
     swings = [sign * (level - initial) for level in levels]
     steps = model.staircase(drive, z0, bench.PLATEAUS)
     ideal = model.ideal_levels(drive, z0, bench.PLATEAUS)
@@ -62,14 +63,14 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
     for k, swing in enumerate(swings, start=1):
         if swing > compare.CROSSING_CEILING * vddio:
             continue
-        measured = compare.level_time(time, lumped_swing, swing, "rise", bench.START)
+        measured = crossing(time, lumped_swing, swing, "rise", bench.START)
         if measured is None:
             raise MeasureError(f"{case.label}: the lumped run never reaches plateau {k} at {swing:.4g} V")
         measured -= bench.START
-        predicted = compare.level_time(*charged, swing, "rise", 0.0)
+        predicted = crossing(*charged, swing, "rise", 0.0)
         if predicted is None:
             raise LineError(f"{case.label}: the fitted law never charges the lumped load to plateau {k} at {swing:.4g} V")
-        plain = compare.level_time(*charged_bare, swing, "rise", 0.0)
+        plain = crossing(*charged_bare, swing, "rise", 0.0)
         crossings.append(
             {
                 "k": k, "swing_v": swing, "measured_ns": measured / NS, "predicted_ns": predicted / NS,
@@ -156,10 +157,8 @@ def compare_corner(corner, laws, out, header_path=None, use_cache=False, jobs=No
     started = clock.monotonic()
     # The capacitance run has a worker of its own, since a further circuit in this process's
     # libngspice would parse more slowly than the first
-    outcome = Pool(1).run([Task(f"unit capacitances {corner.name}", _capacitance_task, {"corner": corner.name, "header": str(Path(header_path).resolve()) if header_path else None, "workdir": str(out / "capacitance"), "cache": cache_dir}, (corner.name, "capacitance"))], log)[0]
-    if outcome.error:
-        raise LineRunError(f"the unit capacitance run failed: {outcome.error}")
-    found = {tuple(key): value for key, value in outcome.result}
+    payload = {"corner": corner.name, "header": str(Path(header_path).resolve()) if header_path else None, "workdir": str(out / "capacitance"), "cache": cache_dir}
+    found = {tuple(key): value for key, value in run_alone(f"unit capacitances {corner.name}", _capacitance_task, payload, log)}
     log(
         f"{corner.name} unit capacitances (fF): "
         + ", ".join(f"{p} {driven} at gate {gate:g} V {value * 1e15:.2f}" for (p, gate, driven), value in sorted(found.items()))

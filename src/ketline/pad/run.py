@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import kit
-from ..characterise.pool import Pool, Task, available_cores
+from ..characterise.pool import Pool, Task, available_cores, run_alone
 from ..fit import sweep
 from ..spice.cache import Cache, NoCache
 from . import bench, kitcheck
@@ -34,6 +34,16 @@ def load_index(pad_capacitance, count=LOAD_COUNT, top=LOAD_TOP):
     if not top > first:
         raise PadRunError(f"the load index top {top:g} pF is not above its first point {first:g} pF")
     return [round(float(value), 4) for value in np.geomspace(first, top, count)]
+
+
+def _common(corner, netlist, root, header_path, use_cache):
+    """What every pad task of a corner carries."""
+    return {
+        "corner": corner.name,
+        "netlist": str(Path(netlist).resolve()),
+        "header": str(Path(header_path).resolve()) if header_path else None,
+        "cache": str(Path(root) / "build" / "cache") if use_cache else "",
+    }
 
 
 def _setting(task):
@@ -67,15 +77,9 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
     """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner."""
     started = clock.monotonic()
     root = Path(root).resolve()
-    common = {
-        "corner": corner.name,
-        "netlist": str(Path(netlist).resolve()),
-        "header": str(Path(header_path).resolve()) if header_path else None,
-        "cache": str(root / "build" / "cache") if use_cache else "",
-    }
+    common = _common(corner, netlist, root, header_path, use_cache)
     workdir = root / "build" / "run" / corner.name / "pad"
-    found = _run([Task(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance"))], 1, log)
-    capacitance = next(iter(found.values())).result
+    capacitance = run_alone(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, log)
     pad_capacitance = 0.5 * (capacitance["rise"] + capacitance["fall"])
     log(f"{corner.name}: PAD capacitance with the driver off {capacitance['rise']:.4f} pF rising, {capacitance['fall']:.4f} pF falling")
 
@@ -140,13 +144,7 @@ def _tau_task(task):
 def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print):
     """tau for each Z0 and edge at one corner, written to build/tau/CORNER.json."""
     root = Path(root).resolve()
-    common = {
-        "corner": corner.name,
-        "netlist": str(Path(netlist).resolve()),
-        "header": str(Path(header_path).resolve()) if header_path else None,
-        "cache": str(root / "build" / "cache") if use_cache else "",
-        "workdir": str(root / "build" / "run" / corner.name / "pad" / "tau"),
-    }
+    common = {**_common(corner, netlist, root, header_path, use_cache), "workdir": str(root / "build" / "run" / corner.name / "pad" / "tau")}
     tasks = [
         Task(f"tau {corner.name} {edge} {z0:g} ohm", _tau_task, {**common, "z0": z0, "edge": edge}, (corner.name, "pad tau"))
         for z0 in bench.IMPEDANCES

@@ -224,6 +224,27 @@ class Value:
         return float(data[-1])
 
 
+def wavefront(time, wave, initial, edge, leave, start=0.0):
+    """The instant `wave` first moves `leave` volts from `initial` in the edge's direction after `start`."""
+    sign = 1 if edge == "rise" else -1
+    found = crossing(time, wave, initial + sign * leave, edge, start)
+    if found is None:
+        raise MeasureError(f"the near end never leaves {initial:.4g} V by {leave:.3g} V ({edge})")
+    return found
+
+
+def plateaus(time, wave, t0, td, count):
+    """`wave` three quarters into each round trip, at t0 + (2k - 0.5) T_D, k = 1 to `count`."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.shape != wave.shape:
+        raise MeasureError("the waveform and its time axis differ in length or are too short")
+    samples = [t0 + (2 * k - 0.5) * td for k in range(1, count + 1)]
+    if samples[-1] > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before plateau {count} at {samples[-1]:.4g} s")
+    return [float(value) for value in np.interp(samples, time, wave)]
+
+
 @dataclass(frozen=True)
 class Plateaus:
     """The near end of a line three quarters into each round trip, timed from its own first wavefront.
@@ -244,16 +265,11 @@ class Plateaus:
     start: float = 0.0
 
     def evaluate(self, vectors):
-        time = np.asarray(vectors["time"], dtype=float)
-        wave = np.asarray(vectors[self.node], dtype=float)
-        sign = 1 if self.edge == "rise" else -1
-        t0 = crossing(time, wave, self.initial + sign * self.leave, self.edge, self.start)
-        if t0 is None:
-            raise MeasureError(f"{self.name}: {self.node} never leaves {self.initial:.4g} V by {self.leave:.3g} V ({self.edge})")
-        samples = [t0 + (2 * k - 0.5) * self.td for k in range(1, self.count + 1)]
-        if samples[-1] > time[-1]:
-            raise MeasureError(f"{self.name}: the run ends at {time[-1]:.4g} s, before plateau {self.count} at {samples[-1]:.4g} s")
-        return [float(t0)] + [float(value) for value in np.interp(samples, time, wave)]
+        try:
+            t0 = wavefront(vectors["time"], vectors[self.node], self.initial, self.edge, self.leave, self.start)
+            return [t0] + plateaus(vectors["time"], vectors[self.node], t0, self.td, self.count)
+        except MeasureError as error:
+            raise MeasureError(f"{self.name}: {self.node}: {error}") from None
 
 
 @dataclass(frozen=True)

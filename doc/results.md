@@ -216,18 +216,18 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 | figure | project's value | second value | test |
 |---|---|---|---|
-| pin capacitance of a made-up 2 fF input, rise and fall | within 0.5 % of 2 fF | 2 fF by hand | `tests/test_pincap.py` |
+| pin capacitance of a made-up 2 fF input, rise and fall | within 0.5 % of 2 fF | 2 fF, the made-up value | `tests/test_pincap.py` |
 | ebufn_2 disable, 0 to Z and 1 to Z, slew 0.1 ns | 76.31 / 29.28 ps | 76.32 / 29.18 ps in a plain deck | `tests/test_three_state.py` |
 | dfrtp_4 setup, D rising, 10 ps slews | 74.1 ps | 12 ps above it, CLK to Q 411.1 ps against 390.3 ps with D settled, within 10 %; 12 ps below, 447.7 ps, disturbed | `tests/test_constraint_simulation.py` |
-| RC delay and 20 to 80 % slew | within 1 % of 0.69 RC and 1.39 RC | by hand | `tests/test_spice_measure.py` |
-| first plateau of the fitted law on a 50 Ohm, 1 ns line, 4 units, rising and falling | 0.2569 V and 2.7381 V | eq. (6) by hand, the same to four digits | `tests/test_playback.py` |
+| RC delay and 20 to 80 % slew | within 1 % of 0.69 RC and 1.39 RC | closed form | `tests/test_spice_measure.py` |
+| first plateau of the fitted law on a 50 Ohm, 1 ns line, 4 units, rising and falling | 0.2569 V and 2.7381 V | eq. (6) in closed form, the same to four digits | `tests/test_playback.py` |
 | the fit on currents made by the law itself | every parameter within 0.1 % | the law's own | `tests/test_fit.py` |
-| V1, V2 and a linear-region V_k of eqs. (6), (7) and (9), 10 units on 50 Ohm | 0.72179, 0.63222 and 0.32159 V | by hand, the same to five digits | `tests/test_line_staircase.py` |
-| matched width of eq. (15), 50 Ohm | 24.985 units | by hand | `tests/test_line_staircase.py` |
-| lumped crossing of a constant-current driver | within 0.2 % of (2k-1) T_D plus the ramp's lost charge | by hand | `tests/test_line_staircase.py` |
+| V1, V2 and a linear-region V_k of eqs. (6), (7) and (9), 10 units on 50 Ohm | 0.72179, 0.63222 and 0.32159 V | closed form, the same to five digits | `tests/test_line_staircase.py` |
+| matched width of eq. (15), 50 Ohm | 24.985 units | closed form | `tests/test_line_staircase.py` |
+| lumped crossing of a constant-current driver | within 0.2 % of (2k-1) T_D plus the ramp's lost charge | closed form | `tests/test_line_staircase.py` |
 | drain capacitance of an off n unit at VDDIO/2 | 3.071 fF from the ac run | 3.071 fF from a ramped drain | `tests/test_line_bench.py` |
-| eq. (21) at 28 p and 12 n units, 50 Ohm, tau 0.25 ns, without and with 100 and 80 fF of C_GS | 610.2 and 258.9 fJ | by hand | `tests/test_line_energy.py` |
-| channel energy at W/W_M = 1 (24.99 p, 12.99 n units of the test's laws) | 850.8 fJ | 789.2 fJ by hand, the law's current over the ramp with eq. (5)'s output | `tests/test_line_energy.py` |
+| eq. (21) at 28 p and 12 n units, 50 Ohm, tau 0.25 ns, without and with 100 and 80 fF of C_GS | 610.2 and 258.9 fJ | closed form | `tests/test_line_energy.py` |
+| channel energy at W/W_M = 1 (24.99 p, 12.99 n units of the test's laws) | 850.8 fJ | 789.2 fJ from the fitted law's current over the ramp with eq. (5)'s output, summed at 11 points in the test | `tests/test_line_energy.py` |
 
 ## CI time
 
