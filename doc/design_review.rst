@@ -19,7 +19,7 @@ First review
      - tau taken as the pad slew at C_t + C_rx grows with the line, so every net looked lumped and a 50 Ohm, 3 ns net was gated with a -19 to -29 % error.
      - high
      - tau is the pad's slew into a resistor Z0, for each corner, mode and edge; each edge is classified on its own, and the net set holds a low-Z0 net with T_D < tau < 2·T_D.
-     - Not built yet: ``ketline:pad:tau``, ``ketline:part4:nets``, ``ketline:part4:net_writer`` and the fault ``ketline:faults:lumped_test``.
+     - tau of DM = 3'b110 is built: ``ketline pad --tau`` measures each edge into 30, 50 and 75 Ohm at tt_027 and ss_125, from the edge to the DC level of an operating point, and writes ``build/tau/CORNER.json``; ``tests/test_pad_bench.py`` holds the measurement to the closed form of a step through a known resistance (``doc/results.md``). Not built yet: the weak mode's tau (``ketline:pad:weak_mode``), ``ketline:part4:nets``, ``ketline:part4:net_writer`` and the fault ``ketline:faults:lumped_test``.
    * - R2 The weaker pad mode was sized wrong
      - The 5.4 kOhm pull-up needs about 2.7 us at 100 pF, so a 100 ns window never settles, and a long window with a 1 ns step stalled ngspice.
      - high
@@ -29,7 +29,7 @@ First review
      - Nine corners of 7x7 tables, constraint searches, two pad corners and signoff's pad runs added up to 71 to 129 minutes on 8 cores.
      - high
      - One transient carries a cell copy for each load, the CI sample is fixed, a worker holds one circuit at a time, and the CI time is measured on 2 and 8 cores.
-     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, ``ConstraintBench`` tries eight offsets and a reference in one transient over a fixed three rounds, each constraint table is a task of its own, a2bb2o_1 has no ``when``, each worker process holds one libngspice and one circuit and serves the tasks of that circuit in turn (``tests/test_pool.py``), and ``.ci/run`` prints the time of each step. The CI times are in ``doc/results.md``. The pad's share is not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
+     - Built for the hd cells: ``ArcBench`` runs one transient a slew with 13 copies, ``ConstraintBench`` tries eight offsets and a reference in one transient over a fixed three rounds, each constraint table is a task of its own, a2bb2o_1 has no ``when``, each worker process holds one libngspice and one circuit and serves the tasks of that circuit in turn (``tests/test_pool.py``), and ``.ci/run`` prints the time of each step. The pad's share is built: its points are tasks of the same pool, and its signoff run, about half an hour of two cores, starts in the background before ``make check``. The CI times are in ``doc/results.md``.
    * - R4 Part 3 sampled where the waveform had not settled
      - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
      - high
@@ -44,7 +44,7 @@ First review
      - An index starting at 1 pF gives -0.12 to -0.16 pF of external load, which ngspice runs without a word.
      - medium
      - The index starts at the measured PAD capacitance plus 0.01 pF and ends at 120 pF; a negative external load fails the run.
-     - Not built yet: ``ketline:pad:library``.
+     - Built: ``ketline.pad.run.load_index`` starts at the measured PAD capacitance plus 0.01 pF and refuses a PAD capacitance that leaves no index, and the pad bench refuses a total load below the pin's capacitance before any run (``tests/test_pad_bench.py``, 1.049 pF refused and 1.051 pF run against 1.05 pF).
    * - R7 The cache key missed the point and the simulator
      - Points applied with ``alter`` share one deck, and deep includes, the init text and the simulator version were outside the key.
      - medium
@@ -54,7 +54,7 @@ First review
      - One point showed the kit's pad table 30 % slower than ngspice, so the median sat on the 25 % bound and the error's denominator was open.
      - medium
      - Errors are divided by the kit's value, and the first pad work is one table against the kit.
-     - Built for the hd cells: ``ketline.kitref.error_percent`` divides by the kit's value, tested in ``tests/test_kitref.py``. The pad is not built yet: ``ketline:pad:first_table``, ``ketline:pad:kit_bound``.
+     - Built for the hd cells: ``ketline.kitref.error_percent`` divides by the kit's value, tested in ``tests/test_kitref.py``. The pad is built: its tt_027 OUT to PAD table against the kit's, each error divided by the kit's value, with a median of at most 10 % in ``make check`` (``doc/results.md``).
    * - R9 For pi nets, STA and SPICE measured different nodes
      - OpenSTA's arrival at the port includes the pi's Elmore delay while ngspice was read at the PAD pin.
      - medium
@@ -79,12 +79,12 @@ The second review read the plan and simulated nothing. Every case lies in a part
      - The plan's own pad points miss the kit by a 30 % median on the schematic netlist, and a class bound of up to 50 % would ship a pad about 1.3 ns early at 3.46 pF, while signoff and the path comparer, simulating the same unwired netlist, agree with the table.
      - high
      - The pad is characterised, simulated on paths and signed off on a netlist extracted from the kit's own layout with its coupling kept, which brought the median delay error to 5 % at tt; its kit median is held to the extracted bound of 10 %, and no bound is widened.
-     - Built: the pad netlist is extracted from the kit's layout with its coupling kept (``src/ketline/pad/netlist.py``, its MOS counts per model held to the schematic's by ``tests/test_pad_netlist.py``), and ``ketline pad`` holds the median of the tt_027 OUT to PAD table against the kit's at 10 % in ``make check``: 5.78 % over 128 entries (``doc/results.md``). The pad's library and signoff run are not built yet: ``ketline:pad:library``, ``ketline:pad:signoff``.
+     - Built: the pad netlist is extracted from the kit's layout with its coupling kept (``src/ketline/pad/netlist.py``, its MOS counts per model held to the schematic's by ``tests/test_pad_netlist.py``), ``ketline pad`` holds the median of the tt_027 OUT to PAD table against the kit's at 10 % in ``make check`` (5.49 % over 84 entries, ``doc/results.md``), and ``signoff/pad.toml`` simulates the same netlist. Its arcs check loads PAD 2 pF heavier than OpenSTA's total for the same entry, so its OUT to PAD items stand as a ``tool:`` row, for which the between-grid check of ``ketline pad`` stands in.
    * - 2 No hot pad corner is signed off
      - CI builds the pad and paths at tt_027 only, so a session that left ss_125 at 27 C would shift table and path together and pass.
      - high
      - The pad at ss_125 in CI as well, the line-driver benches run inside signoff with its corner header, and ``make full`` running signoff and every gate at all corners before a release.
-     - The fit's part is built: ``signoff/driver.toml`` runs the fit and its playback at tt_027 and ss_125 under signoff's header, and its ``[[fault]]`` that sweeps the devices at 27 C on the 125 C corners raises the ss_125 playback error from 1.4 % to 24.8 % and is caught (``doc/results.md``). The pad's part is not built yet: ``ketline:pad:hot_corner``, ``ketline:release:make_full``.
+     - The fit's part is built: ``signoff/driver.toml`` runs the fit and its playback at tt_027 and ss_125 under signoff's header, and its ``[[fault]]`` that sweeps the devices at 27 C on the 125 C corners raises the ss_125 playback error from 1.4 % to 24.8 % and is caught (``doc/results.md``). The pad's part is built: ``ketline pad`` characterises ss_125 in CI beside tt_027, writes its library and holds it between grid points, and ``signoff/pad.toml`` judges both corners. Not built yet: the paths (``ketline:part5:paths``) and ``ketline:release:make_full``.
    * - 3 The energy reference holds returned gate charge
      - At 50 Ohm the matched PMOS has about 0.35 pF of gate, which returns about 0.5 pC to VDDIO against 0.2 to 0.4 pC of short-circuit charge.
      - medium-high

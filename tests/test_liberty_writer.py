@@ -1,4 +1,5 @@
 # Liberty writer tests
+import dataclasses
 import itertools
 import math
 import os
@@ -883,3 +884,285 @@ def test_failed_write_keeps_the_old_file(tmp_path):
         write_library(library, target)
     assert target.read_bytes() == before
     assert sorted(os.listdir(tmp_path)) == ["ketline_test.lib"]
+
+
+# Pad cell with a bus
+PAD_HEADER = [entry for entry in HEADER if entry[0] != "voltage_map"] + [
+    ("voltage_map", ("VCCD", 1.8)),
+    ("voltage_map", ("VDDIO", 3.3)),
+    ("voltage_map", ("VSSD", 0.0)),
+    ("voltage_map", ("VSSIO", 0.0)),
+]
+DM_TYPE = model.BusType("ketline_test_dm_bus", 3, 2, 0, True)
+DRIVE_MODE = "DM[2] & DM[1] & !DM[0]"
+
+
+def core(name, direction, **fields):
+    return model.Pin(name, direction, related_power_pin="VCCD", related_ground_pin="VSSD", **fields)
+
+
+def pad_cell(counter):
+    members = [core(f"DM[{bit}]", "input", capacitance=round(0.0062 + 0.0001 * bit, 6)) for bit in (2, 1, 0)]
+    pad = model.Pin(
+        "PAD",
+        "inout",
+        function="(OUT)",
+        three_state="OE_N",
+        is_pad=True,
+        capacitance=1.117,
+        related_power_pin="VDDIO",
+        related_ground_pin="VSSIO",
+        arcs=[
+            model.Arc("OUT", "positive_unate", when=DRIVE_MODE, tables=tables(counter, 3, 3)),
+            model.Arc("OE_N", "negative_unate", "three_state_enable", when=DRIVE_MODE, tables=tables(counter, 3, 3)),
+        ],
+    )
+    return model.Cell(
+        "ketline_test_gpio",
+        15000.0,
+        pg_pins=[
+            model.PgPin("VCCD", "primary_power", "VCCD"),
+            model.PgPin("VDDIO", "primary_power", "VDDIO"),
+            model.PgPin("VSSD", "primary_ground", "VSSD"),
+            model.PgPin("VSSIO", "primary_ground", "VSSIO"),
+        ],
+        buses=[model.Bus("DM", DM_TYPE, "input", "VCCD", "VSSD", pins=members)],
+        pins=[
+            core("OUT", "input", capacitance=0.0368),
+            core("OE_N", "input", capacitance=0.0112),
+            core("INP_DIS", "input", capacitance=0.0097),
+            pad,
+            core("IN", "output", function="(PAD&!INP_DIS)"),
+        ],
+        pad_cell=True,
+        dont_use=True,
+        dont_touch=True,
+    )
+
+
+def pad_library():
+    conditions = model.OperatingConditions("tt_027", 1.0, 1.8, 27.0)
+    cells = [pad_cell(itertools.count(1))]
+    return model.Library("ketline_pad_test", list(PAD_HEADER), conditions, cells, bus_types=[DM_TYPE])
+
+
+def pad_pin(library, name):
+    return next(pin for pin in library.cells[0].pins if pin.name == name)
+
+
+def dm_bus(library):
+    return library.cells[0].buses[0]
+
+
+def test_pad_library_round_trip(tmp_path):
+    library = pad_library()
+    path = write_library(library, tmp_path / "ketline_pad_test.lib")
+    back = read_library(path)
+    print(f"wrote {path.name}: {path.stat().st_size} bytes")
+
+    # Check the type group
+    types = back.subgroups("type")
+    assert [group.name for group in types] == ["ketline_test_dm_bus"]
+    assert [(s.name, s.value) for s in types[0].statements] == [
+        ("base_type", "array"), ("data_type", "bit"), ("bit_width", 3.0), ("bit_from", 2.0), ("bit_to", 0.0), ("downto", "true"),
+    ]
+    assert back.groups.index(types[0]) < back.groups.index(back.subgroups("cell")[0])
+
+    # Check the cell flags and the bus with its members
+    cell = library.cells[0]
+    group = back.subgroup("cell", cell.name)
+    assert [group.attribute(name) for name in ("pad_cell", "dont_use", "dont_touch")] == ["true"] * 3
+    buses = group.subgroups("bus")
+    assert [bus.name for bus in buses] == ["DM"]
+    assert buses[0].attribute("bus_type") == "ketline_test_dm_bus"
+    assert [buses[0].attribute(name) for name in ("direction", "related_power_pin", "related_ground_pin")] == [
+        "input", "VCCD", "VSSD",
+    ]
+    assert [pin.name for pin in buses[0].subgroups("pin")] == ["DM[2]", "DM[1]", "DM[0]"]
+    for member in dm_bus(library).pins:
+        assert buses[0].subgroup("pin", member.name).attribute("capacitance") == member.capacitance
+    assert group.subgroup("pin", "DM[2]") is None
+
+    # Check the pad pin and its arcs under a drive mode
+    pad = group.subgroup("pin", "PAD")
+    assert [pad.attribute(name) for name in ("direction", "function", "is_pad", "three_state")] == [
+        "inout", "(OUT)", "true", "OE_N",
+    ]
+    timings = pad.subgroups("timing")
+    assert [(t.attribute("related_pin"), t.attribute("when")) for t in timings] == [("OUT", DRIVE_MODE), ("OE_N", DRIVE_MODE)]
+    for written, timing in zip(pad_pin(library, "PAD").arcs, timings):
+        for table_group in timing.groups:
+            table = written.tables[table_group.kind]
+            assert table_values(table_group) == (table.index_1, table.index_2, table.values)
+    assert group.subgroup("pin", "OUT").attribute("is_pad") is None
+
+
+def test_opensta_reads_the_pad_library(tmp_path):
+    path = write_library(pad_library(), tmp_path / "ketline_pad_test.lib")
+    report = tmp_path / "report.txt"
+    code, complaints, cells = run_sta(path, tmp_path, f"report_lib_cell ketline_pad_test/ketline_test_gpio > {{{report}}}\n")
+    assert code == 0
+    assert complaints == []
+    assert cells == ["ketline_test_gpio"]
+
+    # Look for the bus bits, the pad and the drive-mode condition in the report
+    if not report.is_file():
+        pytest.fail("OpenSTA wrote no report_lib_cell output")
+    text = report.read_text()
+    print(text.strip())
+    for line in ("DM[2:0] input", "DM[2] input", "DM[0] input", "PAD bidirect enable=!OE_N function=OUT", "IN output function=PAD*!INP_DIS"):
+        assert line in text, f"report lacks {line!r}"
+    assert text.count("when (DM[2]*DM[1])*!DM[0]") == 2
+
+
+def test_opensta_reads_member_bits_in_function_and_three_state(tmp_path):
+    # Turn the driver off in drive mode 000 too, as the kit pad does
+    library = pad_library()
+    pad_pin(library, "PAD").three_state = "OE_N | (!DM[2] & !DM[1] & !DM[0])"
+    pad_pin(library, "IN").function = "(PAD&!INP_DIS&DM[0])"
+    path = write_library(library, tmp_path / "ketline_pad_test.lib")
+    report = tmp_path / "report.txt"
+    code, complaints, _ = run_sta(path, tmp_path, f"report_lib_cell ketline_pad_test/ketline_test_gpio > {{{report}}}\n")
+    assert code == 0 and complaints == []
+    text = report.read_text()
+    print(text.strip())
+    assert "DM[2]" in text.split("PAD bidirect enable=")[1].splitlines()[0]
+    assert "IN output function=(PAD*!INP_DIS)*DM[0]" in text
+
+
+def test_yosys_reads_the_pad_library(tmp_path):
+    path = write_library(pad_library(), tmp_path / "ketline_pad_test.lib")
+    code, output = run_yosys(path)
+    print(output.strip().splitlines()[-1])
+    assert code == 0
+    assert "Imported 1 cell types from liberty file." in output
+
+    # Check that Yosys makes one three-bit port of the bus
+    blackbox = tmp_path / "blackbox.v"
+    result = subprocess.run(
+        ["yosys", "-q", "-p", f"read_liberty -lib {path}; write_verilog -blackboxes {blackbox}"],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert result.returncode == 0, result.stderr
+    ports = [line.strip() for line in blackbox.read_text().splitlines() if line.strip().startswith(("input", "output", "inout"))]
+    print(f"yosys ports: {ports}")
+    assert "input [2:0] DM;" in ports
+    assert "inout PAD;" in ports
+
+
+def test_cell_without_bus_or_flags_writes_neither(tmp_path):
+    text = write_library(small_library(), tmp_path / "ketline_test.lib").read_text()
+    for word in ("type (", "bus (", "pad_cell", "dont_use", "dont_touch", "is_pad"):
+        assert word not in text
+
+
+def add_member(library, name):
+    member = dataclasses.replace(dm_bus(library).pins[0], name=name)
+    dm_bus(library).pins.append(member)
+
+
+def drop_member(library, position):
+    dm_bus(library).pins.pop(position)
+
+
+INVALID_PAD = {
+    "bus type not declared": ("type ketline_test_dm_bus is not declared in the library", lambda lib: lib.bus_types.clear()),
+    "bus type named as text": ("bus_type must be a model.BusType", lambda lib: setattr(dm_bus(lib), "bus_type", "ketline_test_dm_bus")),
+    "bus type differs from the declared one": (
+        "type ketline_test_dm_bus differs from the library's",
+        lambda lib: setattr(dm_bus(lib), "bus_type", model.BusType("ketline_test_dm_bus", 3, 0, 2, False)),
+    ),
+    "bus type declared twice": ("type appears twice", lambda lib: lib.bus_types.append(DM_TYPE)),
+    "member bit above the range": (
+        "member pin DM[3] lies outside bits 2..0 of type ketline_test_dm_bus",
+        lambda lib: setattr(dm_bus(lib).pins[0], "name", "DM[3]"),
+    ),
+    "member bit added above the range": ("member pin DM[3] lies outside", lambda lib: add_member(lib, "DM[3]")),
+    "member bit repeated": ("bit 1 of bus DM appears twice", lambda lib: setattr(dm_bus(lib).pins[2], "name", "DM[1]")),
+    "member of another bus": ("member pin OE[1] of bus DM is not named DM[bit]", lambda lib: setattr(dm_bus(lib).pins[1], "name", "OE[1]")),
+    "bus one bit short": (
+        "bus DM has 2 member pins but type ketline_test_dm_bus is 3 wide; no bit 0",
+        lambda lib: drop_member(lib, 2),
+    ),
+    "type width against its range": (
+        "has bit_width 4 but bits 2..0 make 3",
+        lambda lib: (lib.bus_types.__setitem__(0, model.BusType("ketline_test_dm_bus", 4, 2, 0)),
+                     setattr(dm_bus(lib), "bus_type", lib.bus_types[0])),
+    ),
+    "type upward with downto": (
+        "runs from 0 to 2 but has downto True",
+        lambda lib: lib.bus_types.__setitem__(0, model.BusType("ketline_test_dm_bus", 3, 0, 2, True)),
+    ),
+    "type width as a float": (
+        "must give bit_width, bit_from and bit_to as whole numbers",
+        lambda lib: lib.bus_types.__setitem__(0, model.BusType("ketline_test_dm_bus", 3.0, 2, 0)),
+    ),
+    "member direction differs": (
+        "direction output differs from the bus's input",
+        lambda lib: setattr(dm_bus(lib).pins[0], "direction", "output"),
+    ),
+    "bus named as a pin": ("pin name appears twice", lambda lib: setattr(pad_pin(lib, "OUT"), "name", "DM")),
+    "member bit also a pin": ("pin name appears twice", lambda lib: setattr(pad_pin(lib, "OUT"), "name", "DM[0]")),
+    "bus power not a pg_pin": (
+        "bus DM: related_power_pin 'VCCHIB' is not a pg_pin",
+        lambda lib: setattr(dm_bus(lib), "related_power_pin", "VCCHIB"),
+    ),
+    "when names a bit outside the bus": (
+        "when 'DM[3] & DM[1]' names DM[3], which",
+        lambda lib: setattr(pad_pin(lib, "PAD").arcs[0], "when", "DM[3] & DM[1]"),
+    ),
+    "when names the whole bus": ("names DM, which", lambda lib: setattr(pad_pin(lib, "PAD").arcs[0], "when", "DM")),
+    "is_pad as text": ("is_pad must be True, False or None", lambda lib: setattr(pad_pin(lib, "PAD"), "is_pad", "true")),
+    "pad_cell as a number": ("pad_cell must be True, False or None", lambda lib: setattr(lib.cells[0], "pad_cell", 1)),
+    "type in the header": ("header must not carry type", lambda lib: lib.header.append(("type", "ketline_test_dm_bus"))),
+}
+
+
+@pytest.mark.parametrize("case", sorted(INVALID_PAD))
+def test_invalid_pad_library_writes_nothing(tmp_path, case):
+    expected, change = INVALID_PAD[case]
+    library = pad_library()
+    change(library)
+    with pytest.raises(LibertyError) as error:
+        write_library(library, tmp_path / "ketline_pad_test.lib")
+    print(f"{case}: {error.value}")
+    assert expected in str(error.value)
+    assert sorted(os.listdir(tmp_path)) == []
+
+
+@pytest.mark.parametrize(
+    "corner_name, file_name",
+    [
+        ("tt_027", "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"),
+        ("ss_125", "sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib"),
+    ],
+)
+def test_kit_pad_header_and_cell_read_cleanly(tmp_path, corner_name, file_name):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; this test needs the sky130A sky130_fd_io Liberty files")
+    corner = corners.corner(corner_name)
+    source = kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "lib" / file_name
+    cell = kit_cell(source, "sky130_fd_io__top_gpiov2")
+
+    # Give the inputs a load and the pad one arc in drive mode 110
+    counter = itertools.count(1)
+    members = [pin for bus in cell.buses for pin in bus.pins]
+    for pin in cell.pins + members:
+        if pin.direction in ("input", "inout"):
+            pin.capacitance = 0.01
+    pad = next(pin for pin in cell.pins if pin.is_pad)
+    pad.arcs = [model.Arc("OUT", "positive_unate", when=DRIVE_MODE, tables=tables(counter, 7, 7))]
+    conditions = model.OperatingConditions(corner_name, 1.0, corner.vdd, corner.temp)
+    bus_types = [bus.bus_type for bus in cell.buses]
+    library = model.Library(f"ketline_pad_{corner_name}", kit_header(source, corner), conditions, [cell], bus_types=bus_types)
+    path = write_library(library, tmp_path / f"ketline_pad_{corner_name}.lib")
+
+    report = tmp_path / "report.txt"
+    code, complaints, names = run_sta(path, tmp_path, f"report_lib_cell {library.name}/{cell.name} > {{{report}}}\n")
+    assert code == 0 and complaints == []
+    assert names == [cell.name]
+    text = report.read_text()
+    assert "DM[2:0] input" in text and "PAD bidirect enable=!OE_N function=OUT" in text
+    assert "when (DM[2]*DM[1])*!DM[0]" in text
+    code, output = run_yosys(path)
+    assert code == 0 and "Imported 1 cell types from liberty file." in output

@@ -31,6 +31,9 @@ def test_the_load_index_starts_just_above_the_pad_capacitance():
         run.load_index(130.0)
 
 
+DRIVE = {"rise": 60.0, "fall": 23.0}
+
+
 @pytest.mark.parametrize("load, refused", [(1.049, True), (1.051, False)])
 def test_a_total_load_below_the_pad_capacitance_is_refused_before_any_run(tmp_path, load, refused):
     corner = corners.corner("tt_027")
@@ -46,21 +49,37 @@ def test_a_total_load_below_the_pad_capacitance_is_refused_before_any_run(tmp_pa
     arc.session.run = stop
     if refused:
         with pytest.raises(bench.PadBenchError, match="below the PAD pin"):
-            arc.run(0.3, load, 1.05)
+            arc.run(0.3, load, 1.05, DRIVE)
     else:
         with pytest.raises(Reached) as reached:
-            arc.run(0.3, load, 1.05)
+            arc.run(0.3, load, 1.05, DRIVE)
         commands = reached.value.args[0]
         # 1.051 pF less 1.05 pF of pin leaves 1 fF outside
         assert "alter cload = 1e-15" in commands
 
 
-def test_the_out_edges_leave_each_window_time_to_settle():
-    edges = bench.Edges(0.3e-9, bench.window(120e-12))
-    times = edges.times()
-    assert all(b - a == pytest.approx(bench.EDGE_TIME + 6 * bench.DRIVE_OHM * 120e-12) for a, b in zip(times, times[1:]))
+def test_each_out_edge_is_followed_by_its_own_window():
+    rise_window = bench.window(120e-12, DRIVE["rise"], 0.5e-9)
+    fall_window = bench.window(120e-12, DRIVE["fall"], 0.5e-9)
+    assert rise_window == pytest.approx(bench.EDGE_TIME + 0.5e-9 + 6 * 60.0 * 120e-12)
+    assert fall_window == pytest.approx(bench.EDGE_TIME + 0.5e-9 + 6 * 23.0 * 120e-12)
+    edges = bench.Edges(0.3e-9, rise_window, fall_window)
+    first_rise, first_fall, rise, fall = edges.times()
+    assert first_fall - first_rise == pytest.approx(rise_window) and fall - rise == pytest.approx(rise_window)
+    assert rise - first_fall == pytest.approx(fall_window) and edges.stop - fall == pytest.approx(fall_window)
     assert edges.ramp == pytest.approx(0.5e-9)
-    assert edges.stop == pytest.approx(times[-1] + edges.window)
+
+
+def test_the_window_covers_a_resistor_settling_to_two_per_cent():
+    import math
+
+    # An ideal R C reaches 2 % of its step after R C ln 50 = 3.91 R C, inside the 6 R C given
+    resistance, capacitance = 80.0, 50e-12
+    settle = resistance * capacitance * math.log(50)
+    assert bench.window(capacitance, resistance) - bench.EDGE_TIME >= settle
+    for drive, load in ((0.0, 1e-12), (-5.0, 1e-12), (50.0, -1e-12)):
+        with pytest.raises(bench.PadBenchError):
+            bench.window(load, drive)
 
 
 @pytest.mark.parametrize("initial, final", [(0.0, 1.6), (3.3, 1.2)])
@@ -71,9 +90,9 @@ def test_tau_of_an_ideal_source_through_a_known_resistance(initial, final):
     resistance, capacitance, at = 50.0, 20e-12, 1e-9
     time = np.linspace(0.0, 20e-9, 20001)
     wave = np.where(time < at, initial, final + (initial - final) * np.exp(-(time - at) / (resistance * capacitance)))
-    tau, start_level, end_level = bench.step_tau(time, wave, 0.5e-9, 19e-9)
+    tau, start_level = bench.step_tau(time, wave, 0.5e-9, 19e-9, final)
     assert tau == pytest.approx(resistance * capacitance * np.log(4) / 0.6, rel=2e-3)
-    assert start_level == pytest.approx(initial) and end_level == pytest.approx(final, abs=1e-4)
+    assert start_level == pytest.approx(initial)
 
 
 def test_tau_of_a_pad_that_does_not_move_or_a_window_outside_the_run_fails():
@@ -81,6 +100,76 @@ def test_tau_of_a_pad_that_does_not_move_or_a_window_outside_the_run_fails():
 
     time = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(bench.PadBenchError):
-        bench.step_tau(time, np.full_like(time, 1.0), 1e-9, 9e-9)
+        bench.step_tau(time, np.full_like(time, 1.0), 1e-9, 9e-9, 1.0)
     with pytest.raises(bench.PadBenchError):
-        bench.step_tau(time, time * 1e8, 1e-9, 11e-9)
+        bench.step_tau(time, time * 1e8, 1e-9, 11e-9, 1.0)
+
+
+def test_an_edge_that_stops_short_of_80_per_cent_of_its_dc_step_fails():
+    import numpy as np
+
+    # The wave settles at 0.7 V of a 1.0 V DC step, so 80 % is never passed
+    time = np.linspace(0.0, 20e-9, 2001)
+    wave = np.where(time < 1e-9, 0.0, 0.7 * (1 - np.exp(-(time - 1e-9) / 1e-9)))
+    with pytest.raises(bench.PadBenchError, match="reached 0.7"):
+        bench.step_tau(time, wave, 0.5e-9, 19e-9, 1.0)
+    tau, _ = bench.step_tau(time, wave, 0.5e-9, 19e-9, 0.75)
+    assert tau > 0
+
+
+def test_a_point_that_fails_in_every_window_names_each_try(tmp_path):
+    from ketline.spice.session import SimulationError
+
+    corner = corners.corner("tt_027")
+    arc = bench.PadArcBench(corner, "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+    tried = []
+
+    # Fail each run as a window cut short would, and note its stop time
+    def short(point):
+        tried.append(float(point.analysis.split()[2]))
+        raise SimulationError("pad_arc", point.label, "low: pad never reaches its final level 0 V")
+
+    arc.session.run = short
+    with pytest.raises(bench.PadBenchError, match="load 20 pF failed in all 3 windows") as failed:
+        arc.run(0.5, 20.0, 1.96, DRIVE)
+    print(failed.value)
+    assert len(tried) == bench.WINDOW_TRIES
+    assert tried[1] - 1e-9 == pytest.approx(bench.WINDOW_GROWTH * (tried[0] - 1e-9))
+    assert "windows x4" in str(failed.value) and "never reaches" in str(failed.value)
+
+
+def test_a_point_that_settles_on_its_second_try_is_measured(tmp_path):
+    from ketline.spice.session import SimulationError
+
+    corner = corners.corner("tt_027")
+    arc = bench.PadArcBench(corner, "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+    tries = []
+
+    def second(point):
+        tries.append(point.label)
+        if len(tries) == 1:
+            raise SimulationError("pad_arc", point.label, "high: pad never reaches its final level")
+        return {"cell_rise": 4e-9, "cell_fall": 5e-9, "rise_transition": 2e-9, "fall_transition": 3e-9}
+
+    arc.session.run = second
+    values = arc.run(0.5, 20.0, 1.96, DRIVE)
+    assert len(tries) == 2 and values == pytest.approx({"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 2.0, "fall_transition": 3.0})
+
+
+@pytest.mark.parametrize("up, down, fails", [(0.0275, -0.0717, False), (-0.0275, -0.0717, True), (0.0275, 0.0717, True)])
+def test_the_drive_resistance_is_half_swing_over_the_current_of_each_side(tmp_path, up, down, fails):
+    corner = corners.corner("tt_027")
+    drive = bench.PadDriveBench(corner, "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+
+    # A pull-up sources current into the holding source and a pull-down sinks it
+    def answer(point):
+        return {"current": up if "alter vout = 1.8" in point.commands else down}
+
+    drive.session.run = answer
+    if fails:
+        with pytest.raises(bench.PadBenchError, match="no current"):
+            drive.measure()
+        return
+    found = drive.measure()
+    assert found["rise"] == pytest.approx(1.65 / 0.0275) and found["fall"] == pytest.approx(1.65 / 0.0717)
+    assert found["rise"] > found["fall"]

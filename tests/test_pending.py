@@ -60,6 +60,13 @@ def test_a_written_library_that_signoff_never_reads_is_a_problem(tmp_path):
     assert len(problems) == 1 and "ss_n40" in problems[0]
     assert pending.unjudged(tmp_path / "signoff" / "missing.toml", folder)
 
+    # The pad's libraries are held to their own configuration
+    (folder / "ketline_io__ss_125.lib").write_text("library (x) { }\n")
+    pad = tmp_path / "signoff" / "pad.toml"
+    pad.write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_io__tt_027.lib"]\n')
+    problems = pending.unjudged(pad, folder, "ketline_io__*.lib")
+    assert len(problems) == 1 and "ketline_io__ss_125" in problems[0]
+
 
 def test_a_row_on_an_accuracy_spec_row_is_a_problem(tmp_path):
     config = tmp_path / "driver.toml"
@@ -79,3 +86,9 @@ def test_a_garbled_configuration_fails(tmp_path):
         pending.accuracy_specs([config])
     with pytest.raises(pending.PendingError):
         pending.accuracy_specs([tmp_path / "missing.toml"])
+
+
+@pytest.mark.parametrize("reason, allowed", [("tool: signoff loads the pin twice; the own check stands in", True), ("misses by 12%", False), ("a tool: in the middle", False)])
+def test_only_a_tool_row_may_stand_on_an_accuracy_gate(tmp_path, reason, allowed):
+    rows = pending.read(write(tmp_path, f"pad:arcs:cell/tt_027/table  {reason}\n"))
+    assert (not pending.problems(rows)) == allowed

@@ -107,6 +107,7 @@ def check_pending(args):
     if left_out.is_file():
         problems += pending.unlisted(rows, json.loads(left_out.read_text()))
     problems += pending.unjudged(root / "signoff" / "cells.toml", root / "build" / "liberty")
+    problems += pending.unjudged(root / "signoff" / "pad.toml", root / "build" / "liberty", "ketline_io__*.lib")
     for row in rows:
         print(f"pending: {row.key}  {row.reason}")
     for problem in problems:
@@ -174,6 +175,7 @@ def driver(args):
 
 def pad(args):
     from .pad import kitcheck
+    from .pad import library as pad_library
     from .pad import netlist as pad_netlist
     from .pad import report as pad_report
     from .pad import run
@@ -190,6 +192,12 @@ def pad(args):
     for corner in corner_table.parse_list(args.corners):
         record = run.characterise(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
         _say(f"wrote {run.write(record, root).relative_to(root)}")
+        for mode, worst in run.between_misses(record):
+            missed.append(
+                f"{corner.name}: the {mode} OUT to PAD {worst['quantity']} misses ngspice between grid points by {worst['error_pct']:+.2f}% "
+                f"({worst['table_ns']:.4f} ns against {worst['ngspice_ns']:.4f} ns at slew {worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF), over 5% or 2 ps"
+            )
+        _say(f"wrote {pad_library.write(record, corner, root / 'build' / 'liberty').relative_to(root)}")
         if args.tau:
             _, tau_path = run.measure_tau(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
             _say(f"wrote {tau_path.relative_to(root)}")
@@ -262,12 +270,12 @@ def main(argv=None):
     step.add_argument("--part", choices=("all", "playback", "line", "matched", "energy"), default="all", help="the part to run after the fit (default: all)")
     step.set_defaults(func=driver)
 
-    step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist and check tt_027 against the kit's table")
-    step.add_argument("--corners", default="tt_027", help="corners to run (default tt_027; ss_125 does not settle in its windows yet, see signoff/pending)")
+    step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist, write its Liberty and check tt_027 against the kit's table")
+    step.add_argument("--corners", default="tt_027,ss_125", help="corners to run (default tt_027,ss_125: where the kit ships a pad table, and the hot corner)")
     step.add_argument("--netlist", default=None, help="a prepared pad netlist (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing)")
     step.add_argument("--jobs", type=int, default=None)
     step.add_argument("--no-cache", action="store_true")
-    step.add_argument("--tau", action="store_true", help="also run the tau bench, whose windows are not settled yet (signoff/pending)")
+    step.add_argument("--tau", action="store_true", help="also measure tau into 30, 50 and 75 ohm, written to build/tau/CORNER.json")
     step.set_defaults(func=pad)
 
     step = commands.add_parser("corners", help="print the corner table")

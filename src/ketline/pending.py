@@ -70,7 +70,8 @@ def problems(rows, specs=()):
         if row.key in seen:
             found.append(f"pending line {row.line}: {row.key} is listed twice")
         seen.add(row.key)
-        if row.check in ACCURACY_GATES:
+        # Only where signoff itself can't judge the item may it stand, and then an own check stands in
+        if row.check in ACCURACY_GATES and not row.reason.startswith("tool:"):
             found.append(f"pending line {row.line}: {row.key} names the accuracy gate '{row.check}', which may never be pending")
         # A row may cover a spec row by a pattern or by one of its items
         gates = [key for key in specs if fnmatch.fnmatchcase(key, row.key) or row.key.startswith(key + "/")]
@@ -92,17 +93,17 @@ def unlisted(rows, left_out):
     ]
 
 
-def unjudged(config, folder):
+def unjudged(config, folder, pattern="ketline_hd__*.lib"):
     """Written libraries that the configuration does not name, so that signoff would never read them."""
     config = Path(config)
     if not config.is_file():
         return [f"{config} is missing"]
     named = set()
     for corner in tomllib.loads(config.read_text()).get("corner", []):
-        for pattern in corner.get("lib", []):
-            named.update(Path(match).resolve() for match in config.parent.parent.glob(pattern))
+        for named_lib in corner.get("lib", []):
+            named.update(Path(match).resolve() for match in config.parent.parent.glob(named_lib))
     return [
         f"{path.name} was written but {config.name} does not name it, so signoff never judges it"
-        for path in sorted(Path(folder).glob("ketline_hd__*.lib"))
+        for path in sorted(Path(folder).glob(pattern))
         if path.resolve() not in named
     ]

@@ -27,13 +27,14 @@ NUMBER_FIELDS = (
 REQUIRED_FIELDS = UNIT_FIELDS + NUMBER_FIELDS + ("capacitive_load_unit",)
 OPTIONAL_FIELDS = ("technology",)
 GROUND_NAMES = ("VGND", "VNB", "VSS")
+CELL_FLAGS = ("pad_cell", "dont_use", "dont_touch")
 FF_FIELDS = ("clocked_on", "next_state", "clear", "preset")
 UNHANDLED_STATE_GROUPS = ("latch", "statetable", "ff_bank", "latch_bank")
 VOLTAGE_TOLERANCE = 0.005
 
 
 def is_ground(name):
-    return name in GROUND_NAMES or "GND" in name
+    return name in GROUND_NAMES or "GND" in name or name.startswith("VSS")
 
 
 def _check_voltage_map(args, corner, where):
@@ -44,10 +45,17 @@ def _check_voltage_map(args, corner, where):
     if is_ground(name):
         if volts != 0.0:
             raise LibertyError(f"{where}: voltage_map {name} is {volts} V but a ground must be 0 V")
-    elif abs(volts - corner.vdd) > VOLTAGE_TOLERANCE + 1e-12:
+        return
+
+    # Hold the pad supplies to their own rails and every other supply to the core one
+    if name in corner.supplies:
+        expected, supply = corner.supplies[name], f"{name} supply"
+    else:
+        expected, supply = corner.vdd, "supply"
+    if abs(volts - expected) > VOLTAGE_TOLERANCE + 1e-12:
         raise LibertyError(
             f"{where}: voltage_map {name} is {volts} V, more than {VOLTAGE_TOLERANCE * 1000:g} mV "
-            f"from the {corner.vdd} V supply of corner {corner.name}"
+            f"from the {expected} V {supply} of corner {corner.name}"
         )
 
 
@@ -65,7 +73,7 @@ def _check_field(statement, where):
 
 
 def kit_header(path, corner):
-    """Header attributes of a kit hd Liberty as (name, value) or (name, args), in the kit's order."""
+    """Header attributes of a kit Liberty as (name, value) or (name, args), in the kit's order."""
     library = read_header(path)
     header = []
     seen = set()
@@ -152,6 +160,90 @@ def _ff(cell, cell_name):
     return ff
 
 
+def _pin(group, cell_name, bus=None):
+    # Let a bus member take what its bus gives and it leaves out, as Liberty does
+    def inherited(name):
+        value = _text(group, name)
+        return getattr(bus, name) if value is None and bus is not None else value
+
+    direction = inherited("direction")
+    if not direction:
+        raise LibertyError(f"{group.where()}: pin {group.name} of {cell_name} has no direction")
+    return model.Pin(
+        name=str(group.name),
+        direction=direction,
+        function=_text(group, "function"),
+        related_power_pin=inherited("related_power_pin"),
+        related_ground_pin=inherited("related_ground_pin"),
+        three_state=_text(group, "three_state"),
+        clock=_flag(group, "clock"),
+        is_pad=_flag(group, "is_pad"),
+    )
+
+
+def _whole_number(group, name):
+    value = group.attribute(name)
+    if not isinstance(value, float) or not value.is_integer():
+        raise LibertyError(f"{group.where()}: {name} of type {group.name} must be a whole number, found {value!r}")
+    return int(value)
+
+
+def _bus_type(group):
+    where = group.where()
+    for name, expected in (("base_type", "array"), ("data_type", "bit")):
+        if _text(group, name) != expected:
+            raise LibertyError(f"{where}: type {group.name} must have {name} {expected}, found {group.attribute(name)!r}")
+    bit_from = _whole_number(group, "bit_from")
+    bit_to = _whole_number(group, "bit_to")
+    downto = _flag(group, "downto")
+    if downto is None:
+        downto = bit_from > bit_to
+    bus_type = model.BusType(str(group.name), _whole_number(group, "bit_width"), bit_from, bit_to, downto)
+    problem = model.bus_type_problem(bus_type)
+    if problem:
+        raise LibertyError(f"{where}: {problem}")
+    return bus_type
+
+
+def _bus_types(path, cell):
+    # Let a type in the cell win over the library's; a library type declared after the first cell is not seen
+    types = {}
+    for group in read_header(path).subgroups("type") + cell.subgroups("type"):
+        types[str(group.name)] = group
+    return types
+
+
+def _buses(path, cell, cell_name):
+    groups = cell.subgroups("bus")
+    if not groups:
+        return []
+    types = _bus_types(path, cell)
+    buses = []
+    for group in groups:
+        where = group.where()
+        type_name = _text(group, "bus_type")
+        if type_name not in types:
+            raise LibertyError(
+                f"{where}: bus {group.name} of {cell_name} has type {type_name!r}, which the library does not declare"
+            )
+        direction = _text(group, "direction")
+        if not direction:
+            raise LibertyError(f"{where}: bus {group.name} of {cell_name} has no direction")
+        bus = model.Bus(
+            str(group.name),
+            _bus_type(types[type_name]),
+            direction,
+            related_power_pin=_text(group, "related_power_pin"),
+            related_ground_pin=_text(group, "related_ground_pin"),
+        )
+        bus.pins = [_pin(member, cell_name, bus) for member in group.subgroups("pin")]
+        problem = model.bus_problem(bus)
+        if problem:
+            raise LibertyError(f"{where}: {problem}")
+        buses.append(bus)
+    return buses
+
+
 def kit_cell(path, cell_name):
     """The kit's definition of a cell without any of its numbers except the area."""
     cell = read_cell(path, cell_name)
@@ -169,26 +261,13 @@ def kit_cell(path, cell_name):
             raise LibertyError(f"{group.where()}: pg_pin {group.name} of {cell_name} lacks pg_type or voltage_name")
         pg_pins.append(model.PgPin(str(group.name), pg_type, voltage_name))
 
-    # Take the signal pins, leaving out timing, power and capacitance
-    pins = []
-    for group in cell.subgroups("pin"):
-        direction = _text(group, "direction")
-        if not direction:
-            raise LibertyError(f"{group.where()}: pin {group.name} of {cell_name} has no direction")
-        pins.append(
-            model.Pin(
-                name=str(group.name),
-                direction=direction,
-                function=_text(group, "function"),
-                related_power_pin=_text(group, "related_power_pin"),
-                related_ground_pin=_text(group, "related_ground_pin"),
-                three_state=_text(group, "three_state"),
-                clock=_flag(group, "clock"),
-            )
-        )
-    if not pins:
+    # Take the signal pins and buses, leaving out timing, power and capacitance
+    pins = [_pin(group, cell_name) for group in cell.subgroups("pin")]
+    buses = _buses(path, cell, cell_name)
+    if not pins and not buses:
         raise LibertyError(f"{cell.where()}: cell {cell_name} has no pin groups")
-    return model.Cell(cell_name, area, pg_pins=pg_pins, pins=pins, ff=ff)
+    flags = {name: _flag(cell, name) for name in CELL_FLAGS}
+    return model.Cell(cell_name, area, pg_pins=pg_pins, pins=pins, ff=ff, buses=buses, **flags)
 
 
 def _copied(name):

@@ -1,4 +1,5 @@
 # Liberty data model
+import re
 from dataclasses import dataclass, field
 
 
@@ -44,6 +45,7 @@ class Pin:
     related_ground_pin: str = None
     three_state: str = None
     clock: bool = None
+    is_pad: bool = None
     arcs: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
 
@@ -56,6 +58,32 @@ class PgPin:
 
 
 @dataclass
+class BusType:
+    # Liberty type group of base_type array and data_type bit
+    name: str
+    bit_width: int
+    bit_from: int
+    bit_to: int
+    downto: bool = True
+
+    @property
+    def bits(self):
+        step = -1 if self.bit_from > self.bit_to else 1
+        return list(range(self.bit_from, self.bit_to + step, step))
+
+
+@dataclass
+class Bus:
+    name: str
+    bus_type: BusType
+    direction: str
+    related_power_pin: str = None
+    related_ground_pin: str = None
+    # Member pins named NAME[bit], each with its own capacitance and timing
+    pins: list = field(default_factory=list)
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -63,6 +91,10 @@ class Cell:
     pins: list = field(default_factory=list)
     # A flip-flop's state: {"names": (IQ, IQ_N), "clocked_on": ..., "next_state": ..., "clear": ..., "preset": ...}
     ff: dict = None
+    buses: list = field(default_factory=list)
+    pad_cell: bool = None
+    dont_use: bool = None
+    dont_touch: bool = None
 
 
 @dataclass
@@ -82,3 +114,53 @@ class Library:
     operating_conditions: OperatingConditions
     cells: list = field(default_factory=list)
     comment: str = None
+    bus_types: list = field(default_factory=list)
+
+
+# Bus checks shared by the reader and the writer
+def bus_type_problem(bus_type):
+    """What makes a bus type unwritable, or None."""
+    numbers = (bus_type.bit_width, bus_type.bit_from, bus_type.bit_to)
+    if not all(isinstance(number, int) and not isinstance(number, bool) for number in numbers):
+        return f"type {bus_type.name} must give bit_width, bit_from and bit_to as whole numbers, found {numbers}"
+    if min(numbers[1:]) < 0:
+        return f"type {bus_type.name} has a negative bit in {bus_type.bit_from}..{bus_type.bit_to}"
+    if not isinstance(bus_type.downto, bool):
+        return f"type {bus_type.name} must give downto as True or False, found {bus_type.downto!r}"
+    if bus_type.bit_from != bus_type.bit_to and bus_type.downto != (bus_type.bit_from > bus_type.bit_to):
+        return f"type {bus_type.name} runs from {bus_type.bit_from} to {bus_type.bit_to} but has downto {bus_type.downto}"
+    if bus_type.bit_width != len(bus_type.bits):
+        return (
+            f"type {bus_type.name} has bit_width {bus_type.bit_width} but bits "
+            f"{bus_type.bit_from}..{bus_type.bit_to} make {len(bus_type.bits)}"
+        )
+    return None
+
+
+def member_bit(bus_name, pin_name):
+    """The bit a pin named NAME[bit] stands for in bus NAME, or None."""
+    match = re.fullmatch(re.escape(bus_name) + r"\[(\d+)\]", pin_name or "")
+    return int(match.group(1)) if match else None
+
+
+def bus_problem(bus):
+    """What makes a bus's member pins disagree with its type, or None."""
+    bus_type = bus.bus_type
+    bits = bus_type.bits
+    seen = set()
+    for pin in bus.pins:
+        bit = member_bit(bus.name, pin.name)
+        if bit is None:
+            return f"member pin {pin.name} of bus {bus.name} is not named {bus.name}[bit]"
+        if bit not in bits:
+            return f"member pin {pin.name} lies outside bits {bus_type.bit_from}..{bus_type.bit_to} of type {bus_type.name}"
+        if bit in seen:
+            return f"bit {bit} of bus {bus.name} appears twice"
+        seen.add(bit)
+    if len(seen) != bus_type.bit_width:
+        missing = ", ".join(str(bit) for bit in bits if bit not in seen)
+        return (
+            f"bus {bus.name} has {len(seen)} member pins but type {bus_type.name} "
+            f"is {bus_type.bit_width} wide; no bit {missing}"
+        )
+    return None

@@ -5,6 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
+from ketline.liberty import model
 from ketline.liberty.parse import LibertyError, Word
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -56,8 +57,10 @@ WRITTEN_HEADER = (
     "operating_conditions",
     "default_operating_conditions",
     "lu_table_template",
+    "type",
     "cell",
 )
+CELL_FLAGS = ("dont_use", "dont_touch", "pad_cell")
 
 # Refuse default_fanout_load, which the project leaves out of every library it writes
 REFUSED_HEADER = ("default_fanout_load",)
@@ -133,9 +136,19 @@ class _Writer:
         self.path = path
         self.lines = []
         self.templates = {}
+        self.bus_types = {}
+        # Member pins of a bus sit one level deeper than the cell's own pins
+        self.nesting = 0
 
     def emit(self, depth, text):
-        self.lines.append(_INDENT * depth + text)
+        self.lines.append(_INDENT * (depth + self.nesting) + text)
+
+    def flag(self, depth, name, value, where):
+        if value is None:
+            return
+        if not isinstance(value, bool):
+            _fail(where, f"{name} must be True, False or None, found {value!r}")
+        self.attribute(depth, name, "true" if value else "false")
 
     def attribute(self, depth, name, text):
         self.emit(depth, f"{name} : {text} ;")
@@ -147,6 +160,7 @@ class _Writer:
         self.comment(library.comment, where)
         voltage_names = self.header(library.header, where)
         self.conditions(library.operating_conditions, where)
+        self.declare_bus_types(library.bus_types, where)
 
         # Lay out every cell first so that the templates are known
         body = self.lines
@@ -160,6 +174,7 @@ class _Writer:
         cells = self.lines
         self.lines = body
         self.template_groups()
+        self.type_groups()
         self.lines.extend(cells)
         self.emit(0, "}")
         return "\n".join(self.lines) + "\n"
@@ -231,6 +246,31 @@ class _Writer:
                 self.emit(2, f'index_{position + 1}("{", ".join(str(i + 1) for i in range(size))}");')
             self.emit(1, "}")
 
+    def declare_bus_types(self, bus_types, where):
+        for bus_type in bus_types:
+            if not isinstance(bus_type, model.BusType):
+                _fail(where, f"bus types must be model.BusType, found {bus_type!r}")
+            type_where = f"{where} type {bus_type.name}"
+            if not isinstance(bus_type.name, str) or not _NAME.match(bus_type.name):
+                _fail(type_where, f"type name {bus_type.name!r} is not a Liberty identifier")
+            if bus_type.name in self.bus_types:
+                _fail(type_where, "type appears twice")
+            problem = model.bus_type_problem(bus_type)
+            if problem:
+                _fail(type_where, problem)
+            self.bus_types[bus_type.name] = bus_type
+
+    def type_groups(self):
+        for bus_type in self.bus_types.values():
+            self.emit(1, f"type ({bus_type.name}) {{")
+            self.attribute(2, "base_type", "array")
+            self.attribute(2, "data_type", "bit")
+            self.attribute(2, "bit_width", str(bus_type.bit_width))
+            self.attribute(2, "bit_from", str(bus_type.bit_from))
+            self.attribute(2, "bit_to", str(bus_type.bit_to))
+            self.attribute(2, "downto", "true" if bus_type.downto else "false")
+            self.emit(1, "}")
+
     def cell(self, cell, voltage_names):
         where = f"{self.path}: cell {cell.name}"
         self.emit(1, f"cell ({_quoted(cell.name, where, 'cell name')}) {{")
@@ -238,6 +278,8 @@ class _Writer:
         if area < 0:
             _fail(where, f"area is negative: {area}")
         self.attribute(2, "area", _number(area))
+        for name in CELL_FLAGS:
+            self.flag(2, name, getattr(cell, name), where)
 
         # Supply pins
         pg_names = set()
@@ -255,18 +297,73 @@ class _Writer:
             self.attribute(3, "voltage_name", _quoted(pg_pin.voltage_name, pin_where, "voltage_name"))
             self.emit(2, "}")
 
-        # Signal pins
+        # Signal pins, with the members of every bus among them
         directions = {}
-        for pin in cell.pins:
-            if pin.name in directions or pin.name in pg_names:
+        bus_names = self.check_buses(cell.buses, where, pg_names)
+        members = [pin for bus in cell.buses for pin in bus.pins]
+        for pin in members + cell.pins:
+            if pin.name in directions or pin.name in pg_names or pin.name in bus_names:
                 _fail(f"{where} pin {pin.name}", "pin name appears twice")
             if pin.direction not in DIRECTIONS:
                 _fail(f"{where} pin {pin.name}", f"unknown direction {pin.direction!r}")
             directions[pin.name] = pin.direction
         states = self.ff(cell.ff, where, directions, pg_names)
+        for bus in cell.buses:
+            self.bus(bus, where, directions, pg_names, cell.ff, states)
         for pin in cell.pins:
             self.pin(pin, where, directions, pg_names, cell.ff, states)
         self.emit(1, "}")
+
+    def check_buses(self, buses, cell_where, pg_names):
+        names = set()
+        for bus in buses:
+            if not isinstance(bus, model.Bus):
+                _fail(cell_where, f"buses must be model.Bus, found {bus!r}")
+            where = f"{cell_where} bus {bus.name}"
+            if not isinstance(bus.name, str) or not _NAME.match(bus.name):
+                _fail(where, f"bus name {bus.name!r} is not a Liberty identifier")
+            if bus.name in names or bus.name in pg_names:
+                _fail(where, "bus name appears twice")
+            names.add(bus.name)
+
+            # Hold the bus to a type the library declares, and its members to that type's bits
+            bus_type = bus.bus_type
+            if not isinstance(bus_type, model.BusType):
+                _fail(where, f"bus_type must be a model.BusType, found {bus_type!r}")
+            declared = self.bus_types.get(bus_type.name)
+            if declared is None:
+                _fail(where, f"type {bus_type.name} is not declared in the library")
+            if declared != bus_type:
+                _fail(where, f"type {bus_type.name} differs from the library's: {bus_type} against {declared}")
+            problem = model.bus_problem(bus)
+            if problem:
+                _fail(where, problem)
+            if bus.direction not in DIRECTIONS:
+                _fail(where, f"unknown direction {bus.direction!r}")
+            for pin in bus.pins:
+                if pin.direction != bus.direction:
+                    _fail(f"{where} pin {pin.name}", f"direction {pin.direction} differs from the bus's {bus.direction}")
+        return names
+
+    def bus(self, bus, cell_where, directions, pg_names, ff, states):
+        where = f"{cell_where} bus {bus.name}"
+        self.emit(2, f"bus ({bus.name}) {{")
+        self.attribute(3, "bus_type", bus.bus_type.name)
+        self.attribute(3, "direction", _quoted(bus.direction, where, "direction"))
+        for name in ("related_power_pin", "related_ground_pin"):
+            value = getattr(bus, name)
+            if value is None:
+                continue
+            if value not in pg_names:
+                _fail(where, f"{name} {value!r} is not a pg_pin of the cell")
+            self.attribute(3, name, _quoted(value, where, name))
+        self.nesting += 1
+        try:
+            for pin in bus.pins:
+                self.pin(pin, where, directions, pg_names, ff, states)
+        finally:
+            self.nesting -= 1
+        self.emit(2, "}")
 
     def ff(self, ff, cell_where, directions, pg_names):
         if ff is None:
@@ -320,6 +417,7 @@ class _Writer:
         if pin.function is not None:
             self.attribute(3, "function", _quoted(pin.function, where, "function"))
             _check_expression(pin.function, inputs | states, where, "function")
+        self.flag(3, "is_pad", pin.is_pad, where)
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
             value = getattr(pin, name)
             if value is None:
@@ -481,7 +579,7 @@ class _Writer:
         for position, index in enumerate(indexes):
             self.emit(5, f'index_{position + 1}("{", ".join(_number(value) for value in index)}");')
         text = [f'"{", ".join(_number(value) for value in row)}"' for row in values]
-        self.emit(5, "values(" + (", \\\n" + _INDENT * 6).join(text) + ");")
+        self.emit(5, "values(" + (", \\\n" + _INDENT * (6 + self.nesting)).join(text) + ");")
         self.emit(4, "}")
 
     def index(self, index, where, what):

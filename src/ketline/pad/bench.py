@@ -8,8 +8,8 @@ import numpy as np
 from .. import kit
 from ..characterise import stimulus as stimuli
 from ..spice.deck import render
-from ..spice.measure import Charge, Delay, Settled, Slew, Trace, crossing
-from ..spice.session import Point, Session, SessionBench, tran
+from ..spice.measure import Charge, Delay, Settled, Slew, Trace, Value, crossing
+from ..spice.session import Point, Session, SessionBench, SimulationError, tran
 
 NS = 1e-9
 PF = 1e-12
@@ -29,9 +29,14 @@ STRONG = {
     "ENABLE_VSWITCH_H": "vddio", "ENABLE_VDDIO": "vccd", "INP_DIS": "vccd", "HLD_OVR": "0",
     "VTRIP_SEL": "0", "IB_MODE_SEL": "0", "ANALOG_EN": "0", "ANALOG_POL": "0", "ANALOG_SEL": "0",
 }
-# The pad's drive resistance is well under this at every corner; each edge gets 6 R C to settle
-DRIVE_OHM = 60.0
+# Each edge gets the pad's own delay and 6 R C to settle, with R the drive's V/I at half swing.
+# The driver's gate creeps to its DC level, so a transient can drive less than the DC run says
+# (PAD 0.18 V above ground after 6 R C of the pull-down at ss_125, 60.7 pF); a point that fails
+# in its windows is run again with both windows grown, at most WINDOW_TRIES times in all.
 EDGE_TIME = 6 * NS
+SETTLE_RC = 6
+WINDOW_TRIES = 3
+WINDOW_GROWTH = 2.0
 POINTS_PER_NS = 400
 TMAX_PER_WINDOW = 200
 TMAX_CEILING = 0.25 * NS
@@ -67,10 +72,12 @@ def node(port):
 
 @dataclass(frozen=True)
 class Edges:
-    """Two cycles of OUT; the second cycle's edges are measured."""
+    """Two cycles of OUT; the second cycle's edges are measured. Each rise is followed by the
+    rise's window and each fall by the fall's, since the pull-up and pull-down differ."""
 
     slew: float
-    window: float
+    rise_window: float
+    fall_window: float
     start: float = 1 * NS
 
     @property
@@ -79,16 +86,23 @@ class Edges:
         return self.slew / 0.6
 
     def times(self):
-        return [self.start + k * self.window for k in range(4)]
+        cycle = self.rise_window + self.fall_window
+        return [self.start, self.start + self.rise_window, self.start + cycle, self.start + cycle + self.rise_window]
 
     @property
     def stop(self):
-        return self.start + 4 * self.window
+        return self.start + 2 * (self.rise_window + self.fall_window)
 
 
-def window(load):
-    """Time from one OUT edge to the next at a total load in farads."""
-    return EDGE_TIME + 6 * DRIVE_OHM * load
+def window(load, drive_ohm, ramp=0.0):
+    """Time from one OUT edge to the next at a total load in farads.
+
+    A driver whose current never falls as PAD moves away from its target takes at most R C to
+    reach half swing and 3.2 R C more to reach 2 %, with R its V/I at half swing.
+    """
+    if not (drive_ohm > 0 and load >= 0):
+        raise PadBenchError(f"no window for a drive of {drive_ohm!r} ohm and a load of {load!r} F")
+    return EDGE_TIME + ramp + SETTLE_RC * drive_ohm * load
 
 
 class PadArcBench(SessionBench):
@@ -119,12 +133,29 @@ class PadArcBench(SessionBench):
         deck = render("pad_arc", values, {"bench": f"pad {name}", "corner": corner.name})
         self.session = Session(deck, workdir, cache)
 
-    def run(self, slew, load, pad_capacitance):
-        """Delay and slew of the second OUT cycle's rise and fall at one slew (ns) and total load (pF)."""
+    def run(self, slew, load, pad_capacitance, drive_ohm):
+        """Delay and slew of the second OUT cycle's rise and fall at one slew (ns) and total load (pF),
+        with the pull-up's and pull-down's resistance at half swing in `drive_ohm`."""
         external = load - pad_capacitance
         if external < 0:
             raise PadBenchError(f"a total load of {load:g} pF is below the PAD pin's own {pad_capacitance:g} pF")
-        edges = Edges(slew * NS, window(load * PF))
+        ramp = slew * NS / 0.6
+        # Give both edges the weaker side's time: 6 R C of the pull-down alone left the fall short
+        # at mid loads at both corners, and each retry costs more than the longer window
+        weaker = max(drive_ohm["rise"], drive_ohm["fall"])
+        errors = []
+        for attempt in range(WINDOW_TRIES):
+            scale = WINDOW_GROWTH**attempt
+            edges = Edges(slew * NS, scale * window(load * PF, weaker, ramp), scale * window(load * PF, weaker, ramp))
+            try:
+                values = self.session.run(self.point(slew, load, external, edges))
+            except SimulationError as error:
+                errors.append(f"windows x{scale:g}: {error}")
+                continue
+            return {name: values[name] / NS for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        raise PadBenchError(f"OUT to PAD at slew {slew:g} ns, load {load:g} pF failed in all {WINDOW_TRIES} windows:\n" + "\n".join(errors))
+
+    def point(self, slew, load, external, edges):
         first_rise, first_fall, rise, fall = edges.times()
         points = [(0.0, 0.0)]
         for at, level in ((first_rise, self.vccd), (first_fall, 0.0), (rise, self.vccd), (fall, 0.0)):
@@ -140,11 +171,33 @@ class PadArcBench(SessionBench):
             Settled("low", "pad", 0.0, 0.02 * self.vddio, edges.stop),
         ]
         # TMAX follows the edge's own time scale, so a 120 pF tail is not stepped at the fast edge's rate
-        tmax = min(edges.window / TMAX_PER_WINDOW, TMAX_CEILING)
+        tmax = min(max(edges.rise_window, edges.fall_window) / TMAX_PER_WINDOW, TMAX_CEILING)
         limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
-        point = Point(f"slew {slew:g} ns, load {load:g} pF", tran(tmax / 10, edges.stop, tmax), limit, measures, commands)
-        values = self.session.run(point)
-        return {name: values[name] / NS for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        label = f"slew {slew:g} ns, load {load:g} pF, windows {edges.rise_window / NS:.4g} and {edges.fall_window / NS:.4g} ns"
+        return Point(label, tran(tmax / 10, edges.stop, tmax), limit, measures, commands)
+
+
+class PadDriveBench(PadArcBench):
+    """The driver's V/I with PAD held at half swing, OUT high and then low, from two operating points."""
+
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+        super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports,
+                         driven="vout out 0 0\nvforce pad 0 0", load="", name="drive at half swing", saves="i(vforce)")
+
+    def measure(self):
+        """Pull-up and pull-down resistance in ohm at PAD = VDDIO / 2."""
+        half = 0.5 * self.vddio
+        resistance = {}
+        for edge, level in (("rise", self.vccd), ("fall", 0.0)):
+            commands = [f"alter vout = {level:g}", f"alter vforce = {half:g}"]
+            point = Point(f"OUT {'high' if level else 'low'}, PAD at {half:g} V", "op", 10, [Value("current", "vforce#branch")], commands)
+            # A pull-up drives current into the source's positive node and a pull-down draws it out
+            current = self.session.run(point)["current"]
+            sourced = current if edge == "rise" else -current
+            if not sourced > 0:
+                raise PadBenchError(f"the driver {'sources' if edge == 'rise' else 'sinks'} no current at PAD = {half:g} V, {self.corner.name} ({current:.4g} A)")
+            resistance[edge] = half / sourced
+        return resistance
 
 
 # PAD's capacitance: the driver off, PAD swung by an ideal source over a ramp of CAP_RAMP
@@ -179,33 +232,37 @@ class PadCapacitanceBench(PadArcBench):
         return {"rise": rise, "fall": fall}
 
 
-def step_tau(time, wave, start, stop):
-    """tau of one edge: its 20 to 80 % time between the level at `start` and the level at `stop`, over 0.6."""
+def step_tau(time, wave, start, stop, final):
+    """tau of one edge: its 20 to 80 % time from the level at `start` to `final`, over 0.6."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.size < 2 or time.shape != wave.shape or not time[0] <= start < stop <= time[-1]:
         raise PadBenchError(f"the edge's window {start:.4g} to {stop:.4g} s does not lie in a run of {time.size} points")
-    initial, final = float(np.interp(start, time, wave)), float(np.interp(stop, time, wave))
+    initial = float(np.interp(start, time, wave))
     step = final - initial
     if abs(step) < 1e-3:
-        raise PadBenchError(f"PAD does not move in its window ({initial:.4g} to {final:.4g} V)")
+        raise PadBenchError(f"PAD has no step to make ({initial:.4g} to {final:.4g} V)")
     edge = "rise" if step > 0 else "fall"
     lower = crossing(time, wave, initial + 0.2 * step, edge, start, stop)
     upper = crossing(time, wave, initial + 0.8 * step, edge, lower, stop) if lower is not None else None
     if lower is None or upper is None:
-        raise PadBenchError(f"PAD does not pass 20 to 80 % of its step ({edge}) in its window")
-    return (upper - lower) / 0.6, initial, final
+        reached = float(np.interp(stop, time, wave))
+        raise PadBenchError(
+            f"PAD does not pass 20 to 80 % of its {edge} from {initial:.4g} to {final:.4g} V in its window; it reached {reached:.4g} V"
+        )
+    return (upper - lower) / 0.6, initial
 
 
-# Line impedances of the tau bench, in ohm. Into a resistor to the other rail the strong pull-down
-# turns on over tens of ns (PAD at 1.95 V and still falling 10 ns after OUT at 30 ohm, tt_027),
-# so each edge gets a long window, and its last TAU_SETTLE must move less than TAU_SETTLE_SHARE of
-# the step
+# Line impedances of the tau bench, in ohm. Into a resistor to the other rail PAD makes most of
+# its step within a few ns and then creeps towards its DC level for tens of ns (0.77 V 10 ns after
+# OUT and 0.91 V after 100 ns, rising into 30 ohm at tt_027), so the step ends at the DC level of
+# an operating point, which no window length changes. The first cycle only sets the nodes that
+# leakage holds, so its windows are short.
 IMPEDANCES = (30.0, 50.0, 75.0)
-TAU_WINDOW = 80 * NS
-TAU_TMAX = 0.05 * NS
-TAU_SETTLE = 5 * NS
-TAU_SETTLE_SHARE = 0.01
+TAU_FIRST = 15 * NS
+TAU_WINDOW = 60 * NS
+TAU_TMAX = 0.1 * NS
+TAU_CREEP_AT = 10 * NS
 
 
 class PadTauBench(PadArcBench):
@@ -217,24 +274,29 @@ class PadTauBench(PadArcBench):
 
     def run(self, slew, z0, edge):
         """tau in ns of one edge of the second OUT cycle into `z0` ohm, with the step's levels."""
-        edges = Edges(slew * NS, TAU_WINDOW)
-        first_rise, first_fall, rise, fall = edges.times()
-        points = [(0.0, 0.0)]
-        for at, level in ((first_rise, self.vccd), (first_fall, 0.0), (rise, self.vccd), (fall, 0.0)):
-            points += [(at, self.vccd - level), (at + edges.ramp, level)]
         rail = 0.0 if edge == "rise" else self.vddio
-        commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}", f"alter rz = {z0:g}", f"alter vzrail = {rail:g}"]
-        tmax = TAU_TMAX
-        limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
-        point = Point(f"{edge} into {z0:g} ohm, slew {slew:g} ns", tran(tmax / 10, edges.stop, tmax), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands)
-        values = self.session.run(point)
-        # Each level is read just before the next edge, and the last one just before the run ends
-        start, stop = (rise, fall) if edge == "rise" else (fall, edges.stop - 0.01 * edges.window)
-        tau, initial, final = step_tau(values["time"], values["pad"], start, stop)
-        # The level must have stopped moving before the window ends, or the step's top is not known
-        late = float(np.interp(stop - TAU_SETTLE, values["time"], values["pad"]))
-        if abs(final - late) > TAU_SETTLE_SHARE * abs(final - initial):
-            raise PadBenchError(
-                f"PAD still moves from {late:.4g} to {final:.4g} V in the last {TAU_SETTLE / NS:g} ns of its {edge} into {z0:g} ohm; the window is too short"
-            )
-        return {"tau_ns": tau / NS, "initial_v": initial, "final_v": final}
+        settings = [f"alter rz = {z0:g}", f"alter vzrail = {rail:g}"]
+
+        # Find where the step ends: the operating point with OUT at its new level
+        level = self.vccd if edge == "rise" else 0.0
+        held = [f"alter @vout[pwl] = {stimuli.pwl([(0.0, level), (1 * NS, level)])}"]
+        final = self.session.run(Point(f"{edge} into {z0:g} ohm, DC end level", "op", 10, [Value("final", "v(pad)")], held + settings))["final"]
+
+        # Run a short first cycle and the measured edge with its own window
+        edges = Edges(slew * NS, TAU_FIRST, TAU_FIRST)
+        times = edges.times()[:3] if edge == "rise" else edges.times()
+        at = times[-1]
+        stop = at + TAU_WINDOW
+        points = [(0.0, 0.0)]
+        for when, high in zip(times, (True, False, True, False)):
+            target = self.vccd if high else 0.0
+            points += [(when, self.vccd - target), (when + edges.ramp, target)]
+        commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}"] + settings
+        limit = int(POINTS_PER_NS * stop / NS) + POINTS_SPARE
+        label = f"{edge} into {z0:g} ohm, slew {slew:g} ns"
+        values = self.session.run(Point(label, tran(TAU_TMAX / 10, stop, TAU_TMAX), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands))
+        # The last time point can fall a rounding short of the stop time
+        stop = min(stop, float(values["time"][-1])) if values["time"][-1] >= stop * (1 - 1e-9) else stop
+        tau, initial = step_tau(values["time"], values["pad"], at, stop, final)
+        early = float(np.interp(at + TAU_CREEP_AT, values["time"], values["pad"]))
+        return {"tau_ns": tau / NS, "initial_v": initial, "final_v": final, "share_at_10ns": (early - initial) / (final - initial)}

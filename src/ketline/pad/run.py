@@ -7,17 +7,17 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import kit
-from ..characterise.pool import Pool, Task, available_cores, run_alone
+from ..characterise.pool import Pool, Task, available_cores
 from ..fit import sweep
 from ..spice.cache import Cache, NoCache
-from . import bench, kitcheck
+from . import bench, between, kitcheck, pincap
 
 # Slew index (ns) and the load index's top (pF); the loads run from PAD's own capacitance plus
 # LOAD_MARGIN in equal ratios
-SLEWS = (0.05, 0.3, 0.8, 1.5)
+SLEWS = (0.05, 0.5, 1.5)
 LOAD_MARGIN = 0.01
 LOAD_TOP = 120.0
-LOAD_COUNT = 8
+LOAD_COUNT = 7
 KIT_CORNER = "tt_027"
 KIT_LIBERTY = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
 
@@ -59,10 +59,21 @@ def _capacitance_task(task):
         return capacitance_bench.measure()
 
 
+def _pincap_task(task):
+    corner, header_text, cache = _setting(task)
+    return pincap.measure(corner, task["netlist"], Path(task["workdir"]), header_text, cache)
+
+
+def _drive_task(task):
+    corner, header_text, cache = _setting(task)
+    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as drive_bench:
+        return drive_bench.measure()
+
+
 def _point_task(task):
     corner, header_text, cache = _setting(task)
     with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as arc_bench:
-        return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"])
+        return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"])
 
 
 def _run(tasks, jobs, log):
@@ -73,48 +84,77 @@ def _run(tasks, jobs, log):
     return {outcome.task.name: outcome for outcome in outcomes}
 
 
+def _point_name(corner, slew, load):
+    return f"OUT to PAD {corner.name} slew {slew:g} ns load {load:g} pF"
+
+
 def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print):
     """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner."""
     started = clock.monotonic()
     root = Path(root).resolve()
     common = _common(corner, netlist, root, header_path, use_cache)
     workdir = root / "build" / "run" / corner.name / "pad"
-    capacitance = run_alone(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, log)
+
+    # Measure PAD and the drive first, since the load index and the windows follow them
+    first = [
+        Task(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance")),
+        Task(f"drive {corner.name}", _drive_task, {**common, "workdir": str(workdir / "drive")}, (corner.name, "pad drive")),
+    ]
+    outcomes = _run(first, jobs, log)
+    capacitance, drive = (outcomes[task.name].result for task in first)
     pad_capacitance = 0.5 * (capacitance["rise"] + capacitance["fall"])
     log(f"{corner.name}: PAD capacitance with the driver off {capacitance['rise']:.4f} pF rising, {capacitance['fall']:.4f} pF falling")
+    log(f"{corner.name}: drive at half swing {drive['rise']:.1f} ohm pulling up, {drive['fall']:.1f} ohm pulling down")
 
+    # Run the input pins, the grid and the off-grid points that check it
     loads = load_index(pad_capacitance)
-    tasks = [
-        Task(
-            f"OUT to PAD {corner.name} slew {slew:g} ns load {load:g} pF",
-            _point_task,
-            {**common, "workdir": str(workdir / "arc"), "slew": slew, "load": load, "pad_capacitance": pad_capacitance},
-            (corner.name, "pad arc"),
-        )
-        for slew in SLEWS
-        for load in loads
+    grid = [(slew, load) for slew in SLEWS for load in loads]
+    off_grid = between.points(list(SLEWS), loads)
+    payload = {**common, "workdir": str(workdir / "arc"), "pad_capacitance": pad_capacitance, "drive_ohm": drive}
+    pin_task = Task(f"input pin capacitance {corner.name}", _pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
+    tasks = [pin_task] + [
+        Task(_point_name(corner, slew, load), _point_task, {**payload, "slew": slew, "load": load}, (corner.name, "pad arc"))
+        for slew, load in grid + off_grid
     ]
     outcomes = _run(tasks, jobs, log)
-    tables = {}
-    for quantity in kitcheck.QUANTITIES:
-        values = [[outcomes[f"OUT to PAD {corner.name} slew {slew:g} ns load {load:g} pF"].result[quantity] for load in loads] for slew in SLEWS]
-        tables[quantity] = (list(SLEWS), loads, values)
+    pins = outcomes[pin_task.name].result
+    log(f"{corner.name}: input pin capacitance of {len(pins)} pins, {min(value['rise'] for value in pins.values()):.4f} to {max(value['rise'] for value in pins.values()):.4f} pF rising")
+    values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
+    tables = {quantity: [[values[(slew, load)][quantity] for load in loads] for slew in SLEWS] for quantity in kitcheck.QUANTITIES}
+    measured = [{"slew_ns": slew, "load_pf": load, **values[(slew, load)]} for slew, load in off_grid]
+    checked = between.compare({quantity: (list(SLEWS), loads, rows) for quantity, rows in tables.items()}, measured)
+    worst = between.worst(checked)
+    log(
+        f"{corner.name}: between grid points the worst table entry is {worst['quantity']} at slew {worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF, "
+        f"{worst['error_pct']:+.2f}% ({worst['share_of_limit']:.2f} of the 5% or 2 ps bound)"
+    )
     seconds = clock.monotonic() - started
     task_seconds = sum(outcome.seconds for outcome in outcomes.values())
     log(f"{corner.name}: the OUT to PAD table took {seconds:.0f} s, {task_seconds / 60:.1f} task-minutes for {len(tasks)} points")
     return {
         "corner": corner.name,
         "pad_capacitance_pf": capacitance,
+        "drive_ohm": drive,
+        "pin_capacitance_pf": pins,
         "slews_ns": list(SLEWS),
         "loads_pf": loads,
-        "tables": {quantity: values for quantity, (_, _, values) in tables.items()},
+        "modes": [{"name": "DM=110", "when": kitcheck.STRONG_WHEN, "tables": tables, "between": checked}],
         "seconds": seconds,
         "task_seconds": task_seconds,
     }
 
 
-def tables_of(record):
-    return {quantity: (record["slews_ns"], record["loads_pf"], values) for quantity, values in record["tables"].items()}
+def between_misses(record):
+    """Each mode whose tables miss ngspice between grid points, with its worst entry."""
+    return [(mode["name"], between.worst(mode["between"])) for mode in record["modes"] if between.worst(mode["between"])["share_of_limit"] > 1.0]
+
+
+def tables_of(record, when=kitcheck.STRONG_WHEN):
+    """One mode's tables as (slews, loads, values) for each quantity."""
+    found = [mode for mode in record["modes"] if mode["when"] == when]
+    if len(found) != 1:
+        raise PadRunError(f"the pad record of {record['corner']} holds {len(found)} modes with when {when!r}, not one")
+    return {quantity: (record["slews_ns"], record["loads_pf"], values) for quantity, values in found[0]["tables"].items()}
 
 
 def kit_check(record, kit_path=None):
@@ -157,5 +197,8 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1))
     for row in rows:
-        log(f"{corner.name} tau: {row['edge']} into {row['z0']:g} ohm {row['tau_ns']:.3f} ns, PAD {row['initial_v']:.3f} to {row['final_v']:.3f} V")
+        log(
+            f"{corner.name} tau: {row['edge']} into {row['z0']:g} ohm {row['tau_ns']:.3f} ns, PAD {row['initial_v']:.3f} to {row['final_v']:.3f} V (DC), "
+            f"{100 * row['share_at_10ns']:.1f} % of the step 10 ns after OUT"
+        )
     return record, path

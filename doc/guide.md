@@ -1,6 +1,6 @@
 # ketline user guide
 
-ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model (staircase, lumped crossing, matched width and short-circuit energy) with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. The characteriser is the first part of a flow that will go on to the `sky130_fd_io__top_gpiov2` pad, the rest of the line-driver model and the path comparison; what is not built yet stands in `signoff/pending`.
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model (staircase, lumped crossing, matched width and short-circuit energy) with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. It characterises the `sky130_fd_io__top_gpiov2` pad's strongest mode on a netlist extracted from the kit's layout and writes its Liberty. The flow goes on to the pad's weaker mode and three-state arcs, the board nets and the path comparison; what is not built yet stands in `signoff/pending`.
 
 ## Flow
 
@@ -33,7 +33,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
-| `ketline pad` | extracts the pad netlist when it is missing, measures PAD's capacitance and the OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), and checks tt_027 against the kit's table |
+| `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 and ss_125 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -232,21 +232,32 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 
 A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts.
 
-`decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns plus 6 x 60 Ohm x the total load to settle, which suits tt_027, and a point whose PAD does not reach within 2 % of its rail before the next edge fails with its deck and point named.
+`decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
 | quantity | bench |
 |---|---|
+| drive | OUT high and then low, PAD held at VDDIO / 2 by a source, two operating points; V / I of each side sizes the windows |
 | PAD capacitance | OE_N high, PAD swung over VDDIO by an ideal source in 1 ns, the charge it draws divided by VDDIO, each edge |
+| input pin capacitance | every control pin and OUT swung in turn in one transient (0.5 ns ramps) from its level in the mode to its other rail and back, with every other pin held; the charge through its source over the swing, divided by the swing, each edge. A pin whose current has not settled by the end of its window fails with its name |
 | OUT to PAD | cell_rise and cell_fall from OUT's 50 % (of VCCD) to PAD's 50 % (of VDDIO), rise and fall transitions 20 to 80 % of VDDIO |
-| tau (`--tau`, not settled yet) | PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its start level to its settled level, divided by 0.6, with OUT at a 0.1 ns slew; a window whose last 5 ns still move by 1 % of the step fails |
+| between grid points | two off-grid points a corner, the middle of the first slew interval at the middle load interval and the middle of both last intervals; each table's bilinear value there against ngspice, at most 5 % or 2 ps |
+| tau (`--tau`) | PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its level at the edge to its DC level from an operating point, divided by 0.6, with OUT at a 0.1 ns slew after one short OUT cycle; an edge that does not pass 80 % within 60 ns fails |
 
-The load index is the total load on PAD, as OpenSTA counts it, and runs in eight equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.3, 0.8 and 1.5 ns. `ketline pad` writes `build/pad/CORNER.json`, and with `--tau` also `build/tau/CORNER.json`. Its default corner is tt_027 alone, because at ss_125 the edges do not settle in these windows yet (`signoff/pending`). At tt_027 it also compares the OUT to PAD table with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`, `when` of DM = 3'b110, SLOW = 0, OE_N low), interpolating the kit's table bilinearly at each of the 128 entries, and divides each error by the kit's value. The median magnitude must be at most 10 %, and the command fails otherwise; `make check` runs it, so CI holds this gate. The report is `build/report/pad/kit_tt_027.md` with its plot.
+The tau step ends at the operating point because PAD makes most of its step within a few ns and then creeps towards its DC level for tens of ns (the share reached 10 ns after OUT is written beside each tau), so no window length would give a settled level.
+
+The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 and ss_125 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
+
+The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW".
+
+At tt_027 `ketline pad` also compares the OUT to PAD table with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`), interpolating the kit's table bilinearly at each of the 84 entries, and divides each error by the kit's value. The median magnitude must be at most 10 %, and the command fails otherwise; `make check` runs it, so CI holds this gate. The report is `build/report/pad/kit_tt_027.md` with its plot.
 
 ## Sign-off and the pending list
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `cells:liberty:CELL/CORNER/present`, a left-out corner as `cells:liberty:CORNER/present`. `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead. It also fails when a cell that the run left out has no row, and when a library was written that `signoff/cells.toml` does not name.
+`signoff run signoff/pad.toml` judges the pad's library on the same extracted netlist with the same KLU options. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. It simulates for about half an hour on two cores, so CI starts it in the background before `make check`.
+
+`signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `cells:liberty:CELL/CORNER/present`, a left-out corner as `cells:liberty:CORNER/present`. `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that `signoff/cells.toml` or `signoff/pad.toml` does not name.
 
 ## Errors
 

@@ -194,21 +194,50 @@ The paper's own quantity, the positive area of the PMOS source-terminal current,
 
 ## Pad against the kit
 
-`ketline pad --corners tt_027` on 6 cores (2026-12-20, with a CI run sharing the machine): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad, 4 slews by 8 total loads from 1.96 to 120 pF, against the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
+`ketline pad --tau` (tt_027 and ss_125, 5 workers, 2026-12-20): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad, 3 slews by 7 total loads from PAD's capacitance plus 0.01 pF to 120 pF. At tt_027 the table is compared with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
 
 | quantity | median error | smallest | largest |
 |---|---|---|---|
-| cell_rise | 2.10 % | -6.2 % | 5.5 % |
-| cell_fall | 6.91 % | 1.9 % | 14.0 % |
-| rise_transition | 6.70 % | -8.8 % | 6.8 % |
-| fall_transition | 6.88 % | -3.4 % | 23.6 % |
-| all 128 entries | 5.78 % (limit 10 %) | -8.8 % | 23.6 % |
+| cell_rise | 2.02 % | -6.2 % | 5.9 % |
+| cell_fall | 6.40 % | 2.0 % | 12.7 % |
+| rise_transition | 5.24 % | -9.3 % | 6.6 % |
+| fall_transition | 5.55 % | -3.1 % | 22.5 % |
+| all 84 entries | 5.49 % (limit 10 %) | -9.3 % | 22.5 % |
 
-The largest errors lie at 20.6, 37.1 and 66.7 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. PAD's capacitance with the driver off is 1.96 pF rising and 1.94 pF falling at tt_027, against the 1.117 pF that the kit's Liberty declares; the load index and the deck's capacitor follow the measured value.
+The largest errors lie at 30.5 and 60.5 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. The earlier 4 by 8 grid of the same netlist gave 5.78 % over 128 entries.
 
-At ss_125 the same windows are too short: `ketline pad --corners ss_125` (2026-12-20) ran 21 of its 32 points past them, with PAD at 2.87 V of 3.0 V when the next edge began or short of its 20 to 80 % swing at a 1.5 ns slew, so ss_125 is not characterised yet. Into a 30 Ohm resistor to VDDIO at tt_027, PAD was still falling 0.13 V/ns 10 ns after OUT fell, at 1.95 V, which is why tau is not settled yet either.
+| corner | PAD capacitance, rise and fall | drive at half swing, up and down | worst between grid points |
+|---|---|---|---|
+| tt_027 | 1.963 and 1.945 pF | 60.2 and 23.0 Ohm | rise_transition +3.31 % at 0.275 ns, 11.54 pF (0.66 of the bound) |
+| ss_125 | 2.004 and 1.995 pF | 81.4 and 32.5 Ohm | rise_transition +2.97 % at 0.275 ns, 11.69 pF (0.59 of the bound) |
 
-The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. The build takes about 12 s on one core. An OUT to PAD point (two OUT cycles) takes about 70 s of one core at 3.5 and 15.6 pF after a 21 s load, and the whole tt_027 table took 32.7 task-minutes (418 s on 6 cores), with PAD's capacitance run 70 s before it.
+The kit's Liberty declares 1.117 pF for PAD; the load index and the deck's capacitor follow the measured value. At the second off-grid point of each corner (1.0 ns, about 90 pF) every table lies within 1.4 % of ngspice. The drive resistances size the windows only; with 6 R C of the pull-down alone, the fall at 60.7 pF and ss_125 was still 0.18 V above ground at the next edge, which is why both edges get the weaker side's R.
+
+The input pin capacitances (mean of rise and fall, fF) read higher than the kit's on 18 of 19 pins, by a median factor of 1.26; part of it is the wiring that the extraction puts on each pin's own net (6.5 fF of DM[0]'s 10.9 fF):
+
+| pin | tt_027 | ss_125 | kit (tt) |
+|---|---|---|---|
+| OUT | 45.4 | 45.1 | 36.8 |
+| OE_N | 27.7 | 27.5 | 24.9 |
+| SLOW | 18.4 | 18.3 | 14.1 |
+| DM[2], DM[1], DM[0] | 8.1, 7.2, 10.9 | 8.1, 7.1, 10.8 | 6.4, 4.7, 6.3 |
+| ENABLE_H, HLD_H_N, INP_DIS | 22.4, 7.6, 8.1 | 22.2, 7.5, 8.1 | 18.2, 5.4, 6.6 |
+| ENABLE_VDDIO, ENABLE_VDDA_H, ENABLE_VSWITCH_H, ENABLE_INP_H | 62.9, 42.6, 34.5, 11.9 | 63.0, 42.3, 34.3, 11.8 | 52.0, 33.0, 28.2, 12.3 |
+| HLD_OVR, VTRIP_SEL, IB_MODE_SEL | 8.7, 8.5, 5.8 | 8.6, 8.4, 5.7 | 6.9, 6.7, 5.3 |
+| ANALOG_EN, ANALOG_POL, ANALOG_SEL | 38.9, 23.0, 25.7 | 39.0, 23.0, 25.7 | 32.8, 17.7, 16.8 |
+
+tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT:
+
+| corner | edge | 30 Ohm | 50 Ohm | 75 Ohm |
+|---|---|---|---|---|
+| tt_027 | rise | 3.86 ns (83 %) | 3.78 ns (84 %) | 3.37 ns (86 %) |
+| tt_027 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
+| ss_125 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.07 ns (82 %) |
+| ss_125 | fall | 25.39 ns (29 %) | 23.50 ns (32 %) | 19.82 ns (38 %) |
+
+Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. One tau point takes 90 to 110 s of one core.
+
+The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. The build takes about 12 s on one core. An OUT to PAD point (two OUT cycles) takes about 70 s of one core at 3.5 and 15.6 pF after a 21 s load. The ss_125 table with its two off-grid points and the input pin run took 22.6 task-minutes (301 s on 5 workers); the input pin run alone takes 190 to 230 s of one core.
 
 ## Second simulations and hand calculations
 
@@ -228,6 +257,10 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 | drain capacitance of an off n unit at VDDIO/2 | 3.071 fF from the ac run | 3.071 fF from a ramped drain | `tests/test_line_bench.py` |
 | eq. (21) at 28 p and 12 n units, 50 Ohm, tau 0.25 ns, without and with 100 and 80 fF of C_GS | 610.2 and 258.9 fJ | closed form | `tests/test_line_energy.py` |
 | channel energy at W/W_M = 1 (24.99 p, 12.99 n units of the test's laws) | 850.8 fJ | 789.2 fJ from the fitted law's current over the ramp with eq. (5)'s output, summed at 11 points in the test | `tests/test_line_energy.py` |
+| pad pin capacitance arithmetic, 20 and 50 fF behind 2 kOhm | 20.0000 and 50.0000 fF | the capacitors' values | `tests/test_pad_pincap.py` |
+| pad tau of a step through 50 Ohm into 20 pF | within 0.2 % of R C ln 4 / 0.6 = 2.310 ns | closed form | `tests/test_pad_bench.py` |
+| pad tau's end level, rising into 30 Ohm at tt_027 | 0.923 V from the operating point | 0.914 V after 100 ns of transient, still creeping up | a one-off 100 ns run of the tau deck (2026-12-20), not kept in the repository |
+| pad tables between grid points | within 1.4 % at about 90 pF, 3.3 % at about 11.6 pF | ngspice at the same off-grid point | `ketline pad` |
 
 ## CI time
 
