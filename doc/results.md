@@ -266,10 +266,13 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 | run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
 |---|---|---|---|---|---|---|---|
+| clean clone of c2616f1, empty HOME, under `taskset -c 0,1` | 2 | failed at 5757 s | 674 s | 2975 s | 44 s | 1846 s before `make check`; its signoff run in the background timed out | 29 s and 170 s |
 | clean clone of 41d12b1, empty HOME | 8 | 1431 s | 320 s | 587 s | 22 s | 378 s | 14 s and 59 s |
 | the same, under `taskset -c 0,1` | 2 | 3532 s | 267 s | 2099 s | 45 s | 906 s | 25 s and 152 s |
 | clean clone of becc1ff, before parts 3 and the pad | 8 | 791 s | 130 s | 576 s | 17 s | none | 13 s and 18 s |
 | the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | none | 35 s and 17 s |
+
+The 2-core run of c2616f1 took 96 minutes and failed at its last step. `make pad` took 1846 s: the netlist 14 s, then at tt_027 PAD's capacitance and drive 67 s, the input pins, the 21 grid points and the two off-grid points 701 s (23.0 task-minutes) and tau 202 s, and at ss_125 35 s, 571 s (18.3 task-minutes) and 219 s. `signoff run signoff/pad.toml` then ran in the background beside `make check` and shared its two cores, so the unit tests took 674 s and the hd characterisation 2975 s instead of 267 s and 2099 s, and the pad's two arcs decks passed signoff's 30-minute ngspice time-out (2039 s), which failed the run. On idle cores the same decks take 21 to 25 minutes each (the whole `signoff run signoff/pad.toml` took 24m53s on six idle cores, with SIGNOFF OPEN and only the `tool:` row failing), so the configuration now sets `patience = 3`. The 2-core run of the final head was not made, and 2-core CI stays over 60 minutes (`signoff/pending`).
 
 Both runs of 41d12b1 end inside the 60 minutes of CI, the 2-core run by 68 s. The pad step is the netlist extraction and the tt_027 table with PAD's capacitance run, 32 points of about 70 s of one core each; on 2 cores it is a quarter of the run, after the hd characterisation's 35 minutes. The unit tests grew by the pad netlist's tests (the netlist built once, the ESD copy and an operating point at two corners each, one transient) and by the short simulations of the line and energy benches. `signoff run signoff/driver.toml` runs four benches at two corners and two faults; on 2 cores it took 152 s.
 
