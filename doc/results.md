@@ -266,11 +266,14 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 | run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
 |---|---|---|---|---|---|---|---|
+| clean clone of e2e397c, empty HOME | 8 | 2604 s | 265 s | 767 s | 25 s | 763 s before `make check`; its signoff run in the background, 33 minutes, waited for 661 s after the other steps | 17 s and 85 s |
 | clean clone of c2616f1, empty HOME, under `taskset -c 0,1` | 2 | failed at 5757 s | 674 s | 2975 s | 44 s | 1846 s before `make check`; its signoff run in the background timed out | 29 s and 170 s |
 | clean clone of 41d12b1, empty HOME | 8 | 1431 s | 320 s | 587 s | 22 s | 378 s | 14 s and 59 s |
 | the same, under `taskset -c 0,1` | 2 | 3532 s | 267 s | 2099 s | 45 s | 906 s | 25 s and 152 s |
 | clean clone of becc1ff, before parts 3 and the pad | 8 | 791 s | 130 s | 576 s | 17 s | none | 13 s and 18 s |
 | the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | none | 35 s and 17 s |
+
+The 8-core run of e2e397c passed in 43 minutes. `make pad` took 763 s: the netlist 10 s, then at tt_027 PAD's capacitance and drive 58 s, the input pins, the 21 grid points and the two off-grid points 233 s (27.3 task-minutes) and tau 91 s, and at ss_125 40 s, 212 s (24.7 task-minutes) and 87 s. `signoff run signoff/pad.toml` started in the background at 763 s and ended at 2603 s (liberty 1 s, logic 127 s, arcs 1839 s, SIGNOFF OPEN with only the `tool:` row failing), while `make check` took 1077 s (unit tests 265 s, hd characterisation 767 s, fit 25 s, the pad cached 7 s) and signoff cells and driver 17 s and 85 s. The pad's signoff is the longest step, so the 8-core run ends when it does.
 
 The 2-core run of c2616f1 took 96 minutes and failed at its last step. `make pad` took 1846 s: the netlist 14 s, then at tt_027 PAD's capacitance and drive 67 s, the input pins, the 21 grid points and the two off-grid points 701 s (23.0 task-minutes) and tau 202 s, and at ss_125 35 s, 571 s (18.3 task-minutes) and 219 s. `signoff run signoff/pad.toml` then ran in the background beside `make check` and shared its two cores, so the unit tests took 674 s and the hd characterisation 2975 s instead of 267 s and 2099 s, and the pad's two arcs decks passed signoff's 30-minute ngspice time-out (2039 s), which failed the run. On idle cores the same decks take 21 to 25 minutes each (the whole `signoff run signoff/pad.toml` took 24m53s on six idle cores, with SIGNOFF OPEN and only the `tool:` row failing), so the configuration now sets `patience = 3`. The 2-core run of the final head was not made, and 2-core CI stays over 60 minutes (`signoff/pending`).
 
