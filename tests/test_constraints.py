@@ -127,6 +127,30 @@ def test_a_pulse_crosses_half_swing_at_both_ends_from_either_level(level, width)
     assert 0 <= peak <= vdd and abs(peak - level * vdd) > vdd / 2
 
 
+@pytest.mark.parametrize("level", [1, 0], ids=["rise", "fall"])
+@pytest.mark.parametrize("slew", [0.01, 1.5])
+def test_an_edge_crosses_half_swing_at_its_middle(level, slew):
+    vdd = 1.8
+    wave = constraints._Wave(1 - level, vdd)
+    wave.edge(3e-9, level, slew)
+    assert half_swing_crossings(wave.points, vdd) == pytest.approx([3e-9])
+
+
+@pytest.mark.parametrize("search", [search for search in searches(PINS) if search.kind == "pulse"], ids=lambda search: f"{search.constrained}-{search.edge}")
+def test_each_pulse_width_is_driven_on_its_own_pin(search):
+    width = 0.9
+    event = constraints.T_EVENT
+    waves = constraints.waveforms(search, PINS, width, 0.01, 0.01, 1.8)
+    # Keep the moves near the event; the clear's release and the loading clock pulse come well before
+    moves = {pin: [time for time in half_swing_crossings(waves[pin], 1.8) if time > event - 2e-9] for pin in (PINS.clock, PINS.clear)}
+    other = PINS.clear if search.constrained == PINS.clock else PINS.clock
+
+    # The clock's low pulse ends on the capturing rise at the event; the other pulses start there
+    first = event - width * constraints.NS if (search.constrained, search.edge) == (PINS.clock, "fall") else event
+    assert moves[search.constrained] == pytest.approx([first, first + width * constraints.NS])
+    assert moves[other] == []
+
+
 @pytest.mark.parametrize("clear_level, release", [(0, "rise"), (1, "fall")], ids=["active low", "active high"])
 def test_recovery_and_removal_are_searched_on_the_release_edge(clear_level, release):
     pins = FlopPins("CLK", "D", "CLR", clear_level, "Q")

@@ -177,6 +177,13 @@ def test_the_driver_units_are_read_from_the_kit():
         assert "topography" not in unit.params and "sa=" in unit.params
 
 
+def test_the_unit_width_is_its_w_times_its_m():
+    # The netlist's unit is w=5.0 l=0.6 m=2: two 5 um devices in parallel, 10 um over 0.6 um
+    for unit in devices.driver_units().values():
+        assert unit.width == pytest.approx(5.0 * 2)
+        assert unit.w_over_l == pytest.approx(5.0 * 2 / 0.6)
+
+
 def test_a_netlist_without_the_unit_fails(tmp_path):
     text = devices.netlist_path().read_text()
     broken = tmp_path / "pads.spice"

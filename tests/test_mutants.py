@@ -16,6 +16,10 @@ MUTANTS = {
     "pulse_peak": "tests/test_constraints.py::test_a_pulse_crosses_half_swing_at_both_ends_from_either_level",
     "kitgap_unit": "tests/test_kitgap.py::test_delays_are_read_in_ns",
     "kitgap_folder": "tests/test_kitgap.py::test_each_parasitics_extracts_into_its_own_folder",
+    "wave_edge_middle": "tests/test_constraints.py::test_an_edge_crosses_half_swing_at_its_middle",
+    "clock_low_pulse_branch": "tests/test_constraints.py::test_each_pulse_width_is_driven_on_its_own_pin",
+    "disable_sense": "tests/test_three_state.py::test_the_disable_sense_follows_the_disabling_edge",
+    "unit_width": "tests/test_fit.py::test_the_unit_width_is_its_w_times_its_m",
 }
 
 
