@@ -1,28 +1,38 @@
 # A setup time against a second simulation
+import json
 import re
 import subprocess
 from pathlib import Path
 
-from spawn import in_fresh_process, plain_deck
+import pytest
+from spawn import plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 MARGIN = 0.012
+SLEW = 0.01
 
 
-def setup_time(workdir, path):
-    from ketline import corners, kit
+def setup_time(corner_name, path):
+    """The first search of the flop and its value at SLEW on both pins, as `ketline characterise` wrote it.
+
+    The table's first point is searched over the whole span with no neighbour to narrow it, as a
+    search of that point alone would be.
+    """
+    from ketline import corners
     from ketline.characterise import cells, constraints
     from ketline.characterise.run import kit_view
-    from ketline.spice.cache import NoCache
 
-    corner = corners.corner("tt_027")
-    view = kit_view(CELL, corner, Path(path))
+    view = kit_view(CELL, corners.corner(corner_name), path)
     pins = constraints.FlopPins(*cells.flop_pins(view))
     search = constraints.searches(pins)[0]
-    with constraints.ConstraintBench(view, pins, corner, kit.model_library(), workdir, NoCache()) as bench:
-        value, _ = bench.search(search, 0.01, 0.01)
-    return search.timing_type, search.table, value
+    record = ROOT / "build" / "char" / corner_name / f"{CELL}.json"
+    if not record.is_file():
+        pytest.fail(f"{record} is missing; run `ketline characterise` first")
+    (entry,) = [entry for entry in json.loads(record.read_text())["constraints"] if entry["order"] == 0]
+    assert (entry["timing_type"], entry["table"], entry["constrained"]) == (search.timing_type, search.table, search.constrained)
+    assert entry["index_1"][0] == SLEW and entry["index_2"][0] == SLEW
+    return search.timing_type, search.table, entry["values"][0][0]
 
 
 BODY = """vrb rb 0 pwl(0 0 0.1n 0 0.12n 1.8)
@@ -35,17 +45,21 @@ vclk clk 0 pwl(0 0 {clock} 0 {clock_end} 1.8)
 """
 
 
-def test_setup_time_holds_in_a_plain_deck(tmp_path):
+@pytest.mark.built
+@pytest.mark.parametrize("corner_name", ["tt_027"])
+def test_setup_time_holds_in_a_plain_deck(tmp_path, corner_name):
     from ketline import kit
-    from ketline.characterise.run import extract_netlists
 
-    path = extract_netlists(ROOT / "signoff" / "cells.toml", [CELL], tmp_path)[CELL]
-    print("searching the setup time of dfrtp_4 at 10 ps slews")
-    timing_type, table, value = in_fresh_process(setup_time, str(tmp_path / "run"), str(path))
+    # Read the netlist and the table that `ketline characterise` wrote, instead of searching again
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `ketline characterise` first")
+    print(f"reading the setup time of dfrtp_4 at 10 ps slews from build/char/{corner_name}")
+    timing_type, table, value = setup_time(corner_name, path)
     assert (timing_type, table) == ("setup_rising", "rise_constraint")
 
     # Flops whose D rises a little before and after the found setup time, and one far before
-    ramp = 0.01 / 0.6
+    ramp = SLEW / 0.6
     clock = 3.0
     offsets = {"early": value + MARGIN, "late": value - MARGIN, "reference": 1.6}
     flops, measures = [], []

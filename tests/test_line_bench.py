@@ -38,21 +38,28 @@ def test_the_deck_takes_z0_and_t_d_from_its_own_parameters():
     assert any(text.startswith("cl3 out_c3 0 {ct3+1e-13}") for text in lines)
 
 
-def capacitances_and_ramp(workdir):
+def capacitances(workdir):
+    from ketline import kit
+    from ketline.fit import devices, sweep
+    from ketline.spice.cache import NoCache
+
+    units = devices.driver_units()
+    header = sweep.header(CORNER, kit.model_library())
+    with bench.CapacitanceBench(units, CORNER, header, Path(workdir) / "ac", NoCache()) as capacitance_bench:
+        return capacitance_bench.run()
+
+
+def ramp(workdir):
+    """Second simulation: an off n unit whose drain is ramped 0.3 V in 1 ns about half the supply."""
     from ketline import kit
     from ketline.fit import devices, sweep
     from ketline.spice.cache import NoCache
     from ketline.spice.deck import Deck
     from ketline.spice.measure import Value
-    from ketline.spice.session import Point, Session, release, tran
+    from ketline.spice.session import Point, Session, tran
 
     units = devices.driver_units()
     header = sweep.header(CORNER, kit.model_library())
-    with bench.CapacitanceBench(units, CORNER, header, Path(workdir) / "ac", NoCache()) as capacitance_bench:
-        found = capacitance_bench.run()
-    release()
-
-    # Second simulation: an off n unit whose drain is ramped 0.3 V in 1 ns about half the supply
     half = CORNER.vddio / 2
     lines = [
         "* n unit drain ramp",
@@ -65,12 +72,15 @@ def capacitances_and_ramp(workdir):
     ]
     with Session(Deck("ramp", "\n".join(lines)), Path(workdir) / "ramp", NoCache()) as session:
         values = session.run(Point("ramp", tran(1e-12, 1.5e-9, 5e-12), 100000, [Value("current", "vd#branch")]))
-    return found, abs(values["current"]) * 1e-9 / 0.3
+    return abs(values["current"]) * 1e-9 / 0.3
 
 
 @pytest.mark.spice
 def test_the_ac_drain_capacitance_matches_a_ramped_drain(tmp_path):
-    found, ramped = in_fresh_process(capacitances_and_ramp, str(tmp_path))
+    # Load each circuit in its own libngspice: a second circuit in one takes some four times as long to load
+    print("reading the unit capacitances from the ac run, then ramping an off n unit's drain")
+    found = in_fresh_process(capacitances, str(tmp_path))
+    ramped = in_fresh_process(ramp, str(tmp_path))
     ac = found[("n", 0.0, "drain")]
     print(f"off n unit drain: {ac * 1e15:.3f} fF from the ac run, {ramped * 1e15:.3f} fF from the ramp")
     assert ac == pytest.approx(ramped, rel=0.05)

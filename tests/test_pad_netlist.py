@@ -19,12 +19,17 @@ OUT_RISE = 1e-9
 OUT_FALL = 16e-9
 STOP = 31e-9
 RAMP = 0.1e-9
+NETLIST = ROOT / "build" / "netlists" / f"{netlist.CELL}.spice"
+TRANSIENT_CORNER = "tt_027"
 
 
+# Read the netlist that `ketline pad` extracted, instead of extracting it again
 @pytest.fixture(scope="module")
 def built():
-    print("building the pad netlist")
-    return netlist.build(ROOT, log=lambda line: print(f"  {line}"))
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run `ketline pad`, which extracts it")
+    print(f"reading the pad netlist {NETLIST.relative_to(ROOT)}")
+    return NETLIST
 
 
 # Device counts
@@ -64,6 +69,7 @@ def schematic_counts(path, cell):
     return Counter({model: int(number) for model, number in count(cell).items() if "fet" in model})
 
 
+@pytest.mark.built
 def test_the_extraction_holds_the_schematic_s_devices(built):
     extracted = Counter({model: number for model, number in netlist.device_counts(built).items() if "fet" in model})
     schematic = schematic_counts(netlist.schematic_path(), netlist.CELL)
@@ -73,6 +79,7 @@ def test_the_extraction_holds_the_schematic_s_devices(built):
     assert extracted == schematic
 
 
+@pytest.mark.built
 def test_the_netlist_keeps_the_schematic_s_port_order(built):
     text = built.read_text()
     header = next(line for line in netlist.spice_lines(text) if line.startswith(f".subckt {netlist.CELL}"))
@@ -226,35 +233,35 @@ def test_the_esd_copy_changes_only_names_and_wmin():
     assert all(netlist.ESD_COPY in new or "wmin" in new for _, new in changed)
 
 
-def esd_currents(workdir, netlist_path):
+def esd_currents(workdir, netlist_path, process):
     from ketline.spice.cache import NoCache
     from ketline.spice.deck import Deck
     from ketline.spice.measure import Value
-    from ketline.spice.session import Point, Session, release
+    from ketline.spice.session import Point, Session
 
-    found = {}
-    for process in ("tt", "ss"):
-        lines = [
-            f"* ESD nfet copy against the kit's device at {process}",
-            f'.lib "{kit.model_library()}" {process}',
-            f'.include "{netlist_path}"',
-            "vd d 0 3.3",
-            "vg g 0 3.3",
-            "vk dk 0 3.3",
-            f"xkit dk g 0 0 {netlist.ESD_DEVICE} w=20 l=0.6",
-            f"xcopy d g 0 0 {netlist.ESD_COPY} w=20 l=0.6",
-            ".end",
-        ]
-        with Session(Deck(f"esd_{process}", "\n".join(lines)), Path(workdir) / process, NoCache()) as session:
-            values = session.run(Point("op", "op", 10, [Value("kit", "vk#branch"), Value("copy", "vd#branch")]))
-        release()
-        found[process] = values
-    return found
+    lines = [
+        f"* ESD nfet copy against the kit's device at {process}",
+        f'.lib "{kit.model_library()}" {process}',
+        f'.include "{netlist_path}"',
+        "vd d 0 3.3",
+        "vg g 0 3.3",
+        "vk dk 0 3.3",
+        f"xkit dk g 0 0 {netlist.ESD_DEVICE} w=20 l=0.6",
+        f"xcopy d g 0 0 {netlist.ESD_COPY} w=20 l=0.6",
+        ".end",
+    ]
+    with Session(Deck(f"esd_{process}", "\n".join(lines)), workdir, NoCache()) as session:
+        return session.run(Point("op", "op", 10, [Value("kit", "vk#branch"), Value("copy", "vd#branch")]))
 
 
+@pytest.mark.built
 @pytest.mark.spice
 def test_the_esd_copy_follows_the_kit_inside_its_bin_at_tt_and_ss(built, tmp_path):
-    found = in_fresh_process(esd_currents, str(tmp_path), str(built))
+    # Load each process corner in a libngspice of its own: a second circuit in one takes some four times as long to load
+    found = {}
+    for process in ("tt", "ss"):
+        print(f"loading the ESD nfet and its copy at {process}")
+        found[process] = in_fresh_process(esd_currents, str(tmp_path / process), str(built), process)
     for process, values in found.items():
         print(f"{process}: kit {values['kit'] * 1e3:.4f} mA, copy {values['copy'] * 1e3:.4f} mA at W = 20 um")
         assert values["copy"] == pytest.approx(values["kit"], rel=1e-9)
@@ -317,47 +324,67 @@ def pad_deck(corner, netlist_path, transient):
     return Deck(f"pad_{corner.name}", "\n".join(lines))
 
 
-def operating_point(workdir, netlist_path, name):
+def pad_runs_at(workdir, netlist_path, name, with_transient):
+    """PAD's operating point at one corner and, on the same loaded circuit, the OUT to PAD transient."""
     from ketline.spice.cache import NoCache
-    from ketline.spice.measure import Value
-    from ketline.spice.session import Point, Session
-
-    corner = corners.corner(name)
-    with Session(pad_deck(corner, netlist_path, False), workdir, NoCache()) as session:
-        values = session.run(Point("op", "op", 10, [Value("pad", "pad"), Value("in_h", "in_h")]))
-    return values, session.load_seconds, session.run_seconds
-
-
-@pytest.mark.spice
-@pytest.mark.parametrize("name", ["tt_027", "ss_027"])
-def test_the_operating_point_converges(built, tmp_path, name):
-    values, load, run = in_fresh_process(operating_point, str(tmp_path), str(built), name)
-    print(f"{name}: PAD at {values['pad']:.4g} V with OUT low, loaded in {load:.1f} s, solved in {run:.1f} s")
-    assert abs(values["pad"]) < 0.01
-
-
-def transient(workdir, netlist_path, name):
-    from ketline.spice.cache import NoCache
-    from ketline.spice.measure import Delay, Settled
+    from ketline.spice.measure import Delay, Settled, Value
     from ketline.spice.session import Point, Session, tran
 
     corner = corners.corner(name)
-    tmax = 20e-12
-    measures = [
-        Delay("rise", "out", "rise", "pad", "rise", 1.0, 0.0, OUT_FALL, corner.vccd / 2, corner.vddio / 2),
-        Delay("fall", "out", "fall", "pad", "fall", 1.0, OUT_FALL - RAMP, STOP, corner.vccd / 2, corner.vddio / 2),
-        Settled("high", "pad", corner.vddio, 0.01 * corner.vddio, OUT_FALL),
-        Settled("low", "pad", 0.0, 0.01 * corner.vddio, STOP),
-    ]
-    with Session(pad_deck(corner, netlist_path, True), workdir, NoCache()) as session:
+    found = {}
+    with Session(pad_deck(corner, netlist_path, with_transient), workdir, NoCache()) as session:
+        # Solve the operating point first; OUT's ramp starts at 0 V, so the transient deck holds OUT low here
+        found["op"] = session.run(Point("op", "op", 10, [Value("pad", "pad"), Value("in_h", "in_h")]))
+        found["load_seconds"], found["op_seconds"] = session.load_seconds, session.run_seconds
+        if not with_transient:
+            return found
+
+        # Run OUT to PAD both ways; both delays are some 4 ns, far above this TMAX
+        tmax = 100e-12
+        measures = [
+            Delay("rise", "out", "rise", "pad", "rise", 1.0, 0.0, OUT_FALL, corner.vccd / 2, corner.vddio / 2),
+            Delay("fall", "out", "fall", "pad", "fall", 1.0, OUT_FALL - RAMP, STOP, corner.vccd / 2, corner.vddio / 2),
+            Settled("high", "pad", corner.vddio, 0.01 * corner.vddio, OUT_FALL),
+            Settled("low", "pad", 0.0, 0.01 * corner.vddio, STOP),
+        ]
         started = time.monotonic()
-        values = session.run(Point("OUT to PAD", tran(1e-12, STOP, tmax), int(4 * STOP / tmax) + 5000, measures))
-        seconds = time.monotonic() - started
-    return values, seconds
+        found["transient"] = session.run(Point("OUT to PAD", tran(1e-12, STOP, tmax), int(4 * STOP / tmax) + 5000, measures))
+        found["transient_seconds"] = time.monotonic() - started
+    return found
 
 
+# Load each corner's pad once, in a process of its own, for every test that simulates it there
+@pytest.fixture(scope="module")
+def pad_runs(built, tmp_path_factory):
+    found = {}
+
+    def run(name):
+        if name not in found:
+            with_transient = name == TRANSIENT_CORNER
+            print(f"loading the pad at {name} for its operating point{' and the transient' if with_transient else ''}")
+            workdir = tmp_path_factory.mktemp(f"pad_{name}")
+            found[name] = in_fresh_process(pad_runs_at, str(workdir), str(built), name, with_transient, timeout=1200)
+        return found[name]
+
+    return run
+
+
+@pytest.mark.built
 @pytest.mark.spice
-def test_a_transient_drives_pad_both_ways(built, tmp_path):
-    values, seconds = in_fresh_process(transient, str(tmp_path), str(built), "tt_027", timeout=1200)
-    print(f"tt_027, {LOAD}F on PAD: OUT to PAD rise {values['rise'] * 1e9:.3f} ns, fall {values['fall'] * 1e9:.3f} ns, {seconds:.1f} s on one thread")
+@pytest.mark.parametrize("name", ["tt_027", "ss_027"])
+def test_the_operating_point_converges(pad_runs, name):
+    found = pad_runs(name)
+    print(f"{name}: PAD at {found['op']['pad']:.4g} V with OUT low, loaded in {found['load_seconds']:.1f} s, solved in {found['op_seconds']:.1f} s")
+    assert abs(found["op"]["pad"]) < 0.01
+
+
+@pytest.mark.built
+@pytest.mark.spice
+def test_a_transient_drives_pad_both_ways(pad_runs):
+    found = pad_runs(TRANSIENT_CORNER)
+    values, seconds = found["transient"], found["transient_seconds"]
+    print(
+        f"{TRANSIENT_CORNER}, {LOAD}F on PAD: OUT to PAD rise {values['rise'] * 1e9:.3f} ns, fall {values['fall'] * 1e9:.3f} ns, "
+        f"PAD settled at {values['high']:.4f} V and {values['low'] * 1e3:.2f} mV, {seconds:.1f} s on one thread"
+    )
     assert 0 < values["rise"] < OUT_FALL - OUT_RISE and 0 < values["fall"] < STOP - OUT_FALL

@@ -1,4 +1,5 @@
 # Three-state measurements against a second simulation
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -11,23 +12,35 @@ CELL = "sky130_fd_sc_hd__ebufn_2"
 
 
 def netlist(folder):
+    import shutil
+
     from ketline.characterise.run import extract_netlists
 
-    return extract_netlists(ROOT / "signoff" / "cells.toml", [CELL], folder)[CELL]
+    # signoff reads the configuration's include from the folder it runs in, so that folder gets signoff/
+    shutil.copytree(ROOT / "signoff", Path(folder) / "signoff")
+    return extract_netlists(Path(folder) / "signoff" / "cells.toml", [CELL], folder)[CELL]
 
 
-def z_capacitance(workdir, path):
+def built(*parts):
+    path = ROOT.joinpath("build", *parts)
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `ketline characterise` first")
+    return path
+
+
+def z_capacitance_on(workdir, path, corner_name):
+    """The case that characterisation takes for Z, and Z measured with the driver on at its slew and load."""
     from ketline import corners, kit
     from ketline.characterise import cells, pincap
-    from ketline.characterise.run import kit_view
+    from ketline.characterise.run import CAPACITANCE_LOAD, CAPACITANCE_SLEW, kit_view
     from ketline.spice.cache import NoCache
 
-    corner = corners.corner("tt_027")
+    corner = corners.corner(corner_name)
     view = kit_view(CELL, corner, Path(path))
     chosen = [case for case in pincap.cases_for(view, cells.table_arcs(view)) if case[0] == "Z"]
     on = [("Z", {"A": 0, "TE_B": 0})]
-    with pincap.PinCapBench(view, chosen + on, corner, kit.model_library(), workdir, NoCache(), 0.1, 0.005) as bench:
-        measured = bench.measure_all(strict=False)
+    with pincap.PinCapBench(view, on, corner, kit.model_library(), workdir, NoCache(), CAPACITANCE_SLEW, CAPACITANCE_LOAD) as bench:
+        (measured,) = bench.measure_all(strict=False)
     return chosen, measured
 
 
@@ -47,11 +60,28 @@ def disable_delays(workdir, path):
     return bench.results[(0.1, 0.005)]
 
 
-def test_z_capacitance_is_taken_with_the_driver_off(tmp_path):
-    print("measuring Z of ebufn_2 with its driver off and on")
-    chosen, measured = in_fresh_process(z_capacitance, str(tmp_path / "run"), str(netlist(tmp_path)))
+# Enabling level, disabling edge and sense
+@pytest.mark.parametrize("enabling_level, edge, sense", [(0, "rise", "positive_unate"), (1, "fall", "negative_unate")], ids=["TE_B", "TE"])
+def test_the_disable_sense_follows_the_disabling_edge(enabling_level, edge, sense):
+    from ketline.characterise import stimulus
+
+    # An active-low enable such as TE_B of ebufn_2 disables on its rise, so its disable arc is positive unate
+    print(f"disable arc of an enable that is on at level {enabling_level}")
+    disable = stimulus.three_state_disable("TE", "Z", "A", enabling_level)
+    assert disable.phases[0].related_edge == edge and disable.sense == sense
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner_name", ["tt_027"])
+def test_z_capacitance_is_taken_with_the_driver_off(tmp_path, corner_name):
+    # Read Z as `ketline characterise` measured it, and measure it here with the driver on
+    path = built("extracted", f"{CELL}.spice")
+    record = built("char", corner_name, f"{CELL}.json")
+    print(f"reading Z of ebufn_2 from build/char/{corner_name}, measuring it with the driver on")
+    chosen, on = in_fresh_process(z_capacitance_on, str(tmp_path / "run"), str(path), corner_name)
     assert chosen == [("Z", {"A": 0, "TE_B": 1})]
-    off, on = measured
+    off = json.loads(record.read_text())["capacitance"]["Z"]
+    print(f"Z: off {off['rise'] * 1e3:.3f}/{off['fall'] * 1e3:.3f} fF, on {on['rise'] * 1e3:.1f}/{on['fall'] * 1e3:.1f} fF rising/falling")
     # Off, Z is a few fF of junction and wiring; on, the driver fights the source and the charge is far larger
     assert 0.001 < off["rise"] < 0.02 and 0.001 < off["fall"] < 0.02
     assert on["rise"] > 10 * off["rise"]
