@@ -3,7 +3,10 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
-CORNERS_ALL := tt_n40,tt_027,tt_125,ss_n40,ss_027,ss_125,ff_n40,ff_027,ff_125,ss_150
+# CI's corner is tt_027 (the defaults of `ketline characterise` and `ketline pad`); `make full` adds
+# these, each judged by its configuration under signoff/full/
+FULL_CELL_CORNERS := ss_n40,ff_n40,ss_125
+FULL_PAD_CORNERS := ss_125
 
 .PHONY: setup run check test pad full clean
 
@@ -15,8 +18,8 @@ $(STAMP): pyproject.toml constraints.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
-# Main job: the embedded sample of cells and corners, the device fit at every corner and the pad's
-# strongest mode with its tau at tt_027 and ss_125, then signoff
+# Main job: the hd cells and the pad's strongest mode with its tau at tt_027, the device fit at every
+# corner, then signoff
 run: setup
 	$(BIN)/ketline characterise
 	$(BIN)/ketline fit
@@ -41,10 +44,21 @@ test: setup
 pad: setup
 	$(BIN)/ketline pad --tau
 
+# The corners that CI leaves out, with the tests of what they wrote and their signoff; the pad's
+# signoff starts once its library exists and runs beside the rest
 full: setup
-	$(BIN)/ketline characterise --corners $(CORNERS_ALL)
-	$(BIN)/ketline fit
-	signoff run signoff/full/driver.toml
+	$(BIN)/ketline pad --corners $(FULL_PAD_CORNERS)
+	mkdir -p build
+	signoff run signoff/full/pad.toml > build/signoff-pad-full.txt 2>&1 & pad=$$!; \
+	$(BIN)/ketline characterise --corners $(FULL_CELL_CORNERS) && \
+	$(BIN)/ketline fit && \
+	$(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) && \
+	$(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) && \
+	signoff run signoff/full/cells.toml && \
+	signoff run signoff/full/driver.toml; \
+	status=$$?; wait $$pad; pad_status=$$?; cat build/signoff-pad-full.txt; \
+	[ $$status -eq 0 ] && [ $$pad_status -eq 0 ]
+	$(BIN)/ketline pending
 
 clean:
 	rm -rf build

@@ -41,9 +41,10 @@ def test_each_entry_lies_on_the_sweep(corner, name):
 
 
 @pytest.mark.built
-def test_the_ff_n40_tables_bend_as_the_cell_does():
+@pytest.mark.parametrize("corner", ["ff_n40"])
+def test_the_ff_n40_tables_bend_as_the_cell_does(corner):
     # Q itself takes the new level latest at the slow clock, so setup rises again past 0.5 ns and hold falls
-    setup = {slew: value for slew, value, _ in column("ff_n40", "setup_rising/rise_constraint")}
-    hold = {slew: value for slew, value, _ in column("ff_n40", "hold_rising/rise_constraint")}
+    setup = {slew: value for slew, value, _ in column(corner, "setup_rising/rise_constraint")}
+    hold = {slew: value for slew, value, _ in column(corner, "hold_rising/rise_constraint")}
     assert setup[0.5] < setup[0.01] < setup[1.5]
     assert hold[0.5] > hold[0.01] > hold[1.5]

@@ -1,4 +1,6 @@
 # Pending list tests
+from pathlib import Path
+
 import pytest
 
 from ketline import pending
@@ -49,22 +51,26 @@ def test_left_out_items_need_a_row(tmp_path):
 
 
 def test_a_written_library_that_signoff_never_reads_is_a_problem(tmp_path):
-    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "full").mkdir(parents=True)
     folder = tmp_path / "build" / "liberty"
     folder.mkdir(parents=True)
-    for corner in ("tt_027", "ss_n40"):
+    for corner in ("tt_027", "ss_n40", "ss_125"):
         (folder / f"ketline_hd__{corner}.lib").write_text("library (x) { }\n")
-    config = tmp_path / "signoff" / "cells.toml"
-    config.write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_hd__tt_027.lib"]\n[[corner]]\nname = "ss_n40"\n')
-    problems = pending.unjudged(config, folder)
+    (tmp_path / "signoff" / "cells.toml").write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_hd__tt_027.lib"]\n[[corner]]\nname = "ss_n40"\n')
+    (tmp_path / "signoff" / "full" / "cells.toml").write_text('[[corner]]\nname = "ss_125"\nlib = ["build/liberty/ketline_hd__ss_125.lib"]\n')
+    configs = [Path("signoff/cells.toml"), Path("signoff/full/cells.toml")]
+    problems = pending.unjudged(tmp_path, configs)
     assert len(problems) == 1 and "ss_n40" in problems[0]
-    assert pending.unjudged(tmp_path / "signoff" / "missing.toml", folder)
 
-    # The pad's libraries are held to their own configuration
+    # The full configuration alone leaves tt_027 unjudged, and a missing one is named
+    problems = pending.unjudged(tmp_path, configs[1:])
+    assert sorted(problem.split()[0] for problem in problems) == ["ketline_hd__ss_n40.lib", "ketline_hd__tt_027.lib"]
+    assert pending.unjudged(tmp_path, [Path("signoff/missing.toml")] + configs)[0] == "signoff/missing.toml is missing"
+
+    # The pad's libraries are held to their own configurations
     (folder / "ketline_io__ss_125.lib").write_text("library (x) { }\n")
-    pad = tmp_path / "signoff" / "pad.toml"
-    pad.write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_io__tt_027.lib"]\n')
-    problems = pending.unjudged(pad, folder, "ketline_io__*.lib")
+    (tmp_path / "signoff" / "pad.toml").write_text('[[corner]]\nname = "tt_027"\nlib = ["build/liberty/ketline_io__tt_027.lib"]\n')
+    problems = pending.unjudged(tmp_path, [Path("signoff/pad.toml")], "ketline_io__*.lib")
     assert len(problems) == 1 and "ketline_io__ss_125" in problems[0]
 
 

@@ -1,6 +1,7 @@
 # Reading signoff's reference check and leaving out the furthest cell
 import json
 import statistics
+from pathlib import Path
 
 import pytest
 
@@ -214,3 +215,43 @@ def test_a_furthest_cell_already_left_out_fails():
 
     with pytest.raises(ReferenceError):
         reference.settle(["ss_n40"], fake.write, stuck, lambda corner: {**fake.medians(corner), "buf": (22, 2)}, log=lambda message: None)
+
+
+# Configuration of a corner
+def configs(tmp_path, ci_text, full_text):
+    (tmp_path / "signoff" / "full").mkdir(parents=True)
+    (tmp_path / "signoff" / "cells.toml").write_text(ci_text)
+    (tmp_path / "signoff" / "full" / "cells.toml").write_text(full_text)
+    return tmp_path
+
+
+def test_each_corner_takes_the_one_configuration_that_names_it(tmp_path):
+    root = configs(tmp_path, 'name = "cells"\n[[corner]]\nname = "tt_027"\n', 'name = "cells-full"\n[[corner]]\nname = "ss_n40"\n[[corner]]\nname = "ss_125"\n')
+    assert reference.config_of(root, "tt_027") == reference.Config(Path("signoff/cells.toml"), "cells", ("tt_027",))
+    found = reference.config_of(root, "ss_125")
+    assert (found.path, found.name, found.corners) == (Path("signoff/full/cells.toml"), "cells-full", ("ss_n40", "ss_125"))
+
+
+def test_a_corner_named_by_no_configuration_or_by_two_fails(tmp_path):
+    root = configs(tmp_path, '[[corner]]\nname = "tt_027"\n', '[[corner]]\nname = "tt_027"\n[[corner]]\nname = "ss_125"\n')
+    with pytest.raises(reference.ReferenceError, match="2 of the signoff configurations .* judged twice"):
+        reference.config_of(root, "tt_027")
+    with pytest.raises(reference.ReferenceError, match="0 of the signoff configurations .* judged never"):
+        reference.config_of(root, "nokit_n40")
+    # A configuration without a name is named after its file
+    assert reference.config_of(root, "ss_125").name == "cells"
+
+
+@pytest.mark.parametrize("text", ["[[corner]\nname = 1\n", 'name = "cells"\n', '[[corner]]\nprocess = "tt"\n'])
+def test_a_garbled_or_missing_configuration_fails(tmp_path, text):
+    root = configs(tmp_path, text, '[[corner]]\nname = "ss_125"\n')
+    with pytest.raises(reference.ReferenceError, match="signoff/cells.toml"):
+        reference.config_of(root, "ss_125")
+    (root / "signoff" / "cells.toml").unlink()
+    with pytest.raises(reference.ReferenceError, match="is missing"):
+        reference.config_of(root, "ss_125")
+
+
+def test_a_left_out_cell_is_keyed_under_its_configuration():
+    record = reference.LeftOut("sky130_fd_sc_hd__buf_8", "ss_n40", 21.7, 10.37, config="cells-full")
+    assert record.key == "cells-full:liberty:sky130_fd_sc_hd__buf_8/ss_n40/present"

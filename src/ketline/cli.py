@@ -30,6 +30,9 @@ def characterise(args):
     root = _root()
     corner_names = [corner.name for corner in corner_table.parse_list(args.corners)]
     cell_names = [name.strip() for name in args.cells.split(",") if name.strip()]
+
+    # Find the signoff configuration that judges each corner before anything runs
+    configs = {name: reference.config_of(root, name) for name in corner_names}
     started = time.monotonic()
     results = run.characterise(corner_names, cell_names, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
     by_corner = {name: [result for result in results if result["corner"] == name] for name in corner_names}
@@ -52,30 +55,37 @@ def characterise(args):
     # signoff's reference check decides which cells stay where the kit ships the corner
     judged = [name for name in written if kit.kit_matches(corner_table.corner(name), kit.nearest_hd_liberty(corner_table.corner(name)))]
     outcome = reference.Outcome({})
-    if judged:
-        _say(f"running signoff's reference check on {', '.join(judged)}")
-        tables = reference.report_folder(root) / "models"
-        outcome = reference.settle(
-            judged,
+    for config in dict.fromkeys(configs[name] for name in judged):
+        corners = [name for name in judged if configs[name] == config]
+        _say(f"running signoff's reference check of {config.path} on {', '.join(corners)}")
+        tables = reference.report_folder(root, config.name) / "models"
+        settled = reference.settle(
+            corners,
             write,
-            lambda corners: reference.read_verdicts(reference.run_signoff(root), corners),
-            lambda corner: reference.cell_medians(tables / f"reference.{corner}.csv"),
+            lambda corners, config=config: reference.read_verdicts(reference.run_signoff(root, config), corners),
+            lambda corner, tables=tables: reference.cell_medians(tables / f"reference.{corner}.csv"),
             log=_say,
+            config=config.name,
         )
-        for corner, verdict in sorted(outcome.verdicts.items()):
-            _say(f"{corner}: signoff's reference median {verdict.median_pct:.2f}% (at most {verdict.bound_pct:g}%), {verdict.furthest} furthest at {verdict.furthest_pct:g}%")
+        outcome.verdicts.update(settled.verdicts)
+        outcome.left_out += settled.left_out
+        outcome.cell_medians.update(settled.cell_medians)
+        outcome.runs += settled.runs
+    for corner, verdict in sorted(outcome.verdicts.items()):
+        _say(f"{corner}: signoff's reference median {verdict.median_pct:.2f}% (at most {verdict.bound_pct:g}%), {verdict.furthest} furthest at {verdict.furthest_pct:g}%")
 
     left_out = []
     for corner_name in corner_names:
         cells = missed.get(corner_name, [])
+        config_name = configs[corner_name].name
         if not (folder / f"{hd.library_name(corner_table.corner(corner_name))}.lib").is_file():
             reasons = "; ".join(f"{cell}: {reason}" for cell, reason in cells)
             reasons += "".join(f"; {record.cell}: {record.reason}" for record in outcome.left_out if record.corner == corner_name)
-            left_out.append({"key": f"cells:liberty:{corner_name}/present", "reason": f"left out, every cell: {reasons.strip('; ')}"})
+            left_out.append({"key": f"{config_name}:liberty:{corner_name}/present", "reason": f"left out, every cell: {reasons.strip('; ')}"})
             continue
         for cell, reason in cells:
             _say(f"LEFT OUT {cell} at {corner_name}: {reason}")
-            left_out.append({"key": f"cells:liberty:{cell}/{corner_name}/present", "reason": f"left out: {reason}"})
+            left_out.append({"key": f"{config_name}:liberty:{cell}/{corner_name}/present", "reason": f"left out: {reason}"})
         for record in outcome.left_out:
             if record.corner == corner_name:
                 _say(f"LEFT OUT {record.cell} at {corner_name}: {record.reason}")
@@ -106,8 +116,8 @@ def check_pending(args):
     left_out = root / "build" / "char" / "left_out.json"
     if left_out.is_file():
         problems += pending.unlisted(rows, json.loads(left_out.read_text()))
-    problems += pending.unjudged(root / "signoff" / "cells.toml", root / "build" / "liberty")
-    problems += pending.unjudged(root / "signoff" / "pad.toml", root / "build" / "liberty", "ketline_io__*.lib")
+    problems += pending.unjudged(root, [Path("signoff/cells.toml"), Path("signoff/full/cells.toml")])
+    problems += pending.unjudged(root, [Path("signoff/pad.toml"), Path("signoff/full/pad.toml")], "ketline_io__*.lib")
     for row in rows:
         print(f"pending: {row.key}  {row.reason}")
     for problem in problems:
@@ -230,7 +240,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("characterise", help="characterise hd cells and write their Liberty")
-    step.add_argument("--corners", default=",".join(corner_table.CI_CELL_CORNERS), help="comma-separated corner names")
+    step.add_argument("--corners", default=",".join(corner_table.CI_CELL_CORNERS), help="comma-separated corner names (default: CI's)")
     step.add_argument("--cells", default=",".join(HD_CELLS), help="comma-separated cell names")
     step.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
     step.add_argument("--no-cache", action="store_true", help="run every point again")
@@ -271,7 +281,7 @@ def main(argv=None):
     step.set_defaults(func=driver)
 
     step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist, write its Liberty and check tt_027 against the kit's table")
-    step.add_argument("--corners", default="tt_027,ss_125", help="corners to run (default tt_027,ss_125: where the kit ships a pad table, and the hot corner)")
+    step.add_argument("--corners", default=",".join(corner_table.CI_PAD_CORNERS), help="corners to run (default: CI's, where the kit ships a pad table)")
     step.add_argument("--netlist", default=None, help="a prepared pad netlist (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing)")
     step.add_argument("--jobs", type=int, default=None)
     step.add_argument("--no-cache", action="store_true")

@@ -50,8 +50,12 @@ def _build():
 CORNERS = _build()
 STANDARD = tuple(name for name in CORNERS if not CORNERS[name].extrapolated)
 
-# Sample that CI characterises for the hd cells: where the kit ships tables, and the hot corner
-CI_CELL_CORNERS = ("tt_027", "ss_n40", "ff_n40", "ss_125")
+# CI holds the whole chain at tt_027, where the kit ships tables for the hd cells and the pad;
+# `make full` adds the cold corners that the kit ships for the hd cells, and the hot corner
+CI_CELL_CORNERS = ("tt_027",)
+CI_PAD_CORNERS = ("tt_027",)
+FULL_CELL_CORNERS = ("ss_n40", "ff_n40", "ss_125")
+FULL_PAD_CORNERS = ("ss_125",)
 
 
 def corner(name):

@@ -93,17 +93,24 @@ def unlisted(rows, left_out):
     ]
 
 
-def unjudged(config, folder, pattern="ketline_hd__*.lib"):
-    """Written libraries that the configuration does not name, so that signoff would never read them."""
-    config = Path(config)
-    if not config.is_file():
-        return [f"{config} is missing"]
+def unjudged(root, configs, pattern="ketline_hd__*.lib"):
+    """Libraries in build/liberty that none of the configurations names, so that signoff would never read them.
+
+    `configs` are paths from the project's `root`, as the library paths inside them are.
+    """
+    root = Path(root)
     named = set()
-    for corner in tomllib.loads(config.read_text()).get("corner", []):
-        for named_lib in corner.get("lib", []):
-            named.update(Path(match).resolve() for match in config.parent.parent.glob(named_lib))
-    return [
-        f"{path.name} was written but {config.name} does not name it, so signoff never judges it"
-        for path in sorted(Path(folder).glob(pattern))
+    problems = []
+    for config in configs:
+        if not (root / config).is_file():
+            problems.append(f"{config} is missing")
+            continue
+        for corner in tomllib.loads((root / config).read_text()).get("corner", []):
+            for named_lib in corner.get("lib", []):
+                named.update(Path(match).resolve() for match in root.glob(named_lib))
+    names = " or ".join(str(config) for config in configs)
+    return problems + [
+        f"{path.name} was written but {names} does not name it, so signoff never judges it"
+        for path in sorted((root / "build" / "liberty").glob(pattern))
         if path.resolve() not in named
     ]

@@ -5,10 +5,12 @@ import re
 import shutil
 import statistics
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-CONFIG = Path("signoff") / "cells.toml"
+# CI's configuration of the hd libraries first, then the corners that only `make full` builds
+CONFIGS = (Path("signoff") / "cells.toml", Path("signoff") / "full" / "cells.toml")
 
 # Timing types whose delay and slew entries signoff's median takes; constraints are apart
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset", "three_state_enable", "three_state_disable")
@@ -43,10 +45,11 @@ class LeftOut:
     corner_before_pct: float
     corner_after_pct: float = None
     entries: int = 0
+    config: str = "cells"
 
     @property
     def key(self):
-        return f"cells:liberty:{self.cell}/{self.corner}/present"
+        return f"{self.config}:liberty:{self.cell}/{self.corner}/present"
 
     @property
     def reason(self):
@@ -65,17 +68,51 @@ class Outcome:
     runs: int = 0
 
 
-def report_folder(root):
-    return Path(root) / "build" / "signoff" / "cells"
+@dataclass(frozen=True)
+class Config:
+    path: Path
+    name: str
+    corners: tuple
 
 
-def run_signoff(root, config=CONFIG):
-    """Runs signoff's reference check alone; returns the report it wrote."""
+def read_config(root, path):
+    """A signoff configuration's name and the corners it names, with its path from the project's root."""
+    path = Path(path)
+    try:
+        data = tomllib.loads((Path(root) / path).read_text())
+    except FileNotFoundError:
+        raise ReferenceError(f"the signoff configuration {path} is missing") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReferenceError(f"the signoff configuration {path} cannot be read: {error}") from None
+    corners = tuple(str(corner.get("name", "")) for corner in data.get("corner", []))
+    if not corners or not all(corners):
+        raise ReferenceError(f"the signoff configuration {path} names no corner, or one without a name")
+    return Config(path, str(data.get("name", path.stem)), corners)
+
+
+def config_of(root, corner, paths=CONFIGS):
+    """The one configuration among `paths` that judges a corner's library."""
+    found = [config for config in (read_config(root, path) for path in paths) if corner in config.corners]
+    if len(found) != 1:
+        named = ", ".join(str(path) for path in paths)
+        raise ReferenceError(
+            f"{len(found)} of the signoff configurations {named} name the corner {corner}, not one, "
+            f"so its library would be judged {'never' if not found else 'twice'}"
+        )
+    return found[0]
+
+
+def report_folder(root, name):
+    return Path(root) / "build" / "signoff" / name
+
+
+def run_signoff(root, config):
+    """Runs signoff's reference check of one configuration alone; returns the report it wrote."""
     if shutil.which("signoff") is None:
         raise ReferenceError("signoff is not on PATH; its reference check decides which cells stay in the libraries")
-    report = report_folder(root) / "report.json"
+    report = report_folder(root, config.name) / "report.json"
     report.unlink(missing_ok=True)
-    command = ["signoff", "run", str(config), "--only", "reference"]
+    command = ["signoff", "run", str(config.path), "--only", "reference"]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if not report.is_file():
         raise ReferenceError(f"{' '.join(command)} wrote no {report} (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -145,7 +182,7 @@ def cell_medians(table):
     return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
 
 
-def settle(corners, write, judge, read_medians, log=print):
+def settle(corners, write, judge, read_medians, log=print, config="cells"):
     """Leaves out the cell that signoff names furthest from the kit, corner by corner, until each passes.
 
     `write(corner, excluded)` writes a corner's library without the cells of `excluded` and returns
@@ -180,7 +217,7 @@ def settle(corners, write, judge, read_medians, log=print):
             # signoff prints the furthest cell's median rounded; a disagreement means the table was misread
             if abs(median - verdict.furthest_pct) > max(0.05 * verdict.furthest_pct, 0.5):
                 raise ReferenceError(f"{verdict.furthest} at {corner}: signoff gives {verdict.furthest_pct}%, its table {median:.2f}%")
-            record = LeftOut(verdict.furthest, corner, median, verdict.median_pct, entries=entries)
+            record = LeftOut(verdict.furthest, corner, median, verdict.median_pct, entries=entries, config=config)
             left_out.append(record)
             excluded[corner][verdict.furthest] = record.reason
             log(f"{corner}: median {verdict.median_pct:.2f}% over {verdict.bound_pct:g}%; leaving out {verdict.furthest} ({median:.1f}%)")

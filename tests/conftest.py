@@ -1,0 +1,36 @@
+# Corners of the built tests
+from ketline import corners
+
+# Parameters that name the corner a built test reads
+CORNER_PARAMETERS = ("corner", "corner_name")
+
+
+def pytest_addoption(parser):
+    default = ",".join(dict.fromkeys(corners.CI_CELL_CORNERS + corners.CI_PAD_CORNERS))
+    parser.addoption("--built-corners", default=default, help=f"corners that this run built, whose built tests run (default: CI's, {default})")
+
+
+def built_corners(config):
+    names = [name.strip() for name in config.getoption("--built-corners").split(",") if name.strip()]
+    for name in names:
+        corners.corner(name)
+    return names
+
+
+def pytest_collection_modifyitems(config, items):
+    # Deselect a built test of a corner that this run did not build, and say so
+    wanted = built_corners(config)
+    kept, dropped = [], []
+    for item in items:
+        params = getattr(getattr(item, "callspec", None), "params", {})
+        corner = next((params[name] for name in CORNER_PARAMETERS if name in params), None)
+        if item.get_closest_marker("built") and corner is not None and corner not in wanted:
+            dropped.append(item)
+        else:
+            kept.append(item)
+    if dropped:
+        config.hook.pytest_deselected(items=dropped)
+        items[:] = kept
+        reporter = config.pluginmanager.get_plugin("terminalreporter")
+        if reporter:
+            reporter.write_line(f"built corners of this run: {', '.join(wanted)}; {len(dropped)} built tests of other corners deselected: {', '.join(item.nodeid for item in dropped)}")

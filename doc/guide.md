@@ -24,16 +24,17 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 
 | command | what it does |
 |---|---|
-| `make run` | sets up `.venv`, characterises the embedded sample and runs `signoff run signoff/cells.toml` |
-| `make check` | sets up, runs the tests, characterises the sample, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
-| `make full` | characterises every corner of the table and the ss_150 option |
+| `make run` | sets up `.venv`, characterises the hd cells and the pad at tt_027, fits the driver devices and runs signoff on every configuration of `signoff/` |
+| `make check` | sets up, runs the tests, characterises the hd cells and the pad at tt_027, fits, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
+| `make full` | characterises the hd cells at ss_n40, ff_n40 and ss_125 and the pad at ss_125, runs the tests of what they wrote and signs them off with the configurations of `signoff/full/`, the device fit and line driver at every corner among them |
 | `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers (by default one for each core that the command may use, so `taskset` counts), `--no-cache` runs every point again |
 | `ketline corners` | prints the corner table |
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
-| `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 and ss_125 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
+| `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
+| `ketline pad-settings` | runs every pad bench at tt_027 and ss_125, three loads and three slews, under the reference transient setting and a cheaper one, and writes each value's move to `build/report/pad/settings.md` |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:
@@ -46,6 +47,8 @@ Every step prints a progress line with the cell, the corner and the time taken. 
 | ss_150 | ss | 1.60 | 3.00 | 150, beyond the models' range |
 
 The device models are the section of `libs.tech/combined/sky130.lib.spice` named by the process, which is what signoff simulates.
+
+CI builds one corner of the whole chain, tt_027, where the kit ships tables for both the hd cells and the pad, so both comparisons with the kit run in CI. The device fit, its playback and the line driver run at tt_027 and ss_125 in CI (`signoff/driver.toml`). The hd cells at ss_n40, ff_n40 and ss_125 and the pad at ss_125 run in `make full`, and each is signed off there by its configuration in `signoff/full/`. The tests of what was written (`pytest -m built`) read the corners that the run built: tt_027 by default, and `--built-corners` names others, as `make full` does.
 
 ## Decks and sessions
 
@@ -106,7 +109,7 @@ A pulse narrower than its ramp is a triangle that still crosses 50 % at both end
 
 ## Comparison with the kit
 
-Where the kit ships a corner within 2 C and 5 mV (tt_027, ss_n40 and ff_n40), signoff's reference check takes the median error of every delay and slew entry of the corner's library against the kit's tables, each divided by the kit's value, and names the cell furthest from the kit. The project does not compute that median itself. After writing the libraries, `ketline characterise` runs the check alone (about 15 s), and where a corner fails it leaves out the cell that signoff names, writes the library again and runs the check once more, until every corner passes or has no cell left. Each cell left out this way stands in `signoff/pending` as `cells:liberty:CELL/CORNER/present` with signoff's figures: the corner's median with the cell and without it, and the cell's own median over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv`. The per-cell medians of `build/report/characterise.md` come from the same table. A corner with no cell left gets no library, and its `lib` must then be dropped from `signoff/cells.toml`.
+Where the kit ships a corner within 2 C and 5 mV (tt_027 in CI, ss_n40 and ff_n40 in `make full`), signoff's reference check takes the median error of every delay and slew entry of the corner's library against the kit's tables, each divided by the kit's value, and names the cell furthest from the kit. The project does not compute that median itself. After writing the libraries, `ketline characterise` runs the check alone (about 15 s) with the configuration that names the corner, `signoff/cells.toml` for tt_027 or `signoff/full/cells.toml` for the corners of `make full`, and where a corner fails it leaves out the cell that signoff names, writes the library again and runs the check once more, until every corner passes or has no cell left. Each cell left out this way stands in `signoff/pending` under that configuration's name, as `cells:liberty:CELL/CORNER/present` or `cells-full:liberty:CELL/CORNER/present`, with signoff's figures: the corner's median with the cell and without it, and the cell's own median over its rows of signoff's `build/signoff/NAME/models/reference.CORNER.csv`. The per-cell medians of `build/report/characterise.md` come from the same table. A corner with no cell left gets no library, and its `lib` must then be dropped from its configuration. A corner that no configuration names, or that two name, is refused before anything runs, since its library would be judged never or twice.
 
 The gap is not in the characterisation: where signoff simulates the written tables again, they agree with its ngspice runs. It lies between ngspice on the kit's models and the kit's tables, and it differs by device and corner. `ketline kit-gap` shows at one point how the gap of buf_8 and inv_1 moves with RC extraction, with the `libs.tech/ngspice` models and with the schematic netlist. The figures are in `doc/results.md`.
 
@@ -245,7 +248,7 @@ A missing or unreadable `.mag` file fails with its path named, and a test holds 
 
 The tau step ends at the operating point because PAD makes most of its step within a few ns and then creeps towards its DC level for tens of ns (the share reached 10 ns after OUT is written beside each tau), so no window length would give a settled level.
 
-The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 and ss_125 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
+The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
 
 The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW".
 
@@ -255,9 +258,9 @@ At tt_027 `ketline pad` also compares the OUT to PAD table with the kit's table 
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff run signoff/pad.toml` judges the pad's library on the same extracted netlist with the same KLU options. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. It simulates for about half an hour on two cores, so CI starts it in the background before `make check`.
+`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the same extracted netlist with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run of about 22 minutes, the longest step of CI, so CI starts it in the background as soon as `ketline pad` has written the library, on a core of its own (two where the machine has four or more), while `make check` and the other configurations run on the rest.
 
-`signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `cells:liberty:CELL/CORNER/present`, a left-out corner as `cells:liberty:CORNER/present`. `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that `signoff/cells.toml` or `signoff/pad.toml` does not name.
+`signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `NAME:liberty:CELL/CORNER/present`, a left-out corner as `NAME:liberty:CORNER/present`, where NAME is the configuration that judges the corner (`cells` or `cells-full`). `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that no configuration of its family names (`signoff/cells.toml` and `signoff/full/cells.toml`, or `signoff/pad.toml` and `signoff/full/pad.toml`).
 
 ## Errors
 
