@@ -2,7 +2,7 @@
 ${header}
 .include "${netlist}"
 * KLU needs the shunts to find the operating point of the extracted pad
-.option klu rshunt=1e12 reltol=1e-4
+.option ${options}
 
 * supplies
 ${supplies}

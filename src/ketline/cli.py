@@ -225,6 +225,25 @@ def pad(args):
     return 0
 
 
+def pad_settings(args):
+    from .pad import netlist as pad_netlist
+    from .pad import settings
+
+    root = _root()
+    started = time.monotonic()
+    path = root / "build" / "netlists" / "sky130_fd_io__top_gpiov2.spice"
+    if not path.is_file():
+        _say("extracting the pad netlist from the kit's layout")
+        path = pad_netlist.build(root, log=_say)
+    records = [
+        settings.compare(corner, path, root, candidate=args.candidate, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+        for corner in corner_table.parse_list(args.corners)
+    ]
+    report = settings.write(records, root / "build" / "report" / "pad")
+    _say(f"wrote {report.relative_to(root)}; the comparison took {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def corners(args):
     print(f"{'corner':8} {'process':8} {'VCCD':>6} {'VDDIO':>6} {'temp':>6}")
     for corner in corner_table.CORNERS.values():
@@ -287,6 +306,13 @@ def main(argv=None):
     step.add_argument("--no-cache", action="store_true")
     step.add_argument("--tau", action="store_true", help="also measure tau into 30, 50 and 75 ohm, written to build/tau/CORNER.json")
     step.set_defaults(func=pad)
+
+    step = commands.add_parser("pad-settings", help="every pad bench at three loads under the reference transient setting and a cheaper one, with each value's move")
+    step.add_argument("--corners", default="tt_027,ss_125")
+    step.add_argument("--candidate", default="relaxed", help="the setting compared with the reference")
+    step.add_argument("--jobs", type=int, default=None)
+    step.add_argument("--no-cache", action="store_true")
+    step.set_defaults(func=pad_settings)
 
     step = commands.add_parser("corners", help="print the corner table")
     step.set_defaults(func=corners)

@@ -43,6 +43,22 @@ TMAX_CEILING = 0.25 * NS
 POINTS_SPARE = 20000
 
 
+@dataclass(frozen=True)
+class Setting:
+    """Solver options of a pad deck and the factor on each bench's own TMAX."""
+
+    name: str
+    options: str
+    tmax_scale: float
+
+
+# KLU needs the 1 TOhm shunts to find the extracted pad's operating point
+REFERENCE = Setting("reference", "klu rshunt=1e12 reltol=1e-4", 1.0)
+RELAXED = Setting("relaxed", "klu rshunt=1e12 reltol=1e-3", 2.0)
+RELTOL = Setting("reltol", "klu rshunt=1e12 reltol=1e-3", 1.0)
+SETTINGS = {setting.name: setting for setting in (REFERENCE, RELAXED, RELTOL)}
+
+
 class PadBenchError(Exception):
     pass
 
@@ -108,8 +124,9 @@ def window(load, drive_ohm, ramp=0.0):
 class PadArcBench(SessionBench):
     """One pad in its mode, OUT toggled twice per point, the external load set by alter."""
 
-    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, driven=None, load="cload pad 0 1p", name="OUT to PAD", saves="v(out) v(pad)"):
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, driven=None, load="cload pad 0 1p", name="OUT to PAD", saves="v(out) v(pad)", setting=REFERENCE):
         self.corner = corner
+        self.setting = setting
         self.vddio, self.vccd = corner.vddio, corner.vccd
         ports = ports or schematic_ports()
         levels = {"vddio": self.vddio, "vccd": self.vccd, "0": 0.0}
@@ -129,6 +146,7 @@ class PadArcBench(SessionBench):
             "load": load,
             "ports": " ".join(node(port) for port in ports),
             "saves": saves,
+            "options": setting.options,
         }
         deck = render("pad_arc", values, {"bench": f"pad {name}", "corner": corner.name})
         self.session = Session(deck, workdir, cache)
@@ -171,7 +189,7 @@ class PadArcBench(SessionBench):
             Settled("low", "pad", 0.0, 0.02 * self.vddio, edges.stop),
         ]
         # TMAX follows the edge's own time scale, so a 120 pF tail is not stepped at the fast edge's rate
-        tmax = min(max(edges.rise_window, edges.fall_window) / TMAX_PER_WINDOW, TMAX_CEILING)
+        tmax = self.setting.tmax_scale * min(max(edges.rise_window, edges.fall_window) / TMAX_PER_WINDOW, TMAX_CEILING)
         limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
         label = f"slew {slew:g} ns, load {load:g} pF, windows {edges.rise_window / NS:.4g} and {edges.fall_window / NS:.4g} ns"
         return Point(label, tran(tmax / 10, edges.stop, tmax), limit, measures, commands)
@@ -180,9 +198,9 @@ class PadArcBench(SessionBench):
 class PadDriveBench(PadArcBench):
     """The driver's V/I with PAD held at half swing, OUT high and then low, from two operating points."""
 
-    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, setting=REFERENCE):
         super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports,
-                         driven="vout out 0 0\nvforce pad 0 0", load="", name="drive at half swing", saves="i(vforce)")
+                         driven="vout out 0 0\nvforce pad 0 0", load="", name="drive at half swing", saves="i(vforce)", setting=setting)
 
     def measure(self):
         """Pull-up and pull-down resistance in ohm at PAD = VDDIO / 2."""
@@ -208,10 +226,10 @@ CAP_SETTLE = 5 * NS
 class PadCapacitanceBench(PadArcBench):
     """PAD's own capacitance with the driver off (OE_N high), from the charge that a full swing draws."""
 
-    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, setting=REFERENCE):
         off = dict(static, OE_N="vccd")
         super().__init__(corner, header_text, netlist, workdir, cache, static=off, ports=ports,
-                         driven="vout out 0 0\nvforce pad 0 pwl(0 0 1 0)", load="", name="PAD capacitance", saves="v(pad) i(vforce)")
+                         driven="vout out 0 0\nvforce pad 0 pwl(0 0 1 0)", load="", name="PAD capacitance", saves="v(pad) i(vforce)", setting=setting)
 
     def measure(self):
         """Rise and fall capacitance of PAD, in pF."""
@@ -221,7 +239,7 @@ class PadCapacitanceBench(PadArcBench):
         points = [(0.0, 0.0), (rise_at, 0.0), (rise_at + CAP_RAMP, self.vddio), (fall_at, self.vddio), (fall_at + CAP_RAMP, 0.0), (stop, 0.0)]
         commands = [f"alter @vforce[pwl] = {stimuli.pwl(points)}"]
         measures = [Charge("rise", "vforce#branch", rise_at, fall_at), Charge("fall", "vforce#branch", fall_at, stop)]
-        tmax = CAP_RAMP / 50
+        tmax = self.setting.tmax_scale * CAP_RAMP / 50
         point = Point("PAD swing", tran(tmax / 10, stop, tmax), int(4 * stop / tmax) + POINTS_SPARE, measures, commands)
         values = self.session.run(point)
         # The source's current runs from PAD through it, so the charge into PAD is its negative
@@ -268,9 +286,9 @@ TAU_CREEP_AT = 10 * NS
 class PadTauBench(PadArcBench):
     """PAD into a resistor Z0 to VSSIO (rise) or VDDIO (fall), the line's first round trip."""
 
-    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None):
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, setting=REFERENCE):
         super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports,
-                         load="rz pad zrail 50\nvzrail zrail 0 0", name="tau into Z0")
+                         load="rz pad zrail 50\nvzrail zrail 0 0", name="tau into Z0", setting=setting)
 
     def run(self, slew, z0, edge):
         """tau in ns of one edge of the second OUT cycle into `z0` ohm, with the step's levels."""
@@ -294,7 +312,8 @@ class PadTauBench(PadArcBench):
         commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}"] + settings
         limit = int(POINTS_PER_NS * stop / NS) + POINTS_SPARE
         label = f"{edge} into {z0:g} ohm, slew {slew:g} ns"
-        values = self.session.run(Point(label, tran(TAU_TMAX / 10, stop, TAU_TMAX), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands))
+        tmax = self.setting.tmax_scale * TAU_TMAX
+        values = self.session.run(Point(label, tran(tmax / 10, stop, tmax), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands))
         # The last time point can fall a rounding short of the stop time
         stop = min(stop, float(values["time"][-1])) if values["time"][-1] >= stop * (1 - 1e-9) else stop
         tau, initial = step_tau(values["time"], values["pad"], at, stop, final)

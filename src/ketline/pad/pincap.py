@@ -8,7 +8,7 @@ from ..characterise import stimulus as stimuli
 from ..liberty.parse import LibertyError, read_cell
 from ..spice.measure import Charge, Settled
 from ..spice.session import Point, tran
-from .bench import CELL, NS, PF, POINTS_SPARE, STRONG, SUPPLIES, PadArcBench, PadBenchError, node, schematic_ports
+from .bench import CELL, NS, PF, POINTS_SPARE, REFERENCE, STRONG, SUPPLIES, PadArcBench, PadBenchError, node, schematic_ports
 
 LIBERTY = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
 
@@ -135,7 +135,7 @@ def schedule(held_and_other, ramp=RAMP, settle=SETTLE, lead=LEAD, settles=None):
     return swings, at
 
 
-def swing_point(swings, stop, label, measures=()):
+def swing_point(swings, stop, label, measures=(), tmax_scale=1.0):
     """One transient that drives every swing, with the charge of each edge window and of its tail."""
     commands = [f"alter @{swing.source}[pwl] = {stimuli.pwl(swing.corners(stop))}" for swing in swings]
     charges = []
@@ -143,7 +143,7 @@ def swing_point(swings, stop, label, measures=()):
         branch = f"{swing.source}#branch"
         for edge, start, end in swing.windows():
             charges += [Charge(f"{swing.pin} {edge}", branch, start, end), Charge(f"{swing.pin} {edge} tail", branch, end - TAIL, end)]
-    tmax = min(swing.ramp for swing in swings) / TMAX_PER_RAMP
+    tmax = tmax_scale * min(swing.ramp for swing in swings) / TMAX_PER_RAMP
     return Point(label, tran(tmax / 10, stop, tmax), int(4 * stop / tmax) + POINTS_SPARE, charges + list(measures), commands)
 
 
@@ -180,7 +180,7 @@ def liberty_capacitance(measured):
 class PadPinCapBench(PadArcBench):
     """Each input that the mode holds, then OUT, swung in turn from one transient of the pad."""
 
-    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, liberty=None, ramp=RAMP, settle=SETTLE, out_settle=OUT_SETTLE, log=print):
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=STRONG, ports=None, liberty=None, ramp=RAMP, settle=SETTLE, out_settle=OUT_SETTLE, log=print, setting=REFERENCE):
         netlist = Path(netlist)
         if not netlist.is_file():
             raise PinCapError(f"the pad netlist {netlist} is missing")
@@ -201,7 +201,7 @@ class PadPinCapBench(PadArcBench):
         held = {pin: rail for pin, rail in static.items() if pin not in swung}
         driven = "\n".join(f"{swing.source} {node(swing.pin)} 0 pwl(0 {swing.held:g} 1 {swing.held:g})" for swing in self.swings)
         saves = " ".join(["v(pad)"] + [f"i({swing.source})" for swing in self.swings])
-        super().__init__(corner, header_text, netlist, workdir, cache, static=held, ports=ports, driven=driven, load="", name="input capacitance", saves=saves)
+        super().__init__(corner, header_text, netlist, workdir, cache, static=held, ports=ports, driven=driven, load="", name="input capacitance", saves=saves, setting=setting)
 
     def measure(self):
         """Rise and fall capacitance of each swung pin, in pF."""
@@ -215,7 +215,7 @@ class PadPinCapBench(PadArcBench):
         follows = [Settled("pad high", "pad", self.vddio, tolerance, turn), Settled("pad low", "pad", 0.0, tolerance, end)]
 
         started = clock.monotonic()
-        values = self.session.run(swing_point(self.swings, self.stop, "input swings", follows))
+        values = self.session.run(swing_point(self.swings, self.stop, "input swings", follows, self.setting.tmax_scale))
         self.log(f"{self.corner.name}: the swings took {clock.monotonic() - started:.0f} s")
         found = capacitances(self.swings, values)
         for pin, value in found.items():
@@ -223,7 +223,7 @@ class PadPinCapBench(PadArcBench):
         return found
 
 
-def measure(corner, netlist, workdir, header_text, cache, log=print):
+def measure(corner, netlist, workdir, header_text, cache, log=print, setting=REFERENCE):
     """{pin: {"rise": pF, "fall": pF}} of the pad's inputs in the strong mode at one corner."""
-    with PadPinCapBench(corner, header_text, netlist, workdir, cache, log=log) as pincap_bench:
+    with PadPinCapBench(corner, header_text, netlist, workdir, cache, log=log, setting=setting) as pincap_bench:
         return pincap_bench.measure()

@@ -22,6 +22,18 @@ KIT_CORNER = "tt_027"
 KIT_LIBERTY = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
 
 
+# Transient setting of each bench: the cheapest that moved no value by more than 1 % at tt_027 and
+# ss_125 (`ketline pad-settings`, doc/results.md). Twice the TMAX moved the slow-slew arcs at 60 pF
+# and the 75 ohm rise's tau by up to 1.5 %, so those benches keep their TMAX.
+BENCH_SETTINGS = {
+    "capacitance": "relaxed",
+    "drive": "reltol",
+    "pincap": "relaxed",
+    "arc": "reltol",
+    "tau": "reltol",
+}
+
+
 class PadRunError(Exception):
     pass
 
@@ -36,43 +48,48 @@ def load_index(pad_capacitance, count=LOAD_COUNT, top=LOAD_TOP):
     return [round(float(value), 4) for value in np.geomspace(first, top, count)]
 
 
-def _common(corner, netlist, root, header_path, use_cache):
+def _common(corner, netlist, root, header_path, use_cache, settings=None):
     """What every pad task of a corner carries."""
+    settings = dict(settings or BENCH_SETTINGS)
+    unknown = sorted(name for name in settings.values() if name not in bench.SETTINGS)
+    if unknown or set(settings) != set(BENCH_SETTINGS):
+        raise PadRunError(f"pad settings {settings} name no setting for each of {', '.join(BENCH_SETTINGS)}, or an unknown one ({', '.join(unknown)})")
     return {
         "corner": corner.name,
         "netlist": str(Path(netlist).resolve()),
         "header": str(Path(header_path).resolve()) if header_path else None,
         "cache": str(Path(root) / "build" / "cache") if use_cache else "",
+        "settings": settings,
     }
 
 
-def _setting(task):
+def _setting(task, kind):
     corner = corner_table.corner(task["corner"])
     header_text = sweep.header(corner, kit.model_library(), path=task.get("header"))
     cache = Cache(task["cache"]) if task["cache"] else NoCache()
-    return corner, header_text, cache
+    return corner, header_text, cache, bench.SETTINGS[task["settings"][kind]]
 
 
 def _capacitance_task(task):
-    corner, header_text, cache = _setting(task)
-    with bench.PadCapacitanceBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as capacitance_bench:
+    corner, header_text, cache, setting = _setting(task, "capacitance")
+    with bench.PadCapacitanceBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as capacitance_bench:
         return capacitance_bench.measure()
 
 
 def _pincap_task(task):
-    corner, header_text, cache = _setting(task)
-    return pincap.measure(corner, task["netlist"], Path(task["workdir"]), header_text, cache)
+    corner, header_text, cache, setting = _setting(task, "pincap")
+    return pincap.measure(corner, task["netlist"], Path(task["workdir"]), header_text, cache, setting=setting)
 
 
 def _drive_task(task):
-    corner, header_text, cache = _setting(task)
-    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as drive_bench:
+    corner, header_text, cache, setting = _setting(task, "drive")
+    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as drive_bench:
         return drive_bench.measure()
 
 
 def _point_task(task):
-    corner, header_text, cache = _setting(task)
-    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as arc_bench:
+    corner, header_text, cache, setting = _setting(task, "arc")
+    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as arc_bench:
         return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"])
 
 
@@ -176,8 +193,8 @@ TAU_SLEW = 0.1
 
 
 def _tau_task(task):
-    corner, header_text, cache = _setting(task)
-    with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache) as tau_bench:
+    corner, header_text, cache, setting = _setting(task, "tau")
+    with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as tau_bench:
         return tau_bench.run(TAU_SLEW, task["z0"], task["edge"])
 
 

@@ -239,6 +239,20 @@ Into a resistor to the other rail, PAD makes most of a rising step within a few 
 
 The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. The build takes about 12 s on one core. An OUT to PAD point (two OUT cycles) takes about 70 s of one core at 3.5 and 15.6 pF after a 21 s load. The ss_125 table with its two off-grid points and the input pin run took 22.6 task-minutes (301 s on 5 workers); the input pin run alone takes 190 to 230 s of one core.
 
+## Pad transient settings
+
+`ketline pad-settings` ran every pad bench at tt_027 and ss_125 under the reference setting (KLU, `reltol=1e-4` and each bench's own TMAX) and under a cheaper candidate, and compared every value: the OUT to PAD delays and transitions of both edges at the slews 0.05, 0.5 and 1.5 ns and the loads 3.90, 15.35 and 60.46 pF (tt_027) or 3.92, 15.53 and 60.70 pF (ss_125), tau into 30, 50 and 75 Ohm on both edges, PAD's capacitance, the 19 input pins' capacitances and the drive. It ran twice on 2026-12-21, on 6 and then 7 workers: first against `reltol=1e-3` with twice the TMAX, then against `reltol=1e-3` alone, with the reference points taken from the first run's cache. The CPU share is the candidate's task seconds over the reference's of the first run.
+
+| bench | values a corner | `reltol=1e-3`, twice the TMAX: worst move, tt_027 / ss_125 | CPU share | `reltol=1e-3`: worst move, tt_027 / ss_125 | CPU share | taken |
+|---|---|---|---|---|---|---|
+| OUT to PAD | 36 | -1.275 % / +1.046 % (slew 1.5 ns, 60 pF) | 0.46 / 0.49 | +0.661 % / +0.515 % (slew 1.5 ns, 60 pF, cell_fall) | 0.78 / 0.87 | `reltol=1e-3` |
+| tau | 6 | +1.538 % / +1.259 % (rise into 75 Ohm) | 0.52 / 0.48 | +0.729 % / -0.084 % (rise into 30 Ohm) | 0.78 / 0.92 | `reltol=1e-3` |
+| input pins | 38 | +0.397 % / -0.361 % | 0.57 / 0.61 | +0.390 % / -0.371 % | 0.72 / 0.98 | twice the TMAX |
+| PAD capacitance | 2 | -0.077 % / -0.068 % | 0.47 / 0.68 | -0.012 % / +0.003 % | 0.51 / 0.83 | twice the TMAX |
+| drive (operating point) | 2 | 0.000 % / 0.000 % | 0.94 / 0.98 | the same deck | | `reltol=1e-3` |
+
+Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist reduction of the weak-mode issue remains the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
+
 ## Second simulations and hand calculations
 
 `pytest -s` of the named tests, at tt_027:
