@@ -1,4 +1,6 @@
 # Corners of the built tests
+import pytest
+
 from ketline import corners
 
 # Parameters that name the corner a built test reads
@@ -17,8 +19,9 @@ def built_corners(config):
     return names
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(config, items):
-    # Deselect a built test of a corner that this run did not build, and say so
+    # Deselect a built test of a corner that this run did not build, and say so, after -m has chosen
     wanted = built_corners(config)
     kept, dropped = [], []
     for item in items:
