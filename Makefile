@@ -1,4 +1,7 @@
 # ketline
+SHELL := /bin/bash
+# Print each timed command's wall time and CPU, its workers' included
+export TIMEFORMAT := make: %R s wall, %U s user and %S s system CPU
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -31,11 +34,11 @@ run: setup
 # Tests: unit tests, a fresh characterisation of the sample, the fit and the pad (whose median against
 # the kit's table must hold), the tests of what they wrote, and the pending list
 check: setup
-	$(BIN)/python -m pytest -q -m "not built"
-	$(BIN)/ketline characterise
-	$(BIN)/ketline fit
-	$(BIN)/ketline pad --tau
-	$(BIN)/python -m pytest -q -m built
+	time $(BIN)/python -m pytest -q -m "not built"
+	time $(BIN)/ketline characterise
+	time $(BIN)/ketline fit
+	time $(BIN)/ketline pad --tau
+	time $(BIN)/python -m pytest -q -m built
 	$(BIN)/ketline pending
 
 test: setup
@@ -47,15 +50,15 @@ pad: setup
 # The corners that CI leaves out, with the tests of what they wrote and their signoff; the pad's
 # signoff starts once its library exists and runs beside the rest
 full: setup
-	$(BIN)/ketline pad --corners $(FULL_PAD_CORNERS)
+	time $(BIN)/ketline pad --corners $(FULL_PAD_CORNERS)
 	mkdir -p build
-	signoff run signoff/full/pad.toml > build/signoff-pad-full.txt 2>&1 & pad=$$!; \
-	$(BIN)/ketline characterise --corners $(FULL_CELL_CORNERS) && \
-	$(BIN)/ketline fit && \
-	$(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) && \
-	$(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) && \
-	signoff run signoff/full/cells.toml && \
-	signoff run signoff/full/driver.toml; \
+	{ time signoff run signoff/full/pad.toml; } > build/signoff-pad-full.txt 2>&1 & pad=$$!; \
+	time $(BIN)/ketline characterise --corners $(FULL_CELL_CORNERS) && \
+	time $(BIN)/ketline fit && \
+	time $(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) && \
+	time $(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) && \
+	time signoff run signoff/full/cells.toml && \
+	time signoff run signoff/full/driver.toml; \
 	status=$$?; wait $$pad; pad_status=$$?; cat build/signoff-pad-full.txt; \
 	[ $$status -eq 0 ] && [ $$pad_status -eq 0 ]
 	$(BIN)/ketline pending
