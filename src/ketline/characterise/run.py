@@ -229,12 +229,16 @@ def characterise(corner_names, cell_names, root, jobs=None, use_cache=True, log=
             view = kit_view(cell_name, corner, netlists[cell_name])
             flop = cell_views.flop_pins(view)
             queue = slow if flop else fast
+
+            # Give a flip-flop's arcs a circuit each and start them first: its clear and clock arcs
+            # are the longest tasks (9 and 6 minutes at tt_027), and on one circuit they ran in turn
+            for number, spec in enumerate(cell_views.table_arcs(view)):
+                circuit = (corner_name, cell_name, "arc", spec.output) + ((spec.related,) if flop else ())
+                queue.append(Task(f"arc {spec.label}", _arc_task, dict(task, arc=number), circuit))
             if flop:
                 for number, search in enumerate(constraints.searches(constraints.FlopPins(*flop))):
                     label = f"{search.timing_type} {search.table} of {search.constrained}"
                     queue.append(Task(label, _constraint_task, dict(task, table=number), (corner_name, cell_name, "constraints")))
-            for number, spec in enumerate(cell_views.table_arcs(view)):
-                queue.append(Task(f"arc {spec.label}", _arc_task, dict(task, arc=number), (corner_name, cell_name, "arc", spec.output)))
             fast.append(Task("capacitance", _capacitance_task, task, (corner_name, cell_name, "capacitance")))
     tasks = slow + fast
     jobs = jobs or available_cores()
