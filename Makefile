@@ -50,12 +50,12 @@ pad: setup
 # The corners that CI leaves out, with the tests of what they wrote and their signoff; the pad's
 # signoff starts once its library exists and runs beside the rest
 full: setup
-	time $(BIN)/ketline pad --corners $(FULL_PAD_CORNERS)
+	time $(BIN)/ketline pad --corners $(FULL_PAD_CORNERS) --reduction-loads 3
 	mkdir -p build
 	{ time signoff run signoff/full/pad.toml; } > build/signoff-pad-full.txt 2>&1 & pad=$$!; \
 	time $(BIN)/ketline characterise --corners $(FULL_CELL_CORNERS) && \
 	time $(BIN)/ketline fit && \
-	time $(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) && \
+	time $(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) --reduction-loads 3 && \
 	time $(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) && \
 	time signoff run signoff/full/cells.toml && \
 	time signoff run signoff/full/driver.toml; \

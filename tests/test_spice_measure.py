@@ -390,3 +390,19 @@ def test_turn_off_takes_the_current_that_stays_off():
     assert delay == pytest.approx(4.3e-9 - 1.1e-9, abs=0.02e-9)
     with pytest.raises(MeasureError):
         TurnOff("d", "te", "rise", "i", 1.8, 6e-9, 0.9e-9, 9e-9).evaluate(vectors)
+
+
+# Span of a vector
+def test_a_span_is_the_lowest_and_highest_value_in_either_order():
+    from ketline.spice.measure import Span
+
+    for data in ([0.2, 3.3, -0.01, 1.0], [1.0, -0.01, 3.3, 0.2]):
+        assert Span("net", "xpad.net").evaluate({"xpad.net": data}) == [-0.01, 3.3]
+
+
+@pytest.mark.parametrize("data", [[], [0.1, float("nan")], [float("inf"), 0.0]])
+def test_a_span_of_no_point_or_no_number_fails(data):
+    from ketline.spice.measure import Span
+
+    with pytest.raises(MeasureError, match="xpad.net"):
+        Span("net", "xpad.net").evaluate({"xpad.net": data})

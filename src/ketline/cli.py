@@ -200,7 +200,7 @@ def pad(args):
         path = pad_netlist.build(root, log=_say)
     missed = []
     for corner in corner_table.parse_list(args.corners):
-        record = run.characterise(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+        record = run.characterise(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say, check_loads=args.reduction_loads)
         _say(f"wrote {run.write(record, root).relative_to(root)}")
         for mode, worst in run.between_misses(record):
             missed.append(
@@ -305,6 +305,7 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=None)
     step.add_argument("--no-cache", action="store_true")
     step.add_argument("--tau", action="store_true", help="also measure tau into 30, 50 and 75 ohm, written to build/tau/CORNER.json")
+    step.add_argument("--reduction-loads", type=int, choices=(1, 3), default=1, help="loads at which the reduced netlist is held to the full extraction (default 1; make full takes 3)")
     step.set_defaults(func=pad)
 
     step = commands.add_parser("pad-settings", help="every pad bench at three loads under the reference transient setting and a cheaper one, with each value's move")

@@ -8,7 +8,7 @@ import numpy as np
 from .. import kit
 from ..characterise import stimulus as stimuli
 from ..spice.deck import render
-from ..spice.measure import Charge, Delay, Settled, Slew, Trace, Value, crossing
+from ..spice.measure import Charge, Delay, Settled, Slew, Span, Trace, Value, crossing
 from ..spice.session import Point, Session, SessionBench, SimulationError, tran
 
 NS = 1e-9
@@ -151,9 +151,10 @@ class PadArcBench(SessionBench):
         deck = render("pad_arc", values, {"bench": f"pad {name}", "corner": corner.name})
         self.session = Session(deck, workdir, cache)
 
-    def run(self, slew, load, pad_capacitance, drive_ohm):
+    def run(self, slew, load, pad_capacitance, drive_ohm, watch=None):
         """Delay and slew of the second OUT cycle's rise and fall at one slew (ns) and total load (pF),
-        with the pull-up's and pull-down's resistance at half swing in `drive_ohm`."""
+        with the pull-up's and pull-down's resistance at half swing in `drive_ohm`; with `watch`, a
+        {net: vector} map, also each net's lowest and highest voltage over the run as "spans"."""
         external = load - pad_capacitance
         if external < 0:
             raise PadBenchError(f"a total load of {load:g} pF is below the PAD pin's own {pad_capacitance:g} pF")
@@ -166,14 +167,17 @@ class PadArcBench(SessionBench):
             scale = WINDOW_GROWTH**attempt
             edges = Edges(slew * NS, scale * window(load * PF, weaker, ramp), scale * window(load * PF, weaker, ramp))
             try:
-                values = self.session.run(self.point(slew, load, external, edges))
+                values = self.session.run(self.point(slew, load, external, edges, watch))
             except SimulationError as error:
                 errors.append(f"windows x{scale:g}: {error}")
                 continue
-            return {name: values[name] / NS for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            found = {name: values[name] / NS for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            if watch:
+                found["spans"] = {net: values[f"span {net}"] for net in watch}
+            return found
         raise PadBenchError(f"OUT to PAD at slew {slew:g} ns, load {load:g} pF failed in all {WINDOW_TRIES} windows:\n" + "\n".join(errors))
 
-    def point(self, slew, load, external, edges):
+    def point(self, slew, load, external, edges, watch=None):
         first_rise, first_fall, rise, fall = edges.times()
         points = [(0.0, 0.0)]
         for at, level in ((first_rise, self.vccd), (first_fall, 0.0), (rise, self.vccd), (fall, 0.0)):
@@ -187,7 +191,7 @@ class PadArcBench(SessionBench):
             Slew("fall_transition", "pad", "fall", self.vddio, fall, edges.stop),
             Settled("high", "pad", self.vddio, 0.02 * self.vddio, fall),
             Settled("low", "pad", 0.0, 0.02 * self.vddio, edges.stop),
-        ]
+        ] + [Span(f"span {net}", vector) for net, vector in sorted((watch or {}).items())]
         # TMAX follows the edge's own time scale, so a 120 pF tail is not stepped at the fast edge's rate
         tmax = self.setting.tmax_scale * min(max(edges.rise_window, edges.fall_window) / TMAX_PER_WINDOW, TMAX_CEILING)
         limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE

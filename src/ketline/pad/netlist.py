@@ -205,7 +205,7 @@ class Flat:
         return found
 
 
-def _element(words, line, path):
+def element(words, line, path):
     kind = words[0][0].lower()
     if kind == "x":
         positional = [word for word in words[1:] if "=" not in word]
@@ -244,7 +244,7 @@ def read_flat(path):
                 raise NetlistError(f"{path}: unparsed capacitor: {line}")
             capacitors.append((words[1], words[2], spice_number(words[3])))
         else:
-            elements.append(_element(words, line, path))
+            elements.append(element(words, line, path))
     if cell is None:
         raise NetlistError(f"{path} holds no subcircuit")
     return Flat(cell, ports, elements, capacitors)
@@ -261,7 +261,7 @@ def device_counts(path):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and not words[0].lower().startswith(("c", ".")):
-            model = _element(words, line, path).model
+            model = element(words, line, path).model
             counts[STAND_INS.get(model, model)] += 1
     return counts
 
@@ -398,7 +398,7 @@ def esd_copy(library, corners=("tt", "ss")):
 
 
 # Written netlist
-def _wrapped(words, first, width=8):
+def wrapped(words, first, width=8):
     lines = [first]
     for start in range(0, len(words), width):
         lines.append("+ " + " ".join(words[start : start + width]))
@@ -417,7 +417,7 @@ def check_ports(flat, ports, extracted_path, schematic):
 def render(flat, ports, cleanup, esd_text, sources):
     lines = [f"* {CELL} extracted from the kit's layout, capacitance only", *[f"* {source}" for source in sources], ""]
     lines += [f"* {ESD_DEVICE} with its bin widened down to {ESD_WMIN * 1e6:g} um", esd_text.rstrip(), ""]
-    lines += _wrapped(ports, f".subckt {CELL}")
+    lines += wrapped(ports, f".subckt {CELL}")
     for element in flat.elements:
         if element.model == ESD_DEVICE:
             element = Element(element.name, element.nodes, ESD_COPY, element.rest)

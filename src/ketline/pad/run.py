@@ -10,7 +10,8 @@ from .. import kit
 from ..characterise.pool import Pool, Task, available_cores
 from ..fit import sweep
 from ..spice.cache import Cache, NoCache
-from . import bench, between, kitcheck, pincap
+from . import bench, between, kitcheck, pincap, reduce
+from .settings import SettingsError, moves
 
 # Slew index (ns) and the load index's top (pF); the loads run from PAD's own capacitance plus
 # LOAD_MARGIN in equal ratios
@@ -19,6 +20,9 @@ LOAD_MARGIN = 0.01
 LOAD_TOP = 120.0
 LOAD_COUNT = 7
 KIT_CORNER = "tt_027"
+# Load index points at which the reduced netlist is held to the full extraction, at the middle slew
+REDUCTION_SLEW = 0.5
+REDUCTION_LOADS = {1: (3,), 3: (1, 3, 5)}
 KIT_LIBERTY = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
 
 
@@ -93,6 +97,16 @@ def _point_task(task):
         return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"])
 
 
+def _motion_task(task):
+    """An OUT to PAD point on the full netlist that also watches every net."""
+    corner, header_text, cache, setting = _setting(task, "arc")
+    watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
+    saves = sorted(set(watch.values()) | {"out", "pad"})
+    lines = [" ".join(f"v({vector})" for vector in saves[start : start + 8]) for start in range(0, len(saves), 8)]
+    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting, saves="\n+ ".join(lines)) as arc_bench:
+        return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], watch=watch)
+
+
 def _run(tasks, jobs, log):
     outcomes = Pool(min(jobs or available_cores(), len(tasks))).run(tasks, log)
     failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
@@ -105,12 +119,54 @@ def _point_name(corner, slew, load):
     return f"OUT to PAD {corner.name} slew {slew:g} ns load {load:g} pF"
 
 
-def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print):
-    """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner."""
+def reduced_path(root, corner):
+    """The netlist that the OUT to PAD table and signoff's pad deck simulate at a corner."""
+    return Path(root) / "build" / "netlists" / corner.name / f"{bench.CELL}.spice"
+
+
+def reduction(corner, netlist, root, payload, check_loads, jobs, log):
+    """The netlist reduced to the nets that move in the strongest mode at this corner, from full
+    runs at the check points, written where signoff reads it; with the full runs' values."""
+    names = {load: _point_name(corner, REDUCTION_SLEW, load) + " on the full netlist" for load in check_loads}
+    tasks = [
+        Task(name, _motion_task, {**payload, "workdir": str(Path(payload["workdir"]) / "full"), "netlist": str(netlist), "slew": REDUCTION_SLEW, "load": load}, (corner.name, "pad motion"))
+        for load, name in names.items()
+    ]
+    outcomes = _run(tasks, jobs, log)
+
+    # Tie the nets that every run left at a rail
+    spans = reduce.merge_spans(outcome.result["spans"] for outcome in outcomes.values())
+    held = set(bench.SUPPLIES) | set(bench.STRONG)
+    reduce.held_still(spans, held, corner.vccd)
+    written = reduce.read(netlist)
+    tied = reduce.ties(spans, corner.vccd, corner.vddio, set(written.ports))
+    reduced, summary = reduce.reduce(written, tied, held)
+    comment = [f"reduced by ketline pad at {corner.name} from {Path(netlist).name}: {summary.describe()}"]
+    path = reduce.write(reduce.render(reduced, comment), reduced_path(root, corner))
+    full = {load: {quantity: outcomes[name].result[quantity] for quantity in kitcheck.QUANTITIES} for load, name in names.items()}
+    return path, summary, full
+
+
+def _held(corner, full, values):
+    """The reduced netlist's table values against the full extraction's at the check points."""
+    item = lambda load: f"slew {REDUCTION_SLEW:g} ns load {load:g} pF"
+    reference = {("arc", item(load), quantity): value for load, found in full.items() for quantity, value in found.items()}
+    candidate = {("arc", item(load), quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
+    try:
+        return moves(reference, candidate)
+    except SettingsError as error:
+        raise PadRunError(f"{corner.name}: the reduced netlist cannot be held to the full extraction: {error}") from None
+
+
+def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print, check_loads=1):
+    """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner, the table on
+    the netlist reduced at the corner where it holds to the full extraction at `check_loads` loads."""
     started = clock.monotonic()
     root = Path(root).resolve()
     common = _common(corner, netlist, root, header_path, use_cache)
     workdir = root / "build" / "run" / corner.name / "pad"
+    if check_loads not in REDUCTION_LOADS:
+        raise PadRunError(f"the reduction is checked at {' or '.join(map(str, REDUCTION_LOADS))} loads, not {check_loads!r}")
 
     # Measure PAD and the drive first, since the load index and the windows follow them
     first = [
@@ -123,27 +179,52 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
     log(f"{corner.name}: PAD capacitance with the driver off {capacitance['rise']:.4f} pF rising, {capacitance['fall']:.4f} pF falling")
     log(f"{corner.name}: drive at half swing {drive['rise']:.1f} ohm pulling up, {drive['fall']:.1f} ohm pulling down")
 
-    # Run the input pins, the grid and the off-grid points that check it
+    # Reduce the netlist to the nets that the full runs at the check points move
     loads = load_index(pad_capacitance)
+    payload = {**common, "workdir": str(workdir / "arc"), "pad_capacitance": pad_capacitance, "drive_ohm": drive}
+    check = [loads[index] for index in REDUCTION_LOADS[check_loads]]
+    reduced, summary, full = reduction(corner, netlist, root, payload, check, jobs, log)
+    log(f"{corner.name}: wrote {reduced.relative_to(root)}, {summary.describe()}")
+
+    # Run the input pins on the full netlist, and the grid and its off-grid points on the reduced one
     grid = [(slew, load) for slew in SLEWS for load in loads]
     off_grid = between.points(list(SLEWS), loads)
-    payload = {**common, "workdir": str(workdir / "arc"), "pad_capacitance": pad_capacitance, "drive_ohm": drive}
     pin_task = Task(f"input pin capacitance {corner.name}", _pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
-    tasks = [pin_task] + [
-        Task(_point_name(corner, slew, load), _point_task, {**payload, "slew": slew, "load": load}, (corner.name, "pad arc"))
-        for slew, load in grid + off_grid
-    ]
-    outcomes = _run(tasks, jobs, log)
+
+    def table(path):
+        points = {**payload, "netlist": str(path)}
+        tasks = [pin_task] + [
+            Task(_point_name(corner, slew, load), _point_task, {**points, "slew": slew, "load": load}, (corner.name, "pad arc", str(path)))
+            for slew, load in grid + off_grid
+        ]
+        return tasks, _run(tasks, jobs, log)
+
+    tasks, outcomes = table(reduced)
+    values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
+    held = _held(corner, full, values)
+    furthest = max(held, key=lambda row: abs(row["move_pct"]))
+    log(
+        f"{corner.name}: the reduced netlist against the full extraction at {len(check)} loads, slew {REDUCTION_SLEW:g} ns: worst {furthest['quantity']} "
+        f"at {furthest['item']}, {furthest['move_pct']:+.3f}% (at most {reduce.LIMIT_PCT:g}%)"
+    )
+    reduction_record = {"file": str(reduced.relative_to(root)), "summary": vars(summary), "check": held, "limit_pct": reduce.LIMIT_PCT, "reduced": True}
+
+    # Run the table on the full extraction where the reduction misses, and let signoff simulate it too
+    if abs(furthest["move_pct"]) > reduce.LIMIT_PCT:
+        log(f"{corner.name}: MISS: the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so the table runs on the full extraction")
+        reduce.write(Path(netlist).read_text(), reduced)
+        tasks, outcomes = table(netlist)
+        values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
+        reduction_record["reduced"] = False
     pins = outcomes[pin_task.name].result
     log(f"{corner.name}: input pin capacitance of {len(pins)} pins, {min(value['rise'] for value in pins.values()):.4f} to {max(value['rise'] for value in pins.values()):.4f} pF rising")
-    values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
     tables = {quantity: [[values[(slew, load)][quantity] for load in loads] for slew in SLEWS] for quantity in kitcheck.QUANTITIES}
     measured = [{"slew_ns": slew, "load_pf": load, **values[(slew, load)]} for slew, load in off_grid]
     checked = between.compare({quantity: (list(SLEWS), loads, rows) for quantity, rows in tables.items()}, measured)
-    worst = between.worst(checked)
+    worst_entry = between.worst(checked)
     log(
-        f"{corner.name}: between grid points the worst table entry is {worst['quantity']} at slew {worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF, "
-        f"{worst['error_pct']:+.2f}% ({worst['share_of_limit']:.2f} of the 5% or 2 ps bound)"
+        f"{corner.name}: between grid points the worst table entry is {worst_entry['quantity']} at slew {worst_entry['slew_ns']:g} ns, load {worst_entry['load_pf']:g} pF, "
+        f"{worst_entry['error_pct']:+.2f}% ({worst_entry['share_of_limit']:.2f} of the 5% or 2 ps bound)"
     )
     seconds = clock.monotonic() - started
     task_seconds = sum(outcome.seconds for outcome in outcomes.values())
@@ -155,6 +236,7 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
         "pin_capacitance_pf": pins,
         "slews_ns": list(SLEWS),
         "loads_pf": loads,
+        "netlist": reduction_record,
         "modes": [{"name": "DM=110", "when": kitcheck.STRONG_WHEN, "tables": tables, "between": checked}],
         "seconds": seconds,
         "task_seconds": task_seconds,

@@ -286,10 +286,24 @@ class Trace:
         return [float(value) for value in data]
 
 
+@dataclass(frozen=True)
+class Span:
+    """A vector's lowest and highest value over the whole run."""
+
+    name: str
+    vector: str
+
+    def evaluate(self, vectors):
+        data = np.asarray(vectors[self.vector], dtype=float)
+        if data.size == 0 or not np.all(np.isfinite(data)):
+            raise MeasureError(f"{self.name}: {self.vector} holds no point, or a value that is not a number")
+        return [float(data.min()), float(data.max())]
+
+
 def vectors_needed(measures):
     names = set()
     for measure in measures:
-        if not isinstance(measure, (Value, Trace)):
+        if not isinstance(measure, (Value, Trace, Span)):
             names.add("time")
         for attribute in ("trigger", "target", "node", "current", "vector"):
             value = getattr(measure, attribute, None)

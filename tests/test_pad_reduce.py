@@ -1,0 +1,200 @@
+# Pad netlist reduction
+import pytest
+
+from ketline import corners
+from ketline.pad import bench, reduce, run
+from ketline.pad.run import PadRunError
+
+CELL = reduce.CELL
+PORTS = ["VSSD", "VCCD", "VDDIO", "OUT", "PAD", "OE_N"]
+
+# A made-up cell: an inverter from OUT to a moving net, a still net at VDDIO and one at a leakage level
+NETLIST = f"""* made-up pad for the reduction tests
+.subckt nokit_esd d g s b
+.ends nokit_esd
+.subckt {CELL}
++ VSSD VCCD VDDIO OUT PAD OE_N
+X0 mid OUT VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 mid OUT VCCD VCCD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X2 PAD mid VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6
+X3 high OE_N VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.6
+X4 leak high VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6
+R0 high tail sky130_fd_pr__res_generic_m1 w=0.23 l=0.025
+C0 mid high 2e-15
+C1 mid VDDIO 1e-15
+C2 high VCCD 3e-15
+C3 PAD mid 4e-15
+C4 PAD tail 0.5e-15
+C5 mid leak 1e-15
+.ends {CELL}
+"""
+
+# Spans of one run at tt_027: mid and PAD swing, high and tail sit at VDDIO, leak at 0.3 V
+SPANS = {
+    "VSSD": (0.0, 0.0), "VCCD": (1.8, 1.8), "VDDIO": (3.3, 3.3), "OE_N": (0.0, 0.0),
+    "OUT": (0.0, 1.8), "PAD": (0.0, 3.3), "mid": (0.0, 1.8), "high": (3.295, 3.3), "tail": (3.29, 3.305), "leak": (0.3, 0.301),
+}
+HELD = {"VSSD", "VCCD", "VDDIO", "OE_N"}
+
+
+@pytest.fixture
+def written(tmp_path):
+    path = tmp_path / "pad.spice"
+    path.write_text(NETLIST)
+    return reduce.read(path)
+
+
+# Reading
+def test_the_cell_is_read_apart_from_the_lines_around_it(written):
+    assert written.ports == PORTS
+    assert [device.name for device in written.devices] == ["X0", "X1", "X2", "X3", "X4", "R0"]
+    assert written.devices[5].nodes == ["high", "tail"]
+    assert len(written.capacitors) == 6 and written.capacitors[4] == ("PAD", "tail", 0.5e-15)
+    assert written.head[1] == ".subckt nokit_esd d g s b"
+    assert written.nets() == set(PORTS) | {"mid", "high", "tail", "leak"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "once"),
+    (NETLIST.replace(f".ends {CELL}", ""), "once"),
+    (NETLIST.replace("C3 PAD mid 4e-15", "C3 PAD mid"), "unparsed capacitor"),
+    (NETLIST.replace("X2 PAD mid VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.6", "X2"), "instance"),
+    (NETLIST.replace("C0 mid high 2e-15", "C0 mid high twofemto"), "SPICE number"),
+])
+def test_a_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "pad.spice"
+    path.write_text(text)
+    with pytest.raises((reduce.ReduceError, Exception), match=message):
+        reduce.read(path)
+    with pytest.raises(reduce.ReduceError, match="missing"):
+        reduce.read(tmp_path / "nokit.spice")
+
+
+def test_every_net_is_watched_by_its_vector(written):
+    watched = reduce.vectors(written, bench.node)
+    assert watched["OE_N"] == "oe_n" and watched["PAD"] == "pad" and watched["mid"] == "xpad.mid"
+
+
+# Still nets
+def test_spans_merge_to_the_lowest_and_highest_in_either_order():
+    first = {"mid": (0.1, 1.2), "high": (3.29, 3.3)}
+    second = {"mid": (-0.05, 1.8), "high": (3.295, 3.31)}
+    for runs in ([first, second], [second, first]):
+        assert reduce.merge_spans(runs) == {"mid": (-0.05, 1.8), "high": (3.29, 3.31)}
+
+
+@pytest.mark.parametrize(
+    "low, high, port",
+    [
+        (3.2821, 3.3, "VDDIO"), (3.2819, 3.3, None), (3.3, 3.3179, "VDDIO"), (3.3, 3.3181, None),
+        (0.0, 0.0179, "VSSD"), (-0.0181, 0.0, None), (1.79, 1.8, "VCCD"), (0.3, 0.301, None),
+    ],
+)
+def test_a_net_is_tied_only_within_one_per_cent_of_vccd_of_a_rail(low, high, port):
+    # 1 % of VCCD at tt_027 is 18 mV; a still net at 0.3 V sits at a leakage level and stays
+    assert reduce.ties({"net": (low, high)}, 1.8, 3.3, set()) == ({"net": port} if port else {})
+
+
+def test_ports_are_never_tied_and_a_bad_span_fails():
+    assert reduce.ties(SPANS, 1.8, 3.3, set(PORTS)) == {"high": "VDDIO", "tail": "VDDIO"}
+    with pytest.raises(reduce.ReduceError, match="no range"):
+        reduce.ties({"net": (1.0, 0.9)}, 1.8, 3.3, set())
+
+
+def test_a_held_port_that_moved_or_was_not_watched_fails():
+    reduce.held_still(SPANS, HELD, 1.8)
+    with pytest.raises(reduce.ReduceError, match="OE_N"):
+        reduce.held_still({**SPANS, "OE_N": (0.0, 0.0181)}, HELD, 1.8)
+    with pytest.raises(reduce.ReduceError, match="watched the held ports OE_N"):
+        reduce.held_still({key: value for key, value in SPANS.items() if key != "OE_N"}, HELD, 1.8)
+
+
+# Reduction
+def test_still_nets_are_tied_their_devices_removed_and_couplings_grounded(written):
+    tied = reduce.ties(SPANS, 1.8, 3.3, set(PORTS))
+    reduced, summary = reduce.reduce(written, tied, HELD)
+
+    # X3 and R0 join still nets only; X4 keeps its moving-free drain at the leakage net, which is not tied
+    kept = {device.name: device.nodes for device in reduced.devices}
+    assert sorted(kept) == ["X0", "X1", "X2", "X4"]
+    assert kept["X4"] == ["leak", "VDDIO", "VSSD", "VSSD"]
+
+    # By hand: mid sees 2 fF to high and 1 fF to VDDIO, PAD 0.5 fF to tail, all now to VSSD; C2 goes
+    capacitors = {(first, second): value for first, second, value in reduced.capacitors}
+    assert capacitors == pytest.approx({("VSSD", "mid"): 3e-15, ("PAD", "mid"): 4e-15, ("PAD", "VSSD"): 0.5e-15, ("leak", "mid"): 1e-15})
+    assert (summary.tied, summary.devices, summary.devices_kept, summary.capacitors, summary.capacitors_kept) == (2, 6, 4, 6, 4)
+    print(summary.describe())
+
+
+def test_a_tie_to_a_missing_port_or_of_a_port_fails(written):
+    with pytest.raises(reduce.ReduceError, match="no ports VSSIO"):
+        reduce.reduce(written, {"high": "VSSIO"}, HELD)
+    with pytest.raises(reduce.ReduceError, match="cannot be tied: PAD"):
+        reduce.reduce(written, {"PAD": "VSSD"}, HELD)
+
+
+def test_the_reduced_netlist_reads_back_and_is_written_once(written, tmp_path):
+    reduced, _ = reduce.reduce(written, reduce.ties(SPANS, 1.8, 3.3, set(PORTS)), HELD)
+    text = reduce.render(reduced, ["reduced for a test"])
+    path = reduce.write(text, tmp_path / "tt_027" / "pad.spice")
+    again = reduce.read(path)
+    assert again.ports == PORTS and [device.line() for device in again.devices] == [device.line() for device in reduced.devices]
+    assert "* reduced for a test" in path.read_text()
+
+    # The same text leaves the file untouched, a new one replaces it
+    stamp = path.stat().st_mtime_ns
+    reduce.write(text, path)
+    assert path.stat().st_mtime_ns == stamp
+    reduce.write(text + "* changed\n", path)
+    assert path.read_text().endswith("* changed\n")
+
+
+# The table's netlist
+class Outcome:
+    def __init__(self, task, result):
+        self.task, self.result, self.seconds, self.error = task, result, 1.0, None
+
+
+def fake_runs(spans, moved_pct):
+    """Results of every pad task by its kind; the reduced netlist's points move by `moved_pct`."""
+    def result(task):
+        payload = task.payload
+        if task.function is run._capacitance_task:
+            return {"rise": 1.95, "fall": 1.95}
+        if task.function is run._drive_task:
+            return {"rise": 60.0, "fall": 23.0}
+        if task.function is run._pincap_task:
+            return {"OUT": {"rise": 0.045, "fall": 0.045}}
+        values = {"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 1.5, "fall_transition": 2.0}
+        if task.function is run._motion_task:
+            return {**values, "spans": spans}
+        if "netlists" in payload["netlist"] and payload["netlist"].endswith(f"tt_027/{CELL}.spice"):
+            values["cell_fall"] *= 1 + moved_pct / 100
+        return values
+
+    return lambda tasks, jobs, log: {task.name: Outcome(task, result(task)) for task in tasks}
+
+
+@pytest.mark.parametrize("moved_pct, reduced", [(0.499, True), (-0.501, False)])
+def test_the_table_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypatch, moved_pct, reduced):
+    full = tmp_path / "build" / "netlists" / f"{CELL}.spice"
+    full.parent.mkdir(parents=True)
+    full.write_text(NETLIST)
+    monkeypatch.setattr(run, "_run", fake_runs(SPANS, moved_pct))
+    monkeypatch.setattr(bench, "SUPPLIES", {"VSSD": "0", "VCCD": "vccd", "VDDIO": "vddio"})
+    monkeypatch.setattr(bench, "STRONG", {"OE_N": "0"})
+
+    record = run.characterise(corners.corner("tt_027"), full, tmp_path, log=print)
+    worst = max(abs(row["move_pct"]) for row in record["netlist"]["check"])
+    assert record["netlist"]["reduced"] is reduced and worst == pytest.approx(abs(moved_pct))
+
+    # Where the reduction misses, the table comes from the full extraction, which signoff then reads
+    expected = 5.0 * (1 + moved_pct / 100) if reduced else 5.0
+    assert record["modes"][0]["tables"]["cell_fall"] == [[pytest.approx(expected)] * run.LOAD_COUNT] * len(run.SLEWS)
+    corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
+    assert (corner_file.read_text() == NETLIST) is not reduced
+
+
+def test_the_reduction_is_checked_at_one_or_three_loads_only(tmp_path):
+    with pytest.raises(PadRunError, match="1 or 3 loads, not 2"):
+        run.characterise(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, check_loads=2)

@@ -235,6 +235,8 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 
 A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts.
 
+The OUT to PAD table and signoff's pad deck simulate this netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the full netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through those runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the full runs'. Where they do not, the table runs again on the full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states, and the check covers the OUT to PAD table alone, so those runs, the drive and tau use the full extraction.
+
 `decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
 | quantity | bench |
