@@ -149,9 +149,11 @@ def reduction(corner, netlist, root, payload, check_loads, jobs, log):
 
 def _held(corner, full, values):
     """The reduced netlist's table values against the full extraction's at the check points."""
-    item = lambda load: f"slew {REDUCTION_SLEW:g} ns load {load:g} pF"
-    reference = {("arc", item(load), quantity): value for load, found in full.items() for quantity, value in found.items()}
-    candidate = {("arc", item(load), quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
+    def key(load, quantity):
+        return ("arc", f"slew {REDUCTION_SLEW:g} ns load {load:g} pF", quantity)
+
+    reference = {key(load, quantity): value for load, found in full.items() for quantity, value in found.items()}
+    candidate = {key(load, quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
     try:
         return moves(reference, candidate)
     except SettingsError as error:
