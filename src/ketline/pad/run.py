@@ -1,6 +1,7 @@
 # Pad characterisation runs
 import json
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -160,16 +161,9 @@ def _held(corner, full, values):
         raise PadRunError(f"{corner.name}: the reduced netlist cannot be held to the full extraction: {error}") from None
 
 
-def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print, check_loads=1):
-    """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner, the table on
-    the netlist reduced at the corner where it holds to the full extraction at `check_loads` loads."""
-    started = clock.monotonic()
-    root = Path(root).resolve()
-    common = _common(corner, netlist, root, header_path, use_cache)
-    workdir = root / "build" / "run" / corner.name / "pad"
-    if check_loads not in REDUCTION_LOADS:
-        raise PadRunError(f"the reduction is checked at {' or '.join(map(str, REDUCTION_LOADS))} loads, not {check_loads!r}")
-
+def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
+    """PAD's capacitance, the drive and the OUT to PAD points on the reduced netlist, or on the full
+    extraction where the reduction misses."""
     # Measure PAD and the drive first, since the load index and the windows follow them
     first = [
         Task(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance")),
@@ -188,20 +182,19 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
     reduced, summary, full = reduction(corner, netlist, root, payload, check, jobs, log)
     log(f"{corner.name}: wrote {reduced.relative_to(root)}, {summary.describe()}")
 
-    # Run the input pins on the full netlist, and the grid and its off-grid points on the reduced one
+    # Run the grid and its off-grid points on the reduced netlist
     grid = [(slew, load) for slew in SLEWS for load in loads]
     off_grid = between.points(list(SLEWS), loads)
-    pin_task = Task(f"input pin capacitance {corner.name}", _pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
 
     def table(path):
         points = {**payload, "netlist": str(path)}
-        tasks = [pin_task] + [
+        tasks = [
             Task(_point_name(corner, slew, load), _point_task, {**points, "slew": slew, "load": load}, (corner.name, "pad arc", str(path)))
             for slew, load in grid + off_grid
         ]
-        return tasks, _run(tasks, jobs, log)
+        return _run(tasks, jobs, log)
 
-    tasks, outcomes = table(reduced)
+    outcomes = table(reduced)
     values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
     held = _held(corner, full, values)
     furthest = max(held, key=lambda row: abs(row["move_pct"]))
@@ -215,10 +208,30 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
     if abs(furthest["move_pct"]) > reduce.LIMIT_PCT:
         log(f"{corner.name}: MISS: the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so the table runs on the full extraction")
         reduce.write(Path(netlist).read_text(), reduced)
-        tasks, outcomes = table(netlist)
+        outcomes = table(netlist)
         values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
         reduction_record["reduced"] = False
-    pins = outcomes[pin_task.name].result
+    return capacitance, drive, loads, off_grid, values, reduction_record, outcomes
+
+
+def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print, check_loads=1):
+    """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner, the table on
+    the netlist reduced at the corner where it holds to the full extraction at `check_loads` loads."""
+    started = clock.monotonic()
+    root = Path(root).resolve()
+    common = _common(corner, netlist, root, header_path, use_cache)
+    workdir = root / "build" / "run" / corner.name / "pad"
+    if check_loads not in REDUCTION_LOADS:
+        raise PadRunError(f"the reduction is checked at {' or '.join(map(str, REDUCTION_LOADS))} loads, not {check_loads!r}")
+
+    # Run the input pins beside the rest: one long transient of the full netlist that needs nothing else
+    pin_task = Task(f"input pin capacitance {corner.name}", _pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
+    with ThreadPoolExecutor(1) as side:
+        pin_run = side.submit(_run, [pin_task], 1, log)
+        table = _table(corner, netlist, root, common, workdir, check_loads, jobs, log)
+        pin_outcome = pin_run.result()[pin_task.name]
+    capacitance, drive, loads, off_grid, values, reduction_record, outcomes = table
+    pins = pin_outcome.result
     log(f"{corner.name}: input pin capacitance of {len(pins)} pins, {min(value['rise'] for value in pins.values()):.4f} to {max(value['rise'] for value in pins.values()):.4f} pF rising")
     tables = {quantity: [[values[(slew, load)][quantity] for load in loads] for slew in SLEWS] for quantity in kitcheck.QUANTITIES}
     measured = [{"slew_ns": slew, "load_pf": load, **values[(slew, load)]} for slew, load in off_grid]
@@ -229,8 +242,8 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
         f"{worst_entry['error_pct']:+.2f}% ({worst_entry['share_of_limit']:.2f} of the 5% or 2 ps bound)"
     )
     seconds = clock.monotonic() - started
-    task_seconds = sum(outcome.seconds for outcome in outcomes.values())
-    log(f"{corner.name}: the OUT to PAD table took {seconds:.0f} s, {task_seconds / 60:.1f} task-minutes for {len(tasks)} points")
+    task_seconds = sum(outcome.seconds for outcome in outcomes.values()) + pin_outcome.seconds
+    log(f"{corner.name}: the OUT to PAD table took {seconds:.0f} s, {task_seconds / 60:.1f} task-minutes for {len(outcomes)} points and the input pins")
     return {
         "corner": corner.name,
         "pad_capacitance_pf": capacitance,
