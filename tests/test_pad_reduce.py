@@ -2,6 +2,7 @@
 import pytest
 
 from ketline import corners
+from ketline.files import replace_text
 from ketline.pad import bench, reduce, run
 from ketline.pad.run import PadRunError
 
@@ -136,16 +137,16 @@ def test_a_tie_to_a_missing_port_or_of_a_port_fails(written):
 def test_the_reduced_netlist_reads_back_and_is_written_once(written, tmp_path):
     reduced, _ = reduce.reduce(written, reduce.ties(SPANS, 1.8, 3.3, set(PORTS)), HELD)
     text = reduce.render(reduced, ["reduced for a test"])
-    path = reduce.write(text, tmp_path / "tt_027" / "pad.spice")
+    path = replace_text(tmp_path / "tt_027" / "pad.spice", text)
     again = reduce.read(path)
     assert again.ports == PORTS and [device.line() for device in again.devices] == [device.line() for device in reduced.devices]
     assert "* reduced for a test" in path.read_text()
 
     # The same text leaves the file untouched, a new one replaces it
     stamp = path.stat().st_mtime_ns
-    reduce.write(text, path)
+    replace_text(path, text)
     assert path.stat().st_mtime_ns == stamp
-    reduce.write(text + "* changed\n", path)
+    replace_text(path, text + "* changed\n")
     assert path.read_text().endswith("* changed\n")
 
 

@@ -1,10 +1,9 @@
 # Liberty writer
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
+from ketline.files import replace_text
 from ketline.liberty import model
 from ketline.liberty.parse import LibertyError, Word
 
@@ -607,19 +606,4 @@ def render_library(library, path="<library>"):
 
 def write_library(library, path):
     """Write a Liberty file, replacing any old one only once the whole library is laid out."""
-    path = Path(path)
-    text = render_library(library, path)
-
-    # Write beside the target and rename so that no partial file is left behind
-    handle = tempfile.NamedTemporaryFile(
-        "w", encoding="utf-8", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False
-    )
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
-    return path
+    return replace_text(path, render_library(library, path))

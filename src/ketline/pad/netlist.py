@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ketline import kit
+from ketline.files import replace_text
 
 CELL = "sky130_fd_io__top_gpiov2"
 FLAT_CELL = "gpiov2_flat"
@@ -472,12 +473,10 @@ def build(root, log=print):
             raise NetlistError(f"{element.name} is {width:g} um wide, below even the widened limit of {ESD_WMIN * 1e6:g} um")
     log(f"{len(esd)} {ESD_DEVICE} mapped to {ESD_COPY}, wmin {old_wmin * 1e6:g} um moved to {ESD_WMIN * 1e6:g} um ({esd_source})")
 
-    # Write through a temporary file, so a reader never sees half a netlist
+    # Write the netlist whole
     path = folder / f"{CELL}.spice"
     sources = [f"layout {layout_dir() / (CELL + '.mag')}, {magic_version(extracted.parent / 'magic.log')}", f"ports of {schematic}", f"ESD model copied from {esd_source}"]
-    partial = path.with_suffix(".spice.partial")
-    partial.write_text(render(flat, ports, cleanup, esd_text, sources))
-    partial.replace(path)
+    replace_text(path, render(flat, ports, cleanup, esd_text, sources))
     log(f"wrote {path} in {time.monotonic() - started:.1f} s")
     return path
 

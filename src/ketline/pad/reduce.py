@@ -1,6 +1,4 @@
 # Pad netlist reduced to the nets that move
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -187,22 +185,3 @@ def render(written, comment=()):
     lines += [f"C{index} {first} {second} {value:.9g}" for index, (first, second, value) in enumerate(written.capacitors)]
     lines.append(f".ends {CELL}")
     return "\n".join(lines + list(written.tail)) + "\n"
-
-
-def write(text, path):
-    """Writes `text` to `path` unless it already holds it, through a file renamed into place, so a
-    signoff run reading the netlist never sees it half written."""
-    path = Path(path)
-    if path.is_file() and path.read_text() == text:
-        return path
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
-    return path

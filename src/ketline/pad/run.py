@@ -9,6 +9,7 @@ import numpy as np
 from .. import corners as corner_table
 from .. import kit
 from ..characterise.pool import Pool, Task, available_cores
+from ..files import replace_text
 from ..fit import sweep
 from ..spice.cache import Cache, NoCache
 from . import bench, between, kitcheck, pincap, reduce
@@ -143,7 +144,7 @@ def reduction(corner, netlist, root, payload, check_loads, jobs, log):
     tied = reduce.ties(spans, corner.vccd, corner.vddio, set(written.ports))
     reduced, summary = reduce.reduce(written, tied, held)
     comment = [f"reduced by ketline pad at {corner.name} from {Path(netlist).name}: {summary.describe()}"]
-    path = reduce.write(reduce.render(reduced, comment), reduced_path(root, corner))
+    path = replace_text(reduced_path(root, corner), reduce.render(reduced, comment))
     full = {load: {quantity: outcomes[name].result[quantity] for quantity in kitcheck.QUANTITIES} for load, name in names.items()}
     return path, summary, full
 
@@ -207,7 +208,7 @@ def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
     # Run the table on the full extraction where the reduction misses, and let signoff simulate it too
     if abs(furthest["move_pct"]) > reduce.LIMIT_PCT:
         log(f"{corner.name}: MISS: the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so the table runs on the full extraction")
-        reduce.write(Path(netlist).read_text(), reduced)
+        replace_text(reduced, Path(netlist).read_text())
         outcomes = table(netlist)
         values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
         reduction_record["reduced"] = False
