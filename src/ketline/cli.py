@@ -109,6 +109,8 @@ def characterise(args):
 
 
 def check_pending(args):
+    from . import reference
+
     root = _root()
     rows = pending.read(root / "signoff" / "pending")
     configs = sorted((root / "signoff").glob("*.toml")) + sorted((root / "signoff").glob("full/*.toml"))
@@ -116,7 +118,7 @@ def check_pending(args):
     left_out = root / "build" / "char" / "left_out.json"
     if left_out.is_file():
         problems += pending.unlisted(rows, json.loads(left_out.read_text()))
-    problems += pending.unjudged(root, [Path("signoff/cells.toml"), Path("signoff/full/cells.toml")])
+    problems += pending.unjudged(root, reference.CONFIGS)
     problems += pending.unjudged(root, [Path("signoff/pad.toml"), Path("signoff/full/pad.toml")], "ketline_io__*.lib")
     for row in rows:
         print(f"pending: {row.key}  {row.reason}")
