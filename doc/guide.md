@@ -233,7 +233,7 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 | islands | metal islands that touch no device or port are removed by the star-mesh transform of their capacitors, which is exact for a capacitor network; parallel capacitors are merged and zero-valued ones dropped |
 | ESD nfets | the two `sky130_fd_pr__esd_nfet_g5v0d10v5` of the input path (W = 5.57 um) are mapped to a copy of the kit's device whose bin starts at 1 um instead of 17.495 um, written at build time |
 
-A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts.
+A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
 
 The OUT to PAD table and signoff's pad deck simulate this netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the full netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through those runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the full runs'. Where they do not, the table runs again on the full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states, and the check covers the OUT to PAD table alone, so those runs, the drive and tau use the full extraction.
 
@@ -260,7 +260,7 @@ At tt_027 `ketline pad` also compares the OUT to PAD table with the kit's table 
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the same extracted netlist with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run of about 22 minutes, the longest step of CI, so CI starts it in the background as soon as `ketline pad` has written the library, on a core of its own (two where the machine has four or more), while `make check` and the other configurations run on the rest.
+`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run of about 22 minutes, the longest step of CI, so CI starts it in the background as soon as `ketline pad` has written the library, on a core of its own (two where the machine has four or more), while `make check` and the other configurations run on the rest.
 
 `signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `NAME:liberty:CELL/CORNER/present`, a left-out corner as `NAME:liberty:CORNER/present`, where NAME is the configuration that judges the corner (`cells` or `cells-full`). `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that no configuration of its family names (`signoff/cells.toml` and `signoff/full/cells.toml`, or `signoff/pad.toml` and `signoff/full/pad.toml`).
 

@@ -1,6 +1,6 @@
 # Results
 
-Every figure here names the run that made it. The runs were made on this machine (8 cores, AMD EPYC) on 2026-12-19 and 2026-12-20.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, and those of 2026-12-21 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s.
 
 ## Libraries
 
@@ -253,6 +253,23 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist reduction of the weak-mode issue remains the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
 
+## Pad netlist reduction
+
+`ketline pad` at tt_027 on one core (2026-12-21, the commit that added the reduction, 0f5a762) ran the full extraction once at slew 0.5 ns and 15.35 pF with every net watched, tied 313 of its 734 nets to their rail and kept 1,277 of 2,047 devices and 2,837 of 10,909 capacitors. At that point the reduced table differs from the full run by at most -0.138 % (cell_fall), against the bound of 0.5 %. The kit median of the table on the reduced netlist is 5.44 %, against 5.42 % on the full extraction in the 8-core CI run of c6be6e7, and the worst entry between grid points +3.34 % against +3.32 %.
+
+A probe on one core (2026-12-21, not kept in the repository) ran one point, slew 0.05 ns and 3.90 pF, on both netlists and on reductions with a tighter stillness:
+
+| netlist | nets tied | transient | circuit load | cell_fall | largest move of the other three |
+|---|---|---|---|---|---|
+| full extraction | 0 | 74.9 s | 21.5 s | 4.0396 ns | |
+| still within 1 mV | 154 | 57.5 s | 21.0 s | +0.215 % | 0.03 % |
+| still within 5 mV | 249 | 47.6 s | 15.6 s | +0.237 % | 0.03 % |
+| still within 1 % of VCCD (18 mV), as built | 308 | 36.3 s | 17.5 s | +0.280 % | 0.04 % |
+
+Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so most of the move is the transient's tolerance at `reltol=1e-3` on a different matrix, of the size that `ketline pad-settings` measured between two tolerances, and not the ties. The whole `ketline pad` on one core took 21.4 CPU-minutes with the reduction (PAD's capacitance, the drive, the input pins and the watched run on the full extraction, 23 table points on the reduced one), against 32.8 on eight cores for the full extraction in the CI run of c6be6e7.
+
+signoff's pad deck on the reduced netlist (`signoff run signoff/pad.toml` on one core, 2026-12-21) took 16 min 53 s with its logic check (139 s) and arcs deck (1012 s) side by side, SIGNOFF OPEN with the same items failing under the `tool:` row as on the full extraction, whose arcs deck took 2011 s on two cores in the CI run of c6be6e7.
+
 ## Second simulations and hand calculations
 
 `pytest -s` of the named tests, at tt_027:
@@ -275,8 +292,50 @@ Each bench takes the cheapest candidate whose every value moved by at most 1 %, 
 | pad tau of a step through 50 Ohm into 20 pF | within 0.2 % of R C ln 4 / 0.6 = 2.310 ns | closed form | `tests/test_pad_bench.py` |
 | pad tau's end level, rising into 30 Ohm at tt_027 | 0.923 V from the operating point | 0.914 V after 100 ns of transient, still creeping up | a one-off 100 ns run of the tau deck (2026-12-20), not kept in the repository |
 | pad tables between grid points | within 1.4 % at about 90 pF, 3.3 % at about 11.6 pF | ngspice at the same off-grid point | `ketline pad` |
+| OUT to PAD on the reduced pad netlist | within 0.138 % of the full extraction (tt_027, 0.5 ns, 15.35 pF) | the full extraction at the same point | `ketline pad` |
+| capacitance that the reduction grounds, made-up cell | 3 fF on the moving net (2 fF to a tied net and 1 fF to VDDIO) | the sum by hand | `tests/test_pad_reduce.py` |
+| a pad value's move between settings | +1.25 % for 4.0 to 4.05 ns | by hand | `tests/test_pad_settings.py` |
 
-## CI time
+## Make full
+
+`taskset -c 2-6 make full` of 8b44c1b (2026-12-21, five cores, beside the 2-core CI run of the same commit on the other two) built and signed off the corners that CI leaves out. It ran before the pad netlist reduction landed, so the pad at ss_125 is the full extraction's.
+
+| step | wall | CPU | outcome |
+|---|---|---|---|
+| `ketline pad --corners ss_125` | 427 s | 32.4 min | between grid points rise_transition +2.97 % at 0.275 ns and 11.69 pF (0.59 of the bound); PAD 2.003 and 1.995 pF, drive 81.4 and 32.5 Ohm |
+| `ketline characterise` at ss_n40, ff_n40 and ss_125 | 2673 s | 148.7 min | the same libraries, left-out cells and medians as the CI run of c57a83a above: ss_n40 9.28 % without buf_8, ff_n40 9.64 % without inv_1 and a2bb2o_1, ebufn_2 left out at ff_n40 between grid points |
+| `ketline fit` | 72 s | 4.0 min | every corner |
+| tests of what was written, `--built-corners ss_n40,ff_n40,ss_125` | 148 s | | 13 passed; the mapping test's ss_n40 and ff_n40 misses stand as listed |
+| `signoff run signoff/full/cells.toml` | 31 s | 1.5 min | SIGNOFF OPEN: liberty 54 of 58 (the four left-out cells, each listed), reference 2 of 2, logic 17 of 17, arcs 222 of 222 |
+| `signoff run signoff/full/driver.toml` | 907 s | 63.9 min | SIGNOFF PASS at nine corners: playback worst 1.60 % (ss_027), staircase 3.86 % (ff_n40), step time 0.905 and crossing 0.727 of their limits (ss_125), matched width 4.09 % (ff_n40), energy 47.6 fJ at tt_027 against 59 fJ; the energy row that is only reported exceeds that bound at ff_027 (62.2 fJ) and ff_125 (70.8 fJ), each with its own K_a, and gates nothing |
+| `signoff run signoff/full/pad.toml`, in the background | 3977 s | 51.9 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1, arcs 17 of 21 with the four misses under the pad's `tool:` row; the arcs deck took 3975 s beside the characterisation on the same cores |
+
+The rows of `signoff/pending` for the cells left out at ss_n40 and ff_n40 name this run.
+
+## CI time and budget
+
+CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, on a core of its own (two on a machine of four or more); `make check` and the other configurations run on the remaining cores, and a configuration that starts after the pad's signoff has ended takes every core. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
+
+Clean clones, empty HOME, on the Intel machine, 2026-12-21. The CPU column is CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+
+| step | budget | e3b3c35, 8 cores: wall | CPU | e3b3c35, `taskset -c 0,1`: wall | CPU | 8b44c1b, `taskset -c 0,1`: wall | CPU |
+|---|---|---|---|---|---|---|---|
+| set-up | 2 | 69 s | 1.1 | WALL2_SETUP | CPU2_SETUP | 80 s | 1.3 |
+| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 312 s | 24.0 | WALL2_PAD | CPU2_PAD | 1118 s | 35.5 |
+| unit tests | 3 | 205 s | 3.4 (wall) | WALL2_UNIT | CPU2_UNIT | 224 s | 3.7 (wall) |
+| hd characterisation at tt_027 | 17 | 652 s | 42.9 | WALL2_HD | CPU2_HD | 2684 s | 44.0 |
+| device fit, every corner | 8 with the driver's signoff | 43 s | 3.2 | WALL2_FIT | CPU2_FIT | 180 s | 3.0 |
+| pad tau at tt_027 | in the pad's 20 | 144 s | 11.1 | WALL2_TAU | CPU2_TAU | 554 s | 9.2 |
+| tests of what was written | | 134 s | 2.2 (wall) | WALL2_BUILT | CPU2_BUILT | 160 s | 2.7 (wall) |
+| `signoff run signoff/cells.toml` | 2 with the pending list | 13 s | 0.6 | WALL2_CELLS | CPU2_CELLS | 22 s | 0.7 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 131 s | 14.7 | WALL2_DRIVER | CPU2_DRIVER | 432 s | 13.7 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 1012 s (382 to 1394 s) | 16.9 | WALL2_SIGNOFF | CPU2_SIGNOFF | 2428 s (1199 to 3627 s) | 39.8 |
+| nets, OpenSTA and the paths (not built yet) | 10 | | | | | | |
+| whole run | 52 minutes on 2 cores | 1706 s | 117.6 | WALL2_TOTAL | CPU2_TOTAL | 5459 s | 150.4 |
+
+8b44c1b has the cheaper transient settings but not the netlist reduction, the flip-flop's separate arc circuits or the pin run beside the table; e3b3c35 has all of them. On 8 cores the run ends with `make check` and the two configurations after it; the pad's signoff ends 312 s earlier. On 2 cores the core that `make check` takes is the longest path: BUDGET_2CORE_SENTENCE
+
+Against the architecture's 2-core budget, the hd characterisation at tt_027 alone takes 43 to 44 CPU-minutes on this machine (budget 17), and the driver's signoff 14.5 (budget 8 with the fit); the make full run below spent 148.7 CPU-minutes on three more corners, so the figure of 17 a corner no longer holds. The pad's strongest mode takes 24 CPU-minutes with its reduction and 11 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 17 of its 30 minutes, which leaves 13 for the weak mode's and the three-state tables, less the nets that the weak mode and OE_N will keep moving. The nets, OpenSTA and the paths have spent nothing of their 10. Every run of the whole CI sample needs about 118 CPU-minutes here, which no schedule fits into 60 minutes on 2 cores, so `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
 
 | run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
 |---|---|---|---|---|---|---|---|
@@ -289,7 +348,7 @@ Each bench takes the cheapest candidate whose every value moved by at most 1 %, 
 
 The 8-core run of e2e397c passed in 43 minutes. `make pad` took 763 s: the netlist 10 s, then at tt_027 PAD's capacitance and drive 58 s, the input pins, the 21 grid points and the two off-grid points 233 s (27.3 task-minutes) and tau 91 s, and at ss_125 40 s, 212 s (24.7 task-minutes) and 87 s. `signoff run signoff/pad.toml` started in the background at 763 s and ended at 2603 s (liberty 1 s, logic 127 s, arcs 1839 s, SIGNOFF OPEN with only the `tool:` row failing), while `make check` took 1077 s (unit tests 265 s, hd characterisation 767 s, fit 25 s, the pad cached 7 s) and signoff cells and driver 17 s and 85 s. The pad's signoff is the longest step, so the 8-core run ends when it does.
 
-The 2-core run of c2616f1 took 96 minutes and failed at its last step. `make pad` took 1846 s: the netlist 14 s, then at tt_027 PAD's capacitance and drive 67 s, the input pins, the 21 grid points and the two off-grid points 701 s (23.0 task-minutes) and tau 202 s, and at ss_125 35 s, 571 s (18.3 task-minutes) and 219 s. `signoff run signoff/pad.toml` then ran in the background beside `make check` and shared its two cores, so the unit tests took 674 s and the hd characterisation 2975 s instead of 267 s and 2099 s, and the pad's two arcs decks passed signoff's 30-minute ngspice time-out (2039 s), which failed the run. On idle cores the same decks take 21 to 25 minutes each (the whole `signoff run signoff/pad.toml` took 24m53s on six idle cores, with SIGNOFF OPEN and only the `tool:` row failing), so the configuration now sets `patience = 3`. The 2-core run of the final head was not made, and 2-core CI stays over 60 minutes (`signoff/pending`).
+The 2-core run of c2616f1 took 96 minutes and failed at its last step. `make pad` took 1846 s: the netlist 14 s, then at tt_027 PAD's capacitance and drive 67 s, the input pins, the 21 grid points and the two off-grid points 701 s (23.0 task-minutes) and tau 202 s, and at ss_125 35 s, 571 s (18.3 task-minutes) and 219 s. `signoff run signoff/pad.toml` then ran in the background beside `make check` and shared its two cores, so the unit tests took 674 s and the hd characterisation 2975 s instead of 267 s and 2099 s, and the pad's two arcs decks passed signoff's 30-minute ngspice time-out (2039 s), which failed the run. On idle cores the same decks take 21 to 25 minutes each (the whole `signoff run signoff/pad.toml` took 24m53s on six idle cores, with SIGNOFF OPEN and only the `tool:` row failing), so that configuration set `patience = 3`.
 
 Both runs of 41d12b1 end inside the 60 minutes of CI, the 2-core run by 68 s. The pad step is the netlist extraction and the tt_027 table with PAD's capacitance run, 32 points of about 70 s of one core each; on 2 cores it is a quarter of the run, after the hd characterisation's 35 minutes. The unit tests grew by the pad netlist's tests (the netlist built once, the ESD copy and an operating point at two corners each, one transient) and by the short simulations of the line and energy benches. `signoff run signoff/driver.toml` runs four benches at two corners and two faults; on 2 cores it took 152 s.
 
