@@ -246,6 +246,24 @@ def pad_settings(args):
     return 0
 
 
+def char_moves(args):
+    from .characterise import moves
+
+    records = moves.compare_folders(args.reference, args.candidate)
+    for record in records:
+        row = record["worst"]
+        if row is None:
+            _say(f"{record['cell']}: no value in either run")
+            continue
+        _say(
+            f"{record['cell']}: {len(record['rows'])} values, {record['unshared']} in one run only; worst move {moves.describe(row)} "
+            f"({row['item']}, {row['quantity']}); {'within' if record['within'] else 'OVER'} the limit"
+        )
+    path = moves.write(records, args.out, f"{args.candidate} against {args.reference}")
+    _say(f"wrote {path}")
+    return 0
+
+
 def corners(args):
     print(f"{'corner':8} {'process':8} {'VCCD':>6} {'VDDIO':>6} {'temp':>6}")
     for corner in corner_table.CORNERS.values():
@@ -316,6 +334,12 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=None)
     step.add_argument("--no-cache", action="store_true")
     step.set_defaults(func=pad_settings)
+
+    step = commands.add_parser("char-moves", help="each value of one characterisation run against another's, at the index points both ran")
+    step.add_argument("reference", help="the reference run's build/char/CORNER folder")
+    step.add_argument("candidate", help="the candidate run's build/char/CORNER folder")
+    step.add_argument("--out", default="build/report/char-moves.md")
+    step.set_defaults(func=char_moves)
 
     step = commands.add_parser("corners", help="print the corner table")
     step.set_defaults(func=corners)

@@ -35,6 +35,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
 | `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
 | `ketline pad-settings` | runs every pad bench at tt_027 and ss_125, three loads and three slews, under the reference transient setting and a cheaper one, and writes each value's move to `build/report/pad/settings.md` |
+| `ketline char-moves REFERENCE CANDIDATE` | compares two characterisations (their `build/char/CORNER` folders) at the index points both ran and writes each cell's worst move to `build/report/char-moves.md` |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
 
 Every step prints a progress line with the cell, the corner and the time taken. The corners are:

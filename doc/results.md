@@ -253,6 +253,20 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 
 Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist reduction of the weak-mode issue remains the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
 
+## hd transient setting
+
+The hd arc decks run at `reltol=1e-4`, and the constraint decks already at `reltol=1e-3`. To see whether the arcs could take the pad's cheaper tolerance, the CI sample at tt_027 was characterised three times side by side on 2026-12-21 (`ketline characterise --jobs 2 --no-cache` of e3b3c35, each on two workers): with the decks as they are, with `reltol=1e-3` in the arc deck, and with `reltol=1e-3` and twice the arc bench's TMAX. `ketline char-moves` compared each candidate's values with the reference's at the index points that both runs hold, against a fifth of the arcs bound (1 % or 0.4 ps, whichever is larger).
+
+| cell | values compared | `reltol=1e-3`: worst move | task seconds | `reltol=1e-3`, twice the TMAX: worst move | task seconds | reference task seconds |
+|---|---|---|---|---|---|---|
+| a2bb2o_1 | 976 and 400 | +8.41 % (+3.33 ps), B2 to X rise_transition at 0.651 ns, 0.5 fF | 406 | +9.25 % (+3.15 ps), A2_N to X rise_transition at 1.5 ns, 0.5 fF | 386 | 281 |
+| buf_8 | 354 | +6.38 % (+2.51 ps), rise_transition at 0.988 ns, 0.5 fF | 299 | the same | 235 | 168 |
+| dfrtp_4 | 473 | +3.04 % (+1.23 ps), CLK to Q rise_transition at 0.0231 ns, 0.5 fF | 1473 | +2.82 % (+1.15 ps), CLK to Q rise_transition at 0.282 ns, 0.5 fF | 1581 | 1952 |
+| ebufn_2 | 778 | +9.32 % (+12.07 ps), TE_B to Z disable rise_transition at 0.988 ns | 441 | +9.58 % (+9.57 ps), the same arc at 0.651 ns | 364 | 229 |
+| inv_1 | 722 | +7.99 % (+3.87 ps), rise_transition at 0.186 ns, 0.5 fF | 209 | -15.43 % (-3.46 ps), cell_fall at 1.5 ns, 0.5 fF | 172 | 47 |
+
+Neither candidate is taken. Every cell moved by several times the limit at the smallest load, and the noisier tables sent the check between grid points into more rounds (inv_1 ran four rounds and 355 transients instead of three rounds and 69), so the whole characterisation took 2,818 and 2,729 CPU seconds against the reference's 2,693. Only the flip-flop became cheaper, by a quarter, and it too moved by about 3 %. The hd cells keep `reltol=1e-4`, and the line driver's deck keeps it as well: the line comparison at tt_027 took 352 CPU seconds at `reltol=1e-3` against 364 s, since its cost lies in the T elements' breakpoints.
+
 ## Pad netlist reduction
 
 `ketline pad` at tt_027 on one core (2026-12-21, the commit that added the reduction, 0f5a762) ran the full extraction once at slew 0.5 ns and 15.35 pF with every net watched, tied 313 of its 734 nets to their rail and kept 1,277 of 2,047 devices and 2,837 of 10,909 capacitors. At that point the reduced table differs from the full run by at most -0.138 % (cell_fall), against the bound of 0.5 %. The kit median of the table on the reduced netlist is 5.44 %, against 5.42 % on the full extraction in the 8-core CI run of c6be6e7, and the worst entry between grid points +3.34 % against +3.32 %.
