@@ -326,6 +326,18 @@ signoff's pad deck on the reduced netlist (`signoff run signoff/pad.toml` on one
 
 The rows of `signoff/pending` for the cells left out at ss_n40 and ff_n40 name this run.
 
+`taskset -c 2-7 make full` of adaeddd (2026-12-21, six cores, beside the 2-core CI run of the same commit on the other two) ran the moved corners again with the pad netlist reduced at ss_125. The pad's table and the hd points came from the cache of a `make full` of e3b3c35 earlier that day, which was stopped in `ketline fit`; the decks of both steps are the same in both commits, so their rows give that run's wall and CPU. With those two steps cached, the run of adaeddd took 1950 s and 111.4 CPU-minutes.
+
+| step | wall | CPU | outcome |
+|---|---|---|---|
+| `ketline pad --corners ss_125 --reduction-loads 3`, run of e3b3c35 | 355 s | 24.6 min | 305 of 734 nets tied, 1,327 of 2,047 devices and 3,011 of 10,909 capacitors kept; the reduced table within +0.198 % of the full extraction at three loads (cell_fall, 0.5 ns, 15.53 pF), within the 0.5 % bound; between grid points rise_transition +2.95 % at 0.275 ns and 11.69 pF |
+| `ketline characterise` at ss_n40, ff_n40 and ss_125, run of e3b3c35 | 1990 s | 157.6 min | the same libraries, left-out cells and medians as 8b44c1b above |
+| `ketline pad --tau --corners ss_125` | 147 s | 11.3 min | rise 6.59, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm, as in the pad's section above |
+| tests of what was written | 135 s | | 13 passed; the mapping misses stand as listed |
+| `signoff run signoff/full/cells.toml` | 28 s | 1.5 min | SIGNOFF OPEN: liberty 54 of 58 (the four listed cells), reference 2 of 2, logic 17 of 17, arcs 222 of 222 |
+| `signoff run signoff/full/driver.toml` | 779 s | 70.3 min | SIGNOFF PASS: spec 6 of 6, faults 2 of 2 |
+| `signoff run signoff/full/pad.toml`, in the background | 1944 s | 23.8 min | SIGNOFF OPEN on the reduced netlist: liberty 7 of 7, logic 1 of 1 (130 s), arcs 17 of 21 (1942 s) with the four misses under the pad's `tool:` row, against 3975 s for the full extraction in the run of 8b44c1b |
+
 ## CI time and budget
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, on a core of its own (two on a machine of four or more); `make check` and the other configurations run on the remaining cores, and a configuration that starts after the pad's signoff has ended takes every core. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
