@@ -1,6 +1,7 @@
 # Worker pool tests
 import os
 import time
+from pathlib import Path
 
 import pytest
 
@@ -42,12 +43,33 @@ def test_a_worker_that_dies_is_named_and_replaced():
     assert sorted(outcome.result for outcome in outcomes if outcome.error is None) == [0, 1, 4, 9]
 
 
-def test_tasks_of_one_circuit_stay_on_one_worker():
+def partnered_process_id(payload):
+    # Wait until the other circuit's task of the same round has started, so that neither worker can
+    # run ahead and take the other's circuit however slowly a process starts
+    folder = Path(payload["folder"])
+    (folder / f"{payload['circuit']}{payload['round']}").touch()
+    partner = folder / f"{payload['partner']}{payload['round']}"
+    for _ in range(PARTNER_POLLS):
+        if partner.exists():
+            return os.getpid()
+        time.sleep(0.01)
+    return f"{payload['partner']}{payload['round']} never started"
+
+
+PARTNER_POLLS = 30000
+
+
+def test_tasks_of_one_circuit_stay_on_one_worker(tmp_path):
     # Each worker has a task of its own circuit waiting whenever it comes back
-    tasks = [Task(f"{circuit} {n}", process_id, {"seconds": 0.5}, (circuit,)) for n in range(2) for circuit in ("a", "b")]
+    tasks = [
+        Task(f"{circuit} {n}", partnered_process_id, {"folder": str(tmp_path), "round": n, "circuit": circuit, "partner": partner}, (circuit,))
+        for n in range(2)
+        for circuit, partner in (("a", "b"), ("b", "a"))
+    ]
     outcomes = Pool(2).run(tasks, log=print)
     workers = {}
     for outcome in outcomes:
+        assert isinstance(outcome.result, int), outcome.result
         workers.setdefault(outcome.task.circuit, set()).add(outcome.result)
     assert len(workers[("a",)]) == 1 and len(workers[("b",)]) == 1 and workers[("a",)] != workers[("b",)]
 
