@@ -340,28 +340,30 @@ The rows of `signoff/pending` for the cells left out at ss_n40 and ff_n40 name t
 
 ## CI time and budget
 
-CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, on a core of its own (two on a machine of four or more); `make check` and the other configurations run on the remaining cores, and a configuration that starts after the pad's signoff has ended takes every core. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
+CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
 
-Clean clones, empty HOME, on the Intel machine, 2026-12-21. The CPU column is CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+Clean clones, empty HOME, on the Intel machine, 2026-12-21. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes. d90923a ran on an otherwise idle machine; adaeddd, which has the same schedule, ran beside `make full` on the other six cores for its first 36 minutes; e3b3c35 pinned `make check` to the cores that the pad's signoff left and let no later step take the pad's core until that signoff had ended.
 
-| step | budget | e3b3c35, 8 cores: wall | CPU | e3b3c35, `taskset -c 0,1`: wall | CPU | 8b44c1b, `taskset -c 0,1`: wall | CPU |
+| step | budget | d90923a, `taskset -c 0,1`: wall | CPU | adaeddd, `taskset -c 0,1`: wall | CPU | e3b3c35, 8 cores: wall | CPU |
 |---|---|---|---|---|---|---|---|
-| set-up | 2 | 69 s | 1.1 | WALL2_SETUP | CPU2_SETUP | 80 s | 1.3 |
-| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 312 s | 24.0 | WALL2_PAD | CPU2_PAD | 1118 s | 35.5 |
-| unit tests | 3 | 205 s | 3.4 (wall) | WALL2_UNIT | CPU2_UNIT | 224 s | 3.7 (wall) |
-| hd characterisation at tt_027 | 17 | 652 s | 42.9 | WALL2_HD | CPU2_HD | 2684 s | 44.0 |
-| device fit, every corner | 8 with the driver's signoff | 43 s | 3.2 | WALL2_FIT | CPU2_FIT | 180 s | 3.0 |
-| pad tau at tt_027 | in the pad's 20 | 144 s | 11.1 | WALL2_TAU | CPU2_TAU | 554 s | 9.2 |
-| tests of what was written | | 134 s | 2.2 (wall) | WALL2_BUILT | CPU2_BUILT | 160 s | 2.7 (wall) |
-| `signoff run signoff/cells.toml` | 2 with the pending list | 13 s | 0.6 | WALL2_CELLS | CPU2_CELLS | 22 s | 0.7 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 131 s | 14.7 | WALL2_DRIVER | CPU2_DRIVER | 432 s | 13.7 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 1012 s (382 to 1394 s) | 16.9 | WALL2_SIGNOFF | CPU2_SIGNOFF | 2428 s (1199 to 3627 s) | 39.8 |
+| set-up | 2 | 61 s | 1.0 | 72 s | 1.2 | 69 s | 1.1 |
+| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 554 s | 17.7 | 687 s | 21.9 | 312 s | 24.0 |
+| unit tests | 3 | 294 s | 4.9 (wall) | 284 s | 4.7 (wall) | 205 s | 3.4 (wall) |
+| hd characterisation at tt_027 | 17 | 1387 s | 33.1 | 1643 s | 42.7 | 652 s | 42.9 |
+| device fit, every corner | 8 with the driver's signoff | 88 s | 2.8 | 94 s | 3.0 | 43 s | 3.2 |
+| pad tau at tt_027 | in the pad's 20 | 289 s | 8.8 | 330 s | 9.6 | 144 s | 11.1 |
+| tests of what was written | | 141 s | 2.4 (wall) | 140 s | 2.3 (wall) | 134 s | 2.2 (wall) |
+| `signoff run signoff/cells.toml` | 2 with the pending list | 25 s | 0.7 | 21 s | 0.6 | 13 s | 0.6 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 421 s | 13.2 | 367 s | 11.7 | 131 s | 14.7 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 1044 s (616 to 1660 s) | 17.0 | 1002 s (760 to 1762 s) | 16.4 | 1012 s (382 to 1394 s) | 16.9 |
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | | | |
-| whole run | 52 minutes on 2 cores | 1706 s | 117.6 | WALL2_TOTAL | CPU2_TOTAL | 5459 s | 150.4 |
+| whole run | 52 minutes on 2 cores | 3262 s | 98.7 | 3642 s | 111.3 | 1706 s | 117.6 |
 
-8b44c1b has the cheaper transient settings but not the netlist reduction, the flip-flop's separate arc circuits or the pin run beside the table; e3b3c35 has all of them. On 8 cores the run ends with `make check` and the two configurations after it; the pad's signoff ends 312 s earlier. On 2 cores the core that `make check` takes is the longest path: BUDGET_2CORE_SENTENCE
+On 2 cores the run now takes 54 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 616 to 1660 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The same steps cost 12 CPU-minutes more beside `make full` (adaeddd) than on the idle machine (d90923a), most of it in the hd characterisation (42.7 against 33.1), so a step's CPU on this machine depends on what runs beside it. With the driver's signoff also started in the background after the set-up (d4da62f), it only shared the unit tests' core: they took 698 s, and one of them, which relied on worker timing, failed, so that schedule was dropped.
 
-Against the architecture's 2-core budget, the hd characterisation at tt_027 alone takes 43 to 44 CPU-minutes on this machine (budget 17), and the driver's signoff 14.5 (budget 8 with the fit); the make full run below spent 148.7 CPU-minutes on three more corners, so the figure of 17 a corner no longer holds. The pad's strongest mode takes 24 CPU-minutes with its reduction and 11 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 17 of its 30 minutes, which leaves 13 for the weak mode's and the three-state tables, less the nets that the weak mode and OE_N will keep moving. The nets, OpenSTA and the paths have spent nothing of their 10. Every run of the whole CI sample needs about 118 CPU-minutes here, which no schedule fits into 60 minutes on 2 cores, so `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
+Against the architecture's 2-core budget, the hd characterisation at tt_027 takes 33 to 43 CPU-minutes on this machine (budget 17), and the driver's signoff 12 to 15 (budget 8 with the fit). The pad's strongest mode takes 18 to 24 CPU-minutes with its reduction and 9 to 11 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 17 of its 30 minutes, which leaves 13 for the weak mode's and the three-state tables. The nets, OpenSTA and the paths have spent nothing of their 10. The whole CI sample needs 99 CPU-minutes on the idle machine, so on 2 cores it cannot end within 45 minutes however it is scheduled, and `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
+
+The hd arcs' tolerance was not relaxed to save time: at `reltol=1e-3` every cell moved by 3 to 15 % at the smallest load, and the whole characterisation cost more (section "hd transient setting").
 
 | run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
 |---|---|---|---|---|---|---|---|
