@@ -10,6 +10,8 @@ STAMP := $(VENV)/.installed
 # these, each judged by its configuration under signoff/full/
 FULL_CELL_CORNERS := ss_n40,ff_n40,ss_125
 FULL_PAD_CORNERS := ss_125
+# CI fits the driver devices at tt_027 and ss_125 (the default of `ketline fit`); `make full` fits every corner
+FULL_FIT_CORNERS := tt_n40,tt_027,tt_125,ss_n40,ss_027,ss_125,ff_n40,ff_027,ff_125,ss_150
 
 .PHONY: setup run check test pad full clean
 
@@ -21,8 +23,8 @@ $(STAMP): pyproject.toml constraints.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
-# Main job: the hd cells and the pad's strongest mode with its tau at tt_027, the device fit at every
-# corner, then signoff
+# Main job: the hd cells and the pad's strongest mode with its tau at tt_027, the device fit at tt_027
+# and ss_125, then signoff
 run: setup
 	$(BIN)/ketline characterise
 	$(BIN)/ketline fit
@@ -37,8 +39,13 @@ check: setup
 	time $(BIN)/python -m pytest -q -m "not built"
 	time $(BIN)/ketline characterise
 	time $(BIN)/ketline fit
-	time $(BIN)/ketline pad --tau
-	time $(BIN)/python -m pytest -q -m built
+	time $(BIN)/ketline pad
+# Measure tau beside the built tests, which read nothing of it and leave it all but one core
+	mkdir -p build
+	{ time $(BIN)/ketline pad --tau; } > build/pad-tau.txt 2>&1 & tau=$$!; \
+	time $(BIN)/python -m pytest -q -m built; built=$$?; \
+	wait $$tau; tau_status=$$?; cat build/pad-tau.txt; \
+	[ $$built -eq 0 ] && [ $$tau_status -eq 0 ]
 	$(BIN)/ketline pending
 
 test: setup
@@ -54,9 +61,9 @@ full: setup
 	mkdir -p build
 	{ time signoff run signoff/full/pad.toml; } > build/signoff-pad-full.txt 2>&1 & pad=$$!; \
 	time $(BIN)/ketline characterise --corners $(FULL_CELL_CORNERS) && \
-	time $(BIN)/ketline fit && \
+	time $(BIN)/ketline fit --corners $(FULL_FIT_CORNERS) && \
 	time $(BIN)/ketline pad --tau --corners $(FULL_PAD_CORNERS) --reduction-loads 3 && \
-	time $(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) && \
+	time $(BIN)/python -m pytest -q -m built --built-corners $(FULL_CELL_CORNERS),$(FULL_PAD_CORNERS) --fit-corners $(FULL_FIT_CORNERS) && \
 	time signoff run signoff/full/cells.toml && \
 	time signoff run signoff/full/driver.toml; \
 	status=$$?; wait $$pad; pad_status=$$?; cat build/signoff-pad-full.txt; \

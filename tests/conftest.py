@@ -10,6 +10,8 @@ CORNER_PARAMETERS = ("corner", "corner_name")
 def pytest_addoption(parser):
     default = ",".join(dict.fromkeys(corners.CI_CELL_CORNERS + corners.CI_PAD_CORNERS))
     parser.addoption("--built-corners", default=default, help=f"corners that this run built, whose built tests run (default: CI's, {default})")
+    fits = ",".join(corners.CI_FIT_CORNERS)
+    parser.addoption("--fit-corners", default=fits, help=f"corners that this run fitted (default: CI's, {fits})")
 
 
 def built_corners(config):
@@ -17,6 +19,18 @@ def built_corners(config):
     for name in names:
         corners.corner(name)
     return names
+
+
+def fit_corners(config):
+    names = [name.strip() for name in config.getoption("--fit-corners").split(",") if name.strip()]
+    for name in names:
+        corners.corner(name)
+    return names
+
+
+@pytest.fixture
+def fitted_corners(request):
+    return fit_corners(request.config)
 
 
 @pytest.hookimpl(trylast=True)

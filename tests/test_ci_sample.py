@@ -38,6 +38,7 @@ def test_each_configuration_judges_exactly_its_sample(config, sample):
 def test_make_full_builds_the_corners_of_the_full_configurations():
     assert makefile_list("FULL_CELL_CORNERS") == corners.FULL_CELL_CORNERS
     assert makefile_list("FULL_PAD_CORNERS") == corners.FULL_PAD_CORNERS
+    assert makefile_list("FULL_FIT_CORNERS") == tuple(corners.CORNERS)
 
 
 def test_ci_holds_the_whole_chain_where_the_kit_ships_both_families():
@@ -46,4 +47,4 @@ def test_ci_holds_the_whole_chain_where_the_kit_ships_both_families():
     assert not set(corners.CI_CELL_CORNERS) & set(corners.FULL_CELL_CORNERS)
     assert not set(corners.CI_PAD_CORNERS) & set(corners.FULL_PAD_CORNERS)
     # The device fit, the playback and the line driver stay in CI at the hot corner too
-    assert corners_of("driver.toml") == ("tt_027", "ss_125")
+    assert corners_of("driver.toml") == corners.CI_FIT_CORNERS == ("tt_027", "ss_125")

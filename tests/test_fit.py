@@ -199,13 +199,16 @@ def test_a_netlist_without_the_unit_fails(tmp_path):
 
 # Written fits
 @pytest.mark.built
-def test_every_corner_has_a_fit_at_its_own_temperature():
+def test_every_fitted_corner_has_a_fit_at_its_own_temperature(fitted_corners):
     folder = ROOT / "build" / "fit"
+    print(f"fits of this run: {', '.join(fitted_corners)}")
     records = {path.stem: json.loads(path.read_text()) for path in folder.glob("*.json")} if folder.is_dir() else {}
-    missing = sorted(set(corners.CORNERS) - set(records))
+    missing = sorted(set(fitted_corners) - set(records))
     assert not missing, f"no fit in {folder} for {', '.join(missing)}; run ketline fit first"
-    for name, record in records.items():
+    for name in fitted_corners:
+        record = records[name]
         assert record["temp"] == corners.corner(name).temp, name
         assert record["extrapolated"] == corners.corner(name).extrapolated
         assert (ROOT / "build" / "report" / "fit" / f"{name}_nfet.png").is_file()
-    assert len({record["temp"] for record in records.values()}) == 4
+    temps = {records[name]["temp"] for name in fitted_corners}
+    assert temps == {corners.corner(name).temp for name in fitted_corners} and len(temps) > 1

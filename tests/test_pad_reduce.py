@@ -199,3 +199,86 @@ def test_the_table_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, mon
 def test_the_reduction_is_checked_at_one_or_three_loads_only(tmp_path):
     with pytest.raises(PadRunError, match="1 or 3 loads, not 2"):
         run.characterise(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, check_loads=2)
+
+
+# tau on the reduced netlist
+def tau_rows(moves_pct):
+    """tau at every Z0 and edge; the points named in `moves_pct` are moved by that many per cent."""
+    return {
+        (z0, edge): {"tau_ns": 4.0 * (1 + moves_pct.get((z0, edge), 0.0) / 100), "initial_v": 0.0, "final_v": 1.4, "share_at_10ns": 0.8}
+        for z0 in bench.IMPEDANCES
+        for edge in ("rise", "fall")
+    }
+
+
+def checked(rows):
+    return {point: row for point, row in rows.items() if point[0] == 50.0}
+
+
+@pytest.mark.parametrize("moved_pct, within", [(0.499, True), (-0.499, True), (0.501, False), (-0.501, False)])
+def test_tau_holds_within_the_reduction_limit_and_not_past_it(moved_pct, within):
+    rows, furthest, held = run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), tau_rows({(50.0, "fall"): moved_pct}))
+    assert len(rows) == 2 and held is within
+    assert furthest["item"] == "fall into 50 ohm" and furthest["move_pct"] == pytest.approx(moved_pct)
+
+
+@pytest.mark.parametrize("first, second", [((50.0, "rise"), (50.0, "fall")), ((50.0, "fall"), (50.0, "rise"))])
+def test_the_furthest_tau_is_taken_in_either_order(first, second):
+    _, furthest, held = run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), tau_rows({first: -0.2, second: 0.7}))
+    assert furthest["item"] == f"{second[1]} into 50 ohm" and furthest["move_pct"] == pytest.approx(0.7) and not held
+
+
+@pytest.mark.parametrize(
+    "reduced, message",
+    [
+        ({}, "no value to hold"),
+        ({(50.0, "rise"): {"tau_ns": float("nan")}, (50.0, "fall"): {"tau_ns": 4.0}}, "no measured value"),
+        ({(50.0, "rise"): {"slew": 4.0}, (50.0, "fall"): {"tau_ns": 4.0}}, "cannot be held"),
+    ],
+)
+def test_a_missing_or_garbled_tau_fails(reduced, message):
+    with pytest.raises(PadRunError, match=message):
+        run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), reduced)
+
+
+def fake_tau(moved_pct):
+    """tau of every task, the reduced netlist's fall into 50 ohm moved by `moved_pct`, and the task names of each run."""
+    def result(task):
+        payload = task.payload
+        moved = {(50.0, "fall"): moved_pct} if payload["netlist"].endswith("reduced.spice") else {}
+        return tau_rows(moved)[(payload["z0"], payload["edge"])]
+
+    ran = []
+
+    def fake(tasks, jobs, log):
+        ran.append([task.name for task in tasks])
+        return {task.name: Outcome(task, result(task)) for task in tasks}
+
+    return fake, ran
+
+
+@pytest.mark.parametrize("moved_pct, reduced", [(0.3, True), (0.8, False)])
+def test_tau_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypatch, moved_pct, reduced):
+    fake, ran = fake_tau(moved_pct)
+    monkeypatch.setattr(run, "_run", fake)
+    lines = []
+    record, path = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=lines.append, full=tmp_path / "full.spice")
+
+    # Six points on the reduced netlist beside the two checks at 50 ohm, then six on the full one after a miss
+    assert [len(names) for names in ran] == ([8] if reduced else [8, 6])
+    assert record["netlist"]["reduced"] is reduced and record["netlist"]["file"].endswith("reduced.spice" if reduced else "full.spice")
+    fall = next(row for row in record["rows"] if row["z0"] == 50.0 and row["edge"] == "fall")
+    assert fall["tau_ns"] == pytest.approx(4.0 * (1 + moved_pct / 100) if reduced else 4.0)
+    assert any("MISS" in line for line in lines) is not reduced
+    assert path == tmp_path / "build" / "tau" / "tt_027.json" and path.is_file()
+
+
+def test_tau_without_a_full_extraction_runs_as_given_and_checks_one_or_three_loads_z0(tmp_path, monkeypatch):
+    fake, ran = fake_tau(0.0)
+    monkeypatch.setattr(run, "_run", fake)
+    record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "full.spice", tmp_path, log=print)
+    assert [len(names) for names in ran] == [6] and record["netlist"] == {"file": str(tmp_path / "full.spice"), "reduced": False}
+    record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=print, full=tmp_path / "full.spice", check_loads=3)
+    assert len(ran[-1]) == 12 and len(record["netlist"]["check"]) == 6
+    with pytest.raises(PadRunError, match="1 or 3 loads' Z0, not 2"):
+        run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, full=tmp_path / "full.spice", check_loads=2)

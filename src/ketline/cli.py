@@ -211,7 +211,9 @@ def pad(args):
             )
         _say(f"wrote {pad_library.write(record, corner, root / 'build' / 'liberty').relative_to(root)}")
         if args.tau:
-            _, tau_path = run.measure_tau(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say)
+            # tau runs on the netlist that the table ran on, held to the full extraction where it was reduced
+            reduced = root / record["netlist"]["file"] if record["netlist"]["reduced"] else None
+            _, tau_path = run.measure_tau(corner, reduced or path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say, full=path if reduced else None, check_loads=args.reduction_loads)
             _say(f"wrote {tau_path.relative_to(root)}")
         if corner.name == run.KIT_CORNER:
             entries, median = run.kit_check(record)
@@ -305,7 +307,7 @@ def main(argv=None):
     step.set_defaults(func=constraint_sweep)
 
     step = commands.add_parser("fit", help="sweep the pad's driver units and fit the nth-power law at each corner")
-    step.add_argument("--corners", default=",".join(corner_table.CORNERS), help="comma-separated corner names (default: every corner)")
+    step.add_argument("--corners", default=",".join(corner_table.CI_FIT_CORNERS), help="comma-separated corner names (default: CI's, where signoff/driver.toml runs)")
     step.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a corner)")
     step.add_argument("--no-cache", action="store_true", help="run every point again")
     step.set_defaults(func=fit)

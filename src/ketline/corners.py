@@ -56,6 +56,9 @@ CI_CELL_CORNERS = ("tt_027",)
 CI_PAD_CORNERS = ("tt_027",)
 FULL_CELL_CORNERS = ("ss_n40", "ff_n40", "ss_125")
 FULL_PAD_CORNERS = ("ss_125",)
+# The device fit and the line driver run in CI where signoff/driver.toml judges them; `make full`
+# fits every corner
+CI_FIT_CORNERS = ("tt_027", "ss_125")
 
 
 def corner(name):

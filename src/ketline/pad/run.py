@@ -280,14 +280,15 @@ def kit_check(record, kit_path=None):
 
 
 def write(record, root):
-    path = Path(root) / "build" / "pad" / f"{record['corner']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
-    return path
+    # Written whole, since the built tests may read it while `ketline pad --tau` writes it again
+    return replace_text(Path(root) / "build" / "pad" / f"{record['corner']}.json", json.dumps(record, indent=1))
 
 
 # OUT's slew for the tau bench, about what the design's buffer gives
 TAU_SLEW = 0.1
+# Z0 at which tau on the reduced netlist is held to the full extraction, both edges: the middle
+# one where the table is held at one load, all three where it is held at three
+TAU_CHECKS = {1: (50.0,), 3: bench.IMPEDANCES}
 
 
 def _tau_task(task):
@@ -296,21 +297,65 @@ def _tau_task(task):
         return tau_bench.run(TAU_SLEW, task["z0"], task["edge"])
 
 
-def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print):
-    """tau for each Z0 and edge at one corner, written to build/tau/CORNER.json."""
+def held_tau(corner, full, reduced):
+    """tau of the reduced netlist against the full extraction's at each (z0, edge) of `full`, with
+    the furthest row and whether it lies within the reduction's limit."""
+    def key(z0, edge):
+        return ("tau", f"{edge} into {z0:g} ohm", "tau_ns")
+
+    missing = sorted(point for point in full if point not in reduced)
+    if not full or missing:
+        raise PadRunError(f"{corner.name}: tau on the reduced netlist has no value to hold at {missing or 'any point'}")
+    try:
+        rows = moves({key(*point): full[point]["tau_ns"] for point in full}, {key(*point): reduced[point]["tau_ns"] for point in full})
+    except (SettingsError, KeyError, TypeError) as error:
+        raise PadRunError(f"{corner.name}: tau on the reduced netlist cannot be held to the full extraction: {error}") from None
+    furthest = max(rows, key=lambda row: abs(row["move_pct"]))
+    return rows, furthest, abs(furthest["move_pct"]) <= reduce.LIMIT_PCT
+
+
+def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print, full=None, check_loads=1):
+    """tau for each Z0 and edge at one corner, written to build/tau/CORNER.json. With `full`, the
+    `netlist` is the reduced one, held to the full extraction at the Z0 of TAU_CHECKS, and tau runs
+    on the full extraction where it misses."""
     root = Path(root).resolve()
-    common = {**_common(corner, netlist, root, header_path, use_cache), "workdir": str(root / "build" / "run" / corner.name / "pad" / "tau")}
-    tasks = [
-        Task(f"tau {corner.name} {edge} {z0:g} ohm", _tau_task, {**common, "z0": z0, "edge": edge}, (corner.name, "pad tau"))
-        for z0 in bench.IMPEDANCES
-        for edge in ("rise", "fall")
-    ]
-    outcomes = _run(tasks, jobs, log)
-    rows = [{"z0": task.payload["z0"], "edge": task.payload["edge"], "slew_ns": TAU_SLEW, **outcomes[task.name].result} for task in tasks]
-    record = {"corner": corner.name, "mode": "DM=110, SLOW=0", "rows": rows}
-    path = root / "build" / "tau" / f"{corner.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
+    if check_loads not in TAU_CHECKS:
+        raise PadRunError(f"tau is held to the full extraction at {' or '.join(map(str, TAU_CHECKS))} loads' Z0, not {check_loads!r}")
+    workdir = root / "build" / "run" / corner.name / "pad" / "tau"
+
+    def tasks_on(path, impedances, kind):
+        common = {**_common(corner, path, root, header_path, use_cache), "workdir": str(workdir / kind)}
+        return [
+            Task(f"tau {corner.name} {edge} {z0:g} ohm on the {kind} netlist", _tau_task, {**common, "z0": z0, "edge": edge}, (corner.name, "pad tau", kind))
+            for z0 in impedances
+            for edge in ("rise", "fall")
+        ]
+
+    def rows_of(tasks, outcomes):
+        return {(task.payload["z0"], task.payload["edge"]): outcomes[task.name].result for task in tasks}
+
+    # Run the reduced netlist's points and the full extraction's checks side by side
+    tasks = tasks_on(netlist, bench.IMPEDANCES, "reduced" if full else "full")
+    checks = tasks_on(full, TAU_CHECKS[check_loads], "full") if full else []
+    outcomes = _run(tasks + checks, jobs, log)
+    values = rows_of(tasks, outcomes)
+    netlist_record = {"file": str(netlist), "reduced": False}
+    if full:
+        held, furthest, within = held_tau(corner, rows_of(checks, outcomes), values)
+        log(
+            f"{corner.name}: tau on the reduced netlist against the full extraction at {len(held)} points: worst {furthest['item']}, "
+            f"{furthest['move_pct']:+.3f}% (at most {reduce.LIMIT_PCT:g}%)"
+        )
+        netlist_record = {"file": str(netlist), "reduced": True, "check": held, "limit_pct": reduce.LIMIT_PCT}
+        if not within:
+            log(f"{corner.name}: MISS: tau on the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so tau runs on the full extraction")
+            tasks = tasks_on(full, bench.IMPEDANCES, "full")
+            values = rows_of(tasks, _run(tasks, jobs, log))
+            netlist_record.update(file=str(full), reduced=False)
+
+    rows = [{"z0": z0, "edge": edge, "slew_ns": TAU_SLEW, **values[(z0, edge)]} for z0 in bench.IMPEDANCES for edge in ("rise", "fall")]
+    record = {"corner": corner.name, "mode": "DM=110, SLOW=0", "netlist": netlist_record, "rows": rows}
+    path = replace_text(root / "build" / "tau" / f"{corner.name}.json", json.dumps(record, indent=1))
     for row in rows:
         log(
             f"{corner.name} tau: {row['edge']} into {row['z0']:g} ohm {row['tau_ns']:.3f} ns, PAD {row['initial_v']:.3f} to {row['final_v']:.3f} V (DC), "

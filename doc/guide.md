@@ -25,13 +25,13 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | command | what it does |
 |---|---|
 | `make run` | sets up `.venv`, characterises the hd cells and the pad at tt_027, fits the driver devices and runs signoff on every configuration of `signoff/` |
-| `make check` | sets up, runs the tests, characterises the hd cells and the pad at tt_027, fits, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
+| `make check` | sets up, runs the tests, characterises the hd cells and the pad at tt_027, fits at tt_027 and ss_125, measures tau beside the tests of what was written, maps the counter of `tests/cases/mapping/` onto every written library with Yosys, and checks `signoff/pending` |
 | `make full` | characterises the hd cells at ss_n40, ff_n40 and ss_125 and the pad at ss_125, runs the tests of what they wrote and signs them off with the configurations of `signoff/full/`, the device fit and line driver at every corner among them |
 | `ketline characterise --corners C1,C2 --cells CELL1,CELL2` | a chosen subset; `--jobs N` sets the workers (by default one for each core that the command may use, so `taskset` counts), `--no-cache` runs every point again |
 | `ketline corners` | prints the corner table |
 | `ketline pending` | prints `signoff/pending` and fails on a row that may not stand there |
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
-| `ketline fit` | sweeps the pad's driver units and fits the nth-power law at every corner (`--corners` for fewer) |
+| `ketline fit` | sweeps the pad's driver units and fits the nth-power law at tt_027 and ss_125, where `signoff/driver.toml` runs (`--corners` for others; `make full` fits every corner) |
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
 | `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
 | `ketline pad-settings` | runs every pad bench at tt_027 and ss_125, three loads and three slews, under the reference transient setting and a cheaper one, and writes each value's move to `build/report/pad/settings.md` |
@@ -236,7 +236,7 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 
 A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
 
-The OUT to PAD table and signoff's pad deck simulate this netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the full netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through those runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the full runs'. Where they do not, the table runs again on the full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states, and the check covers the OUT to PAD table alone, so those runs, the drive and tau use the full extraction.
+The OUT to PAD table and signoff's pad deck simulate this netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the full netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through those runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the full runs'. Where they do not, the table runs again on the full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states, so those runs and the drive use the full extraction. tau runs on the netlist that the table ran on. Where that is the reduced one, both edges into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check.
 
 `decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
