@@ -16,16 +16,19 @@ class Spec:
 class FakeBench:
     """Stands in for the ngspice bench with smooth made-up delays, in ns."""
 
-    def __init__(self, curvature=0.0, kink=None):
+    def __init__(self, curvature=0.0, kink=None, load_curvature=0.0, cross=0.0):
         self.spec = Spec()
         self.tables = QUANTITIES
         self.results = {}
         self.transients = 0
         self.curvature = curvature
         self.kink = kink
+        self.load_curvature = load_curvature
+        self.cross = cross
 
     def value(self, slew, load, offset):
         delay = 0.02 + 0.4 * slew + 4.0 * load + self.curvature * 0.1 * slew * slew + offset
+        delay += self.load_curvature * load * load + self.cross * slew * slew * load * load
         if self.kink and slew > self.kink:
             delay += 5.0 * (slew - self.kink)
         return delay
@@ -56,7 +59,7 @@ def quiet(message):
 def test_refinement_adds_points_until_the_midpoints_hold():
     bench = FakeBench(curvature=3.0)
     result = characterise_arc(bench, log=quiet)
-    assert len(result.index_1) > 7
+    assert len(result.index_1) > 7 and len(result.index_2) == 7
     assert result.rounds > 1
     assert not result.misses
     rows = interpolation_errors(bench, result.index_1, result.index_2)
@@ -134,3 +137,63 @@ def test_a_disable_table_splits_only_its_slew_axis():
     finally:
         bench.spec.timing_type = "combinational"
     assert len(result.index_1) > 7 and len(result.index_2) == 7
+
+
+def test_a_table_bent_along_the_loads_splits_only_the_loads():
+    bench = FakeBench(load_curvature=400.0)
+    result = characterise_arc(bench, log=quiet)
+    print(f"{len(result.index_1)} slews, {len(result.index_2)} loads, {result.rounds} rounds, {bench.transients} transients")
+    assert len(result.index_1) == 7 and len(result.index_2) > 7 and result.rounds > 1
+    assert not result.misses
+
+
+# Which axis a miss splits, in the last interval of both axes of a table whose corners all differ
+INDEX_1, INDEX_2 = [0.05, 0.1, 1.0], [0.005, 0.01, 0.1]
+POINT = (0.3162, 0.03162)
+
+
+def simulated(bench):
+    bench.simulate(INDEX_1 + [POINT[0]], INDEX_2 + [POINT[1]])
+    return bench
+
+
+@pytest.mark.parametrize(
+    "bench, expected",
+    [
+        (FakeBench(load_curvature=20.0), (False, True)),
+        (FakeBench(curvature=3.0), (True, False)),
+        # Neither line alone misses, but the bilinear value does, so both axes split
+        (FakeBench(cross=30.0), (True, True)),
+    ],
+)
+def test_a_miss_splits_the_axis_whose_own_line_misses(bench, expected):
+    simulated(bench)
+    assert combinational.split_axes(bench, INDEX_1, INDEX_2, *POINT, "cell_rise", combinational.REFINE_SHARE) == expected
+    if expected == (True, True):
+        rows = interpolation_errors(bench, INDEX_1, INDEX_2, combinational.REFINE_SHARE)
+        assert any(row[0] > 1 and row[1:3] == POINT for row in rows)
+
+
+def test_a_point_on_a_grid_line_splits_only_the_other_axis():
+    bench = simulated(FakeBench(load_curvature=20.0))
+    assert combinational.split_axes(bench, INDEX_1, INDEX_2, 0.1, POINT[1], "cell_rise", 0.6) == (False, True)
+    assert combinational.split_axes(bench, INDEX_1, INDEX_2, POINT[0], 0.01, "cell_rise", 0.6) == (True, False)
+
+
+def test_a_point_whose_neighbour_was_not_run_splits_both():
+    bench = simulated(FakeBench(load_curvature=20.0))
+    del bench.results[(POINT[0], 0.1)]
+    assert combinational.split_axes(bench, INDEX_1, INDEX_2, *POINT, "cell_rise", 0.6) == (True, True)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.005, (False, True)), (0.995, (True, True))])
+def test_the_load_line_splits_alone_only_just_past_the_share(ratio, expected):
+    # The load line misses by K (lerp(c^2) - c^2) at the point; pick K for that miss to be `ratio` of the share of 5 %
+    share = 0.6
+    low, high = 0.01, 0.1
+    slew, load = POINT
+    lerp = low * low + (high * high - low * low) * (load - low) / (high - low)
+    plane = FakeBench().value(slew, load, 0.0)
+    k = ratio * 0.05 * share * plane / (lerp - load * load - ratio * 0.05 * share * load * load)
+    bench = simulated(FakeBench(load_curvature=k))
+    assert combinational.split_axes(bench, INDEX_1, INDEX_2, *POINT, "cell_rise", share) == expected

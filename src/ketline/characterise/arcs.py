@@ -253,6 +253,43 @@ def interpolation_errors(bench, index_1, index_2, share=1.0):
     return rows
 
 
+def _neighbours(axis, value):
+    below = [point for point in axis if point < value]
+    above = [point for point in axis if point > value]
+    return (below[-1], above[0]) if below and above else None
+
+
+def split_axes(bench, index_1, index_2, slew, load, quantity, share):
+    """Which axes to split at a point off the grid that the table misses: (slew, load).
+
+    A point off the grid in both axes splits only the axis along which a straight line between the
+    measured points beside it misses too, at its own load or slew. A miss that neither line shows,
+    or one whose neighbours were not run, lies across both axes and splits both.
+    """
+    off_1, off_2 = slew not in index_1, load not in index_2
+    if not (off_1 and off_2):
+        return off_1, off_2
+    measured = bench.results[(slew, load)][quantity]
+    bound = allowed(measured) * share
+
+    def misses(ends, at, values):
+        if ends is None or None in values:
+            return None
+        (low, high), (value_low, value_high) = ends, values
+        return abs(value_low + (value_high - value_low) * (at - low) / (high - low) - measured) > bound
+
+    def value(point):
+        entry = bench.results.get(point)
+        return None if entry is None else entry[quantity]
+
+    ends_1, ends_2 = _neighbours(index_1, slew), _neighbours(index_2, load)
+    by_slew = misses(ends_1, slew, [value((end, load)) for end in ends_1] if ends_1 else None)
+    by_load = misses(ends_2, load, [value((slew, end)) for end in ends_2] if ends_2 else None)
+    if by_slew is None or by_load is None or not (by_slew or by_load):
+        return True, True
+    return by_slew, by_load
+
+
 def refine(bench, index_1, index_2, log=print):
     """Adds index points until the table holds between points, or the rounds run out."""
     for round_number in range(1, ROUNDS + 1):
@@ -273,11 +310,11 @@ def refine(bench, index_1, index_2, log=print):
         # A disable table is the same at every load, so only its slew axis is ever split
         split_1, split_2 = set(), set()
         loads_matter = bench.spec.timing_type != "three_state_disable"
-        for _, slew, load, *_ in failing:
-            on_1, on_2 = slew in index_1, load in index_2
-            if not on_1:
+        for _, slew, load, quantity, *_ in failing:
+            by_slew, by_load = split_axes(bench, index_1, index_2, slew, load, quantity, REFINE_SHARE)
+            if by_slew:
                 split_1.add(slew)
-            if not on_2 and loads_matter:
+            if by_load and loads_matter:
                 split_2.add(load)
         index_1 = sorted(set(index_1) | split_1)
         index_2 = sorted(set(index_2) | split_2)

@@ -73,7 +73,7 @@ The input slew index runs from 0.01 to 1.5 ns and the load index from 0.5 fF to 
 
 Each transient places a rising and then a falling ramp on the related pin. Each edge's window is the ramp plus 1.5 ns plus six times the drive resistance times the largest load, and TMAX is a tenth of the ramp or a hundredth of the window, whichever is larger; ngspice's own step control resolves the edges inside that bound. A phase that measures nothing, such as the clock's falling edge of `rising_edge`, lasts only the ramp plus 1.5 ns.
 
-Between grid points OpenSTA interpolates linearly in both axes, and signoff checks one such point against ngspice to 5 % or 2 ps. The characteriser therefore simulates every midpoint of the grid (geometric means in both axes) and compares it with the table. Where a midpoint misses 60 % of that bound, its interval is split, and the new midpoints are simulated, for up to four rounds. A cell whose table still misses the full bound at a midpoint is left out of the library, and the miss is reported with its measured values.
+Between grid points OpenSTA interpolates linearly in both axes, and signoff checks one such point against ngspice to 5 % or 2 ps. The characteriser therefore simulates every midpoint of the grid (geometric means in both axes) and compares it with the table. Where a midpoint misses 60 % of that bound, its interval is split, and the new midpoints are simulated, for up to four rounds. A midpoint that lies off the grid in both axes splits each axis along which a straight line between the measured points beside it, at the midpoint's own slew or load, misses too. Where neither line misses, the error lies across both axes, and both are split. A table bent along its loads alone therefore gains loads and keeps its slews. A cell whose table still misses the full bound at a midpoint is left out of the library, and the miss is reported with its measured values.
 
 Input pins get `rise_capacitance` and `fall_capacitance` from the charge they draw over each full swing, divided by the supply, and `capacitance` is their mean. The bench runs at a 0.1 ns slew with 5 fF on the output and the side inputs at the arc's side state, so the output switches. An input with no combinational arc of its own (the flip-flop's pins) is measured with the other inputs low and the clear released. The output of `ebufn_2` is measured the same way with its driver off (TE_B high, A low).
 
