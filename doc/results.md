@@ -9,7 +9,7 @@ Clean-clone `.ci/run` of the commit that moved the kit comparison to signoff (c5
 | corner | cells written | left out |
 |---|---|---|
 | tt_027 | all six | none |
-| ss_n40 | inv_1, dfrtp_4, a2bb2o_1, ebufn_2, conb_1 | buf_8 (signoff's reference check) |
+| ss_n40 | all six, since the `make full` of 8177852 (section "Make full") | buf_8 before it (signoff's reference check) |
 | ff_n40 | buf_8, dfrtp_4, conb_1 | inv_1 and a2bb2o_1 (signoff's reference check); ebufn_2 (its disable fall_transition misses 9.8 % between grid points at the smallest slews) |
 | ss_125 | all six | none; the kit ships no table at this corner |
 
@@ -31,7 +31,7 @@ Each written cell's median error against the kit's tables, taken over its rows o
 | sky130_fd_sc_hd__a2bb2o_1 | 10.0 % | 4.0 % | left out |
 | sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.0 % | left out |
 
-The mapping test maps the counter onto the tt_027 and ss_125 libraries. The ss_n40 library has no buffer, and ABC maps nothing onto a library without one; the ff_n40 library has no inverter. Both stand in `signoff/pending` as listed misses.
+The mapping test maps the counter onto the tt_027 and ss_125 libraries, and onto ss_n40 since the `make full` of 8177852 wrote buf_8 there; before it, ABC mapped nothing onto a library without a buffer. The ff_n40 library has no inverter and stands in `signoff/pending` as a listed miss.
 
 ## Kit gap at one point
 
@@ -267,6 +267,21 @@ The hd arc decks run at `reltol=1e-4`, and the constraint decks already at `relt
 
 Neither candidate is taken. Every cell moved by several times the limit at the smallest load, and the noisier tables sent the check between grid points into more rounds (inv_1 ran four rounds and 355 transients instead of three rounds and 69), so the whole characterisation took 2,818 and 2,729 CPU seconds against the reference's 2,693. Only the flip-flop became cheaper, by a quarter, and it too moved by about 3 %. The hd cells keep `reltol=1e-4`, and the line driver's deck keeps it as well: the line comparison at tt_027 took 352 CPU seconds at `reltol=1e-3` against 364 s, since its cost lies in the T elements' breakpoints.
 
+## Splitting one axis of a table
+
+A midpoint that lies off the grid in both axes now splits only the axis along which a straight line through its measured neighbours misses too (user guide, "Tables"). Before, every failing midpoint split both of its intervals. dfrtp_4's clear arc missed at tt_027 only at the load midpoint 0.1821 pF, in fall_transition and by the same share at every slew (ratios 1.32 to 1.89 of 60 % of the bound), so its seven slews became thirteen for a miss that lay along the loads.
+
+`ketline characterise` at tt_027 without a cache, 2026-12-21: the reference is d776d01 on eight workers (560 s, 34.9 task-minutes), the candidate 8177852 on four workers on four otherwise idle cores (439 s, 26.1 task-minutes). Task times on eight busy cores run about a quarter longer than on four, so the transient counts compare the two.
+
+| arc | reference: slews x loads | transients | candidate: slews x loads | transients |
+|---|---|---|---|---|
+| dfrtp_4 RESET_B to Q, clear | 13 x 8 | 50 | 7 x 8 | 26 |
+| a2bb2o_1 B1 to X and B2 to X | 8 x 9 | 30 each | 8 x 8 | 30 each |
+| buf_8 A to X | 8 x 11 | 30 | 8 x 9 | 30 |
+| every other arc | the same | the same | the same | the same |
+
+`ketline char-moves` found every value that both runs hold unchanged but for inv_1, whose worst move is +0.97 % (+0.31 ps, rise_transition at 0.0231 ns and 1.589 fF), within a fifth of the arcs bound, from transients that grouped other loads. signoff's reference median at tt_027 moved from 8.10 % to 8.47 %, since the tables hold fewer of dfrtp_4's and buf_8's entries (294 and 288 against 378 and 352), which lie closest to the kit (3.0 % and 6.9 %). `signoff run signoff/cells.toml` on the candidate's library passed, arcs 102 of 102.
+
 ## Pad netlist reduction
 
 `ketline pad` at tt_027 on one core (2026-12-21, the commit that added the reduction, 0f5a762) ran the full extraction once at slew 0.5 ns and 15.35 pF with every net watched, tied 313 of its 734 nets to their rail and kept 1,277 of 2,047 devices and 2,837 of 10,909 capacitors. At that point the reduced table differs from the full run by at most -0.138 % (cell_fall), against the bound of 0.5 %. The kit median of the table on the reduced netlist is 5.44 %, against 5.42 % on the full extraction in the 8-core CI run of c6be6e7, and the worst entry between grid points +3.34 % against +3.32 %.
@@ -283,6 +298,8 @@ A probe on one core (2026-12-21, not kept in the repository) ran one point, slew
 Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so most of the move is the transient's tolerance at `reltol=1e-3` on a different matrix, of the size that `ketline pad-settings` measured between two tolerances, and not the ties. The whole `ketline pad` on one core took 21.4 CPU-minutes with the reduction (PAD's capacitance, the drive, the input pins and the watched run on the full extraction, 23 table points on the reduced one), against 32.8 on eight cores for the full extraction in the CI run of c6be6e7.
 
 signoff's pad deck on the reduced netlist (`signoff run signoff/pad.toml` on one core, 2026-12-21) took 16 min 53 s with its logic check (139 s) and arcs deck (1012 s) side by side, SIGNOFF OPEN with the same items failing under the `tool:` row as on the full extraction, whose arcs deck took 2011 s on two cores in the CI run of c6be6e7.
+
+tau now runs on the reduced netlist too, held to the full extraction at both edges into 50 Ohm (every Z0 with `--reduction-loads 3`). On the reduced netlist of the 2-core CI run of d90923a (tt_027, 2026-12-21), one tau run into 50 Ohm on one core each took 35.7 CPU seconds rising and 40.9 falling, against 69.5 and 80.4 on the full extraction, and gave 3.7907 and 13.6137 ns against 3.7986 and 13.6122 ns (-0.21 % and +0.01 %). The six points on four further cores moved by at most -0.21 % (the 50 Ohm rise). The `make full` of 8177852 held all six at ss_125 within +0.15 % (the 30 Ohm rise). With its two checks, tau at one corner costs about 380 CPU seconds against 450 on the full extraction alone.
 
 ## Second simulations and hand calculations
 
@@ -337,6 +354,21 @@ The rows of `signoff/pending` for the cells left out at ss_n40 and ff_n40 name t
 | `signoff run signoff/full/cells.toml` | 28 s | 1.5 min | SIGNOFF OPEN: liberty 54 of 58 (the four listed cells), reference 2 of 2, logic 17 of 17, arcs 222 of 222 |
 | `signoff run signoff/full/driver.toml` | 779 s | 70.3 min | SIGNOFF PASS: spec 6 of 6, faults 2 of 2 |
 | `signoff run signoff/full/pad.toml`, in the background | 1944 s | 23.8 min | SIGNOFF OPEN on the reduced netlist: liberty 7 of 7, logic 1 of 1 (130 s), arcs 17 of 21 (1942 s) with the four misses under the pad's `tool:` row, against 3975 s for the full extraction in the run of 8b44c1b |
+
+`make full` of 8177852 (2026-12-21, eight cores, nothing else running) ran the moved corners with the split of one axis (section "Splitting one axis of a table") and tau on the reduced netlist. The points of its first round and the pad's table came from the cache of the earlier runs in the same folder, so its characterisation CPU is not a cold figure. Its built tests failed once: the ss_n40 library now holds buf_8, so the counter maps onto it, and the test asked for the row `ketline:mapping:ss_n40` to leave `signoff/pending`. With that row and buf_8's row removed, the built tests and the two signoff runs after them were run by hand.
+
+| step | wall | CPU | outcome |
+|---|---|---|---|
+| `ketline pad --corners ss_125 --reduction-loads 3` | 6 s | 0.4 min | cached |
+| `ketline characterise` at ss_n40, ff_n40 and ss_125 | 278 s | 15.7 min | ss_n40 passes with every cell at 9.91 % (buf_8 furthest at 21.7 %, as before); ff_n40 17.80 %, 12.28 % without a2bb2o_1 (25.2 %), 9.66 % without inv_1 as well (24.7 %); ebufn_2 left out at ff_n40 between grid points (-9.8 %), as before |
+| `ketline fit`, every corner | 19 s | 1.3 min | |
+| `ketline pad --tau --corners ss_125 --reduction-loads 3` | 71 s | 6.6 min | tau on the reduced netlist within +0.15 % of the full extraction at all six points; rise 6.60, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm |
+| tests of what was written | 118 s | | 13 passed after the two rows left `signoff/pending` |
+| `signoff run signoff/full/cells.toml` | 23 s | 1.4 min | SIGNOFF OPEN: liberty 57 of 60 (the three listed cells of ff_n40), reference 2 of 2, logic 18 of 18, arcs 231 of 231 |
+| `signoff run signoff/full/driver.toml` | 612 s | 68.2 min | SIGNOFF PASS: spec 6 of 6, faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
+| `signoff run signoff/full/pad.toml`, in the background | 1760 s | 22.8 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (119 s), arcs 17 of 21 (1759 s) with the four misses under the pad's `tool:` row |
+
+ss_n40 now passes with buf_8 because the corner's median is taken over every entry of every cell: dfrtp_4's clear arc holds fewer slews, and the cell's median fell from 13.7 % to 12.1 % over 294 entries, while buf_8 lies as far from the kit as before. The rows of `signoff/pending` for the cells left out at ff_n40 name this run.
 
 ## CI time and budget
 
