@@ -4,32 +4,32 @@ Every figure here names the run that made it. The runs up to 2026-12-20 were mad
 
 ## Libraries
 
-Clean-clone `.ci/run` of the commit that moved the kit comparison to signoff (c57a83a), empty HOME, 8 cores: `ketline characterise` on the embedded sample, then `signoff run signoff/cells.toml`, which ended SIGNOFF OPEN with every failure on the pending list. signoff simulated every written table again and passed 324 of 324 arcs items, the constraint checks of dfrtp_4 at every corner among them.
+The hd libraries at tt_027 come from the clean-clone CI runs of 253324c (2026-12-21, on 2 and on 8 cores, the same tables), and those at ss_n40, ff_n40 and ss_125 from the `make full` of 8177852 (section "Make full"), whose characterisation is the same. Both split one axis of a table where one suffices (section "Splitting one axis of a table"). `signoff run signoff/cells.toml` passed 102 of 102 arcs items at tt_027, and `signoff/full/cells.toml` 231 of 231 at the other three corners, the constraint checks of dfrtp_4 among them.
 
 | corner | cells written | left out |
 |---|---|---|
 | tt_027 | all six | none |
-| ss_n40 | all six, since the `make full` of 8177852 (section "Make full") | buf_8 before it (signoff's reference check) |
-| ff_n40 | buf_8, dfrtp_4, conb_1 | inv_1 and a2bb2o_1 (signoff's reference check); ebufn_2 (its disable fall_transition misses 9.8 % between grid points at the smallest slews) |
+| ss_n40 | all six | none; buf_8 was left out before the split of one axis, at 10.37 % with it (make full of 8b44c1b) |
+| ff_n40 | buf_8, dfrtp_4, conb_1 | a2bb2o_1 and inv_1 (signoff's reference check); ebufn_2 (its disable fall_transition misses 9.8 % between grid points at the smallest slews) |
 | ss_125 | all six | none; the kit ships no table at this corner |
 
-signoff's reference check took three runs. Its corner medians, against the bound of 10 %:
+signoff's reference check of `make full` took three runs. Its corner medians, against the bound of 10 %:
 
 | corner | first run | left out | last run |
 |---|---|---|---|
-| tt_027 | 8.10 % | none | 8.10 % |
-| ss_n40 | 10.37 % (buf_8 furthest, 21.7 %) | buf_8 | 9.28 % |
-| ff_n40 | 17.01 % (inv_1 furthest, 24.6 %), then 15.54 % (a2bb2o_1, 22.9 %) | inv_1, a2bb2o_1 | 9.64 % |
+| tt_027 | 8.47 % (inv_1 furthest, 10.1 %) | none | 8.47 % |
+| ss_n40 | 9.91 % (buf_8 furthest, 21.7 %) | none | 9.91 % |
+| ff_n40 | 17.80 % (a2bb2o_1 furthest, 25.2 %), then 12.28 % (inv_1, 24.7 %) | a2bb2o_1, inv_1 | 9.66 % |
 
 Each written cell's median error against the kit's tables, taken over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv` of the last run (`build/char/reference.json`):
 
 | cell | tt_027 | ss_n40 | ff_n40 |
 |---|---|---|---|
-| sky130_fd_sc_hd__buf_8 | 6.1 % | left out | 6.8 % |
-| sky130_fd_sc_hd__inv_1 | 10.0 % | 14.8 % | left out |
-| sky130_fd_sc_hd__dfrtp_4 | 3.0 % | 13.7 % | 10.5 % |
+| sky130_fd_sc_hd__buf_8 | 6.9 % | 21.7 % | 6.1 % |
+| sky130_fd_sc_hd__inv_1 | 10.1 % | 14.8 % | left out |
+| sky130_fd_sc_hd__dfrtp_4 | 3.0 % | 12.1 % | 11.1 % |
 | sky130_fd_sc_hd__a2bb2o_1 | 10.0 % | 4.0 % | left out |
-| sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.0 % | left out |
+| sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.7 % | left out |
 
 The mapping test maps the counter onto the tt_027 and ss_125 libraries, and onto ss_n40 since the `make full` of 8177852 wrote buf_8 there; before it, ABC mapped nothing onto a library without a buffer. The ff_n40 library has no inverter and stands in `signoff/pending` as a listed miss.
 
@@ -280,7 +280,7 @@ A midpoint that lies off the grid in both axes now splits only the axis along wh
 | buf_8 A to X | 8 x 11 | 30 | 8 x 9 | 30 |
 | every other arc | the same | the same | the same | the same |
 
-`ketline char-moves` found every value that both runs hold unchanged but for inv_1, whose worst move is +0.97 % (+0.31 ps, rise_transition at 0.0231 ns and 1.589 fF), within a fifth of the arcs bound, from transients that grouped other loads. signoff's reference median at tt_027 moved from 8.10 % to 8.47 %, since the tables hold fewer of dfrtp_4's and buf_8's entries (294 and 288 against 378 and 352), which lie closest to the kit (3.0 % and 6.9 %). `signoff run signoff/cells.toml` on the candidate's library passed, arcs 102 of 102.
+`ketline char-moves` found every value that both runs hold unchanged but for inv_1, whose worst move is +0.97 % (+0.31 ps, rise_transition at 0.0231 ns and 1.589 fF), within a fifth of the arcs bound, from transients that grouped other loads. signoff's reference median at tt_027 moved from 8.10 % to 8.47 %, since the tables hold fewer of dfrtp_4's and buf_8's entries (294 and 288 against 378 and 352), whose errors lie below the median (dfrtp_4 3.0 %, buf_8 6.1 % before and 6.9 % after). `signoff run signoff/cells.toml` on the candidate's library passed, arcs 102 of 102.
 
 ## Pad netlist reduction
 
@@ -374,26 +374,28 @@ ss_n40 now passes with buf_8 because the corner's median is taken over every ent
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
 
-Clean clones, empty HOME, on the Intel machine, 2026-12-21. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes. d90923a ran on an otherwise idle machine; adaeddd, which has the same schedule, ran beside `make full` on the other six cores for its first 36 minutes; e3b3c35 pinned `make check` to the cores that the pad's signoff left and let no later step take the pad's core until that signoff had ended.
+Clean clones, empty HOME, on the Intel machine, 2026-12-21, each on an otherwise idle machine. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes. 253324c fits the driver devices at tt_027 and ss_125 only, runs tau on the reduced netlist beside the tests of what was written, and splits one axis of a table where one suffices; d90923a is the schedule before those three.
 
-| step | budget | d90923a, `taskset -c 0,1`: wall | CPU | adaeddd, `taskset -c 0,1`: wall | CPU | e3b3c35, 8 cores: wall | CPU |
+| step | budget | 253324c, `taskset -c 0,1`: wall | CPU | d90923a, `taskset -c 0,1`: wall | CPU | 253324c, 8 cores: wall | CPU |
 |---|---|---|---|---|---|---|---|
-| set-up | 2 | 61 s | 1.0 | 72 s | 1.2 | 69 s | 1.1 |
-| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 554 s | 17.7 | 687 s | 21.9 | 312 s | 24.0 |
-| unit tests | 3 | 294 s | 4.9 (wall) | 284 s | 4.7 (wall) | 205 s | 3.4 (wall) |
-| hd characterisation at tt_027 | 17 | 1387 s | 33.1 | 1643 s | 42.7 | 652 s | 42.9 |
-| device fit, every corner | 8 with the driver's signoff | 88 s | 2.8 | 94 s | 3.0 | 43 s | 3.2 |
-| pad tau at tt_027 | in the pad's 20 | 289 s | 8.8 | 330 s | 9.6 | 144 s | 11.1 |
-| tests of what was written | | 141 s | 2.4 (wall) | 140 s | 2.3 (wall) | 134 s | 2.2 (wall) |
-| `signoff run signoff/cells.toml` | 2 with the pending list | 25 s | 0.7 | 21 s | 0.6 | 13 s | 0.6 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 421 s | 13.2 | 367 s | 11.7 | 131 s | 14.7 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 1044 s (616 to 1660 s) | 17.0 | 1002 s (760 to 1762 s) | 16.4 | 1012 s (382 to 1394 s) | 16.9 |
+| set-up | 2 | 73 s | 1.2 | 61 s | 1.0 | 75 s | 1.2 |
+| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 598 s | 19.1 | 554 s | 17.7 | 299 s | 22.0 |
+| unit tests | 3 | 232 s | 3.9 (wall) | 294 s | 4.9 (wall) | 189 s | 3.2 (wall) |
+| hd characterisation at tt_027 | 17 | 1206 s | 28.6 | 1387 s | 33.1 | 352 s | 30.8 |
+| device fit | 8 with the driver's signoff | 19 s (tt_027 and ss_125) | 0.5 | 88 s (every corner) | 2.8 | 27 s | 0.8 |
+| pad tau at tt_027 | in the pad's 20 | 359 s, beside the next row | 8.3 | 289 s | 8.8 | 152 s, beside the next row | 10.0 |
+| tests of what was written | | 346 s, beside tau | 1.1 | 141 s | 2.4 (wall) | 192 s, beside tau | 10.5 |
+| `signoff run signoff/cells.toml` | 2 with the pending list | 24 s | 0.7 | 25 s | 0.7 | 15 s | 0.7 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 462 s | 14.8 | 421 s | 13.2 | 155 s | 15.2 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 880 s (672 to 1552 s) | 14.4 | 1044 s (616 to 1660 s) | 17.0 | 982 s (375 to 1357 s) | 15.9 |
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | | | |
-| whole run | 52 minutes on 2 cores | 3262 s | 98.7 | 3642 s | 111.3 | 1706 s | 117.6 |
+| whole run | 52 minutes on 2 cores | 2984 s | 92.1 | 3262 s | 98.7 | 1357 s | 100.1 |
 
-On 2 cores the run now takes 54 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 616 to 1660 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The same steps cost 12 CPU-minutes more beside `make full` (adaeddd) than on the idle machine (d90923a), most of it in the hd characterisation (42.7 against 33.1), so a step's CPU on this machine depends on what runs beside it. With the driver's signoff also started in the background after the set-up (d4da62f), it only shared the unit tests' core: they took 698 s, and one of them, which relied on worker timing, failed, so that schedule was dropped.
+On 2 cores the run takes 49.7 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 672 to 1552 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The tests of what was written count the CPU of the simulations they fork only where the step waited for them, so their figure is low on 2 cores. The whole run spent 92.1 CPU-minutes, and a core stood idle for about 220 s (the set-up, and the ends of the driver's signoff and of the worker pools), so it ends within 45 minutes only with about 6 CPU-minutes less. On 8 cores the run ends when the pad's signoff ends, at 22.6 minutes.
 
-Against the architecture's 2-core budget, the hd characterisation at tt_027 takes 33 to 43 CPU-minutes on this machine (budget 17), and the driver's signoff 12 to 15 (budget 8 with the fit). The pad's strongest mode takes 18 to 24 CPU-minutes with its reduction and 9 to 11 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 17 of its 30 minutes, which leaves 13 for the weak mode's and the three-state tables. The nets, OpenSTA and the paths have spent nothing of their 10. The whole CI sample needs 99 CPU-minutes on the idle machine, so on 2 cores it cannot end within 45 minutes however it is scheduled, and `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
+On 2 cores the run spent 6.6 CPU-minutes less than d90923a's. The hd characterisation took 4.5 less, since dfrtp_4's clear arc kept seven slews (section "Splitting one axis of a table"), and the fit 2.3 less, since it runs only where its signoff does. tau on the reduced netlist with its two checks on the full extraction cost about as much as before on the full extraction alone beside the built tests, and the two steps together took 359 s instead of 430. The pad's table took 19.1 CPU-minutes against 17.7 with the same decks and the pad's signoff 14.4 against 17.0, so a step's CPU moves by about a tenth between runs on this machine.
+
+Against the architecture's 2-core budget, the hd characterisation at tt_027 takes 29 CPU-minutes (budget 17), and the driver's signoff 15 (budget 8 with the fit). The pad's strongest mode takes 19 to 22 CPU-minutes with its reduction and 8.5 to 10 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 14 to 16 of its 30 minutes, which leaves 14 for the weak mode's and the three-state tables. The nets, OpenSTA and the paths have spent nothing of their 10. `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
 
 The hd arcs' tolerance was not relaxed to save time: at `reltol=1e-3` every cell moved by 3 to 15 % at the smallest load, and the whole characterisation cost more (section "hd transient setting").
 
