@@ -14,23 +14,20 @@ def pytest_addoption(parser):
     parser.addoption("--fit-corners", default=fits, help=f"corners that this run fitted (default: CI's, {fits})")
 
 
+def _corner_option(config, option):
+    names = [name.strip() for name in config.getoption(option).split(",") if name.strip()]
+    for name in names:
+        corners.corner(name)
+    return names
+
+
 def built_corners(config):
-    names = [name.strip() for name in config.getoption("--built-corners").split(",") if name.strip()]
-    for name in names:
-        corners.corner(name)
-    return names
-
-
-def fit_corners(config):
-    names = [name.strip() for name in config.getoption("--fit-corners").split(",") if name.strip()]
-    for name in names:
-        corners.corner(name)
-    return names
+    return _corner_option(config, "--built-corners")
 
 
 @pytest.fixture
 def fitted_corners(request):
-    return fit_corners(request.config)
+    return _corner_option(request.config, "--fit-corners")
 
 
 @pytest.hookimpl(trylast=True)
