@@ -391,7 +391,7 @@ Clean clones, empty HOME, on the Intel machine, 2026-12-21, each on an otherwise
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | | | |
 | whole run | 52 minutes on 2 cores | 2984 s | 92.1 | 3262 s | 98.7 | 1357 s | 100.1 |
 
-On 2 cores the run takes 49.7 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 672 to 1552 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The tests of what was written count the CPU of the simulations they fork only where the step waited for them, so their figure is low on 2 cores. The whole run spent 92.1 CPU-minutes, and a core stood idle for about 220 s (the set-up, and the ends of the driver's signoff and of the worker pools), so it ends within 45 minutes only with about 6 CPU-minutes less. On 8 cores the run ends when the pad's signoff ends, at 22.6 minutes.
+What left CI runs in `make full`: the hd cells at ss_n40, ff_n40 and ss_125, the pad with its tau and signoff at ss_125, and, since 8254d6b, the device fit at the eight corners besides tt_027 and ss_125 (section "Make full", the run of 8177852). On 2 cores the run takes 49.7 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 672 to 1552 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The tests of what was written count the CPU of the simulations they fork only where the step waited for them, so their figure is low on 2 cores. The whole run spent 92.1 CPU-minutes, and a core stood idle for about 220 s (the set-up, and the ends of the driver's signoff and of the worker pools), so it ends within 45 minutes only with about 6 CPU-minutes less. On 8 cores the run ends when the pad's signoff ends, at 22.6 minutes.
 
 On 2 cores the run spent 6.6 CPU-minutes less than d90923a's. The hd characterisation took 4.5 less, since dfrtp_4's clear arc kept seven slews (section "Splitting one axis of a table"), and the fit 2.3 less, since it runs only where its signoff does. tau on the reduced netlist with its two checks on the full extraction cost about as much as before on the full extraction alone beside the built tests, and the two steps together took 359 s instead of 430. The pad's table took 19.1 CPU-minutes against 17.7 with the same decks and the pad's signoff 14.4 against 17.0, so a step's CPU moves by about a tenth between runs on this machine.
 
