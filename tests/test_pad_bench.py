@@ -2,7 +2,7 @@
 import pytest
 
 from ketline import corners
-from ketline.pad import bench, run
+from ketline.pad import bench, run, tasks
 from ketline.spice.cache import NoCache
 
 
@@ -20,15 +20,15 @@ def test_a_missing_kit_netlist_fails_with_its_path(tmp_path):
 
 
 def test_the_load_index_starts_just_above_the_pad_capacitance():
-    loads = run.load_index(1.05)
+    loads = tasks.load_index(1.05)
     assert loads[0] == pytest.approx(1.06) and loads[-1] == pytest.approx(120.0)
-    assert len(loads) == run.LOAD_COUNT and all(b > a for a, b in zip(loads, loads[1:]))
+    assert len(loads) == tasks.LOAD_COUNT and all(b > a for a, b in zip(loads, loads[1:]))
     ratios = [b / a for a, b in zip(loads, loads[1:])]
     assert max(ratios) == pytest.approx(min(ratios), rel=1e-3)
     with pytest.raises(run.PadRunError):
-        run.load_index(0.0)
+        tasks.load_index(0.0)
     with pytest.raises(run.PadRunError):
-        run.load_index(130.0)
+        tasks.load_index(130.0)
 
 
 DRIVE = {"rise": 60.0, "fall": 23.0}

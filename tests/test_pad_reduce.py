@@ -3,7 +3,7 @@ import pytest
 
 from ketline import corners
 from ketline.files import replace_text
-from ketline.pad import bench, reduce, run
+from ketline.pad import bench, reduce, run, tasks
 from ketline.pad.run import PadRunError
 
 CELL = reduce.CELL
@@ -160,14 +160,14 @@ def fake_runs(spans, moved_pct):
     """Results of every pad task by its kind; the reduced netlist's points move by `moved_pct`."""
     def result(task):
         payload = task.payload
-        if task.function is run._capacitance_task:
+        if task.function is tasks.capacitance_task:
             return {"rise": 1.95, "fall": 1.95}
-        if task.function is run._drive_task:
+        if task.function is tasks.drive_task:
             return {"rise": 60.0, "fall": 23.0}
-        if task.function is run._pincap_task:
+        if task.function is tasks.pincap_task:
             return {"OUT": {"rise": 0.045, "fall": 0.045}}
         values = {"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 1.5, "fall_transition": 2.0}
-        if task.function is run._motion_task:
+        if task.function is tasks.motion_task:
             return {**values, "spans": spans}
         if "netlists" in payload["netlist"] and payload["netlist"].endswith(f"tt_027/{CELL}.spice"):
             values["cell_fall"] *= 1 + moved_pct / 100
@@ -181,7 +181,7 @@ def test_the_table_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, mon
     full = tmp_path / "build" / "netlists" / f"{CELL}.spice"
     full.parent.mkdir(parents=True)
     full.write_text(NETLIST)
-    monkeypatch.setattr(run, "_run", fake_runs(SPANS, moved_pct))
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, moved_pct))
     monkeypatch.setattr(bench, "SUPPLIES", {"VSSD": "0", "VCCD": "vccd", "VDDIO": "vddio"})
     monkeypatch.setattr(bench, "STRONG", {"OE_N": "0"})
 
@@ -191,7 +191,7 @@ def test_the_table_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, mon
 
     # Where the reduction misses, the table comes from the full extraction, which signoff then reads
     expected = 5.0 * (1 + moved_pct / 100) if reduced else 5.0
-    assert record["modes"][0]["tables"]["cell_fall"] == [[pytest.approx(expected)] * run.LOAD_COUNT] * len(run.SLEWS)
+    assert record["modes"][0]["tables"]["cell_fall"] == [[pytest.approx(expected)] * tasks.LOAD_COUNT] * len(tasks.SLEWS)
     corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
     assert (corner_file.read_text() == NETLIST) is not reduced
 
@@ -260,7 +260,7 @@ def fake_tau(moved_pct):
 @pytest.mark.parametrize("moved_pct, reduced", [(0.3, True), (0.8, False)])
 def test_tau_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypatch, moved_pct, reduced):
     fake, ran = fake_tau(moved_pct)
-    monkeypatch.setattr(run, "_run", fake)
+    monkeypatch.setattr(run, "run_tasks", fake)
     lines = []
     record, path = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=lines.append, full=tmp_path / "full.spice")
 
@@ -275,7 +275,7 @@ def test_tau_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypat
 
 def test_tau_without_a_full_extraction_runs_as_given_and_checks_one_or_three_loads_z0(tmp_path, monkeypatch):
     fake, ran = fake_tau(0.0)
-    monkeypatch.setattr(run, "_run", fake)
+    monkeypatch.setattr(run, "run_tasks", fake)
     record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "full.spice", tmp_path, log=print)
     assert [len(names) for names in ran] == [6] and record["netlist"] == {"file": str(tmp_path / "full.spice"), "reduced": False}
     record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=print, full=tmp_path / "full.spice", check_loads=3)

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from ketline import corners
-from ketline.pad import bench, run, settings
+from ketline.pad import bench, run, settings, tasks
 from ketline.spice.cache import NoCache
 
 KEY = ("arc", "slew 0.5 ns load 15 pF", "cell_rise")
@@ -66,7 +66,7 @@ def test_a_reference_of_zero_and_an_empty_comparison_fail():
 
 def test_an_unknown_setting_is_refused(tmp_path):
     with pytest.raises(run.PadRunError, match="unknown"):
-        run._common(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, None, False, {kind: "nokit" for kind in run.BENCH_SETTINGS})
+        tasks.corner_payload(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, None, False, {kind: "nokit" for kind in tasks.BENCH_SETTINGS})
     with pytest.raises(settings.SettingsError, match="candidate"):
         settings.compare(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, candidate="reference")
 

@@ -4,117 +4,31 @@ import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from .. import corners as corner_table
 from .. import kit
-from ..characterise.pool import Pool, Task, available_cores
+from ..characterise.pool import Task
 from ..files import replace_text
-from ..fit import sweep
-from ..spice.cache import Cache, NoCache
-from . import bench, between, kitcheck, pincap, reduce
+from . import bench, between, kitcheck, reduce
 from .settings import SettingsError, moves
+from .tasks import (
+    SLEWS,
+    TAU_SLEW,
+    PadRunError,
+    capacitance_task,
+    corner_payload,
+    drive_task,
+    load_index,
+    motion_task,
+    pincap_task,
+    point_task,
+    run_tasks,
+    tau_task,
+)
 
-# Slew index (ns) and the load index's top (pF); the loads run from PAD's own capacitance plus
-# LOAD_MARGIN in equal ratios
-SLEWS = (0.05, 0.5, 1.5)
-LOAD_MARGIN = 0.01
-LOAD_TOP = 120.0
-LOAD_COUNT = 7
 KIT_CORNER = "tt_027"
 # Load index points at which the reduced netlist is held to the full extraction, at the middle slew
 REDUCTION_SLEW = 0.5
 REDUCTION_LOADS = {1: (3,), 3: (1, 3, 5)}
 KIT_LIBERTY = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"
-
-
-# Transient setting of each bench: the cheapest that moved no value by more than 1 % at tt_027 and
-# ss_125 (`ketline pad-settings`, doc/results.md). Twice the TMAX moved the slow-slew arcs at 60 pF
-# and the 75 ohm rise's tau by up to 1.5 %, so those benches keep their TMAX.
-BENCH_SETTINGS = {
-    "capacitance": "relaxed",
-    "drive": "reltol",
-    "pincap": "relaxed",
-    "arc": "reltol",
-    "tau": "reltol",
-}
-
-
-class PadRunError(Exception):
-    pass
-
-
-def load_index(pad_capacitance, count=LOAD_COUNT, top=LOAD_TOP):
-    """Total loads in pF from PAD's capacitance plus the margin to `top`, in equal ratios."""
-    if not pad_capacitance > 0:
-        raise PadRunError(f"a PAD capacitance of {pad_capacitance!r} pF gives no load index")
-    first = pad_capacitance + LOAD_MARGIN
-    if not top > first:
-        raise PadRunError(f"the load index top {top:g} pF is not above its first point {first:g} pF")
-    return [round(float(value), 4) for value in np.geomspace(first, top, count)]
-
-
-def _common(corner, netlist, root, header_path, use_cache, settings=None):
-    """What every pad task of a corner carries."""
-    settings = dict(settings or BENCH_SETTINGS)
-    unknown = sorted(name for name in settings.values() if name not in bench.SETTINGS)
-    if unknown or set(settings) != set(BENCH_SETTINGS):
-        raise PadRunError(f"pad settings {settings} name no setting for each of {', '.join(BENCH_SETTINGS)}, or an unknown one ({', '.join(unknown)})")
-    return {
-        "corner": corner.name,
-        "netlist": str(Path(netlist).resolve()),
-        "header": str(Path(header_path).resolve()) if header_path else None,
-        "cache": str(Path(root) / "build" / "cache") if use_cache else "",
-        "settings": settings,
-    }
-
-
-def _setting(task, kind):
-    corner = corner_table.corner(task["corner"])
-    header_text = sweep.header(corner, kit.model_library(), path=task.get("header"))
-    cache = Cache(task["cache"]) if task["cache"] else NoCache()
-    return corner, header_text, cache, bench.SETTINGS[task["settings"][kind]]
-
-
-def _capacitance_task(task):
-    corner, header_text, cache, setting = _setting(task, "capacitance")
-    with bench.PadCapacitanceBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as capacitance_bench:
-        return capacitance_bench.measure()
-
-
-def _pincap_task(task):
-    corner, header_text, cache, setting = _setting(task, "pincap")
-    return pincap.measure(corner, task["netlist"], Path(task["workdir"]), header_text, cache, setting=setting)
-
-
-def _drive_task(task):
-    corner, header_text, cache, setting = _setting(task, "drive")
-    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as drive_bench:
-        return drive_bench.measure()
-
-
-def _point_task(task):
-    corner, header_text, cache, setting = _setting(task, "arc")
-    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as arc_bench:
-        return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"])
-
-
-def _motion_task(task):
-    """An OUT to PAD point on the full netlist that also watches every net."""
-    corner, header_text, cache, setting = _setting(task, "arc")
-    watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
-    saves = sorted(set(watch.values()) | {"out", "pad"})
-    lines = [" ".join(f"v({vector})" for vector in saves[start : start + 8]) for start in range(0, len(saves), 8)]
-    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting, saves="\n+ ".join(lines)) as arc_bench:
-        return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], watch=watch)
-
-
-def _run(tasks, jobs, log):
-    outcomes = Pool(min(jobs or available_cores(), len(tasks))).run(tasks, log)
-    failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
-    if failures:
-        raise PadRunError("the pad runs failed:\n" + "\n".join(failures))
-    return {outcome.task.name: outcome for outcome in outcomes}
 
 
 def _point_name(corner, slew, load):
@@ -131,10 +45,10 @@ def reduction(corner, netlist, root, payload, check_loads, jobs, log):
     runs at the check points, written where signoff reads it; with the full runs' values."""
     names = {load: _point_name(corner, REDUCTION_SLEW, load) + " on the full netlist" for load in check_loads}
     tasks = [
-        Task(name, _motion_task, {**payload, "workdir": str(Path(payload["workdir"]) / "full"), "netlist": str(netlist), "slew": REDUCTION_SLEW, "load": load}, (corner.name, "pad motion"))
+        Task(name, motion_task, {**payload, "workdir": str(Path(payload["workdir"]) / "full"), "netlist": str(netlist), "slew": REDUCTION_SLEW, "load": load}, (corner.name, "pad motion"))
         for load, name in names.items()
     ]
-    outcomes = _run(tasks, jobs, log)
+    outcomes = run_tasks(tasks, jobs, log)
 
     # Tie the nets that every run left at a rail
     spans = reduce.merge_spans(outcome.result["spans"] for outcome in outcomes.values())
@@ -167,10 +81,10 @@ def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
     extraction where the reduction misses."""
     # Measure PAD and the drive first, since the load index and the windows follow them
     first = [
-        Task(f"PAD capacitance {corner.name}", _capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance")),
-        Task(f"drive {corner.name}", _drive_task, {**common, "workdir": str(workdir / "drive")}, (corner.name, "pad drive")),
+        Task(f"PAD capacitance {corner.name}", capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance")),
+        Task(f"drive {corner.name}", drive_task, {**common, "workdir": str(workdir / "drive")}, (corner.name, "pad drive")),
     ]
-    outcomes = _run(first, jobs, log)
+    outcomes = run_tasks(first, jobs, log)
     capacitance, drive = (outcomes[task.name].result for task in first)
     pad_capacitance = 0.5 * (capacitance["rise"] + capacitance["fall"])
     log(f"{corner.name}: PAD capacitance with the driver off {capacitance['rise']:.4f} pF rising, {capacitance['fall']:.4f} pF falling")
@@ -190,10 +104,10 @@ def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
     def table(path):
         points = {**payload, "netlist": str(path)}
         tasks = [
-            Task(_point_name(corner, slew, load), _point_task, {**points, "slew": slew, "load": load}, (corner.name, "pad arc", str(path)))
+            Task(_point_name(corner, slew, load), point_task, {**points, "slew": slew, "load": load}, (corner.name, "pad arc", str(path)))
             for slew, load in grid + off_grid
         ]
-        return _run(tasks, jobs, log)
+        return run_tasks(tasks, jobs, log)
 
     outcomes = table(reduced)
     values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
@@ -220,15 +134,15 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
     the netlist reduced at the corner where it holds to the full extraction at `check_loads` loads."""
     started = clock.monotonic()
     root = Path(root).resolve()
-    common = _common(corner, netlist, root, header_path, use_cache)
+    common = corner_payload(corner, netlist, root, header_path, use_cache)
     workdir = root / "build" / "run" / corner.name / "pad"
     if check_loads not in REDUCTION_LOADS:
         raise PadRunError(f"the reduction is checked at {' or '.join(map(str, REDUCTION_LOADS))} loads, not {check_loads!r}")
 
     # Run the input pins beside the rest: one long transient of the full netlist that needs nothing else
-    pin_task = Task(f"input pin capacitance {corner.name}", _pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
+    pin_task = Task(f"input pin capacitance {corner.name}", pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
     with ThreadPoolExecutor(1) as side:
-        pin_run = side.submit(_run, [pin_task], 1, log)
+        pin_run = side.submit(run_tasks, [pin_task], 1, log)
         table = _table(corner, netlist, root, common, workdir, check_loads, jobs, log)
         pin_outcome = pin_run.result()[pin_task.name]
     capacitance, drive, loads, off_grid, values, reduction_record, outcomes = table
@@ -284,17 +198,9 @@ def write(record, root):
     return replace_text(Path(root) / "build" / "pad" / f"{record['corner']}.json", json.dumps(record, indent=1))
 
 
-# OUT's slew for the tau bench, about what the design's buffer gives
-TAU_SLEW = 0.1
 # Z0 at which tau on the reduced netlist is held to the full extraction, both edges: the middle
 # one where the table is held at one load, all three where it is held at three
 TAU_CHECKS = {1: (50.0,), 3: bench.IMPEDANCES}
-
-
-def _tau_task(task):
-    corner, header_text, cache, setting = _setting(task, "tau")
-    with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as tau_bench:
-        return tau_bench.run(TAU_SLEW, task["z0"], task["edge"])
 
 
 def held_tau(corner, full, reduced):
@@ -324,9 +230,9 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
     workdir = root / "build" / "run" / corner.name / "pad" / "tau"
 
     def tasks_on(path, impedances, kind):
-        common = {**_common(corner, path, root, header_path, use_cache), "workdir": str(workdir / kind)}
+        common = {**corner_payload(corner, path, root, header_path, use_cache), "workdir": str(workdir / kind)}
         return [
-            Task(f"tau {corner.name} {edge} {z0:g} ohm on the {kind} netlist", _tau_task, {**common, "z0": z0, "edge": edge}, (corner.name, "pad tau", kind))
+            Task(f"tau {corner.name} {edge} {z0:g} ohm on the {kind} netlist", tau_task, {**common, "z0": z0, "edge": edge}, (corner.name, "pad tau", kind))
             for z0 in impedances
             for edge in ("rise", "fall")
         ]
@@ -337,7 +243,7 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
     # Run the reduced netlist's points and the full extraction's checks side by side
     tasks = tasks_on(netlist, bench.IMPEDANCES, "reduced" if full else "full")
     checks = tasks_on(full, TAU_CHECKS[check_loads], "full") if full else []
-    outcomes = _run(tasks + checks, jobs, log)
+    outcomes = run_tasks(tasks + checks, jobs, log)
     values = rows_of(tasks, outcomes)
     netlist_record = {"file": str(netlist), "reduced": False}
     if full:
@@ -350,7 +256,7 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
         if not within:
             log(f"{corner.name}: MISS: tau on the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so tau runs on the full extraction")
             tasks = tasks_on(full, bench.IMPEDANCES, "full")
-            values = rows_of(tasks, _run(tasks, jobs, log))
+            values = rows_of(tasks, run_tasks(tasks, jobs, log))
             netlist_record.update(file=str(full), reduced=False)
 
     rows = [{"z0": z0, "edge": edge, "slew_ns": TAU_SLEW, **values[(z0, edge)]} for z0 in bench.IMPEDANCES for edge in ("rise", "fall")]

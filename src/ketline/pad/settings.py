@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from ..characterise.pool import Task
-from . import bench, run
+from . import bench, tasks
 
 # A setting is adopted for a bench only where every value it gives moves by at most this much
 LIMIT_PCT = 1.0
@@ -97,40 +97,40 @@ def compare(corner, netlist, root, candidate="relaxed", jobs=None, use_cache=Tru
     workdir = root / "build" / "run" / corner.name / "pad-settings"
 
     def common(name):
-        return run._common(corner, netlist, root, None, use_cache, {kind: name for kind in run.BENCH_SETTINGS})
+        return tasks.corner_payload(corner, netlist, root, None, use_cache, {kind: name for kind in tasks.BENCH_SETTINGS})
 
     # Measure PAD and the drive under both settings; the reference's give both the same points
     first = []
     for name in names:
         first += [
-            Task(f"PAD capacitance {corner.name} {name}", run._capacitance_task, {**common(name), "workdir": str(workdir / name / "capacitance"), "probe": ("capacitance", name, "PAD")}, (corner.name, name, "capacitance")),
-            Task(f"drive {corner.name} {name}", run._drive_task, {**common(name), "workdir": str(workdir / name / "drive"), "probe": ("drive", name, "half swing")}, (corner.name, name, "drive")),
+            Task(f"PAD capacitance {corner.name} {name}", tasks.capacitance_task, {**common(name), "workdir": str(workdir / name / "capacitance"), "probe": ("capacitance", name, "PAD")}, (corner.name, name, "capacitance")),
+            Task(f"drive {corner.name} {name}", tasks.drive_task, {**common(name), "workdir": str(workdir / name / "drive"), "probe": ("drive", name, "half swing")}, (corner.name, name, "drive")),
         ]
-    outcomes = run._run(first, jobs, log)
+    outcomes = tasks.run_tasks(first, jobs, log)
     capacitance = outcomes[f"PAD capacitance {corner.name} reference"].result
     drive = outcomes[f"drive {corner.name} reference"].result
     pad_capacitance = 0.5 * (capacitance["rise"] + capacitance["fall"])
-    loads = [run.load_index(pad_capacitance)[index] for index in LOAD_POINTS]
-    log(f"{corner.name}: comparing the settings at {', '.join(f'{load:g}' for load in loads)} pF and slews {', '.join(f'{slew:g}' for slew in run.SLEWS)} ns")
+    loads = [tasks.load_index(pad_capacitance)[index] for index in LOAD_POINTS]
+    log(f"{corner.name}: comparing the settings at {', '.join(f'{load:g}' for load in loads)} pF and slews {', '.join(f'{slew:g}' for slew in tasks.SLEWS)} ns")
 
     # Run the arcs, the input pins and tau under both settings
-    tasks = []
+    second = []
     for name in names:
         payload = {**common(name), "workdir": str(workdir / name / "arc"), "pad_capacitance": pad_capacitance, "drive_ohm": drive}
-        for slew in run.SLEWS:
+        for slew in tasks.SLEWS:
             for load in loads:
                 item = f"slew {slew:g} ns load {load:g} pF"
-                tasks.append(Task(f"OUT to PAD {corner.name} {name} {item}", run._point_task, {**payload, "slew": slew, "load": load, "probe": ("arc", name, item)}, (corner.name, name, "arc")))
-        tasks.append(Task(f"input pins {corner.name} {name}", run._pincap_task, {**common(name), "workdir": str(workdir / name / "pincap"), "probe": ("pincap", name, "pins")}, (corner.name, name, "pincap")))
+                second.append(Task(f"OUT to PAD {corner.name} {name} {item}", tasks.point_task, {**payload, "slew": slew, "load": load, "probe": ("arc", name, item)}, (corner.name, name, "arc")))
+        second.append(Task(f"input pins {corner.name} {name}", tasks.pincap_task, {**common(name), "workdir": str(workdir / name / "pincap"), "probe": ("pincap", name, "pins")}, (corner.name, name, "pincap")))
         for z0 in bench.IMPEDANCES:
             for edge in ("rise", "fall"):
                 item = f"{edge} into {z0:g} ohm"
-                tasks.append(Task(f"tau {corner.name} {name} {item}", run._tau_task, {**common(name), "workdir": str(workdir / name / "tau"), "z0": z0, "edge": edge, "probe": ("tau", name, item)}, (corner.name, name, "tau")))
-    outcomes.update(run._run(tasks, jobs, log))
+                second.append(Task(f"tau {corner.name} {name} {item}", tasks.tau_task, {**common(name), "workdir": str(workdir / name / "tau"), "z0": z0, "edge": edge, "probe": ("tau", name, item)}, (corner.name, name, "tau")))
+    outcomes.update(tasks.run_tasks(second, jobs, log))
 
     rows = moves(_values(outcomes, "reference"), _values(outcomes, candidate))
     cost = _cost(outcomes)
-    benches = sorted(run.BENCH_SETTINGS)
+    benches = sorted(tasks.BENCH_SETTINGS)
     verdicts = adopted(rows, benches)
     for name in benches:
         row = worst(rows, name)
