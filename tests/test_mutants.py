@@ -20,6 +20,7 @@ MUTANTS = {
     "clock_low_pulse_branch": "tests/test_constraints.py::test_each_pulse_width_is_driven_on_its_own_pin",
     "disable_sense": "tests/test_three_state.py::test_the_disable_sense_follows_the_disabling_edge",
     "unit_width": "tests/test_fit.py::test_the_unit_width_is_its_w_times_its_m",
+    "peak_memory_unit": "tests/test_pool.py::test_the_peak_memory_is_the_worker_s_own_in_megabytes",
 }
 
 

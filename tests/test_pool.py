@@ -115,3 +115,36 @@ def test_the_default_workers_follow_the_cores_this_process_may_use():
         assert pool.available_cores() == 1
     finally:
         os.sched_setaffinity(0, allowed)
+
+
+def hold_memory(payload):
+    import resource
+
+    block = bytearray(payload["megabytes"] * 2**20)
+    block[:: 4096] = b"x" * len(block[:: 4096])
+    # Linux gives ru_maxrss in kB
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+
+
+def test_the_peak_memory_is_the_worker_s_own_in_megabytes():
+    work = Pool(1)
+    (outcome,) = work.run([Task("hold 300 MB", hold_memory, {"megabytes": 300})], log=print)
+    peak = work.peak_memory_mb[0]
+    print(f"peak memory {peak:.1f} MB, the worker's own maximum resident set {outcome.result:.1f} MB")
+    assert 300 < peak < 1000
+    assert peak == pytest.approx(outcome.result, rel=0.05)
+
+
+def spin(payload):
+    ends = time.process_time() + payload["seconds"]
+    while time.process_time() < ends:
+        pass
+
+
+def test_a_task_s_cpu_counts_its_work_and_not_its_waiting():
+    tasks = [Task("spin", spin, {"seconds": 0.4}), Task("sleep", process_id, {"seconds": 0.4})]
+    outcomes = {outcome.task.name: outcome for outcome in Pool(1).run(tasks, log=print)}
+    for name, outcome in outcomes.items():
+        print(f"{name}: {outcome.seconds:.2f} s, {outcome.cpu_seconds:.2f} CPU s")
+    assert 0.4 <= outcomes["spin"].cpu_seconds < 0.6
+    assert outcomes["sleep"].cpu_seconds < 0.1 and outcomes["sleep"].seconds >= 0.4

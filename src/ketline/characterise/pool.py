@@ -27,6 +27,8 @@ class Outcome:
     error: str = None
     seconds: float = 0.0
     worker: int = 0
+    # CPU of the worker process over the task, ngspice's included
+    cpu_seconds: float = 0.0
 
 
 @dataclass
@@ -78,11 +80,12 @@ def _serve(connection):
         if message is None:
             return
         function, payload = message
+        started = time.process_time()
         try:
             reply = ("done", function(payload), None)
         except Exception as error:
             reply = ("failed", None, str(error) or type(error).__name__)
-        connection.send((*reply, _peak_memory_mb()))
+        connection.send((*reply, _peak_memory_mb(), time.process_time() - started))
 
 
 def _choose(pending, worker, workers):
@@ -135,8 +138,9 @@ class Pool:
                 ready = multiprocessing.connection.wait([w.connection for w in busy] + [w.process.sentinel for w in busy])
                 for worker in busy:
                     if worker.connection in ready or worker.process.sentinel in ready:
-                        outcomes.append(self._collect(worker))
-                        log(f"{len(outcomes)} of {total} tasks done, {time.monotonic() - started:.0f} s")
+                        outcome = self._collect(worker)
+                        outcomes.append(outcome)
+                        log(f"{len(outcomes)} of {total} tasks done, {time.monotonic() - started:.0f} s; {outcome.task.name}: {outcome.seconds:.1f} s, {outcome.cpu_seconds:.1f} CPU s")
         finally:
             self.close()
         return outcomes
@@ -145,7 +149,7 @@ class Pool:
         task, seconds = worker.task, time.monotonic() - worker.started
         worker.task = None
         try:
-            status, result, error, memory = worker.connection.recv()
+            status, result, error, memory, cpu = worker.connection.recv()
         except (EOFError, OSError):
             # The process died mid-task, in ngspice or by a signal; a fresh one takes its place
             worker.process.join(timeout=5)
@@ -158,8 +162,8 @@ class Pool:
         if status != "done":
             worker.circuit = None
         if status == "done":
-            return Outcome(task, result=result, seconds=seconds, worker=worker.number)
-        return Outcome(task, error=error, seconds=seconds, worker=worker.number)
+            return Outcome(task, result=result, seconds=seconds, worker=worker.number, cpu_seconds=cpu)
+        return Outcome(task, error=error, seconds=seconds, worker=worker.number, cpu_seconds=cpu)
 
     def _replace(self, worker):
         # libngspice parses each further circuit more slowly than the one before (5, 16, 31, 56 and
