@@ -21,6 +21,8 @@ MUTANTS = {
     "disable_sense": "tests/test_three_state.py::test_the_disable_sense_follows_the_disabling_edge",
     "unit_width": "tests/test_fit.py::test_the_unit_width_is_its_w_times_its_m",
     "peak_memory_unit": "tests/test_pool.py::test_the_peak_memory_is_the_worker_s_own_in_megabytes",
+    "pad_follow_bound": "tests/test_pad_pincap.py::test_pad_follows_out_within_its_bound_and_not_just_past_it",
+    "pad_swing_bound": "tests/test_pad_bench.py::test_pad_capacitance_reads_back_a_stand_in_and_its_run_is_bounded_within_reach",
 }
 
 

@@ -173,3 +173,28 @@ def test_the_drive_resistance_is_half_swing_over_the_current_of_each_side(tmp_pa
     found = drive.measure()
     assert found["rise"] == pytest.approx(1.65 / 0.0275) and found["fall"] == pytest.approx(1.65 / 0.0717)
     assert found["rise"] > found["fall"]
+
+
+# PAD's capacitance on a stand-in pad: an ideal capacitor from PAD to ground and nothing else
+STAND_IN_PF = 2.0
+
+
+def capacitance_of_a_stand_in(workdir):
+    from pathlib import Path
+
+    ports = bench.schematic_ports()
+    netlist = Path(workdir) / "stand_in.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* stand-in pad: {STAND_IN_PF:g} pF on PAD\n.subckt {bench.CELL} {' '.join(ports)}\ncpad PAD VSSD {STAND_IN_PF:g}p\n.ends {bench.CELL}\n")
+    with bench.PadCapacitanceBench(corners.corner("tt_027"), "* no models", netlist, Path(workdir) / "run", NoCache()) as capacitance_bench:
+        return capacitance_bench.measure(), capacitance_bench.session.peak_share
+
+
+def test_pad_capacitance_reads_back_a_stand_in_and_its_run_is_bounded_within_reach(tmp_path):
+    from spawn import in_fresh_process
+
+    found, share = in_fresh_process(capacitance_of_a_stand_in, str(tmp_path))
+    print(f"stand-in of {STAND_IN_PF:g} pF: {found['rise']:.5f} pF rising, {found['fall']:.5f} pF falling; the run took {share:.3%} of its bound on time points")
+    assert found["rise"] == pytest.approx(STAND_IN_PF, rel=5e-3) and found["fall"] == pytest.approx(STAND_IN_PF, rel=5e-3)
+    # A bound that no run comes near would never stop a run that goes astray
+    assert 0.01 < share <= 1.0

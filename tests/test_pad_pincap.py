@@ -68,6 +68,30 @@ def test_each_swing_leaves_its_held_level_and_returns_before_the_next():
         assert points[2][1] == swing.other and points[4][0] == pytest.approx(swing.windows()[1][1] + swing.ramp)
 
 
+# PAD must follow OUT's last swing to within 2 % of VDDIO at the end of each of its windows
+@pytest.mark.parametrize("short_pct, follows", [(1.9, True), (2.1, False)])
+@pytest.mark.parametrize("edge", ["high", "low"])
+def test_pad_follows_out_within_its_bound_and_not_just_past_it(short_pct, follows, edge):
+    from ketline.spice.measure import MeasureError
+
+    vddio = 3.3
+    swings, stop = pincap.schedule({"DM[1]": (1.8, 0.0), "OUT": (0.0, 1.8)})
+    checks = pincap.follow_checks(swings[-1], vddio)
+    (_, _, turn), (_, _, end) = swings[-1].windows()
+    short = short_pct / 100 * vddio
+    high, low = (vddio - short, 0.0) if edge == "high" else (vddio, short)
+    # PAD low, high from OUT's rise to its fall, then low again
+    time = [0.0, swings[-1].start, turn, turn + 1e-9, stop]
+    vectors = {"time": time, "pad": [0.0, high, high, low, low]}
+    for check in checks:
+        if follows:
+            check.evaluate(vectors)
+        elif check.name == f"pad {edge}":
+            with pytest.raises(MeasureError, match=f"pad {edge}: pad is .* never reaches its final level") as error:
+                check.evaluate(vectors)
+            print(error.value)
+
+
 def test_liberty_capacitance_is_the_mean_of_rise_and_fall():
     liberty = pincap.liberty_capacitance({"OUT": {"rise": 0.04, "fall": 0.03}})
     assert liberty == {"OUT": {"capacitance": pytest.approx(0.035), "rise_capacitance": 0.04, "fall_capacitance": 0.03}}

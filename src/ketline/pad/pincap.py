@@ -177,6 +177,13 @@ def liberty_capacitance(measured):
     }
 
 
+def follow_checks(out, vddio):
+    """PAD at VDDIO at the end of OUT's rise window and at ground at the end of its fall window."""
+    (_, _, turn), (_, _, end) = out.windows()
+    tolerance = PAD_TOLERANCE * vddio
+    return [Settled("pad high", "pad", vddio, tolerance, turn), Settled("pad low", "pad", 0.0, tolerance, end)]
+
+
 class PadPinCapBench(PadArcBench):
     """Each input that the mode holds, then OUT, swung in turn from one transient of the pad."""
 
@@ -209,10 +216,7 @@ class PadPinCapBench(PadArcBench):
         self.log(f"{self.corner.name}: swinging {len(self.swings)} pins over {self.stop / NS:.1f} ns: {names}")
 
         # Check PAD follows OUT, so the pad came back to its mode after every other pin
-        out = self.swings[-1]
-        (_, _, turn), (_, _, end) = out.windows()
-        tolerance = PAD_TOLERANCE * self.vddio
-        follows = [Settled("pad high", "pad", self.vddio, tolerance, turn), Settled("pad low", "pad", 0.0, tolerance, end)]
+        follows = follow_checks(self.swings[-1], self.vddio)
 
         started = clock.monotonic()
         values = self.session.run(swing_point(self.swings, self.stop, "input swings", follows, self.setting.tmax_scale))
