@@ -9,7 +9,7 @@ import pytest
 from spawn import in_fresh_process
 
 from ketline import corners, kit
-from ketline.pad import netlist
+from ketline.pad import fingers, netlist, reduce
 from ketline.pad.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,17 +19,26 @@ OUT_RISE = 1e-9
 OUT_FALL = 16e-9
 STOP = 31e-9
 RAMP = 0.1e-9
-NETLIST = ROOT / "build" / "netlists" / f"{netlist.CELL}.spice"
+# The full extraction, every finger its own device, and the same with its parallel fingers merged
+NETLISTS = {
+    "full": ROOT / "build" / "netlists" / f"{netlist.CELL}.spice",
+    "merged": ROOT / "build" / "netlists" / "merged" / f"{netlist.CELL}.spice",
+}
 TRANSIENT_CORNER = "tt_027"
 
 
-# Read the netlist that `ketline pad` extracted, instead of extracting it again
+def written(kind):
+    path = NETLISTS[kind]
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `ketline pad`, which extracts and merges it")
+    print(f"reading the pad netlist {path.relative_to(ROOT)}")
+    return path
+
+
+# Read the netlist that `ketline pad` merged and simulates, instead of extracting it again
 @pytest.fixture(scope="module")
 def built():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run `ketline pad`, which extracts it")
-    print(f"reading the pad netlist {NETLIST.relative_to(ROOT)}")
-    return NETLIST
+    return written("merged")
 
 
 # Device counts
@@ -70,13 +79,20 @@ def schematic_counts(path, cell):
 
 
 @pytest.mark.built
-def test_the_extraction_holds_the_schematic_s_devices(built):
-    extracted = Counter({model: number for model, number in netlist.device_counts(built).items() if "fet" in model})
+@pytest.mark.parametrize("kind", sorted(NETLISTS))
+def test_the_extraction_holds_the_schematic_s_devices(kind):
+    path = written(kind)
+    extracted = Counter({model: number for model, number in netlist.device_counts(path).items() if "fet" in model})
     schematic = schematic_counts(netlist.schematic_path(), netlist.CELL)
     for model in sorted(set(extracted) | set(schematic)):
         print(f"{model}: {extracted[model]} extracted, {schematic[model]} in the schematic")
     assert sum(schematic.values()) > 0
     assert extracted == schematic
+
+    # The merged netlist writes fewer MOS lines than it counts devices, the full extraction one a device
+    lines = sum(1 for device in reduce.read(path).devices if fingers.is_mos(device))
+    print(f"{kind}: {lines} MOS lines for {sum(extracted.values())} MOS devices")
+    assert (lines < sum(extracted.values())) is (kind == "merged")
 
 
 @pytest.mark.built

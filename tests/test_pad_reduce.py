@@ -1,4 +1,6 @@
 # Pad netlist reduction
+from pathlib import Path
+
 import pytest
 
 from ketline import corners
@@ -153,13 +155,16 @@ def test_the_reduced_netlist_reads_back_and_is_written_once(written, tmp_path):
 # The table's netlist
 class Outcome:
     def __init__(self, task, result):
-        self.task, self.result, self.seconds, self.error = task, result, 1.0, None
+        self.task, self.result, self.seconds, self.cpu_seconds, self.error = task, result, 1.0, 1.0, None
 
 
-def fake_runs(spans, moved_pct):
-    """Results of every pad task by its kind; the reduced netlist's points move by `moved_pct`."""
+def fake_runs(spans, moved_pct, ran, merge_moved_pct=0.0):
+    """Results of every pad task by its kind; the reduced netlist's points move by `moved_pct` and the
+    merged netlist's own by `merge_moved_pct`, and each task's function and netlist folder go to `ran`."""
     def result(task):
         payload = task.payload
+        folder = Path(payload["netlist"]).parent.name
+        ran.append((task.function, folder))
         if task.function is tasks.capacitance_task:
             return {"rise": 1.95, "fall": 1.95}
         if task.function is tasks.drive_task:
@@ -167,38 +172,85 @@ def fake_runs(spans, moved_pct):
         if task.function is tasks.pincap_task:
             return {"OUT": {"rise": 0.045, "fall": 0.045}}
         values = {"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 1.5, "fall_transition": 2.0}
+        if folder == "merged":
+            values["cell_rise"] *= 1 + merge_moved_pct / 100
         if task.function is tasks.motion_task:
             return {**values, "spans": spans}
-        if "netlists" in payload["netlist"] and payload["netlist"].endswith(f"tt_027/{CELL}.spice"):
+        if folder == "tt_027":
             values["cell_fall"] *= 1 + moved_pct / 100
         return values
 
     return lambda tasks, jobs, log: {task.name: Outcome(task, result(task)) for task in tasks}
 
 
-@pytest.mark.parametrize("moved_pct, reduced", [(0.499, True), (-0.501, False)])
-def test_the_table_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypatch, moved_pct, reduced):
+def netlists(tmp_path):
+    """The unmerged full extraction and a merged netlist that differs from it in one device."""
     full = tmp_path / "build" / "netlists" / f"{CELL}.spice"
-    full.parent.mkdir(parents=True)
+    merged = tmp_path / "build" / "netlists" / "merged" / f"{CELL}.spice"
+    merged.parent.mkdir(parents=True)
     full.write_text(NETLIST)
-    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, moved_pct))
+    merged.write_text(NETLIST.replace("X4 leak high VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6", "X4 leak high VSSD VSSD sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 m=2 mult=2"))
+    return full, merged
+
+
+@pytest.fixture
+def stand_in_mode(monkeypatch):
     monkeypatch.setattr(bench, "SUPPLIES", {"VSSD": "0", "VCCD": "vccd", "VDDIO": "vddio"})
     monkeypatch.setattr(bench, "STRONG", {"OE_N": "0"})
 
-    record = run.characterise(corners.corner("tt_027"), full, tmp_path, log=print)
+
+@pytest.mark.parametrize("moved_pct, reduced", [(0.499, True), (-0.501, False)])
+def test_the_table_runs_on_the_reduced_merged_netlist_only_where_it_holds(tmp_path, monkeypatch, stand_in_mode, moved_pct, reduced):
+    full, merged = netlists(tmp_path)
+    ran = []
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, moved_pct, ran))
+
+    record = run.characterise(corners.corner("tt_027"), full, merged, tmp_path, log=print)
     worst = max(abs(row["move_pct"]) for row in record["netlist"]["check"])
     assert record["netlist"]["reduced"] is reduced and worst == pytest.approx(abs(moved_pct))
 
-    # Where the reduction misses, the table comes from the full extraction, which signoff then reads
+    # The merged netlist is watched and reduced, and PAD, the drive and the pins run on it; both it and
+    # its reduction are held to the unmerged full extraction
+    assert record["netlist"]["merged"] and len(record["netlist"]["merge_check"]) == 4
+    for function in (tasks.motion_task, tasks.capacitance_task, tasks.drive_task, tasks.pincap_task):
+        assert [folder for done, folder in ran if done is function] == ["merged"]
+    corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
+    if reduced:
+        assert "m=2 mult=2" in corner_file.read_text() and "with its fingers merged" in corner_file.read_text()
+
+    # Where the reduction misses, the table comes from the unmerged full extraction, which signoff then reads
+    table = [folder for done, folder in ran if done is tasks.point_task]
+    assert table[0] == "netlists" and set(table[1:]) == ({"tt_027"} if reduced else {"tt_027", "netlists"})
     expected = 5.0 * (1 + moved_pct / 100) if reduced else 5.0
     assert record["modes"][0]["tables"]["cell_fall"] == [[pytest.approx(expected)] * tasks.LOAD_COUNT] * len(tasks.SLEWS)
-    corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
     assert (corner_file.read_text() == NETLIST) is not reduced
+    assert record["netlist"]["file"] == f"build/netlists/tt_027/{CELL}.spice"
+    assert set(record["cpu_seconds"]) >= {"PAD capacitance", "drive", "input pins", "watched merged netlist", "full extraction at the check points", "table on the reduced netlist"}
+
+
+@pytest.mark.parametrize("merge_moved_pct, merged", [(-0.499, True), (0.501, False)])
+def test_every_run_takes_the_full_extraction_where_the_merged_netlist_misses(tmp_path, monkeypatch, stand_in_mode, merge_moved_pct, merged):
+    full, merged_path = netlists(tmp_path)
+    ran = []
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, 0.0, ran, merge_moved_pct))
+    lines = []
+    record = run.characterise(corners.corner("tt_027"), full, merged_path, tmp_path, log=lines.append)
+    furthest = max(record["netlist"]["merge_check"], key=lambda row: abs(row["move_pct"]))
+    assert furthest["quantity"] == "cell_rise" and furthest["move_pct"] == pytest.approx(merge_moved_pct)
+    assert record["netlist"]["merged"] is merged and any("MISS: the merged netlist" in line for line in lines) is not merged
+
+    # After a miss PAD, the drive, the pins, the watched run and the reduction take the unmerged extraction
+    if not merged:
+        for function in (tasks.motion_task, tasks.capacitance_task, tasks.drive_task, tasks.pincap_task):
+            assert [folder for done, folder in ran if done is function] == ["merged", "netlists"]
+        corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
+        assert "m=2" not in corner_file.read_text() and record["netlist"]["reduced"]
+        assert "watched full extraction" in record["cpu_seconds"] and "full extraction at the check points" not in record["cpu_seconds"]
 
 
 def test_the_reduction_is_checked_at_one_or_three_loads_only(tmp_path):
     with pytest.raises(PadRunError, match="1 or 3 loads, not 2"):
-        run.characterise(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, check_loads=2)
+        run.characterise(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path / "merged.spice", tmp_path, check_loads=2)
 
 
 # tau on the reduced netlist

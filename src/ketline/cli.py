@@ -186,7 +186,7 @@ def driver(args):
 
 
 def pad(args):
-    from .pad import kitcheck
+    from .pad import fingers, kitcheck
     from .pad import library as pad_library
     from .pad import netlist as pad_netlist
     from .pad import report as pad_report
@@ -200,9 +200,10 @@ def pad(args):
             raise SystemExit(f"ketline: the pad netlist {path} is missing")
         _say("extracting the pad netlist from the kit's layout")
         path = pad_netlist.build(root, log=_say)
+    merged, _ = fingers.write(path, root / "build" / "netlists" / "merged" / path.name, log=_say)
     missed = []
     for corner in corner_table.parse_list(args.corners):
-        record = run.characterise(corner, path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say, check_loads=args.reduction_loads)
+        record = run.characterise(corner, path, merged, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say, check_loads=args.reduction_loads)
         _say(f"wrote {run.write(record, root).relative_to(root)}")
         for mode, worst in run.between_misses(record):
             missed.append(
@@ -323,7 +324,7 @@ def main(argv=None):
 
     step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist, write its Liberty and check tt_027 against the kit's table")
     step.add_argument("--corners", default=",".join(corner_table.CI_PAD_CORNERS), help="corners to run (default: CI's, where the kit ships a pad table)")
-    step.add_argument("--netlist", default=None, help="a prepared pad netlist (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing)")
+    step.add_argument("--netlist", default=None, help="a prepared pad netlist with every finger its own device (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing); its merged form goes to build/netlists/merged/")
     step.add_argument("--jobs", type=int, default=None)
     step.add_argument("--no-cache", action="store_true")
     step.add_argument("--tau", action="store_true", help="also measure tau into 30, 50 and 75 ohm, written to build/tau/CORNER.json")

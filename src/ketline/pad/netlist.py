@@ -213,7 +213,13 @@ def element(words, line, path):
         if len(positional) < 2:
             raise NetlistError(f"{path}: an instance without nodes or subcircuit: {line}")
         count = len(positional) - 1
-        return Element(words[0], positional[:-1], positional[-1], words[count + 2 :])
+        rest = words[count + 2 :]
+        # A bare word among the parameters would otherwise be read as the subcircuit's name
+        for word in rest:
+            name, sign, value = word.partition("=")
+            if not (sign and name and value):
+                raise NetlistError(f"{path}: {words[0]} has a parameter without a value ('{word}'): {line}")
+        return Element(words[0], positional[:-1], positional[-1], rest)
     counts = {"m": 4, "r": 2, "d": 2}
     if kind not in counts or len(words) < counts[kind] + 2:
         raise NetlistError(f"{path}: unparsed line: {line}")
@@ -251,8 +257,26 @@ def read_flat(path):
     return Flat(cell, ports, elements, capacitors)
 
 
+def multiplier(device):
+    """How many devices one element stands for: its `m`, which a `mult` must match."""
+    values = {}
+    for word in device.rest:
+        name, _, value = word.partition("=")
+        if name.lower() in ("m", "mult"):
+            values[name.lower()] = spice_number(value)
+    if "mult" in values and "m" not in values:
+        raise NetlistError(f"{device.name} ({device.model}) carries mult without m, and mult alone does not scale the device in ngspice")
+    count = values.get("m", 1.0)
+    if not (count >= 1 and count == int(count)):
+        raise NetlistError(f"{device.name} ({device.model}) has m = {count:g}, which counts no whole number of devices")
+    if values.get("mult", count) != count:
+        raise NetlistError(f"{device.name} ({device.model}) has mult = {values['mult']:g} and m = {count:g}, which must be equal")
+    return int(count)
+
+
 def device_counts(path):
-    """Elements a model in a written netlist, with project stand-ins counted as the kit device they replace."""
+    """Devices a model in a written netlist, each element counted `m` times, with project stand-ins
+    counted as the kit device they replace."""
     counts = Counter()
     inside = False
     for line in spice_lines(Path(path).read_text()):
@@ -262,8 +286,8 @@ def device_counts(path):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and not words[0].lower().startswith(("c", ".")):
-            model = element(words, line, path).model
-            counts[STAND_INS.get(model, model)] += 1
+            device = element(words, line, path)
+            counts[STAND_INS.get(device.model, device.model)] += multiplier(device)
     return counts
 
 

@@ -40,45 +40,71 @@ def reduced_path(root, corner):
     return Path(root) / "build" / "netlists" / corner.name / f"{bench.CELL}.spice"
 
 
-def reduction(corner, netlist, root, payload, check_loads, jobs, log):
-    """The netlist reduced to the nets that move in the strongest mode at this corner, from full
-    runs at the check points, written where signoff reads it; with the full runs' values."""
-    names = {load: _point_name(corner, REDUCTION_SLEW, load) + " on the full netlist" for load in check_loads}
-    tasks = [
-        Task(name, motion_task, {**payload, "workdir": str(Path(payload["workdir"]) / "full"), "netlist": str(netlist), "slew": REDUCTION_SLEW, "load": load}, (corner.name, "pad motion"))
-        for load, name in names.items()
-    ]
-    outcomes = run_tasks(tasks, jobs, log)
+def reduction(corner, netlist, merged, root, payload, check_loads, jobs, log):
+    """The merged netlist reduced to the nets that move in the strongest mode at this corner, written
+    where signoff reads it. The merged netlist's own runs at the check points name the nets that
+    move; the unmerged full extraction's runs at the same points, which the reduced netlist and the
+    merged one are held to, run beside them. With `merged` the same file as `netlist`, its watched
+    runs are the reference too."""
+    def tasks_on(path, function, kind):
+        names = {load: f"{_point_name(corner, REDUCTION_SLEW, load)} on the {kind}" for load in check_loads}
+        points = {**payload, "workdir": str(Path(payload["workdir"]) / kind.split()[0]), "netlist": str(path), "slew": REDUCTION_SLEW}
+        return names, [Task(name, function, {**points, "load": load}, (corner.name, "pad", kind)) for load, name in names.items()]
+
+    unmerged = Path(merged) == Path(netlist)
+    watched, watch_tasks = tasks_on(merged, motion_task, "full extraction" if unmerged else "merged netlist")
+    reference, reference_tasks = (watched, []) if unmerged else tasks_on(netlist, point_task, "full extraction")
+    outcomes = run_tasks(watch_tasks + reference_tasks, jobs, log)
 
     # Tie the nets that every run left at a rail
-    spans = reduce.merge_spans(outcome.result["spans"] for outcome in outcomes.values())
+    spans = reduce.merge_spans(outcomes[name].result["spans"] for name in watched.values())
     held = set(bench.SUPPLIES) | set(bench.STRONG)
     reduce.held_still(spans, held, corner.vccd)
-    written = reduce.read(netlist)
+    written = reduce.read(merged)
     tied = reduce.ties(spans, corner.vccd, corner.vddio, set(written.ports))
     reduced, summary = reduce.reduce(written, tied, held)
-    comment = [f"reduced by ketline pad at {corner.name} from {Path(netlist).name}: {summary.describe()}"]
+    comment = [f"reduced by ketline pad at {corner.name} from {Path(merged).name}{'' if unmerged else ' with its fingers merged'}: {summary.describe()}"]
     path = replace_text(reduced_path(root, corner), reduce.render(reduced, comment))
-    full = {load: {quantity: outcomes[name].result[quantity] for quantity in kitcheck.QUANTITIES} for load, name in names.items()}
-    return path, summary, full
+
+    def values(names):
+        return {load: {quantity: outcomes[name].result[quantity] for quantity in kitcheck.QUANTITIES} for load, name in names.items()}
+
+    seconds = {f"watched {'full extraction' if unmerged else 'merged netlist'}": _cpu(outcomes, watched.values())}
+    if not unmerged:
+        seconds["full extraction at the check points"] = _cpu(outcomes, reference.values())
+    return path, summary, values(reference), values(watched), seconds
 
 
-def _held(corner, full, values):
-    """The reduced netlist's table values against the full extraction's at the check points."""
+def _cpu(outcomes, names):
+    return sum(outcomes[name].cpu_seconds for name in names)
+
+
+def _held(corner, full, values, what="the reduced netlist"):
+    """Values at the check points against the full extraction's, with the furthest row."""
     def key(load, quantity):
         return ("arc", f"slew {REDUCTION_SLEW:g} ns load {load:g} pF", quantity)
 
     reference = {key(load, quantity): value for load, found in full.items() for quantity, value in found.items()}
     candidate = {key(load, quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
     try:
-        return moves(reference, candidate)
+        rows = moves(reference, candidate)
     except SettingsError as error:
-        raise PadRunError(f"{corner.name}: the reduced netlist cannot be held to the full extraction: {error}") from None
+        raise PadRunError(f"{corner.name}: {what} cannot be held to the full extraction: {error}") from None
+    return rows, max(rows, key=lambda row: abs(row["move_pct"]))
 
 
-def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
-    """PAD's capacitance, the drive and the OUT to PAD points on the reduced netlist, or on the full
-    extraction where the reduction misses."""
+class MergeMiss(Exception):
+    """The merged netlist itself lies further than the reduction's limit from the full extraction."""
+
+    def __init__(self, rows, furthest):
+        super().__init__(f"{furthest['quantity']} at {furthest['item']}, {furthest['move_pct']:+.3f}%")
+        self.rows, self.furthest = rows, furthest
+
+
+def _table(corner, netlist, merged, root, common, workdir, check_loads, jobs, log):
+    """PAD's capacitance and the drive on `merged`, and the OUT to PAD points on it reduced, or on the
+    unmerged full extraction `netlist` where the reduction misses. Raises MergeMiss where the merged
+    netlist misses on its own."""
     # Measure PAD and the drive first, since the load index and the windows follow them
     first = [
         Task(f"PAD capacitance {corner.name}", capacitance_task, {**common, "workdir": str(workdir / "capacitance")}, (corner.name, "pad capacitance")),
@@ -86,16 +112,30 @@ def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
     ]
     outcomes = run_tasks(first, jobs, log)
     capacitance, drive = (outcomes[task.name].result for task in first)
+    seconds = {"PAD capacitance": outcomes[first[0].name].cpu_seconds, "drive": outcomes[first[1].name].cpu_seconds}
     pad_capacitance = 0.5 * (capacitance["rise"] + capacitance["fall"])
     log(f"{corner.name}: PAD capacitance with the driver off {capacitance['rise']:.4f} pF rising, {capacitance['fall']:.4f} pF falling")
     log(f"{corner.name}: drive at half swing {drive['rise']:.1f} ohm pulling up, {drive['fall']:.1f} ohm pulling down")
 
-    # Reduce the netlist to the nets that the full runs at the check points move
+    # Reduce the netlist to the nets that its runs at the check points move
     loads = load_index(pad_capacitance)
     payload = {**common, "workdir": str(workdir / "arc"), "pad_capacitance": pad_capacitance, "drive_ohm": drive}
     check = [loads[index] for index in REDUCTION_LOADS[check_loads]]
-    reduced, summary, full = reduction(corner, netlist, root, payload, check, jobs, log)
+    reduced, summary, full, watched, reduction_seconds = reduction(corner, netlist, merged, root, payload, check, jobs, log)
+    seconds.update(reduction_seconds)
     log(f"{corner.name}: wrote {reduced.relative_to(root)}, {summary.describe()}")
+    reduction_record = {"file": str(reduced.relative_to(root)), "summary": vars(summary), "limit_pct": reduce.LIMIT_PCT, "merged": Path(merged) != Path(netlist)}
+
+    # Hold the merged netlist itself, which PAD's capacitance, the drive and the input pins ran on
+    if reduction_record["merged"]:
+        merge_rows, merge_worst = _held(corner, full, {(REDUCTION_SLEW, load): found for load, found in watched.items()}, "the merged netlist")
+        log(
+            f"{corner.name}: the merged netlist against the full extraction at {len(check)} loads, slew {REDUCTION_SLEW:g} ns: worst {merge_worst['quantity']} "
+            f"at {merge_worst['item']}, {merge_worst['move_pct']:+.3f}% (at most {reduce.LIMIT_PCT:g}%)"
+        )
+        if abs(merge_worst["move_pct"]) > reduce.LIMIT_PCT:
+            raise MergeMiss(merge_rows, merge_worst)
+        reduction_record["merge_check"] = merge_rows
 
     # Run the grid and its off-grid points on the reduced netlist
     grid = [(slew, load) for slew in SLEWS for load in loads]
@@ -111,41 +151,59 @@ def _table(corner, netlist, root, common, workdir, check_loads, jobs, log):
 
     outcomes = table(reduced)
     values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
-    held = _held(corner, full, values)
-    furthest = max(held, key=lambda row: abs(row["move_pct"]))
+    held, furthest = _held(corner, full, values)
     log(
         f"{corner.name}: the reduced netlist against the full extraction at {len(check)} loads, slew {REDUCTION_SLEW:g} ns: worst {furthest['quantity']} "
         f"at {furthest['item']}, {furthest['move_pct']:+.3f}% (at most {reduce.LIMIT_PCT:g}%)"
     )
-    reduction_record = {"file": str(reduced.relative_to(root)), "summary": vars(summary), "check": held, "limit_pct": reduce.LIMIT_PCT, "reduced": True}
+    reduction_record.update(check=held, reduced=True)
+    seconds["table on the reduced netlist"] = _cpu(outcomes, outcomes)
 
-    # Run the table on the full extraction where the reduction misses, and let signoff simulate it too
+    # Where the reduction misses, the table and signoff take the unmerged full extraction, which
+    # the check holds to by definition
     if abs(furthest["move_pct"]) > reduce.LIMIT_PCT:
         log(f"{corner.name}: MISS: the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so the table runs on the full extraction")
         replace_text(reduced, Path(netlist).read_text())
         outcomes = table(netlist)
         values = {(slew, load): outcomes[_point_name(corner, slew, load)].result for slew, load in grid + off_grid}
         reduction_record["reduced"] = False
-    return capacitance, drive, loads, off_grid, values, reduction_record, outcomes
+        seconds["table on the full extraction"] = _cpu(outcomes, outcomes)
+    return capacitance, drive, loads, off_grid, values, reduction_record, seconds
 
 
-def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=True, log=print, check_loads=1):
-    """PAD's capacitance and the OUT to PAD table of the strongest mode at one corner, the table on
-    the netlist reduced at the corner where it holds to the full extraction at `check_loads` loads."""
-    started = clock.monotonic()
-    root = Path(root).resolve()
-    common = corner_payload(corner, netlist, root, header_path, use_cache)
-    workdir = root / "build" / "run" / corner.name / "pad"
+def characterise(corner, netlist, merged, root, header_path=None, jobs=None, use_cache=True, log=print, check_loads=1):
+    """PAD's capacitance, the input pins and the OUT to PAD table of the strongest mode at one corner.
+
+    Every run takes the `merged` netlist, the table reduced at the corner, where the merged netlist
+    and its reduction each hold to the unmerged full extraction `netlist` at `check_loads` loads.
+    Where the merged netlist misses, everything runs again on `netlist`; where only the reduction
+    misses, the table does.
+    """
     if check_loads not in REDUCTION_LOADS:
         raise PadRunError(f"the reduction is checked at {' or '.join(map(str, REDUCTION_LOADS))} loads, not {check_loads!r}")
+    try:
+        return _characterise(corner, netlist, merged, root, header_path, jobs, use_cache, log, check_loads)
+    except MergeMiss as miss:
+        log(f"{corner.name}: MISS: the merged netlist is {miss}, past {reduce.LIMIT_PCT:g}% of the full extraction, so every run takes the full extraction")
+        record = _characterise(corner, netlist, netlist, root, header_path, jobs, use_cache, log, check_loads)
+        record["netlist"]["merge_check"] = miss.rows
+        return record
 
-    # Run the input pins beside the rest: one long transient of the full netlist that needs nothing else
+
+def _characterise(corner, netlist, merged, root, header_path, jobs, use_cache, log, check_loads):
+    started = clock.monotonic()
+    root = Path(root).resolve()
+    common = corner_payload(corner, merged, root, header_path, use_cache)
+    workdir = root / "build" / "run" / corner.name / "pad"
+
+    # Run the input pins beside the rest: one long transient of the whole netlist that needs nothing else
     pin_task = Task(f"input pin capacitance {corner.name}", pincap_task, {**common, "workdir": str(workdir / "pincap")}, (corner.name, "pad pins"))
     with ThreadPoolExecutor(1) as side:
         pin_run = side.submit(run_tasks, [pin_task], 1, log)
-        table = _table(corner, netlist, root, common, workdir, check_loads, jobs, log)
+        table = _table(corner, netlist, merged, root, common, workdir, check_loads, jobs, log)
         pin_outcome = pin_run.result()[pin_task.name]
-    capacitance, drive, loads, off_grid, values, reduction_record, outcomes = table
+    capacitance, drive, loads, off_grid, values, reduction_record, cpu_seconds = table
+    cpu_seconds["input pins"] = pin_outcome.cpu_seconds
     pins = pin_outcome.result
     log(f"{corner.name}: input pin capacitance of {len(pins)} pins, {min(value['rise'] for value in pins.values()):.4f} to {max(value['rise'] for value in pins.values()):.4f} pF rising")
     tables = {quantity: [[values[(slew, load)][quantity] for load in loads] for slew in SLEWS] for quantity in kitcheck.QUANTITIES}
@@ -157,8 +215,7 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
         f"{worst_entry['error_pct']:+.2f}% ({worst_entry['share_of_limit']:.2f} of the 5% or 2 ps bound)"
     )
     seconds = clock.monotonic() - started
-    task_seconds = sum(outcome.seconds for outcome in outcomes.values()) + pin_outcome.seconds
-    log(f"{corner.name}: the OUT to PAD table took {seconds:.0f} s, {task_seconds / 60:.1f} task-minutes for {len(outcomes)} points and the input pins")
+    log(f"{corner.name}: the pad's table took {seconds:.0f} s and {sum(cpu_seconds.values()) / 60:.1f} CPU-minutes: " + ", ".join(f"{part} {value:.0f} s" for part, value in cpu_seconds.items()))
     return {
         "corner": corner.name,
         "pad_capacitance_pf": capacitance,
@@ -169,7 +226,7 @@ def characterise(corner, netlist, root, header_path=None, jobs=None, use_cache=T
         "netlist": reduction_record,
         "modes": [{"name": "DM=110", "when": kitcheck.STRONG_WHEN, "tables": tables, "between": checked}],
         "seconds": seconds,
-        "task_seconds": task_seconds,
+        "cpu_seconds": cpu_seconds,
     }
 
 
@@ -245,6 +302,9 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
     checks = tasks_on(full, TAU_CHECKS[check_loads], "full") if full else []
     outcomes = run_tasks(tasks + checks, jobs, log)
     values = rows_of(tasks, outcomes)
+    cpu_seconds = {f"{'reduced' if full else 'full'} netlist": _cpu(outcomes, [task.name for task in tasks])}
+    if checks:
+        cpu_seconds["full extraction at the check points"] = _cpu(outcomes, [task.name for task in checks])
     netlist_record = {"file": str(netlist), "reduced": False}
     if full:
         held, furthest, within = held_tau(corner, rows_of(checks, outcomes), values)
@@ -256,11 +316,14 @@ def measure_tau(corner, netlist, root, header_path=None, jobs=None, use_cache=Tr
         if not within:
             log(f"{corner.name}: MISS: tau on the reduced netlist is {furthest['move_pct']:+.3f}% from the full extraction, so tau runs on the full extraction")
             tasks = tasks_on(full, bench.IMPEDANCES, "full")
-            values = rows_of(tasks, run_tasks(tasks, jobs, log))
+            outcomes = run_tasks(tasks, jobs, log)
+            values = rows_of(tasks, outcomes)
+            cpu_seconds["full netlist"] = _cpu(outcomes, outcomes)
             netlist_record.update(file=str(full), reduced=False)
 
     rows = [{"z0": z0, "edge": edge, "slew_ns": TAU_SLEW, **values[(z0, edge)]} for z0 in bench.IMPEDANCES for edge in ("rise", "fall")]
-    record = {"corner": corner.name, "mode": "DM=110, SLOW=0", "netlist": netlist_record, "rows": rows}
+    record = {"corner": corner.name, "mode": "DM=110, SLOW=0", "netlist": netlist_record, "rows": rows, "cpu_seconds": cpu_seconds}
+    log(f"{corner.name}: tau took {sum(cpu_seconds.values()) / 60:.1f} CPU-minutes: " + ", ".join(f"{part} {value:.0f} s" for part, value in cpu_seconds.items()))
     path = replace_text(root / "build" / "tau" / f"{corner.name}.json", json.dumps(record, indent=1))
     for row in rows:
         log(

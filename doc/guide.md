@@ -233,10 +233,11 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 | ports | the flat netlist is wrapped as `sky130_fd_io__top_gpiov2` in the port order of the kit's schematic subcircuit |
 | islands | metal islands that touch no device or port are removed by the star-mesh transform of their capacitors, which is exact for a capacitor network; parallel capacitors are merged and zero-valued ones dropped |
 | ESD nfets | the two `sky130_fd_pr__esd_nfet_g5v0d10v5` of the input path (W = 5.57 um) are mapped to a copy of the kit's device whose bin starts at 1 um instead of 17.495 um, written at build time |
+| fingers | `ketline pad` writes a second netlist, `build/netlists/merged/sky130_fd_io__top_gpiov2.spice`, in which MOS fingers of one model, W, L and other parameters, gate, bulk and pair of diffusion nets are one device with `m` and `mult` set to their count (1,799 MOS devices become 961); each net keeps the fingers' total junction area and perimeter |
 
-A missing or unreadable `.mag` file fails with its path named, and a test holds the netlist's MOS count per model to the schematic's. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
+A missing or unreadable `.mag` file fails with its path named, and a test holds the MOS count per model of both netlists to the schematic's, counting each device `m` times. The merge refuses a device that already carries `m` or `mult` and a parameter without a value, naming the device. With capacitance only, fingers in parallel sit between the same nodes, so the merge is exact for fingers of equal junction areas and exact to first order for unequal ones, whose junctions sit behind their own series resistances; a test holds two unequal fingers and their merged device to the same current and delay within 1e-4. `mult` equal to `m` keeps a merged device's mismatch spread that of its fingers in a mismatch run. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
 
-The OUT to PAD table and signoff's pad deck simulate this netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the full netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through those runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the full runs'. Where they do not, the table runs again on the full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states, so those runs and the drive use the full extraction. tau runs on the netlist that the table ran on. Where that is the reduced one, both edges into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check.
+The OUT to PAD table and signoff's pad deck simulate the merged netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the merged netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net, and beside it the unmerged full extraction at the same points. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through the watched runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the unmerged full extraction's. Where they do not, the table runs again on the unmerged full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states than the table's, so those runs and the drive take the merged netlist whole. The merged netlist's own values at the check points must lie within the same 0.5 % of the unmerged full extraction's; where they do not, every run of the corner, the watched runs included, takes the unmerged full extraction instead, so no run is left on a netlist that nothing held to the extraction. tau runs on the netlist that the table ran on. Where that is the reduced one, both edges into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the unmerged full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check. Both records give the CPU seconds of each part of the run.
 
 `decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
