@@ -91,7 +91,7 @@ def point_task(task):
 
 
 def motion_task(task):
-    """An OUT to PAD point on the full netlist that also watches every net."""
+    """An OUT to PAD point that also watches every net of its netlist."""
     corner, header_text, cache, setting = bench_setting(task, "arc")
     watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
     saves = sorted(set(watch.values()) | {"out", "pad"})
