@@ -31,7 +31,7 @@ InSpice 1.6 cannot be imported on Python 3.11 (its sources use f-string syntax t
 
 ## Sign-off
 
-`signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables, `signoff run signoff/pad.toml` judges the pad's library on the same extracted netlist, and `signoff run signoff/driver.toml` runs the device fit, its playback and the line-driver comparison at tt_027 and ss_125 under signoff's own corner header and holds their errors to their limits. The line-driver plots and reports are written to `build/report/line/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) characterises the pad's table at tt_027 and, once its library is written, starts its signoff run in the background, pinned to a core of its own; on every core at nice 10, so that it takes the pad's core only while that run leaves it idle, it runs `make check`, then `signoff run` on every other configuration, waits for the pad's, and prints the pending list with the time and CPU of each step. `make full` signs off its corners with the configurations of `signoff/full/`.
+`signoff run signoff/cells.toml` judges the hd libraries against fresh ngspice runs and against the kit's tables, `signoff run signoff/pad.toml` judges the pad's library on the same extracted netlist, and `signoff run signoff/driver.toml` runs the device fit, its playback and the line-driver comparison at tt_027 and ss_125 under signoff's own corner header and holds their errors to their limits. The line-driver plots and reports are written to `build/report/line/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason; CI accepts it, but no release is cut while that list holds a row. CI (`.ci/run`) characterises the pad's table at tt_027 and, once its library is written, starts its signoff run in the background, pinned to a core of its own; on every core at nice 10, so that it takes the pad's core only while that run leaves it idle, it runs `make check`, then `signoff run` on every other configuration, waits for the pad's, and prints the pending list with the time and CPU of each step. On four cores or more the driver's signoff, which reads nothing that `make check` writes, starts beside `make check` instead and fills the cores that the serial unit tests leave idle. `make full` signs off its corners with the configurations of `signoff/full/`.
 
 The short-circuit energy of the line driver is held to one absolute bound, 59 fJ, at tt_027 on a 50 Ohm line with T_D = 1 ns and a 0.25 ns input ramp. It was set once, before K_a was fitted, as 5 % of the ngspice energy at W/W_M = 1.2 on that point (1187.6 fJ, VDDIO times the PMOS channel charge over the ramp, first run of the energy bench on 2026-12-20), rounded down to two significant figures, and it is not changed afterwards.
 
