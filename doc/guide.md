@@ -33,7 +33,7 @@ Each arc, each cell's capacitances and each constraint table is a task of its ow
 | `ketline kit-gap` | delays at one point for each netlist and model variant, beside the kit's |
 | `ketline fit` | sweeps the pad's driver units and fits the nth-power law at tt_027 and ss_125, where `signoff/driver.toml` runs (`--corners` for others; `make full` fits every corner) |
 | `ketline driver --corner C` | the fit, its playback on a line and the line-driver comparison at one corner, printing the figures that signoff judges (`--part playback`, `line`, `matched` or `energy` for one of them) |
-| `ketline pad` | extracts the pad netlist when it is missing, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
+| `ketline pad` | extracts the pad netlist when it is missing and writes it again with its parallel fingers merged, measures the pad's drive, pin capacitances and OUT to PAD table of DM = 3'b110 at tt_027 (`--corners` for others), writes its Liberty, checks the tables between grid points and tt_027 against the kit's table; `--tau` adds tau into 30, 50 and 75 Ohm |
 | `ketline pad-settings` | runs every pad bench at tt_027 and ss_125, three loads and three slews, under the reference transient setting and a cheaper one, and writes each value's move to `build/report/pad/settings.md` |
 | `ketline char-moves REFERENCE CANDIDATE` | compares two characterisations (their `build/char/CORNER` folders) at the index points both ran and writes each cell's worst move to `build/report/char-moves.md` |
 | `ketline constraint-sweep` | a flip-flop's setup and hold against the clock slew on a 0.24 ps step, with a plot in `build/report/` |
@@ -262,7 +262,7 @@ At tt_027 `ketline pad` also compares the OUT to PAD table with the kit's table 
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (about 9 minutes on the merged and reduced netlist at tt_027), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
+`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (about 6 minutes on the merged and reduced netlist at tt_027, on an idle machine), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
 
 `signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `NAME:liberty:CELL/CORNER/present`, a left-out corner as `NAME:liberty:CORNER/present`, where NAME is the configuration that judges the corner (`cells` or `cells-full`). `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that no configuration of its family names (`signoff/cells.toml` and `signoff/full/cells.toml`, or `signoff/pad.toml` and `signoff/full/pad.toml`).
 

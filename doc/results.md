@@ -1,10 +1,10 @@
 # Results
 
-Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, and those of 2026-12-21 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those of the merged pad netlist (d4153a9 to 25d18c1, 2026-12-21) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine a step's CPU grows with the load on the other cores: the hd characterisation at tt_027 took 1,537 CPU seconds on two workers in the 2-core CI run of 25d18c1 alone on the machine, 2,476 in a 2-core run of cd0fe9c beside `make full` on the other six cores, and 2,931 on eight workers in the 8-core run of 25d18c1. Costs are therefore compared between runs made side by side or alone on the machine.
 
 ## Libraries
 
-The hd libraries at tt_027 come from the clean-clone CI runs of 253324c (2026-12-21, on 2 and on 8 cores, the same tables), and those at ss_n40, ff_n40 and ss_125 from the `make full` of 8177852 (section "Make full"), whose characterisation is the same. Both split one axis of a table where one suffices (section "Splitting one axis of a table"). `signoff run signoff/cells.toml` passed 102 of 102 arcs items at tt_027, and `signoff/full/cells.toml` 231 of 231 at the other three corners, the constraint checks of dfrtp_4 among them.
+The hd libraries at tt_027 come from the clean-clone CI runs of 25d18c1 (2026-12-21, on 2 and on 8 cores, the same tables as at 253324c), and those at ss_n40, ff_n40 and ss_125 from the `make full` of cd0fe9c (section "Make full"), whose characterisation is the same. Both split one axis of a table where one suffices (section "Splitting one axis of a table"). `signoff run signoff/cells.toml` passed 102 of 102 arcs items at tt_027, and `signoff/full/cells.toml` 231 of 231 at the other three corners, the constraint checks of dfrtp_4 among them.
 
 | corner | cells written | left out |
 |---|---|---|
@@ -31,7 +31,7 @@ Each written cell's median error against the kit's tables, taken over its rows o
 | sky130_fd_sc_hd__a2bb2o_1 | 10.0 % | 4.0 % | left out |
 | sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.7 % | left out |
 
-The mapping test maps the counter onto the tt_027 and ss_125 libraries, and onto ss_n40 since the `make full` of 8177852 wrote buf_8 there; before it, ABC mapped nothing onto a library without a buffer. The ff_n40 library has no inverter and stands in `signoff/pending` as a listed miss.
+The mapping test maps the counter onto the tt_027 and ss_125 libraries, and onto ss_n40 since the `make full` of 8177852 first wrote buf_8 there; before it, ABC mapped nothing onto a library without a buffer. The ff_n40 library has no inverter and stands in `signoff/pending` as a listed miss.
 
 ## Kit gap at one point
 
@@ -194,22 +194,22 @@ The paper's own quantity, the positive area of the PMOS source-terminal current,
 
 ## Pad against the kit
 
-`ketline pad --tau` (tt_027 and ss_125, 5 workers, 2026-12-20): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad, 3 slews by 7 total loads from PAD's capacitance plus 0.01 pF to 120 pF. At tt_027 the table is compared with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
+`ketline pad --tau` of c80f741 at tt_027 (2 cores, 2026-12-21) and the `make full` of cd0fe9c at ss_125 (section "Make full"): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad with its parallel fingers merged and reduced at the corner, 3 slews by 7 total loads from PAD's capacitance plus 0.01 pF to 120 pF. At tt_027 the table is compared with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
 
 | quantity | median error | smallest | largest |
 |---|---|---|---|
-| cell_rise | 2.02 % | -6.2 % | 5.9 % |
-| cell_fall | 6.40 % | 2.0 % | 12.7 % |
-| rise_transition | 5.24 % | -9.3 % | 6.6 % |
-| fall_transition | 5.55 % | -3.1 % | 22.5 % |
-| all 84 entries | 5.49 % (limit 10 %) | -9.3 % | 22.5 % |
+| cell_rise | 2.09 % | -6.2 % | 5.9 % |
+| cell_fall | 6.60 % | 2.1 % | 12.8 % |
+| rise_transition | 5.21 % | -9.2 % | 6.6 % |
+| fall_transition | 5.56 % | -3.2 % | 22.5 % |
+| all 84 entries | 5.44 % (limit 10 %) | -9.2 % | 22.5 % |
 
-The largest errors lie at 30.5 and 60.5 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. The earlier 4 by 8 grid of the same netlist gave 5.78 % over 128 entries.
+The largest errors lie at 30.5 and 60.5 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. The earlier 4 by 8 grid of the unmerged netlist gave 5.78 % over 128 entries.
 
 | corner | PAD capacitance, rise and fall | drive at half swing, up and down | worst between grid points |
 |---|---|---|---|
-| tt_027 | 1.963 and 1.945 pF | 60.2 and 23.0 Ohm | rise_transition +3.31 % at 0.275 ns, 11.54 pF (0.66 of the bound) |
-| ss_125 | 2.004 and 1.995 pF | 81.4 and 32.5 Ohm | rise_transition +2.97 % at 0.275 ns, 11.69 pF (0.59 of the bound) |
+| tt_027 | 1.964 and 1.944 pF | 60.2 and 23.0 Ohm | rise_transition +3.34 % at 0.275 ns, 11.54 pF (0.67 of the bound) |
+| ss_125 | 2.003 and 1.995 pF | 81.4 and 32.5 Ohm | rise_transition +2.95 % at 0.275 ns, 11.69 pF (0.59 of the bound) |
 
 The kit's Liberty declares 1.117 pF for PAD; the load index and the deck's capacitor follow the measured value. At the second off-grid point of each corner (1.0 ns, about 90 pF) every table lies within 1.4 % of ngspice. The drive resistances size the windows only; with 6 R C of the pull-down alone, the fall at 60.7 pF and ss_125 was still 0.18 V above ground at the next edge, which is why both edges get the weaker side's R.
 
@@ -217,27 +217,27 @@ The input pin capacitances (mean of rise and fall, fF) read higher than the kit'
 
 | pin | tt_027 | ss_125 | kit (tt) |
 |---|---|---|---|
-| OUT | 45.4 | 45.1 | 36.8 |
-| OE_N | 27.7 | 27.5 | 24.9 |
+| OUT | 45.5 | 45.1 | 36.8 |
+| OE_N | 27.8 | 27.6 | 24.9 |
 | SLOW | 18.4 | 18.3 | 14.1 |
 | DM[2], DM[1], DM[0] | 8.1, 7.2, 10.9 | 8.1, 7.1, 10.8 | 6.4, 4.7, 6.3 |
 | ENABLE_H, HLD_H_N, INP_DIS | 22.4, 7.6, 8.1 | 22.2, 7.5, 8.1 | 18.2, 5.4, 6.6 |
-| ENABLE_VDDIO, ENABLE_VDDA_H, ENABLE_VSWITCH_H, ENABLE_INP_H | 62.9, 42.6, 34.5, 11.9 | 63.0, 42.3, 34.3, 11.8 | 52.0, 33.0, 28.2, 12.3 |
+| ENABLE_VDDIO, ENABLE_VDDA_H, ENABLE_VSWITCH_H, ENABLE_INP_H | 63.0, 42.6, 34.4, 11.9 | 63.0, 42.3, 34.2, 11.8 | 52.0, 33.0, 28.2, 12.3 |
 | HLD_OVR, VTRIP_SEL, IB_MODE_SEL | 8.7, 8.5, 5.8 | 8.6, 8.4, 5.7 | 6.9, 6.7, 5.3 |
-| ANALOG_EN, ANALOG_POL, ANALOG_SEL | 38.9, 23.0, 25.7 | 39.0, 23.0, 25.7 | 32.8, 17.7, 16.8 |
+| ANALOG_EN, ANALOG_POL, ANALOG_SEL | 39.0, 23.0, 25.8 | 38.9, 23.0, 25.7 | 32.8, 17.7, 16.8 |
 
 tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT:
 
 | corner | edge | 30 Ohm | 50 Ohm | 75 Ohm |
 |---|---|---|---|---|
-| tt_027 | rise | 3.86 ns (83 %) | 3.78 ns (84 %) | 3.37 ns (86 %) |
+| tt_027 | rise | 3.89 ns (83 %) | 3.79 ns (84 %) | 3.38 ns (86 %) |
 | tt_027 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
-| ss_125 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.07 ns (82 %) |
-| ss_125 | fall | 25.39 ns (29 %) | 23.50 ns (32 %) | 19.82 ns (38 %) |
+| ss_125 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
+| ss_125 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
 
-Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. One tau point takes 90 to 110 s of one core.
+Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. Its cost is in the next section.
 
-The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. The build takes about 12 s on one core. An OUT to PAD point (two OUT cycles) takes about 70 s of one core at 3.5 and 15.6 pF after a 21 s load. The ss_125 table with its two off-grid points and the input pin run took 22.6 task-minutes (301 s on 5 workers); the input pin run alone takes 190 to 230 s of one core.
+The netlist (`ketline pad` of c80f741, 2026-12-21) holds 1,799 MOS devices, the schematic's count for each of the eight models. Magic's 18,522 capacitors (7.768 pF) become 10,909 after the clean-up: 7,437 zero-valued ones are dropped, and the 211 metal islands (0.32 fF in all) are removed, 145 by the star-mesh transform and 66 with their zero-valued capacitors; none had to be tied to VSSD. Magic takes 22 to 24 s on one core.
 
 ## Pad transient settings
 
@@ -251,7 +251,7 @@ The netlist (`python -m ketline.pad.netlist`, 2026-12-20) holds 1,799 MOS device
 | PAD capacitance | 2 | -0.077 % / -0.068 % | 0.47 / 0.68 | -0.012 % / +0.003 % | 0.51 / 0.83 | twice the TMAX |
 | drive (operating point) | 2 | 0.000 % / 0.000 % | 0.94 / 0.98 | the same deck | | `reltol=1e-3` |
 
-Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist reduction of the weak-mode issue remains the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
+Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist itself, reduced and with its fingers merged (section "Pad netlist: merged fingers and reduction"), is the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
 
 ## hd transient setting
 
@@ -282,11 +282,39 @@ A midpoint that lies off the grid in both axes now splits only the axis along wh
 
 `ketline char-moves` found every value that both runs hold unchanged but for inv_1, whose worst move is +0.97 % (+0.31 ps, rise_transition at 0.0231 ns and 1.589 fF), within a fifth of the arcs bound, from transients that grouped other loads. signoff's reference median at tt_027 moved from 8.10 % to 8.47 %, since the tables hold fewer of dfrtp_4's and buf_8's entries (294 and 288 against 378 and 352), whose errors lie below the median (dfrtp_4 3.0 %, buf_8 6.1 % before and 6.9 % after). `signoff run signoff/cells.toml` on the candidate's library passed, arcs 102 of 102.
 
-## Pad netlist reduction
+## Pad netlist: merged fingers and reduction
 
-`ketline pad` at tt_027 on one core (2026-12-21, the commit that added the reduction, 0f5a762) ran the full extraction once at slew 0.5 ns and 15.35 pF with every net watched, tied 313 of its 734 nets to their rail and kept 1,277 of 2,047 devices and 2,837 of 10,909 capacitors. At that point the reduced table differs from the full run by at most -0.138 % (cell_fall), against the bound of 0.5 %. The kit median of the table on the reduced netlist is 5.44 %, against 5.42 % on the full extraction in the 8-core CI run of c6be6e7, and the worst entry between grid points +3.34 % against +3.32 %.
+The table, tau and signoff's pad deck simulate the extraction with its parallel fingers merged and then reduced at the corner to the nets that move (user guide, "Pad"). In `ketline pad` of c80f741 at tt_027, 1,799 MOS devices become 961 in 375 groups, and the reduction ties 313 of 734 nets and keeps 709 of 1,209 devices (513 of them MOS) and 2,837 of 10,909 capacitors; the same ties on the unmerged extraction keep 1,277 of 2,047 devices (1,081 MOS). At ss_125 (`make full` of cd0fe9c) it ties 305 nets and keeps 742 devices and 3,011 capacitors. Each netlist against the unmerged extraction at the check points, slew 0.5 ns, with the bound of 0.5 %:
 
-A probe on one core (2026-12-21, not kept in the repository) ran one point, slew 0.05 ns and 3.90 pF, on both netlists and on reductions with a tighter stillness:
+| corner | check loads | merged netlist | reduced merged netlist | tau on the reduced merged netlist |
+|---|---|---|---|---|
+| tt_027 | 15.35 pF | +0.001 % (rise_transition) | -0.137 % (cell_fall) | -0.205 % (rise into 50 Ohm) |
+| ss_125 | 3.92, 15.53 and 60.69 pF | -0.062 % (cell_rise, 60.69 pF) | +0.198 % (cell_fall, 15.53 pF) | +0.152 % (rise into 30 Ohm, all six points) |
+
+Against the tt_027 tables of db88426 on the unmerged netlist, every entry moved by at most -0.48 % (cell_rise at 0.5 ns and 120 pF), part of it the load index's own move with PAD's capacitance, which rose by 0.15 % (1.9610 to 1.9639 pF rising); no input pin moved by more than 0.006 % and the drive by nothing at four digits. The kit median stayed at 5.44 %.
+
+The pad's steps, run side by side on 2026-12-21 with nothing cached on an otherwise idle machine: db88426 with the pool's CPU print of d4153a9 added under `taskset -c 0,1`, and c80f741 under `taskset -c 2,3`. The parts of `ketline pad` and `ketline pad --tau` are the pool's CPU for each task, which includes loading its circuit; signoff's checks are its own times.
+
+| step | db88426 | c80f741 | share |
+|---|---|---|---|
+| PAD capacitance | 49 CPU s | 29 CPU s | 0.59 |
+| drive | 30 CPU s | 19 CPU s | 0.64 |
+| input pins | 168 CPU s | 109 CPU s | 0.65 |
+| runs at the check load | 77 CPU s, the extraction watched | 51 CPU s, the merged netlist watched, and 73 CPU s, the extraction | 1.61 |
+| OUT to PAD table, 21 grid and 2 off-grid points | 701 CPU s | 380 CPU s | 0.54 |
+| `ketline pad` | 546 s, 1,054 CPU s | 364 s, 688 CPU s | 0.65 |
+| tau on the reduced netlist, six runs | 194 CPU s | 133 CPU s | 0.68 |
+| tau on the extraction, the two checks | 132 CPU s | 160 CPU s | 1.21 |
+| `ketline pad --tau`, the table cached | 180 s, 337 CPU s | 168 s, 308 CPU s | 0.91 |
+| signoff's logic check | 74 s | 41 s | 0.55 |
+| signoff's arcs deck | 738 s | 366 s | 0.50 |
+| `signoff run signoff/pad.toml` | 739 s, 740 CPU s | 368 s, 369 CPU s | 0.50 |
+
+The table with its checks, tau and signoff's deck took 1,844 CPU seconds before the merge and 1,165 after it, 0.63. Signoff's deck takes half, and the table's points 0.54. The checks hold the simulated netlists to the unmerged extraction, so they cost what the extraction costs: the table's now runs the extraction beside the watched merged netlist, and tau's two are half of its CPU. The two tau checks are the same work in both trees and took 132 and 160 CPU s here, and 215 and 176 CPU s in an earlier pair of runs with other jobs on the machine, which is the scatter of a step on this machine. A circuit load costs 11 s of one core for the kit's model library alone (an ngspice batch run of the library and one device), and which worker loads which circuit decides where it falls.
+
+One table point on one core (slew 0.5 ns, 15.35 pF, the bench's deck in an ngspice batch run with `rusage all`): the transient took 16.6 s on the merged netlist against 29.6 s, device evaluation 12.1 s against 22.4 s, over 852 and 855 accepted points, and the circuit loaded in 10.5 s against 11.8 s. Evaluating the 513 MOS devices instead of 1,081 is the saving; the capacitors and the model library cost the same.
+
+The reduction itself was first measured on one point, slew 0.05 ns and 3.90 pF, of the unmerged netlist with tighter stillness bounds (a probe on one core, 2026-12-21, not kept in the repository):
 
 | netlist | nets tied | transient | circuit load | cell_fall | largest move of the other three |
 |---|---|---|---|---|---|
@@ -295,11 +323,7 @@ A probe on one core (2026-12-21, not kept in the repository) ran one point, slew
 | still within 5 mV | 249 | 47.6 s | 15.6 s | +0.237 % | 0.03 % |
 | still within 1 % of VCCD (18 mV), as built | 308 | 36.3 s | 17.5 s | +0.280 % | 0.04 % |
 
-Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so most of the move is the transient's tolerance at `reltol=1e-3` on a different matrix, of the size that `ketline pad-settings` measured between two tolerances, and not the ties. The whole `ketline pad` on one core took 21.4 CPU-minutes with the reduction (PAD's capacitance, the drive, the input pins and the watched run on the full extraction, 23 table points on the reduced one), against 32.8 on eight cores for the full extraction in the CI run of c6be6e7.
-
-signoff's pad deck on the reduced netlist (`signoff run signoff/pad.toml` on one core, 2026-12-21) took 16 min 53 s with its logic check (139 s) and arcs deck (1012 s) side by side, SIGNOFF OPEN with the same items failing under the `tool:` row as on the full extraction, whose arcs deck took 2011 s on two cores in the CI run of c6be6e7.
-
-tau now runs on the reduced netlist too, held to the full extraction at both edges into 50 Ohm (every Z0 with `--reduction-loads 3`). On the reduced netlist of the 2-core CI run of d90923a (tt_027, 2026-12-21), one tau run into 50 Ohm on one core each took 35.7 CPU seconds rising and 40.9 falling, against 69.5 and 80.4 on the full extraction, and gave 3.7907 and 13.6137 ns against 3.7986 and 13.6122 ns (-0.21 % and +0.01 %). The six points on four further cores moved by at most -0.21 % (the 50 Ohm rise). The `make full` of 8177852 held all six at ss_125 within +0.15 % (the 30 Ohm rise). With its two checks, tau at one corner costs about 380 CPU seconds against 450 on the full extraction alone.
+Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so most of the move is the transient's tolerance at `reltol=1e-3` on a different matrix, of the size that `ketline pad-settings` measured between two tolerances, and not the ties.
 
 ## Second simulations and hand calculations
 
@@ -323,95 +347,69 @@ tau now runs on the reduced netlist too, held to the full extraction at both edg
 | pad tau of a step through 50 Ohm into 20 pF | within 0.2 % of R C ln 4 / 0.6 = 2.310 ns | closed form | `tests/test_pad_bench.py` |
 | pad tau's end level, rising into 30 Ohm at tt_027 | 0.923 V from the operating point | 0.914 V after 100 ns of transient, still creeping up | a one-off 100 ns run of the tau deck (2026-12-20), not kept in the repository |
 | pad tables between grid points | within 1.4 % at about 90 pF, 3.3 % at about 11.6 pF | ngspice at the same off-grid point | `ketline pad` |
-| OUT to PAD on the reduced pad netlist | within 0.138 % of the full extraction (tt_027, 0.5 ns, 15.35 pF) | the full extraction at the same point | `ketline pad` |
+| OUT to PAD on the merged and reduced pad netlist | within 0.137 % of the unmerged extraction (tt_027, 0.5 ns, 15.35 pF), the merged netlist alone within 0.001 % | the unmerged extraction at the same point | `ketline pad` |
+| two unequal `nfet_g5v0d10v5` fingers, one listed drain for source, as one merged device | 2.867279 mA at V_DS 1.65 V, fall delay 75.5885 ps into 100 fF | 2.867279 mA and 75.5879 ps for the two fingers; with m doubled 46.59 ps, halved 136.28 ps | `tests/test_pad_fingers.py` |
+| the merged device's junctions, those two fingers | ad 2.3875, pd 6.775, as 1.0125, ps 7.905 | each net's sum of the fingers' areas and perimeters over 2, by hand | `tests/test_pad_fingers.py` |
+| PAD's capacitance of a stand-in pad with 2 pF on PAD | 2.0020 pF rising, 1.9980 pF falling | 2 pF | `tests/test_pad_bench.py` |
 | capacitance that the reduction grounds, made-up cell | 3 fF on the moving net (2 fF to a tied net and 1 fF to VDDIO) | the sum by hand | `tests/test_pad_reduce.py` |
 | a pad value's move between settings | +1.25 % for 4.0 to 4.05 ns | by hand | `tests/test_pad_settings.py` |
 
 ## Make full
 
-`taskset -c 2-6 make full` of 8b44c1b (2026-12-21, five cores, beside the 2-core CI run of the same commit on the other two) built and signed off the corners that CI leaves out. It ran before the pad netlist reduction landed, so the pad at ss_125 is the full extraction's.
+`taskset -c 0-3,6,7 make full` of cd0fe9c (2026-12-21, six cores of the AMD machine, beside a 2-core CI run of the same commit on the other two for its first 20 minutes) built and signed off the corners that CI leaves out, with the pad at ss_125 on its merged and reduced netlist. Nothing was cached.
 
 | step | wall | CPU | outcome |
 |---|---|---|---|
-| `ketline pad --corners ss_125` | 427 s | 32.4 min | between grid points rise_transition +2.97 % at 0.275 ns and 11.69 pF (0.59 of the bound); PAD 2.003 and 1.995 pF, drive 81.4 and 32.5 Ohm |
-| `ketline characterise` at ss_n40, ff_n40 and ss_125 | 2673 s | 148.7 min | the same libraries, left-out cells and medians as the CI run of c57a83a above: ss_n40 9.28 % without buf_8, ff_n40 9.64 % without inv_1 and a2bb2o_1, ebufn_2 left out at ff_n40 between grid points |
-| `ketline fit` | 72 s | 4.0 min | every corner |
-| tests of what was written, `--built-corners ss_n40,ff_n40,ss_125` | 148 s | | 13 passed; the mapping test's ss_n40 and ff_n40 misses stand as listed |
-| `signoff run signoff/full/cells.toml` | 31 s | 1.5 min | SIGNOFF OPEN: liberty 54 of 58 (the four left-out cells, each listed), reference 2 of 2, logic 17 of 17, arcs 222 of 222 |
-| `signoff run signoff/full/driver.toml` | 907 s | 63.9 min | SIGNOFF PASS at nine corners: playback worst 1.60 % (ss_027), staircase 3.86 % (ff_n40), step time 0.905 and crossing 0.727 of their limits (ss_125), matched width 4.09 % (ff_n40), energy 47.6 fJ at tt_027 against 59 fJ; the energy row that is only reported exceeds that bound at ff_027 (62.2 fJ) and ff_125 (70.8 fJ), each with its own K_a, and gates nothing |
-| `signoff run signoff/full/pad.toml`, in the background | 3977 s | 51.9 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1, arcs 17 of 21 with the four misses under the pad's `tool:` row; the arcs deck took 3975 s beside the characterisation on the same cores |
+| `ketline pad --corners ss_125 --reduction-loads 3` | 298 s | 23.1 min | the merged netlist within -0.062 % and the reduced one within +0.198 % of the unmerged extraction at three loads; 305 of 734 nets tied; between grid points rise_transition +2.95 % at 0.275 ns and 11.69 pF (0.59 of the bound); PAD 2.003 and 1.995 pF, drive 81.4 and 32.5 Ohm |
+| `ketline characterise` at ss_n40, ff_n40 and ss_125 | 1663 s | 154.9 min | ss_n40 passes with every cell at 9.91 % (buf_8 furthest at 21.7 %); ff_n40 17.80 %, 12.28 % without a2bb2o_1 (25.2 %), 9.66 % without inv_1 as well (24.7 %); ebufn_2 left out at ff_n40 between grid points (-9.8 %) |
+| `ketline fit`, every corner | 43 s | 3.1 min | |
+| `ketline pad --tau --corners ss_125 --reduction-loads 3` | 141 s | 12.1 min | tau on the reduced merged netlist within +0.152 % of the unmerged extraction at all six points; rise 6.60, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm |
+| tests of what was written | 80 s | | 14 passed; the ff_n40 mapping miss stands as listed |
+| `signoff run signoff/full/cells.toml` | 19 s | 1.2 min | SIGNOFF OPEN: liberty 57 of 60 (the three listed cells of ff_n40), reference 2 of 2, logic 18 of 18, arcs 231 of 231 |
+| `signoff run signoff/full/driver.toml` | 768 s | 74.3 min | SIGNOFF PASS: spec 6 of 6 (playback 1.60 % at ss_027, staircase 3.86 % at ff_n40, step time 0.905 and crossing 0.727 of their limits at ss_125, matched width 4.09 % at ff_n40, energy 47.6 fJ at tt_027), faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
+| `signoff run signoff/full/pad.toml`, in the background | 1054 s | 14.8 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (75 s), arcs 17 of 21 (1053 s) with the four misses under the pad's `tool:` row, against 1759 s for the arcs deck of the unmerged reduced netlist in the `make full` of 8177852 |
 
-The rows of `signoff/pending` for the cells left out at ss_n40 and ff_n40 name this run.
-
-`taskset -c 2-7 make full` of adaeddd (2026-12-21, six cores, beside the 2-core CI run of the same commit on the other two) ran the moved corners again with the pad netlist reduced at ss_125. The pad's table and the hd points came from the cache of a `make full` of e3b3c35 earlier that day, which was stopped in `ketline fit`; the decks of both steps are the same in both commits, so their rows give that run's wall and CPU. With those two steps cached, the run of adaeddd took 1950 s and 111.4 CPU-minutes.
-
-| step | wall | CPU | outcome |
-|---|---|---|---|
-| `ketline pad --corners ss_125 --reduction-loads 3`, run of e3b3c35 | 355 s | 24.6 min | 305 of 734 nets tied, 1,327 of 2,047 devices and 3,011 of 10,909 capacitors kept; the reduced table within +0.198 % of the full extraction at three loads (cell_fall, 0.5 ns, 15.53 pF), within the 0.5 % bound; between grid points rise_transition +2.95 % at 0.275 ns and 11.69 pF |
-| `ketline characterise` at ss_n40, ff_n40 and ss_125, run of e3b3c35 | 1990 s | 157.6 min | the same libraries, left-out cells and medians as 8b44c1b above |
-| `ketline pad --tau --corners ss_125` | 147 s | 11.3 min | rise 6.59, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm, as in the pad's section above |
-| tests of what was written | 135 s | | 13 passed; the mapping misses stand as listed |
-| `signoff run signoff/full/cells.toml` | 28 s | 1.5 min | SIGNOFF OPEN: liberty 54 of 58 (the four listed cells), reference 2 of 2, logic 17 of 17, arcs 222 of 222 |
-| `signoff run signoff/full/driver.toml` | 779 s | 70.3 min | SIGNOFF PASS: spec 6 of 6, faults 2 of 2 |
-| `signoff run signoff/full/pad.toml`, in the background | 1944 s | 23.8 min | SIGNOFF OPEN on the reduced netlist: liberty 7 of 7, logic 1 of 1 (130 s), arcs 17 of 21 (1942 s) with the four misses under the pad's `tool:` row, against 3975 s for the full extraction in the run of 8b44c1b |
-
-`make full` of 8177852 (2026-12-21, eight cores, nothing else running) ran the moved corners with the split of one axis (section "Splitting one axis of a table") and tau on the reduced netlist. The points of its first round and the pad's table came from the cache of the earlier runs in the same folder, so its characterisation CPU is not a cold figure. Its built tests failed once: the ss_n40 library now holds buf_8, so the counter maps onto it, and the test asked for the row `ketline:mapping:ss_n40` to leave `signoff/pending`. With that row and buf_8's row removed, the built tests and the two signoff runs after them were run by hand.
-
-| step | wall | CPU | outcome |
-|---|---|---|---|
-| `ketline pad --corners ss_125 --reduction-loads 3` | 6 s | 0.4 min | cached |
-| `ketline characterise` at ss_n40, ff_n40 and ss_125 | 278 s | 15.7 min | ss_n40 passes with every cell at 9.91 % (buf_8 furthest at 21.7 %, as before); ff_n40 17.80 %, 12.28 % without a2bb2o_1 (25.2 %), 9.66 % without inv_1 as well (24.7 %); ebufn_2 left out at ff_n40 between grid points (-9.8 %), as before |
-| `ketline fit`, every corner | 19 s | 1.3 min | |
-| `ketline pad --tau --corners ss_125 --reduction-loads 3` | 71 s | 6.6 min | tau on the reduced netlist within +0.15 % of the full extraction at all six points; rise 6.60, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm |
-| tests of what was written | 118 s | | 13 passed after the two rows left `signoff/pending` |
-| `signoff run signoff/full/cells.toml` | 23 s | 1.4 min | SIGNOFF OPEN: liberty 57 of 60 (the three listed cells of ff_n40), reference 2 of 2, logic 18 of 18, arcs 231 of 231 |
-| `signoff run signoff/full/driver.toml` | 612 s | 68.2 min | SIGNOFF PASS: spec 6 of 6, faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
-| `signoff run signoff/full/pad.toml`, in the background | 1760 s | 22.8 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (119 s), arcs 17 of 21 (1759 s) with the four misses under the pad's `tool:` row |
-
-ss_n40 now passes with buf_8 because the corner's median is taken over every entry of every cell: dfrtp_4's clear arc holds fewer slews, and the cell's median fell from 13.7 % to 12.1 % over 294 entries, while buf_8 lies as far from the kit as before. The rows of `signoff/pending` for the cells left out at ff_n40 name this run.
+ss_n40 passes with buf_8 because the corner's median is taken over every entry of every cell: dfrtp_4's clear arc holds fewer slews since 8177852, and the cell's median fell from 13.7 % to 12.1 % over 294 entries, while buf_8 lies as far from the kit as before. The rows of `signoff/pending` for the cells left out at ff_n40 name this run.
 
 ## CI time and budget
 
-CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the pad's signoff from its own.
+CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. On four cores or more `signoff run signoff/driver.toml`, which reads nothing that `make check` writes, starts beside `make check` at nice 10 and fills the cores that the serial unit tests leave idle. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the background signoff runs from their own.
 
-Clean clones, empty HOME, on the Intel machine, 2026-12-21, each on an otherwise idle machine. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes. 253324c fits the driver devices at tt_027 and ss_125 only, runs tau on the reduced netlist beside the tests of what was written, and splits one axis of a table where one suffices; d90923a is the schedule before those three.
+Clean clones of 25d18c1 with an empty HOME on the AMD machine, 2026-12-21, each alone on it. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
 
-| step | budget | 253324c, `taskset -c 0,1`: wall | CPU | d90923a, `taskset -c 0,1`: wall | CPU | 253324c, 8 cores: wall | CPU |
-|---|---|---|---|---|---|---|---|
-| set-up | 2 | 73 s | 1.2 | 61 s | 1.0 | 75 s | 1.2 |
-| `ketline pad`: PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 598 s | 19.1 | 554 s | 17.7 | 299 s | 22.0 |
-| unit tests | 3 | 232 s | 3.9 (wall) | 294 s | 4.9 (wall) | 189 s | 3.2 (wall) |
-| hd characterisation at tt_027 | 17 | 1206 s | 28.6 | 1387 s | 33.1 | 352 s | 30.8 |
-| device fit | 8 with the driver's signoff | 19 s (tt_027 and ss_125) | 0.5 | 88 s (every corner) | 2.8 | 27 s | 0.8 |
-| pad tau at tt_027 | in the pad's 20 | 359 s, beside the next row | 8.3 | 289 s | 8.8 | 152 s, beside the next row | 10.0 |
-| tests of what was written | | 346 s, beside tau | 1.1 | 141 s | 2.4 (wall) | 192 s, beside tau | 10.5 |
-| `signoff run signoff/cells.toml` | 2 with the pending list | 24 s | 0.7 | 25 s | 0.7 | 15 s | 0.7 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 462 s | 14.8 | 421 s | 13.2 | 155 s | 15.2 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 880 s (672 to 1552 s) | 14.4 | 1044 s (616 to 1660 s) | 17.0 | 982 s (375 to 1357 s) | 15.9 |
-| nets, OpenSTA and the paths (not built yet) | 10 | | | | | | |
-| whole run | 52 minutes on 2 cores | 2984 s | 92.1 | 3262 s | 98.7 | 1357 s | 100.1 |
+| step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
+|---|---|---|---|---|---|
+| set-up | 2 | 52 s | 0.8 | 41 s | 0.7 |
+| `ketline pad`: netlist, merge, PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 303 s | 9.5 | 154 s | 10.9 |
+| unit tests | 3 | 346 s | 4.6 | 241 s | 2.3 |
+| hd characterisation at tt_027 | 17 | 817 s | 25.6 | 483 s | 48.9 |
+| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 18 s | 0.5 | 18 s | 0.6 |
+| pad tau at tt_027 | in the pad's 20 | 196 s, beside the next row | 4.3 | 119 s, beside the next row | 7.8 |
+| tests of what was written | | 152 s, beside tau | 0.5 | 136 s, beside tau | 8.3 |
+| `signoff run signoff/cells.toml` | 2 | 15 s | 0.4 | 11 s | 0.6 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 313 s | 10.0 | 132 s (195 to 327 s), beside `make check` | 13.0 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 398 s (355 to 753 s) | 6.6 | 470 s (195 to 665 s) | 7.8 |
+| nets, OpenSTA and the paths (not built yet) | 10 | | | | |
+| whole run | 52 minutes on 2 cores | 2069 s (34.5 minutes) | 63.2 | 1091 s (18.2 minutes) | 93.4 |
 
-What left CI runs in `make full`: the hd cells at ss_n40, ff_n40 and ss_125, the pad with its tau and signoff at ss_125, and, since 8254d6b, the device fit at the eight corners besides tt_027 and ss_125 (section "Make full", the run of 8177852). On 2 cores the run takes 49.7 minutes, inside the 60 minutes of CI but not inside the 45 that the CI issue asks for. The pad's signoff holds one core from 672 to 1552 s while the unit tests and the hd characterisation take the other, and from then on every step has both. The tests of what was written count the CPU of the simulations they fork only where the step waited for them, so their figure is low on 2 cores. The whole run spent 92.1 CPU-minutes, and a core stood idle for about 220 s (the set-up, and the ends of the driver's signoff and of the worker pools), so it ends within 45 minutes only with about 6 CPU-minutes less. On 8 cores the run ends when the pad's signoff ends, at 22.6 minutes.
+On 2 cores the pad's signoff holds one core from 355 to 753 s while the unit tests and the hd characterisation take the other, and from then on every step has both; a core stands idle for up to 6 minutes in all (the set-up, the serial unit tests after the pad's signoff has ended, and the ends of the worker pools; the tests' forked simulations are not counted). On 8 cores the run ends with `make check`, whose unit tests, hd characterisation and tests of what was written run one after the other. The 8-core CPU of the hd characterisation is half again its 2-core CPU for the same 26 tasks: on this machine a task's CPU grows when every core is busy.
 
-On 2 cores the run spent 6.6 CPU-minutes less than d90923a's. The hd characterisation took 4.5 less, since dfrtp_4's clear arc kept seven slews (section "Splitting one axis of a table"), and the fit 2.3 less, since it runs only where its signoff does. tau on the reduced netlist with its two checks on the full extraction cost about as much as before on the full extraction alone beside the built tests, and the two steps together took 359 s instead of 430. The pad's table took 19.1 CPU-minutes against 17.7 with the same decks and the pad's signoff 14.4 against 17.0, so a step's CPU moves by about a tenth between runs on this machine.
+The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
-Against the architecture's 2-core budget, the hd characterisation at tt_027 takes 29 CPU-minutes (budget 17), and the driver's signoff 15 (budget 8 with the fit). The pad's strongest mode takes 19 to 22 CPU-minutes with its reduction and 8.5 to 10 for tau, already beyond the 20 that the budget gives both modes, so nothing is left there for the weak mode and the three-state arcs; its signoff deck takes 14 to 16 of its 30 minutes, which leaves 14 for the weak mode's and the three-state tables. The nets, OpenSTA and the paths have spent nothing of their 10. `ketline:ci:two_cores` stands in `signoff/pending` with these figures.
+| step | db88426: wall | CPU | 25d18c1: wall | CPU |
+|---|---|---|---|---|
+| set-up | 49 s | 0.8 | 49 s | 0.8 |
+| `ketline pad` | 562 s | 18.3 | 379 s | 12.1 |
+| unit tests | 340 s (789 passed) | 4.8 | 373 s (820 passed) | 5.0 |
+| hd characterisation | 1113 s | 27.0 | 975 s | 30.6 |
+| tau beside the tests of what was written | 228 s and 207 s | 5.1 and 1.0 | 161 s and 159 s | 3.7 and 0.4 |
+| `signoff run signoff/driver.toml` | 211 s | 6.8 | 264 s | 8.5 |
+| `signoff run signoff/pad.toml`, in the background | 925 s (612 to 1537 s) | 15.3 | 456 s (429 to 885 s) | 7.6 |
+| whole run | 2537 s (42.3 minutes) | 79.8 | 2235 s (37.3 minutes) | 69.5 |
 
-The hd arcs' tolerance was not relaxed to save time: at `reltol=1e-3` every cell moved by 3 to 15 % at the smallest load, and the whole characterisation cost more (section "hd transient setting").
+The pad's three steps took 38.7 CPU-minutes before the merge and 23.4 after it in these runs, 0.60, and the whole run 5.0 minutes less. The driver's signoff of db88426 ran after the other run had ended and so had both of its cores to itself, which is why it took less.
 
-| run | cores | whole `.ci/run` | unit tests | characterisation | device fit | pad | signoff, cells and driver |
-|---|---|---|---|---|---|---|---|
-| clean clone of e2e397c, empty HOME | 8 | 2604 s | 265 s | 767 s | 25 s | 763 s before `make check`; its signoff run in the background, 33 minutes, waited for 661 s after the other steps | 17 s and 85 s |
-| clean clone of c2616f1, empty HOME, under `taskset -c 0,1` | 2 | failed at 5757 s | 674 s | 2975 s | 44 s | 1846 s before `make check`; its signoff run in the background timed out | 29 s and 170 s |
-| clean clone of 41d12b1, empty HOME | 8 | 1431 s | 320 s | 587 s | 22 s | 378 s | 14 s and 59 s |
-| the same, under `taskset -c 0,1` | 2 | 3532 s | 267 s | 2099 s | 45 s | 906 s | 25 s and 152 s |
-| clean clone of becc1ff, before parts 3 and the pad | 8 | 791 s | 130 s | 576 s | 17 s | none | 13 s and 18 s |
-| the same, under `taskset -c 0,1` | 2 | 2065 s | 123 s | 1790 s | 47 s | none | 35 s and 17 s |
+What left CI runs in `make full`: the hd cells at ss_n40, ff_n40 and ss_125, the pad with its tau and signoff at ss_125, and the device fit at the eight corners besides tt_027 and ss_125 (section "Make full", the run of cd0fe9c).
 
-The 8-core run of e2e397c passed in 43 minutes. `make pad` took 763 s: the netlist 10 s, then at tt_027 PAD's capacitance and drive 58 s, the input pins, the 21 grid points and the two off-grid points 233 s (27.3 task-minutes) and tau 91 s, and at ss_125 40 s, 212 s (24.7 task-minutes) and 87 s. `signoff run signoff/pad.toml` started in the background at 763 s and ended at 2603 s (liberty 1 s, logic 127 s, arcs 1839 s, SIGNOFF OPEN with only the `tool:` row failing), while `make check` took 1077 s (unit tests 265 s, hd characterisation 767 s, fit 25 s, the pad cached 7 s) and signoff cells and driver 17 s and 85 s. The pad's signoff is the longest step, so the 8-core run ends when it does.
+Against the architecture's budget the 2-core run of 25d18c1 spends 63.2 of its 92 CPU-minutes and ends 17.5 minutes inside its 52, and 25.5 minutes inside CI's 60. The pad's table with tau takes 13.8 of the 20 CPU-minutes that the budget gives both of its modes, which leaves 6.2 for the weak mode and the three-state arcs; its signoff deck takes 6.6 of its 30 minutes on its own core, and since it ends 22 minutes before the run does, the weak mode's and the three-state tables may add up to about 20 minutes to it before it lengthens the run. The nets, OpenSTA and the paths have their 10 CPU-minutes unspent. The hd characterisation takes 25.6 of its 17 and the driver's fit and signoff 10.5 of their 8, so the budget closes only with the pad's underspend. On 8 cores the run ends 1.8 minutes inside 20 minutes; the weak mode and the paths add to `make check`'s serial chain there unless they run beside its unit tests.
 
-The 2-core run of c2616f1 took 96 minutes and failed at its last step. `make pad` took 1846 s: the netlist 14 s, then at tt_027 PAD's capacitance and drive 67 s, the input pins, the 21 grid points and the two off-grid points 701 s (23.0 task-minutes) and tau 202 s, and at ss_125 35 s, 571 s (18.3 task-minutes) and 219 s. `signoff run signoff/pad.toml` then ran in the background beside `make check` and shared its two cores, so the unit tests took 674 s and the hd characterisation 2975 s instead of 267 s and 2099 s, and the pad's two arcs decks passed signoff's 30-minute ngspice time-out (2039 s), which failed the run. On idle cores the same decks take 21 to 25 minutes each (the whole `signoff run signoff/pad.toml` took 24m53s on six idle cores, with SIGNOFF OPEN and only the `tool:` row failing), so that configuration set `patience = 3`.
-
-Both runs of 41d12b1 end inside the 60 minutes of CI, the 2-core run by 68 s. The pad step is the netlist extraction and the tt_027 table with PAD's capacitance run, 32 points of about 70 s of one core each; on 2 cores it is a quarter of the run, after the hd characterisation's 35 minutes. The unit tests grew by the pad netlist's tests (the netlist built once, the ESD copy and an operating point at two corners each, one transient) and by the short simulations of the line and energy benches. `signoff run signoff/driver.toml` runs four benches at two corners and two faults; on 2 cores it took 152 s.
-
-The hd characterisation ran 104 tasks, 67.6 task-minutes in all at becc1ff, 63.7 of them inside ngspice transients and 3.4 loading circuits: dfrtp_4's constraint tables 20.7, its clear arcs 18.1 and its clock arcs 9.1, a2bb2o_1 7.3, ebufn_2 8.1, buf_8 3.2 and inv_1 0.9. For one table, buf_8 A to X at tt_027, the task took 61.5 s of wall time, of which 55.6 s were inside ngspice transients and 5.4 s parsing the circuit: a ratio of 1.11.
