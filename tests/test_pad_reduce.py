@@ -334,3 +334,26 @@ def test_tau_without_a_full_extraction_runs_as_given_and_checks_one_or_three_loa
     assert len(ran[-1]) == 12 and len(record["netlist"]["check"]) == 6
     with pytest.raises(PadRunError, match="1 or 3 loads' Z0, not 2"):
         run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, full=tmp_path / "full.spice", check_loads=2)
+
+
+# The furthest value at the check points
+def check_values(moves_pct, load=15.35):
+    base = {"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 1.5, "fall_transition": 2.0}
+    return {quantity: value * (1 + moves_pct.get(quantity, 0.0) / 100) for quantity, value in base.items()}
+
+
+@pytest.mark.parametrize("first, second", [("cell_rise", "fall_transition"), ("fall_transition", "cell_rise")])
+def test_the_furthest_check_value_is_taken_in_either_order(first, second):
+    full = {15.35: check_values({})}
+    values = {(run.REDUCTION_SLEW, 15.35): check_values({first: 0.2, second: -0.45})}
+    rows, furthest = run._held(corners.corner("tt_027"), full, values)
+    assert len(rows) == 4 and furthest["quantity"] == second and furthest["move_pct"] == pytest.approx(-0.45)
+
+
+def test_a_check_value_missing_or_garbled_fails():
+    full = {15.35: check_values({})}
+    garbled = {(run.REDUCTION_SLEW, 15.35): {**check_values({}), "cell_fall": float("nan")}}
+    with pytest.raises(PadRunError, match="the merged netlist cannot be held"):
+        run._held(corners.corner("tt_027"), full, garbled, "the merged netlist")
+    with pytest.raises(PadRunError, match="the reduced netlist cannot be held .*15.35"):
+        run._held(corners.corner("tt_027"), full, {})

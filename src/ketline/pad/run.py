@@ -84,12 +84,12 @@ def _held(corner, full, values, what="the reduced netlist"):
     def key(load, quantity):
         return ("arc", f"slew {REDUCTION_SLEW:g} ns load {load:g} pF", quantity)
 
-    reference = {key(load, quantity): value for load, found in full.items() for quantity, value in found.items()}
-    candidate = {key(load, quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
     try:
+        reference = {key(load, quantity): value for load, found in full.items() for quantity, value in found.items()}
+        candidate = {key(load, quantity): values[(REDUCTION_SLEW, load)][quantity] for load in full for quantity in kitcheck.QUANTITIES}
         rows = moves(reference, candidate)
-    except SettingsError as error:
-        raise PadRunError(f"{corner.name}: {what} cannot be held to the full extraction: {error}") from None
+    except (SettingsError, KeyError) as error:
+        raise PadRunError(f"{corner.name}: {what} cannot be held to the full extraction: {error!s}") from None
     return rows, max(rows, key=lambda row: abs(row["move_pct"]))
 
 
