@@ -1,6 +1,6 @@
 # Results
 
-Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those of the merged pad netlist (d4153a9 to 25d18c1, 2026-12-21) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine a step's CPU grows with the load on the other cores: the hd characterisation at tt_027 took 1,537 CPU seconds on two workers in the 2-core CI run of 25d18c1 alone on the machine, 2,476 in a 2-core run of cd0fe9c beside `make full` on the other six cores, and 2,931 on eight workers in the 8-core run of 25d18c1. Costs are therefore compared between runs made side by side or alone on the machine.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those of the merged pad netlist (d4153a9 to 25d18c1, 2026-12-21) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running (section "CI time and budget"). Costs are therefore compared only between runs made side by side.
 
 ## Libraries
 
@@ -392,7 +392,9 @@ Clean clones of 25d18c1 with an empty HOME on the AMD machine, 2026-12-21, each 
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | |
 | whole run | 52 minutes on 2 cores | 2069 s (34.5 minutes) | 63.2 | 1091 s (18.2 minutes) | 93.4 |
 
-On 2 cores the pad's signoff holds one core from 355 to 753 s while the unit tests and the hd characterisation take the other, and from then on every step has both; a core stands idle for up to 6 minutes in all (the set-up, the serial unit tests after the pad's signoff has ended, and the ends of the worker pools; the tests' forked simulations are not counted). On 8 cores the run ends with `make check`, whose unit tests, hd characterisation and tests of what was written run one after the other. The 8-core CPU of the hd characterisation is half again its 2-core CPU for the same 26 tasks: on this machine a task's CPU grows when every core is busy.
+The same code ran far faster two hours later. 17c4c93, which differs from 25d18c1 only by a clearer message for a missing check value and a test, passed alone on the machine in 1422 s (23.7 minutes, 44.0 CPU-minutes) under `taskset -c 0,1` and in 672 s (11.2 minutes, 53.8 CPU-minutes) on 8 cores; its hd characterisation took 512 s and 16.9 CPU-minutes on 2 cores and 240 s and 23.2 on 8, its `ketline pad` 198 s and 6.2, and the pad's signoff 241 s and 4.0 on its own core. The table above keeps the slower runs of 25d18c1, so the budget below holds for both.
+
+On 2 cores the pad's signoff holds one core from 355 to 753 s while the unit tests and the hd characterisation take the other, and from then on every step has both; a core stands idle for up to 6 minutes in all (the set-up, the serial unit tests after the pad's signoff has ended, and the ends of the worker pools; the tests' forked simulations are not counted). On 8 cores the run ends with `make check`, whose unit tests, hd characterisation and tests of what was written run one after the other. 
 
 The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
