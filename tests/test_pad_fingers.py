@@ -94,6 +94,11 @@ def test_a_parameter_without_a_value_fails_with_the_device_named(line):
     print(error.value)
 
 
+def test_a_mos_device_without_four_terminals_fails():
+    with pytest.raises(FingerError, match="X2 .*3 terminals"):
+        fingers.merge([Element("X2", ["0", "g", "n1"], NFET, ["w=5", "l=0.6"])])
+
+
 def test_a_parameter_given_twice_fails():
     with pytest.raises(FingerError, match="X2 .*w twice"):
         fingers.merge([Element("X2", ["0", "g", "n1", "0"], NFET, ["w=5", "l=0.6", "w=5"])])
