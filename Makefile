@@ -23,7 +23,7 @@ $(STAMP): pyproject.toml constraints.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
-# Main job: the hd cells and the pad's strongest mode with its tau at tt_027, the device fit at tt_027
+# Main job: the hd cells and the pad in both drive modes with its tau at tt_027, the device fit at tt_027
 # and ss_125, then signoff
 run: setup
 	$(BIN)/ketline characterise

@@ -198,3 +198,104 @@ def test_pad_capacitance_reads_back_a_stand_in_and_its_run_is_bounded_within_rea
     assert found["rise"] == pytest.approx(STAND_IN_PF, rel=5e-3) and found["fall"] == pytest.approx(STAND_IN_PF, rel=5e-3)
     # A bound that no run comes near would never stop a run that goes astray
     assert 0.01 < share <= 1.0
+
+
+# The weaker mode, DM = 3'b010: one measured edge a transient
+WEAK_DRIVE = {"rise": 4800.0, "fall": 23.0}
+
+
+def weak_point(tmp_path, edge, load=60.0, slew=0.5):
+    weak = bench.PadWeakBench(corners.corner("tt_027"), "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+    windows = {side: bench.window(load * 1e-12, WEAK_DRIVE[side], slew * 1e-9 / 0.6) for side in ("rise", "fall")}
+    return weak.point(slew, load, load - 1.96, edge, windows), windows
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_weak_mode_point_steps_at_its_own_window_with_no_ceiling(tmp_path, edge):
+    point, windows = weak_point(tmp_path, edge)
+    step, stop, _, tmax = (float(word) for word in point.analysis.split()[1:])
+    assert tmax == pytest.approx(windows[edge] / bench.TMAX_PER_WINDOW) and step == pytest.approx(tmax / 10)
+    if edge == "rise":
+        assert tmax > 10 * bench.TMAX_CEILING
+    assert point.limit == bench.WEAK_POINTS_PER_TMAX * int(stop / tmax) + bench.POINTS_SPARE
+
+    # OUT makes three edges for a rise and four for a fall, the last one measured up to the stop
+    out = point.commands[0].split("= [")[1].split("]")[0].split()
+    times = [float(value) for value in out[0::2]]
+    levels = [float(value) for value in out[1::2]]
+    edges = [at for at, before, after in zip(times[1:], levels, levels[1:]) if before != after]
+    assert len(edges) == (3 if edge == "rise" else 4)
+    measured = edges[-1] - 0.5e-9 / 0.6
+    assert stop == pytest.approx(measured + windows[edge], rel=1e-9)
+    # A corner with no step marks the end of the fast part, so the step can grow after it
+    assert times[-2] == pytest.approx(measured + 0.5e-9 / 0.6 + bench.EDGE_TIME, rel=1e-9) and levels[-2] == levels[-3]
+
+    # The precharge is on for each rise that is not measured and off for the measured edge
+    helper = point.commands[1].split("= [")[1].split("]")[0].split()
+    on = [float(at) for at, level in zip(helper[0::2], helper[1::2]) if float(level) == 1.0]
+    assert len(on) == (2 if edge == "rise" else 4) and max(on) < measured - bench.PRECHARGE_SETTLE
+    names = {measure.name for measure in point.measures}
+    assert names == ({"low", "cell_rise", "rise_transition", "high"} if edge == "rise" else {"high", "cell_fall", "fall_transition", "low"})
+
+
+def test_a_weak_mode_point_refuses_an_unknown_edge_and_a_load_below_the_pad(tmp_path):
+    weak = bench.PadWeakBench(corners.corner("tt_027"), "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+    with pytest.raises(bench.PadBenchError, match="rise or a fall"):
+        weak.run(0.5, 20.0, 1.96, WEAK_DRIVE, "both")
+    with pytest.raises(bench.PadBenchError, match="below the PAD pin"):
+        weak.run(0.5, 1.9, 1.96, WEAK_DRIVE, "rise")
+
+
+# A stand-in pad in DM = 3'b010: PAD pulled up through 4.8 kOhm as OUT rises and down through 23 ohm
+# as it falls, each share following OUT, on 1.96 pF of its own
+def weak_stand_in(workdir, edge, drive_ohm):
+    from pathlib import Path
+
+    ports = bench.schematic_ports()
+    netlist = Path(workdir) / "stand_in.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    share = "(v(OUT) / 1.8)"
+    netlist.write_text(
+        f"* stand-in pad in DM = 3'b010\n.subckt {bench.CELL} {' '.join(ports)}\n"
+        f"bdrive VSSD PAD i = {share} * (v(VDDIO) - v(PAD)) / 4800 - (1 - {share}) * v(PAD) / 23\n"
+        f"cpad PAD VSSD 1.96p\n.ends {bench.CELL}\n"
+    )
+    with bench.PadWeakBench(corners.corner("tt_027"), "* no models", netlist, Path(workdir) / "run", NoCache()) as weak:
+        try:
+            return weak.run(0.5, 60.0, 1.96, drive_ohm, edge), weak.session.peak_share
+        except bench.PadBenchError as error:
+            return str(error), None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_weak_mode_point_at_the_top_load_settles_and_agrees_with_its_r_c(tmp_path, edge):
+    import math
+
+    from spawn import in_fresh_process
+
+    found, share = in_fresh_process(weak_stand_in, str(tmp_path), edge, WEAK_DRIVE)
+    assert share is not None, found
+    print(f"stand-in {edge} at {tasks.WEAK_LOAD_TOP:g} pF: {found}, {share:.3%} of the bound on time points")
+    assert 0.0 < share <= 1.0
+    # By hand: R C ln 2 after OUT's midpoint and R C ln 4 from 20 to 80 %, R C = 288 ns rising and
+    # 1.38 ns falling; the pull-down's share follows OUT over a ramp of 0.6 R C, so the fall is held
+    # more loosely, still tightly enough to tell a doubled R or a rise
+    resistance = WEAK_DRIVE[edge]
+    time_constant = resistance * 60e-12 / 1e-9
+    if edge == "rise":
+        assert found["cell_rise"] == pytest.approx(time_constant * math.log(2), rel=0.01)
+        assert found["rise_transition"] == pytest.approx(time_constant * math.log(4), rel=0.01)
+    else:
+        assert found["cell_fall"] == pytest.approx(time_constant * math.log(2), rel=0.15)
+        assert found["fall_transition"] == pytest.approx(time_constant * math.log(4), rel=0.15)
+
+
+def test_a_weak_rise_whose_window_is_cut_short_fails_with_the_deck_and_point_named(tmp_path):
+    from spawn import in_fresh_process
+
+    # A drive ten times too strong sizes every window, grown twice, short of the 2 % settling
+    message, share = in_fresh_process(weak_stand_in, str(tmp_path), "rise", {"rise": 480.0, "fall": 23.0})
+    print(message)
+    assert share is None
+    assert "DM=010, rise at slew 0.5 ns, load 60 pF failed in all 3 windows" in message
+    assert "pad OUT to PAD, DM=010" in message and "DM=010 rise, slew 0.5 ns, load 60 pF" in message and "never reaches" in message

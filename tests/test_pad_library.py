@@ -60,6 +60,25 @@ def test_the_written_pad_library_carries_the_kit_header_and_every_pin(tmp_path, 
     assert len(timing) == 1 and str(timing[0].attribute("when")) == kitcheck.STRONG_WHEN
 
 
+def test_each_mode_is_written_as_its_own_arc_with_its_when_and_load_index(tmp_path):
+    corner = corners.corner("tt_027")
+    both = record("tt_027", input_pins(corner))
+    strong = both["modes"][0]["tables"]
+    weak = {quantity: [[10 * value for value in row] for row in rows] for quantity, rows in strong.items()}
+    both["modes"].append({"name": "DM=010", "when": kitcheck.WEAK_WHEN, "loads_pf": [2.0, 10.0, 60.0], "tables": weak})
+    path = library.write(both, corner, tmp_path)
+    pad = [group for group in read_cell(path, library.CELL).subgroups("pin") if str(group.name) == "PAD"][0]
+    found = {str(timing.attribute("when")): timing for timing in pad.subgroups("timing")}
+    assert set(found) == {kitcheck.STRONG_WHEN, kitcheck.WEAK_WHEN}
+
+    # The written tables read back as the record's, the weak one on its own loads and not swapped
+    for when, loads, tables in ((kitcheck.STRONG_WHEN, LOADS, strong), (kitcheck.WEAK_WHEN, [2.0, 10.0, 60.0], weak)):
+        written = kitcheck.kit_tables(path, when=when)
+        for quantity in kitcheck.QUANTITIES:
+            slews, index, values = written[quantity]
+            assert index == pytest.approx(loads) and [value for row in values for value in row] == pytest.approx([value for row in tables[quantity] for value in row])
+
+
 def test_the_header_comparison_catches_a_changed_field(tmp_path):
     corner = corners.corner("tt_027")
     kit_path = kit.nearest_pad_liberty(corner)[0]

@@ -158,9 +158,10 @@ class Outcome:
         self.task, self.result, self.seconds, self.cpu_seconds, self.error = task, result, 1.0, 1.0, None
 
 
-def fake_runs(spans, moved_pct, ran, merge_moved_pct=0.0):
+def fake_runs(spans, moved_pct, ran, merge_moved_pct=0.0, weak_spans=None):
     """Results of every pad task by its kind; the reduced netlist's points move by `moved_pct` and the
-    merged netlist's own by `merge_moved_pct`, and each task's function and netlist folder go to `ran`."""
+    merged netlist's own by `merge_moved_pct`, the weak mode's watched runs give `weak_spans` where
+    given, and each task's function and netlist folder go to `ran`."""
     def result(task):
         payload = task.payload
         folder = Path(payload["netlist"]).parent.name
@@ -174,10 +175,15 @@ def fake_runs(spans, moved_pct, ran, merge_moved_pct=0.0):
         values = {"cell_rise": 4.0, "cell_fall": 5.0, "rise_transition": 1.5, "fall_transition": 2.0}
         if folder == "merged":
             values["cell_rise"] *= 1 + merge_moved_pct / 100
-        if task.function is tasks.motion_task:
-            return {**values, "spans": spans}
         if folder == "tt_027":
             values["cell_fall"] *= 1 + moved_pct / 100
+        if task.function is tasks.weak_point_task:
+            edge = payload["edge"]
+            values = {name: value for name, value in values.items() if edge in name}
+        if task.function is tasks.weak_point_task and payload.get("watch") and weak_spans is not None:
+            return {**values, "spans": weak_spans}
+        if task.function is tasks.motion_task or payload.get("watch"):
+            return {**values, "spans": spans}
         return values
 
     return lambda tasks, jobs, log: {task.name: Outcome(task, result(task)) for task in tasks}
@@ -197,6 +203,7 @@ def netlists(tmp_path):
 def stand_in_mode(monkeypatch):
     monkeypatch.setattr(bench, "SUPPLIES", {"VSSD": "0", "VCCD": "vccd", "VDDIO": "vddio"})
     monkeypatch.setattr(bench, "STRONG", {"OE_N": "0"})
+    monkeypatch.setattr(bench, "WEAK", {"OE_N": "0"})
 
 
 @pytest.mark.parametrize("moved_pct, reduced", [(0.499, True), (-0.501, False)])
@@ -209,11 +216,15 @@ def test_the_table_runs_on_the_reduced_merged_netlist_only_where_it_holds(tmp_pa
     worst = max(abs(row["move_pct"]) for row in record["netlist"]["check"])
     assert record["netlist"]["reduced"] is reduced and worst == pytest.approx(abs(moved_pct))
 
-    # The merged netlist is watched and reduced, and PAD, the drive and the pins run on it; both it and
-    # its reduction are held to the unmerged full extraction
-    assert record["netlist"]["merged"] and len(record["netlist"]["merge_check"]) == 4
-    for function in (tasks.motion_task, tasks.capacitance_task, tasks.drive_task, tasks.pincap_task):
+    # The merged netlist is watched in both modes and reduced, and PAD, the drives and the pins run on
+    # it; both it and its reduction are held to the unmerged full extraction in both modes
+    assert record["netlist"]["merged"] and len(record["netlist"]["merge_check"]) == 8
+    assert {row["item"].split()[0] for row in record["netlist"]["check"]} == {"DM=110", "DM=010"}
+    for function in (tasks.motion_task, tasks.capacitance_task, tasks.pincap_task):
         assert [folder for done, folder in ran if done is function] == ["merged"]
+    assert [folder for done, folder in ran if done is tasks.drive_task] == ["merged", "merged"]
+    weak = [folder for done, folder in ran if done is tasks.weak_point_task]
+    assert sorted(weak[:4]) == ["merged", "merged", "netlists", "netlists"] and set(weak[4:]) == ({"tt_027"} if reduced else {"tt_027", "netlists"})
     corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
     if reduced:
         assert "m=2 mult=2" in corner_file.read_text() and "with its fingers merged" in corner_file.read_text()
@@ -222,10 +233,47 @@ def test_the_table_runs_on_the_reduced_merged_netlist_only_where_it_holds(tmp_pa
     table = [folder for done, folder in ran if done is tasks.point_task]
     assert table[0] == "netlists" and set(table[1:]) == ({"tt_027"} if reduced else {"tt_027", "netlists"})
     expected = 5.0 * (1 + moved_pct / 100) if reduced else 5.0
-    assert record["modes"][0]["tables"]["cell_fall"] == [[pytest.approx(expected)] * tasks.LOAD_COUNT] * len(tasks.SLEWS)
+    for mode in record["modes"]:
+        assert mode["tables"]["cell_fall"] == [[pytest.approx(expected)] * tasks.LOAD_COUNT] * len(tasks.SLEWS)
+    assert [mode["name"] for mode in record["modes"]] == ["DM=110", "DM=010"] and record["modes"][1]["loads_pf"][-1] == tasks.WEAK_LOAD_TOP
     assert (corner_file.read_text() == NETLIST) is not reduced
     assert record["netlist"]["file"] == f"build/netlists/tt_027/{CELL}.spice"
-    assert set(record["cpu_seconds"]) >= {"PAD capacitance", "drive", "input pins", "watched merged netlist", "full extraction at the check points", "table on the reduced netlist"}
+    assert set(record["cpu_seconds"]) >= {"PAD capacitance", "drive", "input pins", "watched merged netlist", "full extraction at the check points", "tables on the reduced netlist"}
+
+
+def test_a_net_that_moves_in_one_mode_only_is_kept(tmp_path, monkeypatch, stand_in_mode):
+    full, merged = netlists(tmp_path)
+    corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
+
+    # Both modes leave high and tail at VDDIO: both are tied and the devices between still nets go
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, 0.0, []))
+    run.characterise(corners.corner("tt_027"), full, merged, tmp_path, log=print)
+    assert " high " not in corner_file.read_text() and "R0 " not in corner_file.read_text()
+
+    # The weak mode swings high alone: it stays, with the devices on it and its couplings
+    weak_spans = {**SPANS, "high": (0.0, 3.3)}
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, 0.0, [], weak_spans=weak_spans))
+    record = run.characterise(corners.corner("tt_027"), full, merged, tmp_path, log=print)
+    text = corner_file.read_text()
+    assert " high " in text and text.count("high") >= 4 and "R0 high VDDIO" in text
+    assert record["netlist"]["summary"]["tied"] == 1
+
+
+def test_a_control_held_at_another_level_in_each_mode_keeps_what_it_drives(tmp_path, monkeypatch, stand_in_mode):
+    full, merged = netlists(tmp_path)
+    corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
+    monkeypatch.setattr(run, "run_tasks", fake_runs(SPANS, 0.0, []))
+
+    # OE_N low in both modes: X3 between still nets goes
+    assert "OE_N" in run.held_in_every_mode()
+    run.characterise(corners.corner("tt_027"), full, merged, tmp_path, log=print)
+    assert "X3 " not in corner_file.read_text()
+
+    # OE_N high in the second mode moves between the modes, so the device that it gates stays
+    monkeypatch.setattr(bench, "WEAK", {"OE_N": "vccd"})
+    assert "OE_N" not in run.held_in_every_mode() and "VDDIO" in run.held_in_every_mode()
+    run.characterise(corners.corner("tt_027"), full, merged, tmp_path, log=print)
+    assert "X3 VDDIO OE_N VDDIO VDDIO" in corner_file.read_text()
 
 
 @pytest.mark.parametrize("merge_moved_pct, merged", [(-0.499, True), (0.501, False)])
@@ -241,8 +289,9 @@ def test_every_run_takes_the_full_extraction_where_the_merged_netlist_misses(tmp
 
     # After a miss PAD, the drive, the pins, the watched run and the reduction take the unmerged extraction
     if not merged:
-        for function in (tasks.motion_task, tasks.capacitance_task, tasks.drive_task, tasks.pincap_task):
+        for function in (tasks.motion_task, tasks.capacitance_task, tasks.pincap_task):
             assert [folder for done, folder in ran if done is function] == ["merged", "netlists"]
+        assert [folder for done, folder in ran if done is tasks.drive_task] == ["merged", "merged", "netlists", "netlists"]
         corner_file = tmp_path / "build" / "netlists" / "tt_027" / f"{CELL}.spice"
         assert "m=2" not in corner_file.read_text() and record["netlist"]["reduced"]
         assert "watched full extraction" in record["cpu_seconds"] and "full extraction at the check points" not in record["cpu_seconds"]
@@ -254,38 +303,47 @@ def test_the_reduction_is_checked_at_one_or_three_loads_only(tmp_path):
 
 
 # tau on the reduced netlist
+MODE_NAMES = ("DM=110", "DM=010")
+
+
 def tau_rows(moves_pct):
-    """tau at every Z0 and edge; the points named in `moves_pct` are moved by that many per cent."""
+    """tau at every mode, Z0 and edge; the points named in `moves_pct` are moved by that many per cent."""
     return {
-        (z0, edge): {"tau_ns": 4.0 * (1 + moves_pct.get((z0, edge), 0.0) / 100), "initial_v": 0.0, "final_v": 1.4, "share_at_10ns": 0.8}
+        (mode, z0, edge): {"tau_ns": 4.0 * (1 + moves_pct.get((mode, z0, edge), 0.0) / 100), "initial_v": 0.0, "final_v": 1.4, "share_at_10ns": 0.8}
+        for mode in MODE_NAMES
         for z0 in bench.IMPEDANCES
         for edge in ("rise", "fall")
     }
 
 
 def checked(rows):
-    return {point: row for point, row in rows.items() if point[0] == 50.0}
+    return {point: row for point, row in rows.items() if point[1] == 50.0}
 
 
 @pytest.mark.parametrize("moved_pct, within", [(0.499, True), (-0.499, True), (0.501, False), (-0.501, False)])
-def test_tau_holds_within_the_reduction_limit_and_not_past_it(moved_pct, within):
-    rows, furthest, held = run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), tau_rows({(50.0, "fall"): moved_pct}))
-    assert len(rows) == 2 and held is within
-    assert furthest["item"] == "fall into 50 ohm" and furthest["move_pct"] == pytest.approx(moved_pct)
+@pytest.mark.parametrize("mode", MODE_NAMES)
+def test_tau_holds_within_the_reduction_limit_and_not_past_it(moved_pct, within, mode):
+    rows, furthest, held = run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), tau_rows({(mode, 50.0, "fall"): moved_pct}))
+    assert len(rows) == 4 and held is within
+    assert furthest["item"] == f"{mode} fall into 50 ohm" and furthest["move_pct"] == pytest.approx(moved_pct)
 
 
-@pytest.mark.parametrize("first, second", [((50.0, "rise"), (50.0, "fall")), ((50.0, "fall"), (50.0, "rise"))])
+@pytest.mark.parametrize(
+    "first, second",
+    [(("DM=110", 50.0, "rise"), ("DM=110", 50.0, "fall")), (("DM=110", 50.0, "fall"), ("DM=110", 50.0, "rise")), (("DM=010", 50.0, "rise"), ("DM=110", 50.0, "rise")), (("DM=110", 50.0, "rise"), ("DM=010", 50.0, "rise"))],
+)
 def test_the_furthest_tau_is_taken_in_either_order(first, second):
     _, furthest, held = run.held_tau(corners.corner("tt_027"), checked(tau_rows({})), tau_rows({first: -0.2, second: 0.7}))
-    assert furthest["item"] == f"{second[1]} into 50 ohm" and furthest["move_pct"] == pytest.approx(0.7) and not held
+    assert furthest["item"] == f"{second[0]} {second[2]} into 50 ohm" and furthest["move_pct"] == pytest.approx(0.7) and not held
 
 
 @pytest.mark.parametrize(
     "reduced, message",
     [
         ({}, "no value to hold"),
-        ({(50.0, "rise"): {"tau_ns": float("nan")}, (50.0, "fall"): {"tau_ns": 4.0}}, "no measured value"),
-        ({(50.0, "rise"): {"slew": 4.0}, (50.0, "fall"): {"tau_ns": 4.0}}, "cannot be held"),
+        ({**tau_rows({}), ("DM=010", 50.0, "rise"): {"tau_ns": float("nan")}}, "no measured value"),
+        ({**tau_rows({}), ("DM=010", 50.0, "rise"): {"slew": 4.0}}, "cannot be held"),
+        ({point: row for point, row in tau_rows({}).items() if point[0] == "DM=110"}, "no value to hold"),
     ],
 )
 def test_a_missing_or_garbled_tau_fails(reduced, message):
@@ -297,8 +355,8 @@ def fake_tau(moved_pct):
     """tau of every task, the reduced netlist's fall into 50 ohm moved by `moved_pct`, and the task names of each run."""
     def result(task):
         payload = task.payload
-        moved = {(50.0, "fall"): moved_pct} if payload["netlist"].endswith("reduced.spice") else {}
-        return tau_rows(moved)[(payload["z0"], payload["edge"])]
+        moved = {("DM=010", 50.0, "rise"): moved_pct} if payload["netlist"].endswith("reduced.spice") else {}
+        return tau_rows(moved)[(payload["mode"], payload["z0"], payload["edge"])]
 
     ran = []
 
@@ -316,11 +374,13 @@ def test_tau_runs_on_the_reduced_netlist_only_where_it_holds(tmp_path, monkeypat
     lines = []
     record, path = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=lines.append, full=tmp_path / "full.spice")
 
-    # Six points on the reduced netlist beside the two checks at 50 ohm, then six on the full one after a miss
-    assert [len(names) for names in ran] == ([8] if reduced else [8, 6])
+    # Six points a mode on the reduced netlist beside the checks at 50 ohm (both edges of DM=110 and
+    # the rise of DM=010), then six a mode on the full one after a miss
+    assert [len(names) for names in ran] == ([15] if reduced else [15, 12])
     assert record["netlist"]["reduced"] is reduced and record["netlist"]["file"].endswith("reduced.spice" if reduced else "full.spice")
-    fall = next(row for row in record["rows"] if row["z0"] == 50.0 and row["edge"] == "fall")
-    assert fall["tau_ns"] == pytest.approx(4.0 * (1 + moved_pct / 100) if reduced else 4.0)
+    rise = next(row for row in record["rows"] if row["mode"] == "DM=010" and row["z0"] == 50.0 and row["edge"] == "rise")
+    assert rise["tau_ns"] == pytest.approx(4.0 * (1 + moved_pct / 100) if reduced else 4.0)
+    assert {(row["item"].split()[0], row["item"].split()[1]) for row in record["netlist"]["check"]} == {("DM=110", "rise"), ("DM=110", "fall"), ("DM=010", "rise")}
     assert any("MISS" in line for line in lines) is not reduced
     assert path == tmp_path / "build" / "tau" / "tt_027.json" and path.is_file()
 
@@ -329,9 +389,9 @@ def test_tau_without_a_full_extraction_runs_as_given_and_checks_one_or_three_loa
     fake, ran = fake_tau(0.0)
     monkeypatch.setattr(run, "run_tasks", fake)
     record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "full.spice", tmp_path, log=print)
-    assert [len(names) for names in ran] == [6] and record["netlist"] == {"file": str(tmp_path / "full.spice"), "reduced": False}
+    assert [len(names) for names in ran] == [12] and record["netlist"] == {"file": str(tmp_path / "full.spice"), "reduced": False}
     record, _ = run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, log=print, full=tmp_path / "full.spice", check_loads=3)
-    assert len(ran[-1]) == 12 and len(record["netlist"]["check"]) == 6
+    assert len(ran[-1]) == 21 and len(record["netlist"]["check"]) == 9
     with pytest.raises(PadRunError, match="1 or 3 loads' Z0, not 2"):
         run.measure_tau(corners.corner("tt_027"), tmp_path / "reduced.spice", tmp_path, full=tmp_path / "full.spice", check_loads=2)
 
@@ -344,16 +404,31 @@ def check_values(moves_pct, load=15.35):
 
 @pytest.mark.parametrize("first, second", [("cell_rise", "fall_transition"), ("fall_transition", "cell_rise")])
 def test_the_furthest_check_value_is_taken_in_either_order(first, second):
-    full = {15.35: check_values({})}
-    values = {(run.REDUCTION_SLEW, 15.35): check_values({first: 0.2, second: -0.45})}
+    full = {"DM=110": {15.35: check_values({})}}
+    values = {"DM=110": {(run.REDUCTION_SLEW, 15.35): check_values({first: 0.2, second: -0.45})}}
     rows, furthest = run._held(corners.corner("tt_027"), full, values)
     assert len(rows) == 4 and furthest["quantity"] == second and furthest["move_pct"] == pytest.approx(-0.45)
 
 
+@pytest.mark.parametrize("strong, weak", [(0.3, -0.45), (-0.45, 0.3)])
+def test_the_furthest_check_value_is_taken_across_the_modes_in_either_order(strong, weak):
+    full = {"DM=110": {15.35: check_values({})}, "DM=010": {10.84: check_values({})}}
+    values = {
+        "DM=110": {(run.REDUCTION_SLEW, 15.35): check_values({"cell_fall": strong})},
+        "DM=010": {(run.REDUCTION_SLEW, 10.84): check_values({"cell_fall": weak})},
+    }
+    rows, furthest = run._held(corners.corner("tt_027"), full, values)
+    assert len(rows) == 8 and furthest["move_pct"] == pytest.approx(-0.45)
+    assert furthest["item"].startswith("DM=110" if strong < weak else "DM=010")
+
+
 def test_a_check_value_missing_or_garbled_fails():
-    full = {15.35: check_values({})}
-    garbled = {(run.REDUCTION_SLEW, 15.35): {**check_values({}), "cell_fall": float("nan")}}
+    full = {"DM=110": {15.35: check_values({})}, "DM=010": {10.84: check_values({})}}
+    garbled = {"DM=110": {(run.REDUCTION_SLEW, 15.35): {**check_values({}), "cell_fall": float("nan")}}, "DM=010": {(run.REDUCTION_SLEW, 10.84): check_values({})}}
     with pytest.raises(PadRunError, match="the merged netlist cannot be held"):
         run._held(corners.corner("tt_027"), full, garbled, "the merged netlist")
-    with pytest.raises(PadRunError, match="the reduced netlist cannot be held .*15.35"):
+    with pytest.raises(PadRunError, match="the reduced netlist cannot be held .*DM=110"):
         run._held(corners.corner("tt_027"), full, {})
+    one_mode = {"DM=110": garbled["DM=110"] | {(run.REDUCTION_SLEW, 15.35): check_values({})}}
+    with pytest.raises(PadRunError, match="the reduced netlist cannot be held .*DM=010"):
+        run._held(corners.corner("tt_027"), full, one_mode)

@@ -186,10 +186,9 @@ def driver(args):
 
 
 def pad(args):
-    from .pad import fingers, kitcheck
+    from .pad import fingers
     from .pad import library as pad_library
     from .pad import netlist as pad_netlist
-    from .pad import report as pad_report
     from .pad import run
 
     root = _root()
@@ -217,16 +216,65 @@ def pad(args):
             _, tau_path = run.measure_tau(corner, reduced or path, root, jobs=args.jobs, use_cache=not args.no_cache, log=_say, full=path if reduced else None, check_loads=args.reduction_loads)
             _say(f"wrote {tau_path.relative_to(root)}")
         if corner.name == run.KIT_CORNER:
-            entries, median = run.kit_check(record)
-            report = pad_report.kit(record, entries, median, root / "build" / "report" / "pad")
-            _say(f"{corner.name}: OUT to PAD, DM=110, against the kit's table: median error {median:.2f}% (at most {kitcheck.MEDIAN_LIMIT_PCT:g}%) over {len(entries)} entries; {report.relative_to(root)}")
-            if not median <= kitcheck.MEDIAN_LIMIT_PCT:
-                missed.append(f"{corner.name}: the pad's median error against the kit is {median:.2f}%, over {kitcheck.MEDIAN_LIMIT_PCT:g}%")
+            missed += _pad_kit(record, root)
     _say(f"the pad took {time.monotonic() - started:.0f} s")
     if missed:
         for line in missed:
             _say(f"FAILED: {line}")
         return 1
+    return 0
+
+
+def _pad_kit(record, root):
+    """The pad's tables against the kit's at its corner, reported; what misses, as lines."""
+    from .pad import kitcheck
+    from .pad import report as pad_report
+    from .pad import run
+
+    entries, median = run.kit_check(record)
+    arcs = kitcheck.arc_medians(entries)
+    report = pad_report.kit(record, entries, median, arcs, root / "build" / "report" / "pad")
+    corner = record["corner"]
+    _say(f"{corner}: OUT to PAD against the kit's tables: median error {median:.2f}% (at most {kitcheck.MEDIAN_LIMIT_PCT:g}%) over {len(entries)} entries; {report.relative_to(root)}")
+    missed = []
+    if not median <= kitcheck.MEDIAN_LIMIT_PCT:
+        missed.append(f"{corner}: the pad's median error against the kit is {median:.2f}%, over {kitcheck.MEDIAN_LIMIT_PCT:g}%")
+    for row in arcs:
+        bound = "" if row["limit_pct"] is None else f" (at most {row['limit_pct']:g}%)"
+        _say(f"{corner}: {row['mode']} {row['quantity']} against the kit's table of the same arc: median error {row['median_pct']:.2f}%{bound}")
+        if not row["within"]:
+            missed.append(f"{corner}: the {row['mode']} {row['quantity']} table lies {row['median_pct']:.2f}% from the kit's table of the same arc, over its {row['limit_pct']:g}%")
+    return missed
+
+
+def pad_kit(args):
+    from .pad import run
+
+    root = _root()
+    path = root / "build" / "pad" / f"{run.KIT_CORNER}.json"
+    if not path.is_file():
+        raise SystemExit(f"ketline: {path.relative_to(root)} is missing; `ketline pad` writes it")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"ketline: {path.relative_to(root)} cannot be read: {error}")
+    missed = _pad_kit(record, root)
+    for line in missed:
+        _say(f"FAILED: {line}")
+    return 1 if missed else 0
+
+
+def weak_gap(args):
+    from . import kit
+    from .pad import run, weakgap
+
+    root = _root()
+    path = root / "build" / "pad" / f"{run.KIT_CORNER}.json"
+    if not path.is_file():
+        raise SystemExit(f"ketline: {path.relative_to(root)} is missing; `ketline pad` writes it")
+    record = json.loads(path.read_text())
+    _, report = weakgap.probe(record, root, kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "lib" / run.KIT_LIBERTY, log=_say)
+    _say(f"wrote {report.relative_to(root)}")
     return 0
 
 
@@ -322,7 +370,13 @@ def main(argv=None):
     step.add_argument("--part", choices=("all", "playback", "line", "matched", "energy"), default="all", help="the part to run after the fit (default: all)")
     step.set_defaults(func=driver)
 
-    step = commands.add_parser("pad", help="characterise the pad's strongest mode on its extracted netlist, write its Liberty and check tt_027 against the kit's table")
+    step = commands.add_parser("weak-gap", help="the weak pull-up's resistance from the pad's DC run, from its parts under both of the kit's ngspice model sets and from the kit's tables")
+    step.set_defaults(func=weak_gap)
+
+    step = commands.add_parser("pad-kit", help="check the pad's tables of tt_027 (build/pad/tt_027.json) against the kit's, each mode and arc")
+    step.set_defaults(func=pad_kit)
+
+    step = commands.add_parser("pad", help="characterise the pad's drive modes on its extracted netlist, write its Liberty and check tt_027 against the kit's tables")
     step.add_argument("--corners", default=",".join(corner_table.CI_PAD_CORNERS), help="corners to run (default: CI's, where the kit ships a pad table)")
     step.add_argument("--netlist", default=None, help="a prepared pad netlist with every finger its own device (default: build/netlists/sky130_fd_io__top_gpiov2.spice, extracted when missing); its merged form goes to build/netlists/merged/")
     step.add_argument("--jobs", type=int, default=None)

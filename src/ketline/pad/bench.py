@@ -29,6 +29,8 @@ STRONG = {
     "ENABLE_VSWITCH_H": "vddio", "ENABLE_VDDIO": "vccd", "INP_DIS": "vccd", "HLD_OVR": "0",
     "VTRIP_SEL": "0", "IB_MODE_SEL": "0", "ANALOG_EN": "0", "ANALOG_POL": "0", "ANALOG_SEL": "0",
 }
+# The weaker drive mode, DM = 3'b010: a weak pull-up of about 5.4 kOhm and the strong pull-down
+WEAK = {**STRONG, "DM[2]": "0", "DM[1]": "vccd", "DM[0]": "0"}
 # Each edge gets the pad's own delay and 6 R C to settle, with R the drive's V/I at half swing.
 # The driver's gate creeps to its DC level, so a transient can drive less than the DC run says
 # (PAD 0.18 V above ground after 6 R C of the pull-down at ss_125, 60.7 pF); a point that fails
@@ -197,6 +199,105 @@ class PadArcBench(SessionBench):
         limit = int(POINTS_PER_NS * edges.stop / NS) + POINTS_SPARE
         label = f"slew {slew:g} ns, load {load:g} pF, windows {edges.rise_window / NS:.4g} and {edges.fall_window / NS:.4g} ns"
         return Point(label, tran(tmax / 10, edges.stop, tmax), limit, measures, commands)
+
+
+# A weak-mode rise that is not measured is helped by a 10 ohm precharge from VDDIO, which is
+# released PRECHARGE_SETTLE before OUT falls: otherwise a measured fall would follow a rise of
+# 6 R_weak C stepped at the fall's TMAX, thousands of points at the top load
+PRECHARGE_OHM = 10.0
+PRECHARGE_SETTLE = 6 * NS
+# Accepted time points allowed for each TMAX of a weak-mode transient
+WEAK_POINTS_PER_TMAX = 4
+
+
+class PadWeakBench(PadArcBench):
+    """The pad in DM = 3'b010, one measured edge a transient, with a precharge source on PAD."""
+
+    def __init__(self, corner, header_text, netlist, workdir, cache, static=WEAK, ports=None, saves="v(out) v(pad)", setting=REFERENCE):
+        driven = "\n".join(
+            [
+                "vout out 0 pwl(0 0 1 0)",
+                "vhelp help 0 pwl(0 0 1 0)",
+                f"bhelp vddio pad i = v(help) * (v(vddio) - v(pad)) / {PRECHARGE_OHM:g}",
+            ]
+        )
+        super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports, driven=driven, name="OUT to PAD, DM=010", saves=saves, setting=setting)
+
+    def run(self, slew, load, pad_capacitance, drive_ohm, edge, watch=None):
+        """Delay and slew of one second-cycle edge ("rise" or "fall") at one slew (ns) and total load
+        (pF), each window sized from its own side's resistance in `drive_ohm`; with `watch`, also each
+        net's span over the run."""
+        if edge not in ("rise", "fall"):
+            raise PadBenchError(f"a weak-mode point measures a rise or a fall, not {edge!r}")
+        external = load - pad_capacitance
+        if external < 0:
+            raise PadBenchError(f"a total load of {load:g} pF is below the PAD pin's own {pad_capacitance:g} pF")
+        ramp = slew * NS / 0.6
+        errors = []
+        for attempt in range(WINDOW_TRIES):
+            scale = WINDOW_GROWTH**attempt
+            windows = {side: scale * window(load * PF, drive_ohm[side], ramp) for side in ("rise", "fall")}
+            try:
+                values = self.session.run(self.point(slew, load, external, edge, windows, watch))
+            except SimulationError as error:
+                errors.append(f"windows x{scale:g}: {error}")
+                continue
+            names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+            found = {name: values[name] / NS for name in names}
+            if watch:
+                found["spans"] = {net: values[f"span {net}"] for net in watch}
+            return found
+        raise PadBenchError(f"OUT to PAD in DM=010, {edge} at slew {slew:g} ns, load {load:g} pF failed in all {WINDOW_TRIES} windows:\n" + "\n".join(errors))
+
+    def point(self, slew, load, external, edge, windows, watch=None):
+        ramp = slew * NS / 0.6
+        precharge = window(load * PF, PRECHARGE_OHM, ramp)
+
+        # Toggle OUT with each unmeasured rise precharged, then the measured edge
+        out, helper = [(0.0, 0.0)], [(0.0, 0.0)]
+        at = 1 * NS
+        sequence = ("rise", "fall", "rise") if edge == "rise" else ("rise", "fall", "rise", "fall")
+        for number, step in enumerate(sequence):
+            level = self.vccd if step == "rise" else 0.0
+            out += [(at, self.vccd - level), (at + ramp, level)]
+            if number == len(sequence) - 1:
+                break
+            if step == "rise":
+                helper += [(at, 0.0), (at + ramp, 1.0), (at + precharge, 1.0), (at + precharge + ramp, 0.0)]
+                at += precharge + ramp + PRECHARGE_SETTLE
+            else:
+                at += windows["fall"]
+        measured = at
+        stop = measured + windows[edge]
+
+        # Mark the end of the edge's fast part, so that the step can grow on the slow tail
+        out.append((measured + ramp + EDGE_TIME, out[-1][1]))
+        out.append((stop, out[-1][1]))
+        helper.append((stop, 0.0))
+        commands = [f"alter @vout[pwl] = {stimuli.pwl(out)}", f"alter @vhelp[pwl] = {stimuli.pwl(helper)}", f"alter cload = {external * PF:.6g}"]
+
+        share = self.vccd / self.vddio
+        if edge == "rise":
+            measures = [
+                Settled("low", "pad", 0.0, 0.02 * self.vddio, measured),
+                Delay("cell_rise", "out", "rise", "pad", "rise", self.vddio, measured, stop, trigger_level=0.5 * share),
+                Slew("rise_transition", "pad", "rise", self.vddio, measured, stop),
+                Settled("high", "pad", self.vddio, 0.02 * self.vddio, stop),
+            ]
+        else:
+            measures = [
+                Settled("high", "pad", self.vddio, 0.02 * self.vddio, measured),
+                Delay("cell_fall", "out", "fall", "pad", "fall", self.vddio, measured, stop, trigger_level=0.5 * share),
+                Slew("fall_transition", "pad", "fall", self.vddio, measured, stop),
+                Settled("low", "pad", 0.0, 0.02 * self.vddio, stop),
+            ]
+        measures += [Span(f"span {net}", vector) for net, vector in sorted((watch or {}).items())]
+
+        # TMAX follows the measured edge's own window, with no ceiling
+        tmax = self.setting.tmax_scale * windows[edge] / TMAX_PER_WINDOW
+        limit = WEAK_POINTS_PER_TMAX * int(stop / tmax) + POINTS_SPARE
+        label = f"DM=010 {edge}, slew {slew:g} ns, load {load:g} pF, window {windows[edge] / NS:.4g} ns"
+        return Point(label, tran(tmax / 10, stop, tmax), limit, measures, commands)
 
 
 class PadDriveBench(PadArcBench):

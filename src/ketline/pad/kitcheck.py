@@ -7,9 +7,17 @@ from ..kitref import QUANTITIES, error_percent
 from ..liberty.parse import LibertyError, read_cell, read_header, table_values
 
 CELL = "sky130_fd_io__top_gpiov2"
-# The strongest drive mode, as the kit's `when` names it
+# The strongest and the weaker drive mode, as the kit's `when` names them
 STRONG_WHEN = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+WEAK_WHEN = "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW"
 MEDIAN_LIMIT_PCT = 10.0
+# Each table of the weak mode is held to the kit's table of the same arc and edge at twice the
+# pad's bound. Its pull-up is a res_generic_po chain of 4.66 of the 4.80 kOhm that ngspice gives at
+# half swing (tt_027), the same within 0.3 % under the kit's older ngspice models, while the kit's
+# tables rise by 5.38 kOhm times the load, so the kit's own run reads that resistor about 12 %
+# higher and the weak rise is 14 to 15 % fast at 15.6 pF (doc/results.md, "The weak mode against
+# the kit")
+ARC_LIMIT_PCT = {"DM=010": 20.0}
 
 
 class KitCheckError(Exception):
@@ -95,6 +103,41 @@ def compare(ours, kit):
                     {"quantity": quantity, "slew_ns": slew, "load_pf": load, "ours_ns": values[i][j], "kit_ns": reference, "error_pct": error_percent(values[i][j], reference)}
                 )
     return entries
+
+
+def mode_tables(record, when):
+    """One mode's tables in a pad record as (slews, loads, values) for each quantity, as the
+    library writes them and the kit check reads them."""
+    found = [mode for mode in record.get("modes", []) if _terms(mode.get("when", "")) == _terms(when)]
+    if len(found) != 1:
+        raise KitCheckError(f"the pad record of {record.get('corner')} holds {len(found)} modes with when {when!r}, not one")
+    mode = found[0]
+    slews, loads = record["slews_ns"], mode.get("loads_pf", record.get("loads_pf"))
+    tables = {}
+    for quantity in QUANTITIES:
+        values = mode["tables"].get(quantity)
+        if values is None:
+            raise KitCheckError(f"the pad record of {record.get('corner')}: the {mode.get('name')} mode has no {quantity} table")
+        tables[quantity] = (slews, loads, values)
+    return tables
+
+
+def arc_medians(entries, limits=None):
+    """The median error magnitude of each mode's quantity, with its class bound where it has one."""
+    limits = ARC_LIMIT_PCT if limits is None else limits
+    rows = []
+    for mode in dict.fromkeys(entry["mode"] for entry in entries):
+        for quantity in QUANTITIES:
+            chosen = [entry for entry in entries if entry["mode"] == mode and entry["quantity"] == quantity]
+            if not chosen:
+                raise KitCheckError(f"the {mode} mode has no {quantity} entry compared with the kit")
+            median = median_error(chosen)
+            limit = limits.get(mode)
+            rows.append({"mode": mode, "quantity": quantity, "median_pct": median, "limit_pct": limit, "within": limit is None or median <= limit})
+    missing = sorted(set(limits) - {row["mode"] for row in rows})
+    if missing:
+        raise KitCheckError(f"no entry of the {', '.join(missing)} mode was compared with the kit, whose arcs have a bound")
+    return rows
 
 
 def median_error(entries):

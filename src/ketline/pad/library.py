@@ -31,13 +31,11 @@ def _capacitance(pin, measured, corner_name):
 
 
 def _arc(record, mode):
-    slews, loads = record["slews_ns"], record["loads_pf"]
-    tables = {}
-    for quantity in QUANTITIES:
-        values = mode["tables"].get(quantity)
-        if values is None:
-            raise PadLibraryError(f"pad at {record['corner']}: the {mode['when']} arc has no {quantity} table")
-        tables[quantity] = model.Table(list(slews), list(loads), [list(row) for row in values])
+    try:
+        found = kitcheck.mode_tables(record, mode["when"])
+    except kitcheck.KitCheckError as error:
+        raise PadLibraryError(f"pad at {record['corner']}: {error}") from None
+    tables = {quantity: model.Table(list(slews), list(loads), [list(row) for row in values]) for quantity, (slews, loads, values) in found.items()}
     return model.Arc("OUT", "positive_unate", "combinational", when=mode["when"], tables=tables)
 
 

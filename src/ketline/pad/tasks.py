@@ -16,6 +16,9 @@ SLEWS = (0.05, 0.5, 1.5)
 LOAD_MARGIN = 0.01
 LOAD_TOP = 120.0
 LOAD_COUNT = 7
+# The weak mode's index stops at 60 pF, so that its rise runs for about 2 us at the top (6 R C of
+# the 5 kOhm pull-up) and the nets of a pad in that mode stay within it
+WEAK_LOAD_TOP = 60.0
 # OUT's slew for the tau bench, about what the design's buffer gives
 TAU_SLEW = 0.1
 
@@ -80,7 +83,8 @@ def pincap_task(task):
 
 def drive_task(task):
     corner, header_text, cache, setting = bench_setting(task, "drive")
-    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as drive_bench:
+    static = bench.WEAK if task.get("mode") == "DM=010" else bench.STRONG
+    with bench.PadDriveBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, static=static, setting=setting) as drive_bench:
         return drive_bench.measure()
 
 
@@ -100,6 +104,18 @@ def motion_task(task):
         return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], watch=watch)
 
 
+def weak_point_task(task):
+    """One edge of an OUT to PAD point in DM = 3'b010; with "watch", also every net's span."""
+    corner, header_text, cache, setting = bench_setting(task, "arc")
+    watch, saves = None, "v(out) v(pad)"
+    if task.get("watch"):
+        watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
+        names = sorted(set(watch.values()) | {"out", "pad"})
+        saves = "\n+ ".join(" ".join(f"v({vector})" for vector in names[start : start + 8]) for start in range(0, len(names), 8))
+    with bench.PadWeakBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, saves=saves, setting=setting) as weak_bench:
+        return weak_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], task["edge"], watch=watch)
+
+
 def run_tasks(tasks, jobs, log):
     outcomes = Pool(min(jobs or available_cores(), len(tasks))).run(tasks, log)
     failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
@@ -110,5 +126,6 @@ def run_tasks(tasks, jobs, log):
 
 def tau_task(task):
     corner, header_text, cache, setting = bench_setting(task, "tau")
-    with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting) as tau_bench:
+    static = bench.WEAK if task.get("mode") == "DM=010" else bench.STRONG
+    with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, static=static, setting=setting) as tau_bench:
         return tau_bench.run(TAU_SLEW, task["z0"], task["edge"])

@@ -1,6 +1,6 @@
 # ketline
 
-ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at each corner, plays the fitted law back on a lossless line against the transistors, and compares the reference paper's line-driver model with ngspice: the near-end staircase, the lumped-capacitance crossing, the matched width and the short-circuit energy. It extracts the pad's netlist from the kit's layout, merges its parallel fingers, reduces it at each corner to the nets that move in the characterised mode (both held to the unmerged extraction within 0.5 %), characterises its strongest drive mode, writes the pad's Liberty, holds the tt_027 table to the kit's within a 10 % median and measures the pad's tau into a line's impedance. The pad's weaker mode and three-state arcs and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
+ketline checks static timing against SPICE for output paths that leave a sky130 die through `sky130_fd_io__top_gpiov2` pads onto board traces. It characterises the standard cells it uses with its own ngspice runs on the netlists that signoff extracts, writes Liberty that OpenSTA and Yosys read, and, where the kit ships the corner, leaves out the cell that signoff's reference check names furthest from the kit's tables until the corner passes. It fits the nth-power law to the pad's driver devices at each corner, plays the fitted law back on a lossless line against the transistors, and compares the reference paper's line-driver model with ngspice: the near-end staircase, the lumped-capacitance crossing, the matched width and the short-circuit energy. It extracts the pad's netlist from the kit's layout, merges its parallel fingers, reduces it at each corner to the nets that move in either characterised drive mode (both held to the unmerged extraction within 0.5 %), characterises the strongest mode (DM = 3'b110) and the weaker one (DM = 3'b010, with its 4.8 kOhm pull-up), writes the pad's Liberty, holds the tt_027 tables to the kit's within a 10 % median and each weak-mode table within 20 %, and measures the pad's tau into a line's impedance in both modes. The pad's three-state arcs and the path comparison are planned in the same flow; `signoff/pending` lists what is not built yet.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make check    # set up, run the tests, characterise, fit and check the pad afres
 
 Both commands create `.venv` with the pinned packages of `pyproject.toml` and `constraints.txt` on the first call. The embedded sample, which CI also runs, is the whole chain at tt_027, where the kit ships tables for both the hd cells and the pad: the hd cells of the design and of the mapping test (`sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`) and the pad. The device fit runs at tt_027 and ss_125, where its signoff with the line driver runs too. `make full` characterises the hd cells at ss_n40, ff_n40 and ss_125 and the pad at ss_125 and signs them off with the configurations of `signoff/full/`, with the fit and line driver at every corner; `ketline characterise --corners ss_125 --cells sky130_fd_sc_hd__inv_1` runs a chosen subset. Results are cached under `build/cache/`, so a second run only simulates points whose deck, models, options or simulator changed.
 
-The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`; the fits to `build/fit/{corner}.json`, with their residual plots in `build/report/fit/` and a table in `build/report/fit.md`. The pad's library is written to `build/liberty/ketline_io__{corner}.lib`, its measurements to `build/pad/{corner}.json`, its tau into 30, 50 and 75 Ohm to `build/tau/{corner}.json`, its netlists to `build/netlists/` (the full extraction, the same with its parallel fingers merged in `build/netlists/merged/`, and the reduced one of each corner in `build/netlists/CORNER/`) and the comparison with the kit's table to `build/report/pad/`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
+The libraries are written to `build/liberty/ketline_hd__{corner}.lib` and a summary with its plot to `build/report/characterise.md`; the fits to `build/fit/{corner}.json`, with their residual plots in `build/report/fit/` and a table in `build/report/fit.md`. The pad's library is written to `build/liberty/ketline_io__{corner}.lib`, its measurements to `build/pad/{corner}.json`, its tau into 30, 50 and 75 Ohm to `build/tau/{corner}.json`, its netlists to `build/netlists/` (the full extraction, the same with its parallel fingers merged in `build/netlists/merged/`, and the reduced one of each corner in `build/netlists/CORNER/`) and the comparison with the kit's tables to `build/report/pad/`. `make check` also maps a small counter of `tests/cases/mapping/` onto every written library with Yosys's `dfflibmap` and `abc`.
 
 ## Tools
 

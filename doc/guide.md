@@ -1,6 +1,6 @@
 # ketline user guide
 
-ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model (staircase, lumped crossing, matched width and short-circuit energy) with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. It characterises the `sky130_fd_io__top_gpiov2` pad's strongest mode on a netlist extracted from the kit's layout and writes its Liberty. The flow goes on to the pad's weaker mode and three-state arcs, the board nets and the path comparison; what is not built yet stands in `signoff/pending`.
+ketline writes Liberty for the sky130 hd cells of an output path from its own ngspice runs, on the very netlists that signoff simulates, and checks every written table against fresh simulations and against the kit's own tables. It also fits the nth-power law to the driver devices of the pad, plays the law back on a line and compares the reference paper's line-driver model (staircase, lumped crossing, matched width and short-circuit energy) with ngspice. The cells are those of the design under test and of the mapping test: `sky130_fd_sc_hd__buf_8`, `inv_1`, `dfrtp_4`, `a2bb2o_1`, `ebufn_2` and `conb_1`. It characterises the `sky130_fd_io__top_gpiov2` pad in its strongest and its weaker drive mode on a netlist extracted from the kit's layout and writes its Liberty. The flow goes on to the pad's three-state arcs, the board nets and the path comparison; what is not built yet stands in `signoff/pending`.
 
 ## Flow
 
@@ -237,32 +237,36 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 
 A missing or unreadable `.mag` file fails with its path named, and a test holds the MOS count per model of both netlists to the schematic's, counting each device `m` times. The merge refuses a device that already carries `m` or `mult` and a parameter without a value, naming the device. With capacitance only, fingers in parallel sit between the same nodes, so the merge is exact for fingers of equal junction areas and exact to first order for unequal ones, whose junctions sit behind their own series resistances; a test holds two unequal fingers and their merged device to the same current and delay within 1e-4. `mult` equal to `m` keeps a merged device's mismatch spread that of its fingers in a mismatch run. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
 
-The OUT to PAD table and signoff's pad deck simulate the merged netlist reduced at each corner to the nets that move in the characterised mode. `ketline pad` first runs the merged netlist at the check points (slew 0.5 ns at the middle load of the index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net, and beside it the unmerged full extraction at the same points. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through the watched runs is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the table's values at the check points must lie within 0.5 % of the unmerged full extraction's. Where they do not, the table runs again on the unmerged full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states than the table's, so those runs and the drive take the merged netlist whole. The merged netlist's own values at the check points must lie within the same 0.5 % of the unmerged full extraction's; where they do not, every run of the corner, the watched runs included, takes the unmerged full extraction instead, so no run is left on a netlist that nothing held to the extraction. tau runs on the netlist that the table ran on. Where that is the reduced one, both edges into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the unmerged full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check. Both records give the CPU seconds of each part of the run.
+The pad is characterised in two drive modes, both with SLOW = 0 and OE_N low: DM = 3'b110 (strong pull-up and pull-down) and DM = 3'b010 (a weak pull-up of about 4.8 kOhm at tt_027 and the strong pull-down). The OUT to PAD tables and signoff's pad deck simulate the merged netlist reduced at each corner to the nets that move in either mode. `ketline pad` first runs the merged netlist at the check points of each mode (slew 0.5 ns at the middle load of the mode's index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net, and beside it the unmerged full extraction at the same points. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through the watched runs of both modes is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. A net that is still in each mode but at another level in the other, such as a decoded DM line, moves between the runs and is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the tables' values at the check points of both modes must lie within 0.5 % of the unmerged full extraction's. Where one does not, both tables run again on the unmerged full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states than the tables', so those runs and the drives take the merged netlist whole. The merged netlist's own values at the check points must lie within the same 0.5 % of the unmerged full extraction's; where they do not, every run of the corner, the watched runs included, takes the unmerged full extraction instead, so no run is left on a netlist that nothing held to the extraction. tau runs in both modes on the netlist that the tables ran on. Where that is the reduced one, both edges of each mode into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the unmerged full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check. Both records give the CPU seconds of each part of the run.
 
-`decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for DM = 3'b110 and SLOW = 0, with OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
+`decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for the mode with SLOW = 0, OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
+
+In DM = 3'b010 each edge is a transient of its own, since the weak rise needs 6 R C of a 4.8 kOhm pull-up (about 1.7 us at 60 pF) and the fall a few ns. A rise point toggles OUT up, down and up and measures the last rise; a fall point toggles it up, down, up and down and measures the last fall. Each edge's window is 6 ns, the input ramp and 6 R C with R its own side's V/I at half swing. The TMAX of a point is its measured edge's window / 200 with no ceiling, and OUT's waveform carries a corner with no step 6 ns after the measured edge's ramp, so that the step can grow on the slow tail. The rises that are not measured are helped by a 10 Ohm precharge from VDDIO (a behavioural source that is off, with no current and no conductance, outside its PWL control), which is released 6 ns before OUT falls: without it a measured fall would follow a weak rise stepped at the fall's TMAX, thousands of points at the top load. A weak-mode point is bounded at four accepted points for each TMAX of its stop time plus 20,000. A point that does not settle within 2 % before and after its measured edge is run again with its windows doubled, as above.
 
 | quantity | bench |
 |---|---|
-| drive | OUT high and then low, PAD held at VDDIO / 2 by a source, two operating points; V / I of each side sizes the windows |
+| drive | in each mode, OUT high and then low, PAD held at VDDIO / 2 by a source, two operating points; V / I of each side sizes the windows |
 | PAD capacitance | OE_N high, PAD swung over VDDIO by an ideal source in 1 ns, the charge it draws divided by VDDIO, each edge |
 | input pin capacitance | every control pin and OUT swung in turn in one transient (0.5 ns ramps) from its level in the mode to its other rail and back, with every other pin held; the charge through its source over the swing, divided by the swing, each edge. A pin whose current has not settled by the end of its window fails with its name |
 | OUT to PAD | cell_rise and cell_fall from OUT's 50 % (of VCCD) to PAD's 50 % (of VDDIO), rise and fall transitions 20 to 80 % of VDDIO |
 | between grid points | two off-grid points a corner, the middle of the first slew interval at the middle load interval and the middle of both last intervals; each table's bilinear value there against ngspice, at most 5 % or 2 ps |
-| tau (`--tau`) | PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its level at the edge to its DC level from an operating point, divided by 0.6, with OUT at a 0.1 ns slew after one short OUT cycle; an edge that does not pass 80 % within 60 ns fails |
+| tau (`--tau`) | in each mode, PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its level at the edge to its DC level from an operating point, divided by 0.6, with OUT at a 0.1 ns slew after one short OUT cycle; an edge that does not pass 80 % within 60 ns fails |
 
 The tau step ends at the operating point because PAD makes most of its step within a few ns and then creeps towards its DC level for tens of ns (the share reached 10 ns after OUT is written beside each tau), so no window length would give a settled level.
 
-The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
+The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF in DM = 3'b110 and to 60 pF in DM = 3'b010, so that no weak-mode run, the project's or signoff's, spans more than about 2 us and the nets of a pad in that mode stay within its index; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
 
-The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW".
+The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc for each mode, with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW" and "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", each on its own load index.
 
-At tt_027 `ketline pad` also compares the OUT to PAD table with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`), interpolating the kit's table bilinearly at each of the 84 entries, and divides each error by the kit's value. The median magnitude must be at most 10 %, and the command fails otherwise; `make check` runs it, so CI holds this gate. The report is `build/report/pad/kit_tt_027.md` with its plot.
+At tt_027 `ketline pad` also compares each mode's OUT to PAD tables with the kit's tables of the same arc and `when` (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`), interpolating the kit's table bilinearly at each of the 168 entries, and divides each error by the kit's value. The median magnitude of all entries must be at most 10 %. Each table of DM = 3'b010 must also lie within 20 % of the kit's table of the same edge (median magnitude), a class bound of twice the pad's with a measured reason: the weak pull-up is a chain of `res_generic_po` that both of the kit's ngspice model sets put about 12 % below the resistance that the kit's own tables imply (`ketline weak-gap`, `doc/results.md`). A swapped rise and fall lands 75 % or more off the kit's. The command fails on any miss; `make check` runs it, so CI holds these gates. `ketline pad-kit` runs the same check again on `build/pad/tt_027.json` alone. The report is `build/report/pad/kit_tt_027.md` with a plot for each mode.
+
+`ketline weak-gap` measures the weak pull-up three ways at tt_027: V / I at half swing from the DC run that `ketline pad` wrote, the slope of the kit's weak rise against the load (its 20 to 80 % slew over ln 4 and its delay over ln 2, from 3.5 to 551 pF), and each `res_generic_po` segment that carries the pull-up's current and its PMOS pair in `decks/weak_pullup.sp` under the combined and the older ngspice model sets. It writes `build/report/pad/weak_gap_tt_027.md`.
 
 ## Sign-off and the pending list
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that DM = 3'b110 holds, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM and SLOW to the characterised mode, and the logic check runs a short `vectors` sequence that toggles OUT. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (about 6 minutes on the merged and reduced netlist at tt_027, on an idle machine), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
+`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that both modes hold, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM[1], DM[0] and SLOW to the characterised modes and leaves DM[2] free, and the logic check runs a short `vectors` sequence that toggles OUT in DM = 3'b110 and then in DM = 3'b010, 100 ns a step, since the weak pull-up takes PAD's own capacitance to 90 % of VDDIO about 25 ns after OUT. The configuration lists the fault of the weak mode (its rise and fall swapped where the library writer and the kit check read a mode's tables, `tests/faults/pad_weak_swap.patch`) as a `[[fault]]` whose command is `ketline pad-kit`, since signoff's OUT to PAD items stand under the `tool:` row below. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (about 6 minutes on the merged and reduced netlist at tt_027, on an idle machine), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
 
 `signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `NAME:liberty:CELL/CORNER/present`, a left-out corner as `NAME:liberty:CORNER/present`, where NAME is the configuration that judges the corner (`cells` or `cells-full`). `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that no configuration of its family names (`signoff/cells.toml` and `signoff/full/cells.toml`, or `signoff/pad.toml` and `signoff/full/pad.toml`).
 
