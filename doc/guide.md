@@ -266,7 +266,7 @@ At tt_027 `ketline pad` also compares each mode's OUT to PAD tables with the kit
 
 `signoff run signoff/cells.toml` judges the libraries: OpenSTA and Yosys read them, the cells do what their functions say, every table agrees with fresh ngspice runs on and between grid points, and the median against the kit's tables is within 10 %. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that both modes hold, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM[1], DM[0] and SLOW to the characterised modes and leaves DM[2] free, and the logic check runs a short `vectors` sequence that toggles OUT in DM = 3'b110 and then in DM = 3'b010, 100 ns a step, since the weak pull-up takes PAD's own capacitance to 90 % of VDDIO about 25 ns after OUT. The configuration lists the fault of the weak mode (its rise and fall swapped where the library writer and the kit check read a mode's tables, `tests/faults/pad_weak_swap.patch`) as a `[[fault]]` whose command is `ketline pad-kit`, since signoff's OUT to PAD items stand under the `tool:` row below. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (about 6 minutes on the merged and reduced netlist at tt_027, on an idle machine), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
+`signoff run signoff/pad.toml` judges the pad's library at tt_027 on the netlist that its table was run on (`build/netlists/tt_027/`, reduced where the reduction held) with the same KLU options, and `signoff/full/pad.toml` at ss_125; both take the library's cell, netlist, bias and vectors from `signoff/parts/pad.toml`. signoff's own decks add their options after these (`method=gear reltol=1e-3 trtol=0.15` in its arcs deck), so the pad's cheaper transient setting changes only the project's runs. The supplies, the controls that both modes hold, the analog and ESD ports, the input path's outputs and the tie outputs are `bias`, `legal` holds DM[1], DM[0] and SLOW to the characterised modes and leaves DM[2] free, and the logic check runs a short `vectors` sequence that toggles OUT in DM = 3'b110 and then in DM = 3'b010, 100 ns a step, since the weak pull-up takes PAD's own capacitance to 90 % of VDDIO about 25 ns after OUT. The configuration lists the fault of the weak mode (its rise and fall swapped where the library writer and the kit check read a mode's tables, `tests/faults/pad_weak_swap.patch`) as a `[[fault]]` whose command is `ketline pad-kit`, since signoff's OUT to PAD items stand under the `tool:` row below. Its arcs check loads PAD with the whole index on top of the pad's own capacitance, about 2 pF more than OpenSTA's total for the same entry, so its OUT to PAD items stand in `signoff/pending` as a `tool:` row, and the between-grid check of `ketline pad` stands in for them. Its arcs deck is one serial ngspice run (18 minutes for both modes on the merged and reduced netlist at tt_027, beside other runs on the machine), so CI starts it in the background as soon as `ketline pad` has written the library, pinned to a core of its own (two where the machine has four or more), while `make check` and the other configurations run on every core at nice 10 and so take the pad's cores only while its signoff leaves them idle. On four cores or more, `signoff/driver.toml` runs beside `make check` as well, since the unit tests run in one process and leave the other cores idle.
 
 `signoff/pending` holds a row for every cell, corner, part and fault that is not built or not met, each with its reason. A left-out cell stands as `NAME:liberty:CELL/CORNER/present`, a left-out corner as `NAME:liberty:CORNER/present`, where NAME is the configuration that judges the corner (`cells` or `cells-full`). `ketline pending` fails when a row names an accuracy gate (arcs, reference, a kit median or a gate of a later part), since a missed gate fails CI instead, unless its reason begins with `tool:`, which marks an item that signoff itself cannot judge and that an own check stands in for. It also fails when a cell that the run left out has no row, and when a library was written that no configuration of its family names (`signoff/cells.toml` and `signoff/full/cells.toml`, or `signoff/pad.toml` and `signoff/full/pad.toml`).
 

@@ -194,22 +194,52 @@ The paper's own quantity, the positive area of the PMOS source-terminal current,
 
 ## Pad against the kit
 
-`ketline pad --tau` of c80f741 at tt_027 (2 cores, 2026-12-21) and the `make full` of cd0fe9c at ss_125 (section "Make full"): OUT to PAD in DM = 3'b110, SLOW = 0 on the extracted pad with its parallel fingers merged and reduced at the corner, 3 slews by 7 total loads from PAD's capacitance plus 0.01 pF to 120 pF. At tt_027 the table is compared with the kit's table of the same arc (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
+`ketline pad --tau` of 2d55ed9 at tt_027 (6 cores, 2026-12-21) and, for DM = 3'b110 at ss_125, the `make full` of cd0fe9c (section "Make full"): OUT to PAD in DM = 3'b110 and DM = 3'b010, SLOW = 0, on the extracted pad with its parallel fingers merged and reduced at the corner over both modes, 3 slews by 7 total loads from PAD's capacitance plus 0.01 pF to 120 pF (DM = 3'b110) or 60 pF (DM = 3'b010). At tt_027 each mode's tables are compared with the kit's tables of the same arc and `when` (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30`), each error divided by the kit's value:
 
-| quantity | median error | smallest | largest |
-|---|---|---|---|
-| cell_rise | 2.09 % | -6.2 % | 5.9 % |
-| cell_fall | 6.60 % | 2.1 % | 12.8 % |
-| rise_transition | 5.21 % | -9.2 % | 6.6 % |
-| fall_transition | 5.56 % | -3.2 % | 22.5 % |
-| all 84 entries | 5.44 % (limit 10 %) | -9.2 % | 22.5 % |
+| mode | quantity | median error | bound | smallest | largest |
+|---|---|---|---|---|---|
+| DM = 3'b110 | cell_rise | 2.09 % | | -6.2 % | 5.9 % |
+| DM = 3'b110 | cell_fall | 6.60 % | | 2.1 % | 12.6 % |
+| DM = 3'b110 | rise_transition | 5.22 % | | -9.2 % | 6.6 % |
+| DM = 3'b110 | fall_transition | 5.55 % | | -3.2 % | 22.5 % |
+| DM = 3'b010 | cell_rise | 15.60 % | 20 % | -28.3 % | -11.7 % |
+| DM = 3'b010 | cell_fall | 6.14 % | 20 % | 1.7 % | 14.1 % |
+| DM = 3'b010 | rise_transition | 16.73 % | 20 % | -36.8 % | -11.8 % |
+| DM = 3'b010 | fall_transition | 8.58 % | 20 % | -3.8 % | 23.1 % |
+| all 168 entries | | 6.71 % | 10 % | -36.8 % | 23.1 % |
 
-The largest errors lie at 30.5 and 60.5 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. The earlier 4 by 8 grid of the unmerged netlist gave 5.78 % over 128 entries.
+The largest errors of DM = 3'b110 lie at 30.5 and 60.5 pF, between the kit's own load points of 15.6 and 90.3 pF, where the kit's table is interpolated linearly, so part of them is the interpolation's. The earlier 4 by 8 grid of the unmerged netlist gave 5.78 % over 128 entries.
 
-| corner | PAD capacitance, rise and fall | drive at half swing, up and down | worst between grid points |
-|---|---|---|---|
-| tt_027 | 1.964 and 1.944 pF | 60.2 and 23.0 Ohm | rise_transition +3.34 % at 0.275 ns, 11.54 pF (0.67 of the bound) |
-| ss_125 | 2.003 and 1.995 pF | 81.4 and 32.5 Ohm | rise_transition +2.95 % at 0.275 ns, 11.69 pF (0.59 of the bound) |
+### The weak mode against the kit
+
+The weak mode's rise is 12 to 28 % faster than the kit's and its slew 12 to 37 % shorter, the gap growing towards the smallest load; its fall, through the same strong pull-down as DM = 3'b110, lies within the pad's bound. `ketline weak-gap` of 2d55ed9 at tt_027 measured the pull-up three ways:
+
+| measure | resistance |
+|---|---|
+| V / I at half swing, DC run of `ketline pad` on the merged netlist | 4,801 Ohm |
+| slope of our rise_transition over ln 4, 33.9 to 60 pF | 4,802 Ohm |
+| sum of the parts below, combined models | 4,801 Ohm |
+| sum of the parts below, the kit's older ngspice models | 4,779 Ohm |
+| slope of the kit's rise_transition over ln 4, 3.5 to 15.6, 15.6 to 90.3 and 90.3 to 551 pF | 5,381, 5,379 and 5,375 Ohm |
+| slope of the kit's cell_rise over ln 2, the same intervals | 5,422, 5,389 and 5,377 Ohm |
+
+| part (`decks/weak_pullup.sp`) | combined | older ngspice |
+|---|---|---|
+| res_generic_po w = 0.8 um, l = 50 um | 3,239.2 Ohm | 3,230.6 Ohm |
+| res_generic_po w = 0.8 um, l = 12 um | 777.4 Ohm | 775.3 Ohm |
+| res_generic_po w = 0.8 um, l = 6 um | 388.7 Ohm | 387.7 Ohm |
+| res_generic_po w = 2 um, l = 10.07 um | 249.7 Ohm | 249.0 Ohm |
+| PMOS pair (w = 7 and 5 um, l = 0.5 um, m = 4 each) at 50 mV | 145.7 Ohm | 136.3 Ohm |
+
+These four segments are the ones that carry the pull-up's current in the extracted layout: a DC operating point of the weak mode with PAD held at half swing put 1.113, 0.267, 0.134 and 0.086 V across them and 0.050 V across the PMOS pair, while the chain's other five segments carried none. The kit's tables rise by 5.38 kOhm times the load, the same within 0.1 % over three load intervals, so the kit's weak rise is a resistance 12.0 % above the 4.80 kOhm that both ngspice model sets give. The resistor chain is 97 % of that resistance and the PMOS 3 %, so the PMOS would have to be five times its value to close the gap; the resistor as the kit's own run modelled it is the cause, as the older models are for the hd cells at the cold corners (section "Kit gap at one point"). The weak mode's tables are therefore held to the kit's at 20 % each, twice the pad's bound. At large loads the rise's error approaches the resistance's -10.8 % (-11.7 % at 60 pF); at the smallest loads the kit's slew extrapolates to 5.1 ns at zero load and ours to -0.8 ns, about 0.7 pF more at the kit's 5.38 kOhm, which the resistance does not explain and which was not measured further.
+
+A swapped rise and fall lands 85 to 3,700 % off the kit's tables (unit test on the kit's own tables at 3.5 and 15.6 pF), far beyond the 20 %. The `[[fault]]` of `signoff/pad.toml` that swaps them where the library writer and the kit check read a mode's tables failed `ketline pad-kit` in signoff's copy, and signoff counted it caught.
+
+| corner | mode | PAD capacitance, rise and fall | drive at half swing, up and down | worst between grid points |
+|---|---|---|---|---|
+| tt_027 | DM = 3'b110 | 1.964 and 1.944 pF | 60.2 and 23.0 Ohm | rise_transition +3.33 % at 0.275 ns, 11.54 pF (0.67 of the bound) |
+| tt_027 | DM = 3'b010 | | 4,801 and 23.0 Ohm | fall_transition -1.51 % at 1.0 ns, 46.97 pF (0.30 of the bound) |
+| ss_125 | DM = 3'b110 | 2.003 and 1.995 pF | 81.4 and 32.5 Ohm | rise_transition +2.95 % at 0.275 ns, 11.69 pF (0.59 of the bound) |
 
 The kit's Liberty declares 1.117 pF for PAD; the load index and the deck's capacitor follow the measured value. At the second off-grid point of each corner (1.0 ns, about 90 pF) every table lies within 1.4 % of ngspice. The drive resistances size the windows only; with 6 R C of the pull-down alone, the fall at 60.7 pF and ss_125 was still 0.18 V above ground at the next edge, which is why both edges get the weaker side's R.
 
@@ -228,12 +258,16 @@ The input pin capacitances (mean of rise and fall, fF) read higher than the kit'
 
 tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT:
 
-| corner | edge | 30 Ohm | 50 Ohm | 75 Ohm |
-|---|---|---|---|---|
-| tt_027 | rise | 3.89 ns (83 %) | 3.79 ns (84 %) | 3.38 ns (86 %) |
-| tt_027 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
-| ss_125 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
-| ss_125 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
+| corner | mode | edge | 30 Ohm | 50 Ohm | 75 Ohm |
+|---|---|---|---|---|---|
+| tt_027 | DM = 3'b110 | rise | 3.89 ns (83 %) | 3.80 ns (84 %) | 3.39 ns (86 %) |
+| tt_027 | DM = 3'b110 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
+| tt_027 | DM = 3'b010 | rise | 0.31 ns (100 %) | 0.36 ns (100 %) | 0.44 ns (100 %) |
+| tt_027 | DM = 3'b010 | fall | 16.61 ns (53 %) | 13.62 ns (62 %) | 11.16 ns (74 %) |
+| ss_125 | DM = 3'b110 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
+| ss_125 | DM = 3'b110 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
+
+The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, so its tau is short and a line sees it as the brief's pi class; the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
 
 Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. Its cost is in the next section.
 
@@ -284,12 +318,15 @@ A midpoint that lies off the grid in both axes now splits only the axis along wh
 
 ## Pad netlist: merged fingers and reduction
 
-The table, tau and signoff's pad deck simulate the extraction with its parallel fingers merged and then reduced at the corner to the nets that move (user guide, "Pad"). In `ketline pad` of c80f741 at tt_027, 1,799 MOS devices become 961 in 375 groups, and the reduction ties 313 of 734 nets and keeps 709 of 1,209 devices (513 of them MOS) and 2,837 of 10,909 capacitors; the same ties on the unmerged extraction keep 1,277 of 2,047 devices (1,081 MOS). At ss_125 (`make full` of cd0fe9c) it ties 305 nets and keeps 742 devices and 3,011 capacitors. Each netlist against the unmerged extraction at the check points, slew 0.5 ns, with the bound of 0.5 %:
+The tables, tau and signoff's pad deck simulate the extraction with its parallel fingers merged and then reduced at the corner to the nets that move in either drive mode (user guide, "Pad"). In `ketline pad` of 2d55ed9 at tt_027, 1,799 MOS devices become 961 in 375 groups, and the reduction over both modes ties 256 of 734 nets and keeps 846 of 1,209 devices and 3,631 of 10,909 capacitors; the strongest mode alone (c80f741) tied 313 nets and kept 709 devices and 2,837 capacitors. Each netlist against the unmerged extraction at the check points, slew 0.5 ns, with the bound of 0.5 %:
 
-| corner | check loads | merged netlist | reduced merged netlist | tau on the reduced merged netlist |
-|---|---|---|---|---|
-| tt_027 | 15.35 pF | +0.001 % (rise_transition) | -0.137 % (cell_fall) | -0.205 % (rise into 50 Ohm) |
-| ss_125 | 3.92, 15.53 and 60.69 pF | -0.062 % (cell_rise, 60.69 pF) | +0.198 % (cell_fall, 15.53 pF) | +0.152 % (rise into 30 Ohm, all six points) |
+| corner | mode | check loads | merged netlist | reduced merged netlist | tau on the reduced merged netlist |
+|---|---|---|---|---|---|
+| tt_027 | DM = 3'b110 | 15.35 pF | +0.001 % (rise_transition) | -0.132 % (cell_fall) | -0.072 % (rise into 50 Ohm) |
+| tt_027 | DM = 3'b010 | 10.86 pF | -0.001 % (cell_rise) | +0.087 % (cell_rise) | -0.083 % (rise into 50 Ohm) |
+| ss_125 | DM = 3'b110, cd0fe9c | 3.92, 15.53 and 60.69 pF | -0.062 % (cell_rise, 60.69 pF) | +0.198 % (cell_fall, 15.53 pF) | +0.152 % (rise into 30 Ohm, all six points) |
+
+The DM = 3'b010 fall into Z0 is not held to the unmerged extraction: that run crawls from about 6 ns after OUT rises, with PAD held at VDDIO through Z0, and took 1,070 s against 72 s for the rise (tt_027, 50 Ohm, under trap and gear alike, in an ngspice batch run of the bench's deck as well). The merged netlist runs it in 65 s and gives 13.609 ns against the reduced netlist's 13.615 ns. It stands in `signoff/pending`.
 
 Against the tt_027 tables of db88426 on the unmerged netlist, every entry moved by at most -0.48 % (cell_rise at 0.5 ns and 120 pF), part of it the load index's own move with PAD's capacitance, which rose by 0.15 % (1.9610 to 1.9639 pF rising); no input pin moved by more than 0.006 % and the drive by nothing at four digits. The kit median stayed at 5.44 %.
 
