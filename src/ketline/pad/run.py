@@ -341,8 +341,8 @@ def write(record, root):
 TAU_CHECKS = {1: (50.0,), 3: bench.IMPEDANCES}
 # Edges held there in each mode. The DM=010 fall on the unmerged full extraction crawls from about
 # 6 ns after OUT rises, with PAD held at VDDIO through Z0 (1,070 s against 72 s for the rise at
-# tt_027, under trap and gear alike, where the merged netlist takes 65 s), so it is left out and
-# stands in signoff/pending
+# tt_027, under trap and gear alike, where the merged netlist takes 65 s; 72 to 76 s at ss_125),
+# so it is left out and stands in signoff/pending
 TAU_CHECK_EDGES = {"DM=110": EDGES, "DM=010": ("rise",)}
 
 
