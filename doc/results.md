@@ -406,6 +406,13 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 | `signoff run signoff/full/driver.toml` | 768 s | 74.3 min | SIGNOFF PASS: spec 6 of 6 (playback 1.60 % at ss_027, staircase 3.86 % at ff_n40, step time 0.905 and crossing 0.727 of their limits at ss_125, matched width 4.09 % at ff_n40, energy 47.6 fJ at tt_027), faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
 | `signoff run signoff/full/pad.toml`, in the background | 1054 s | 14.8 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (75 s), arcs 17 of 21 (1053 s) with the four misses under the pad's `tool:` row, against 1759 s for the arcs deck of the unmerged reduced netlist in the `make full` of 8177852 |
 
+The pad's part of `make full` ran again at ss_125 for both drive modes, on 2d55ed9 (2026-12-21, `ketline pad --tau --corners ss_125 --reduction-loads 3` on four cores and then `signoff run signoff/full/pad.toml` on two, beside a 2-core CI run; the runs of DM = 3'b110 that the run of cd0fe9c had cached were taken from the cache):
+
+| step | wall | CPU | outcome |
+|---|---|---|---|
+| `ketline pad --tau --corners ss_125 --reduction-loads 3` | 944 s | 54.3 min | the merged netlist within +0.072 % (DM = 3'b010 cell_rise at 3.54 pF) and the reduced one within +0.185 % (DM = 3'b110 cell_fall at 15.53 pF) of the unmerged extraction at three loads of each mode; 231 of 734 nets tied, 890 of 1,209 devices and 4,245 of 10,909 capacitors kept; DM = 3'b010 drive 5,460 and 32.5 Ohm; between grid points DM = 3'b110 rise_transition +2.95 % (0.59 of the bound) and DM = 3'b010 fall_transition -1.69 % at 1.0 ns, 47.03 pF (0.34); tau of the reduced netlist 2.15 % from the extraction in the DM = 3'b010 rise into 50 Ohm (0.480 against 0.470 ns, a 27 mV step), so tau ran on the unmerged extraction, as it must: DM = 3'b010 rise 0.44, 0.47 and 0.55 ns and fall 25.39, 23.50 and 19.82 ns into 30, 50 and 75 Ohm |
+| `signoff run signoff/full/pad.toml` | 1406 s | 23.4 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (117 s), arcs 20 of 30 (1406 s), the ten misses OUT to PAD items of both modes under the pad's `tool:` row, every one on the slow side |
+
 ss_n40 passes with buf_8 because the corner's median is taken over every entry of every cell: dfrtp_4's clear arc holds fewer slews since 8177852, and the cell's median fell from 13.7 % to 12.1 % over 294 entries, while buf_8 lies as far from the kit as before. The rows of `signoff/pending` for the cells left out at ff_n40 name this run.
 
 ## CI time and budget
