@@ -1,6 +1,6 @@
 # Results
 
-Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those of the merged pad netlist (d4153a9 to 25d18c1, 2026-12-21) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running (section "CI time and budget"). Costs are therefore compared only between runs made side by side.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those from the merged pad netlist on (d4153a9 to 51360d1, 2026-12-21 and 22) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running (section "CI time and budget"). Costs are therefore compared only between runs made side by side.
 
 ## Libraries
 
@@ -384,12 +384,16 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 | pad tau of a step through 50 Ohm into 20 pF | within 0.2 % of R C ln 4 / 0.6 = 2.310 ns | closed form | `tests/test_pad_bench.py` |
 | pad tau's end level, rising into 30 Ohm at tt_027 | 0.923 V from the operating point | 0.914 V after 100 ns of transient, still creeping up | a one-off 100 ns run of the tau deck (2026-12-20), not kept in the repository |
 | pad tables between grid points | within 1.4 % at about 90 pF, 3.3 % at about 11.6 pF | ngspice at the same off-grid point | `ketline pad` |
-| OUT to PAD on the merged and reduced pad netlist | within 0.137 % of the unmerged extraction (tt_027, 0.5 ns, 15.35 pF), the merged netlist alone within 0.001 % | the unmerged extraction at the same point | `ketline pad` |
+| OUT to PAD on the merged netlist reduced over both modes | within 0.132 % of the unmerged extraction (tt_027, 0.5 ns, 15.35 pF in DM = 3'b110 and 10.86 pF in DM = 3'b010), the merged netlist alone within 0.001 % | the unmerged extraction at the same points | `ketline pad` |
 | two unequal `nfet_g5v0d10v5` fingers, one listed drain for source, as one merged device | 2.867279 mA at V_DS 1.65 V, fall delay 75.5885 ps into 100 fF | 2.867279 mA and 75.5879 ps for the two fingers; with m doubled 46.59 ps, halved 136.28 ps | `tests/test_pad_fingers.py` |
 | the merged device's junctions, those two fingers | ad 2.3875, pd 6.775, as 1.0125, ps 7.905 | each net's sum of the fingers' areas and perimeters over 2, by hand | `tests/test_pad_fingers.py` |
 | PAD's capacitance of a stand-in pad with 2 pF on PAD | 2.0020 pF rising, 1.9980 pF falling | 2 pF | `tests/test_pad_bench.py` |
 | capacitance that the reduction grounds, made-up cell | 3 fF on the moving net (2 fF to a tied net and 1 fF to VDDIO) | the sum by hand | `tests/test_pad_reduce.py` |
 | a pad value's move between settings | +1.25 % for 4.0 to 4.05 ns | by hand | `tests/test_pad_settings.py` |
+| weak-mode bench on a stand-in pad, 4.8 kOhm up and 23 Ohm down into 60 pF | rise 199.654 ns, slew 399.221 ns; fall 0.9574 ns, slew 1.9214 ns | R C ln 2 and R C ln 4: 199.63 and 399.27 ns; 0.9566 and 1.9132 ns | `tests/test_pad_bench.py` |
+| resistance from a table's slope, made-up R C tables of 5,380 Ohm | 5,380 Ohm from every slope of delay and slew | the made-up value | `tests/test_pad_weakgap.py` |
+| the weak pull-up at tt_027 | 4,801 Ohm, V / I of the pad's DC run at half swing | 4,801 Ohm, the sum of its four resistor segments and its PMOS pair simulated alone | `ketline weak-gap` |
+| the weak mode's tables with rise and fall swapped, against the kit's own | 85 to 3,736 % off (medians of each table) | 0 % for the same tables unswapped | `tests/test_pad_kitcheck.py` |
 
 ## Make full
 
@@ -419,26 +423,29 @@ ss_n40 passes with buf_8 because the corner's median is taken over every entry o
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. On four cores or more `signoff run signoff/driver.toml`, which reads nothing that `make check` writes, starts beside `make check` at nice 10 and fills the cores that the serial unit tests leave idle. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the background signoff runs from their own.
 
-Clean clones of 25d18c1 with an empty HOME on the AMD machine, 2026-12-21, each alone on it. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+Clean clones with an empty HOME on the AMD machine: 7add9d0 under `taskset -c 0,1` (2026-12-21, beside `signoff run signoff/full/pad.toml` on two other cores for its first 23 minutes), and 51360d1, which differs from it in documents and `signoff/pending` only, on 8 cores alone on the machine (2026-12-22). The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
 
 | step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
 |---|---|---|---|---|---|
-| set-up | 2 | 52 s | 0.8 | 41 s | 0.7 |
-| `ketline pad`: netlist, merge, PAD, drive, pins, reduction and table at tt_027 | 20 with the weak mode and tau | 303 s | 9.5 | 154 s | 10.9 |
-| unit tests | 3 | 346 s | 4.6 | 241 s | 2.3 |
-| hd characterisation at tt_027 | 17 | 817 s | 25.6 | 483 s | 48.9 |
-| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 18 s | 0.5 | 18 s | 0.6 |
-| pad tau at tt_027 | in the pad's 20 | 196 s, beside the next row | 4.3 | 119 s, beside the next row | 7.8 |
-| tests of what was written | | 152 s, beside tau | 0.5 | 136 s, beside tau | 8.3 |
-| `signoff run signoff/cells.toml` | 2 | 15 s | 0.4 | 11 s | 0.6 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 313 s | 10.0 | 132 s (195 to 327 s), beside `make check` | 13.0 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 398 s (355 to 753 s) | 6.6 | 470 s (195 to 665 s) | 7.8 |
+| set-up | 2 | 45 s | 0.7 | 51 s | 0.8 |
+| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 782 s | 24.9 | 367 s | 38.2 |
+| unit tests | 3 | 312 s | 4.3 | 267 s | 2.7 |
+| hd characterisation at tt_027 | 17 | 1023 s | 22.3 | 379 s | 36.2 |
+| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 14 s | 0.4 | 18 s | 0.6 |
+| `ketline pad` again, every point cached | | 69 s | 2.1 | 49 s | 4.7 |
+| pad tau at tt_027, both modes | in the pad's 20 | 342 s, beside the next row | 9.6 | 193 s, beside the next row | 17.0 |
+| tests of what was written | | 146 s, beside tau | 0.4 | 132 s, beside tau | 0.4 |
+| `signoff run signoff/cells.toml` | 2 | 12 s | 0.4 | 9 s | 0.5 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 281 s | 9.0 | 132 s (418 to 550 s), beside `make check` | 13.0 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 1011 s (827 to 1838 s) | 16.6 | 1173 s (418 to 1591 s) | 19.5 |
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | |
-| whole run | 52 minutes on 2 cores | 2069 s (34.5 minutes) | 63.2 | 1091 s (18.2 minutes) | 93.4 |
+| whole run | 52 minutes on 2 cores | 2882 s (48.0 minutes) | 90.6 | 1591 s (26.5 minutes) | 133.6 |
 
-The same code ran far faster two hours later. 17c4c93, which differs from 25d18c1 only by a clearer message for a missing check value and a test, passed alone on the machine in 1422 s (23.7 minutes, 44.0 CPU-minutes) under `taskset -c 0,1` and in 672 s (11.2 minutes, 53.8 CPU-minutes) on 8 cores; its hd characterisation took 512 s and 16.9 CPU-minutes on 2 cores and 240 s and 23.2 on 8, its `ketline pad` 198 s and 6.2, and the pad's signoff 241 s and 4.0 on its own core. The table above keeps the slower runs of 25d18c1, so the budget below holds for both.
+On 2 cores the pad's signoff holds one core from 827 to 1838 s while the unit tests and the hd characterisation take the other, and the run ends 4 minutes inside the architecture's 52 and 12 inside CI's 60. On 8 cores the pad's signoff is the run's critical path: `make check` ends at 1324 s, and the deck, one serial ngspice run from the moment the library exists, ends at 1591 s.
 
-On 2 cores the pad's signoff holds one core from 355 to 753 s while the unit tests and the hd characterisation take the other, and from then on every step has both; a core stands idle for up to 6 minutes in all (the set-up, the serial unit tests after the pad's signoff has ended, and the ends of the worker pools; the tests' forked simulations are not counted). On 8 cores the run ends with `make check`, whose unit tests, hd characterisation and tests of what was written run one after the other. 
+Against the 2-core run of 25d18c1 (2026-12-21, alone on the machine: `ketline pad` 9.5 and tau 4.3 CPU-minutes, signoff's deck 6.6 minutes), the weak mode cost the pad 15.4 more CPU-minutes in its tables and 5.3 more in tau, and signoff's deck 10.0 more minutes on its own core. Per point on 6 cores of the otherwise idle machine (`ketline pad --tau` of 2d55ed9, nothing cached): 17.8 CPU s for a DM = 3'b110 point with both edges, 10.3 s for a DM = 3'b010 rise and 21.9 s for its fall, whose transient runs four windows at the fall's TMAX; the netlist reduced over both modes keeps 846 devices and 3,631 capacitors against 709 and 2,837 for the strongest mode alone, which made a DM = 3'b110 point about 8 % dearer. The check runs on the unmerged full extraction took 61 CPU s for a DM = 3'b110 point, 37 s for a DM = 3'b010 rise and 75 s for its fall, the reduced netlist about a third of that.
+
+Against the architecture's budget the pad with tau takes 36.6 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 16.6 of its 30 minutes, and the hd characterisation 22.3 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 12 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
 
 The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
@@ -455,7 +462,4 @@ The merge's share of the whole run was measured by two more 2-core CI runs side 
 
 The pad's three steps took 38.7 CPU-minutes before the merge and 23.4 after it in these runs, 0.60, and the whole run 5.0 minutes less. The driver's signoff of db88426 ran after the other run had ended and so had both of its cores to itself, which is why it took less.
 
-What left CI runs in `make full`: the hd cells at ss_n40, ff_n40 and ss_125, the pad with its tau and signoff at ss_125, and the device fit at the eight corners besides tt_027 and ss_125 (section "Make full", the run of cd0fe9c).
-
-Against the architecture's budget the 2-core run of 25d18c1 spends 63.2 of its 92 CPU-minutes and ends 17.5 minutes inside its 52, and 25.5 minutes inside CI's 60. The pad's table with tau takes 13.8 of the 20 CPU-minutes that the budget gives both of its modes, which leaves 6.2 for the weak mode and the three-state arcs; its signoff deck takes 6.6 of its 30 minutes on its own core, and since it ends 22 minutes before the run does, the weak mode's and the three-state tables may add up to about 20 minutes to it before it lengthens the run. The nets, OpenSTA and the paths have their 10 CPU-minutes unspent. The hd characterisation takes 25.6 of its 17 and the driver's fit and signoff 10.5 of their 8, so the budget closes only with the pad's underspend. On 8 cores the run ends 1.8 minutes inside 20 minutes; the weak mode and the paths add to `make check`'s serial chain there unless they run beside its unit tests.
-
+What left CI runs in `make full`: the hd cells at ss_n40, ff_n40 and ss_125, the pad with its tau and signoff at ss_125, and the device fit at the eight corners besides tt_027 and ss_125 (section "Make full").
