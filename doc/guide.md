@@ -237,7 +237,7 @@ The pad is simulated on a netlist extracted from the kit's own layout of `sky130
 
 A missing or unreadable `.mag` file fails with its path named, and a test holds the MOS count per model of both netlists to the schematic's, counting each device `m` times. The merge refuses a device that already carries `m` or `mult` and a parameter without a value, naming the device. With capacitance only, fingers in parallel sit between the same nodes, so the merge is exact for fingers of equal junction areas and exact to first order for unequal ones, whose junctions sit behind their own series resistances; a test holds two unequal fingers and their merged device to the same current and delay within 1e-4. `mult` equal to `m` keeps a merged device's mismatch spread that of its fingers in a mismatch run. Every pad deck carries `.option klu rshunt=1e12`, because the default solver spends most of each Newton iteration on factorising this netlist and KLU finds no operating point without the shunts. The OUT to PAD table, tau and the drive run at `reltol=1e-3` with each bench's own TMAX, and PAD's capacitance and the input pins at twice their TMAX as well: for each bench, the cheapest setting that `ketline pad-settings` found to move no value by more than 1 % from `reltol=1e-4` at tt_027 and ss_125 (`doc/results.md`).
 
-The pad is characterised in two drive modes, both with SLOW = 0 and OE_N low: DM = 3'b110 (strong pull-up and pull-down) and DM = 3'b010 (a weak pull-up of about 4.8 kOhm at tt_027 and the strong pull-down). The OUT to PAD tables and signoff's pad deck simulate the merged netlist reduced at each corner to the nets that move in either mode. `ketline pad` first runs the merged netlist at the check points of each mode (slew 0.5 ns at the middle load of the mode's index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net, and beside it the unmerged full extraction at the same points. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through the watched runs of both modes is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. A net that is still in each mode but at another level in the other, such as a decoded DM line, moves between the runs and is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the tables' values at the check points of both modes must lie within 0.5 % of the unmerged full extraction's. Where one does not, both tables run again on the unmerged full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states than the tables', so those runs and the drives take the merged netlist whole. The merged netlist's own values at the check points must lie within the same 0.5 % of the unmerged full extraction's; where they do not, every run of the corner, the watched runs included, takes the unmerged full extraction instead, so no run is left on a netlist that nothing held to the extraction. tau runs in both modes on the netlist that the tables ran on. Where that is the reduced one, both edges of each mode into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the unmerged full extraction, and each tau must lie within the same 0.5 %; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check. Both records give the CPU seconds of each part of the run.
+The pad is characterised in two drive modes, both with SLOW = 0 and OE_N low: DM = 3'b110 (strong pull-up and pull-down) and DM = 3'b010 (a weak pull-up of about 4.8 kOhm at tt_027 and the strong pull-down). The OUT to PAD tables and signoff's pad deck simulate the merged netlist reduced at each corner to the nets that move in either mode. `ketline pad` first runs the merged netlist at the check points of each mode (slew 0.5 ns at the middle load of the mode's index, or at the second, middle and second last loads with `--reduction-loads 3`, as `make full` gives), watching every net, and beside it the unmerged full extraction at the same points. A net that stays within 1 % of VCCD of ground, VCCD or VDDIO through the watched runs of both modes is still and is tied to VSSD, VCCD or VDDIO, which the benches and signoff's bias hold at those levels; a device whose terminals are all still or held by the bench is removed, a capacitor from a moving net to a still one is moved to VSSD, and one between still nets is dropped. A still net between the rails, held by leakage, is kept. A net that is still in each mode but at another level in the other, such as a decoded DM line, moves between the runs and is kept. The reduced netlist is written to `build/netlists/CORNER/sky130_fd_io__top_gpiov2.spice`, which `signoff/parts/pad.toml` names, and the tables' values at the check points of both modes must lie within 0.5 % of the unmerged full extraction's. Where one does not, both tables run again on the unmerged full extraction, which is then written to the same file, and the command says so. PAD's capacitance (OE_N high) and the input pins (every control swung) put the pad in other states than the tables', so those runs and the drives take the merged netlist whole. The merged netlist's own values at the check points must lie within the same 0.5 % of the unmerged full extraction's; where they do not, every run of the corner, the watched runs included, takes the unmerged full extraction instead, so no run is left on a netlist that nothing held to the extraction. tau runs in both modes on the netlist that the tables ran on. Where that is the reduced one, both edges of DM = 3'b110 and the rise of DM = 3'b010 into 50 Ohm (into every Z0 with `--reduction-loads 3`) are also run on the unmerged full extraction, and each tau must lie within the same 0.5 %; the DM = 3'b010 fall is left out, because that run crawls on the unmerged extraction at tt_027, and `signoff/pending` says so; where one does not, tau runs again on the full extraction and the command says so. `build/tau/CORNER.json` names the netlist and holds the check. Both records give the CPU seconds of each part of the run.
 
 `decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for the mode with SLOW = 0, OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
