@@ -7,6 +7,7 @@ from ketline import corners
 from ketline.files import replace_text
 from ketline.pad import bench, reduce, run, tasks
 from ketline.pad.run import PadRunError
+from ketline.spice.cache import NoCache
 
 CELL = reduce.CELL
 PORTS = ["VSSD", "VCCD", "VDDIO", "OUT", "PAD", "OE_N"]
@@ -432,3 +433,35 @@ def test_a_check_value_missing_or_garbled_fails():
     one_mode = {"DM=110": garbled["DM=110"] | {(run.REDUCTION_SLEW, 15.35): check_values({})}}
     with pytest.raises(PadRunError, match="the reduced netlist cannot be held .*DM=010"):
         run._held(corners.corner("tt_027"), full, one_mode)
+
+
+# A reduction that drops a moving net, simulated: a stand-in pad whose drive follows OUT through an
+# inner net mid (1 kOhm into 1 pF), against the same pad with mid dropped and its drive on OUT itself
+def stand_in_point(workdir, drops_mid):
+    from pathlib import Path
+
+    ports = bench.schematic_ports()
+    follows = "v(OUT)" if drops_mid else "v(mid)"
+    inner = "" if drops_mid else "rmid OUT mid 1k\ncmid mid VSSD 1p\n"
+    netlist = Path(workdir) / "stand_in.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(
+        f"* stand-in pad, mid {'dropped' if drops_mid else 'kept'}\n.subckt {CELL} {' '.join(ports)}\n{inner}"
+        f"bdrive VSSD PAD i = ({follows} / 1.8) * (v(VDDIO) - v(PAD)) / 100 - (1 - {follows} / 1.8) * v(PAD) / 100\n"
+        f"cpad PAD VSSD 1.96p\n.ends {CELL}\n"
+    )
+    with bench.PadArcBench(corners.corner("tt_027"), "* no models", netlist, Path(workdir) / "run", NoCache(), setting=bench.SETTINGS["reltol"]) as arc:
+        return arc.run(run.REDUCTION_SLEW, 5.0, 1.96, {"rise": 100.0, "fall": 100.0})
+
+
+def test_a_reduced_netlist_that_drops_a_moving_net_fails_its_check(tmp_path):
+    from spawn import in_fresh_process
+
+    full = in_fresh_process(stand_in_point, str(tmp_path / "full"), False)
+    dropped = in_fresh_process(stand_in_point, str(tmp_path / "dropped"), True)
+    rows, furthest = run._held(corners.corner("tt_027"), {"DM=110": {5.0: full}}, {"DM=110": {(run.REDUCTION_SLEW, 5.0): dropped}})
+    print(f"kept {full}\ndropped {dropped}\nfurthest {furthest['quantity']} {furthest['move_pct']:+.2f}%")
+    assert len(rows) == 4 and abs(furthest["move_pct"]) > reduce.LIMIT_PCT
+    # The same pad against itself holds
+    _, same = run._held(corners.corner("tt_027"), {"DM=110": {5.0: full}}, {"DM=110": {(run.REDUCTION_SLEW, 5.0): full}})
+    assert same["move_pct"] == 0.0
