@@ -29,7 +29,7 @@ STRONG = {
     "ENABLE_VSWITCH_H": "vddio", "ENABLE_VDDIO": "vccd", "INP_DIS": "vccd", "HLD_OVR": "0",
     "VTRIP_SEL": "0", "IB_MODE_SEL": "0", "ANALOG_EN": "0", "ANALOG_POL": "0", "ANALOG_SEL": "0",
 }
-# The weaker drive mode, DM = 3'b010: a weak pull-up of about 5.4 kOhm and the strong pull-down
+# The weaker drive mode, DM = 3'b010: a weak pull-up (4.8 kOhm at tt_027) and the strong pull-down
 WEAK = {**STRONG, "DM[2]": "0", "DM[1]": "vccd", "DM[0]": "0"}
 # Each edge gets the pad's own delay and 6 R C to settle, with R the drive's V/I at half swing.
 # The driver's gate creeps to its DC level, so a transient can drive less than the DC run says

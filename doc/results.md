@@ -391,6 +391,7 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 | capacitance that the reduction grounds, made-up cell | 3 fF on the moving net (2 fF to a tied net and 1 fF to VDDIO) | the sum by hand | `tests/test_pad_reduce.py` |
 | a pad value's move between settings | +1.25 % for 4.0 to 4.05 ns | by hand | `tests/test_pad_settings.py` |
 | weak-mode bench on a stand-in pad, 4.8 kOhm up and 23 Ohm down into 60 pF | rise 199.654 ns, slew 399.221 ns; fall 0.9574 ns, slew 1.9214 ns | R C ln 2 and R C ln 4: 199.63 and 399.27 ns; 0.9566 and 1.9132 ns | `tests/test_pad_bench.py` |
+| DM = 3'b010 point on the reduced tt_027 netlist, 0.5 ns and 10.86 pF, its unmeasured rises precharged | rise 38.9119 ns, slew 71.6120 ns; fall 5.1668 ns, slew 1.8915 ns | 38.9082 and 71.6101 ns; 5.1702 and 1.8949 ns with no precharge and each unmeasured rise given its full weak window (+0.010, +0.003, -0.066 and -0.180 %) | a probe of the bench with the precharge set to 1 TOhm (2026-12-22), not kept in the repository |
 | resistance from a table's slope, made-up R C tables of 5,380 Ohm | 5,380 Ohm from every slope of delay and slew | the made-up value | `tests/test_pad_weakgap.py` |
 | the weak pull-up at tt_027 | 4,801 Ohm, V / I of the pad's DC run at half swing | 4,801 Ohm, the sum of its four resistor segments and its PMOS pair simulated alone | `ketline weak-gap` |
 | the weak mode's tables with rise and fall swapped, against the kit's own | 85 to 3,736 % off (medians of each table) | 0 % for the same tables unswapped | `tests/test_pad_kitcheck.py` |
