@@ -1,6 +1,6 @@
 # Results
 
-Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those from the merged pad netlist on (d4153a9 to 51360d1, 2026-12-21 and 22) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running (section "CI time and budget"). Costs are therefore compared only between runs made side by side.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those from the merged pad netlist on (d4153a9 to bfbbd48, 2026-12-21 and 22) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running. Costs are therefore compared only between runs made side by side.
 
 ## Libraries
 
@@ -424,29 +424,29 @@ ss_n40 passes with buf_8 because the corner's median is taken over every entry o
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. On four cores or more `signoff run signoff/driver.toml`, which reads nothing that `make check` writes, starts beside `make check` at nice 10 and fills the cores that the serial unit tests leave idle. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the background signoff runs from their own.
 
-Clean clones with an empty HOME on the AMD machine: 7add9d0 under `taskset -c 0,1` (2026-12-21, beside `signoff run signoff/full/pad.toml` on two other cores for its first 23 minutes), and 51360d1, which differs from it in documents and `signoff/pending` only, on 8 cores alone on the machine (2026-12-22). The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+Clean clones with an empty HOME on the AMD machine, each alone on it, 2026-12-22: bfbbd48 under `taskset -c 0,1` (a single-core probe ran beside it for its first 4 minutes), and 2872769, which differs from it by a test and documents, on 8 cores. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
 
 | step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
 |---|---|---|---|---|---|
-| set-up | 2 | 45 s | 0.7 | 51 s | 0.8 |
-| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 782 s | 24.9 | 367 s | 38.2 |
-| unit tests | 3 | 312 s | 4.3 | 267 s | 2.7 |
-| hd characterisation at tt_027 | 17 | 1023 s | 22.3 | 379 s | 36.2 |
-| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 14 s | 0.4 | 18 s | 0.6 |
-| `ketline pad` again, every point cached | | 69 s | 2.1 | 49 s | 4.7 |
-| pad tau at tt_027, both modes | in the pad's 20 | 342 s, beside the next row | 9.6 | 193 s, beside the next row | 17.0 |
-| tests of what was written | | 146 s, beside tau | 0.4 | 132 s, beside tau | 0.4 |
-| `signoff run signoff/cells.toml` | 2 | 12 s | 0.4 | 9 s | 0.5 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 281 s | 9.0 | 132 s (418 to 550 s), beside `make check` | 13.0 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 1011 s (827 to 1838 s) | 16.6 | 1173 s (418 to 1591 s) | 19.5 |
+| set-up | 2 | 46 s | 0.8 | 61 s | 1.0 |
+| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 767 s | 24.2 | 349 s | 36.7 |
+| unit tests | 3 | 300 s | 4.2 | 229 s | 2.3 |
+| hd characterisation at tt_027 | 17 | 1116 s | 24.4 | 326 s | 27.5 |
+| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 14 s | 0.4 | 17 s | 0.6 |
+| `ketline pad` again, every point cached | | 75 s | 2.3 | 56 s | 5.3 |
+| pad tau at tt_027, both modes | in the pad's 20 | 402 s, beside the next row | 11.4 | 202 s, beside the next row | 17.7 |
+| tests of what was written | | 158 s, beside tau | 0.4 | 149 s, beside tau | 0.5 |
+| `signoff run signoff/cells.toml` | 2 | 17 s | 0.5 | 9 s | 0.5 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 350 s | 11.1 | 121 s (411 to 532 s), beside `make check` | 11.9 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 1064 s (814 to 1878 s) | 17.3 | 1126 s (411 to 1537 s) | 18.2 |
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | |
-| whole run | 52 minutes on 2 cores | 2882 s (48.0 minutes) | 90.6 | 1591 s (26.5 minutes) | 133.6 |
+| whole run | 52 minutes on 2 cores | 3090 s (51.5 minutes) | 97.0 | 1538 s (25.6 minutes) | 122.2 |
 
-On 2 cores the pad's signoff holds one core from 827 to 1838 s while the unit tests and the hd characterisation take the other, and the run ends 4 minutes inside the architecture's 52 and 12 inside CI's 60. On 8 cores the pad's signoff is the run's critical path: `make check` ends at 1324 s, and the deck, one serial ngspice run from the moment the library exists, ends at 1591 s.
+On 2 cores the pad's signoff holds one core from 814 to 1878 s while the unit tests and the hd characterisation take the other, and the run ends half a minute inside the architecture's 52 and 8.5 minutes inside CI's 60. On 8 cores the pad's signoff is the run's critical path: `make check` ends at 1242 s, and the deck, one serial ngspice run from the moment the library exists, ends at 1537 s. A 2-core run of 7add9d0, the same code, took 2882 s (48.0 minutes, 90.6 CPU-minutes) the day before beside a signoff run on two other cores, which is this machine's scatter.
 
 Against the 2-core run of 25d18c1 (2026-12-21, alone on the machine: `ketline pad` 9.5 and tau 4.3 CPU-minutes, signoff's deck 6.6 minutes), the weak mode cost the pad 15.4 more CPU-minutes in its tables and 5.3 more in tau, and signoff's deck 10.0 more minutes on its own core. Per point on 6 cores of the otherwise idle machine (`ketline pad --tau` of 2d55ed9, nothing cached): 17.8 CPU s for a DM = 3'b110 point with both edges, 10.3 s for a DM = 3'b010 rise and 21.9 s for its fall, whose transient runs four windows at the fall's TMAX; the netlist reduced over both modes keeps 846 devices and 3,631 capacitors against 709 and 2,837 for the strongest mode alone, which made a DM = 3'b110 point about 8 % dearer. The check runs on the unmerged full extraction took 61 CPU s for a DM = 3'b110 point, 37 s for a DM = 3'b010 rise and 75 s for its fall, the reduced netlist about a third of that.
 
-Against the architecture's budget the pad with tau takes 36.6 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 16.6 of its 30 minutes, and the hd characterisation 22.3 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 12 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
+Against the architecture's budget the pad with tau takes 37.9 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 17.3 of its 30 minutes, and the hd characterisation 24.4 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 8.5 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
 
 The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
