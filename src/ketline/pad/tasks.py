@@ -94,24 +94,26 @@ def point_task(task):
         return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"])
 
 
+def _watched(netlist):
+    """Every net of a netlist by its vector, and the .save lines that keep them with OUT and PAD."""
+    watch = reduce.vectors(reduce.read(netlist), bench.node)
+    names = sorted(set(watch.values()) | {"out", "pad"})
+    saves = "\n+ ".join(" ".join(f"v({vector})" for vector in names[start : start + 8]) for start in range(0, len(names), 8))
+    return watch, saves
+
+
 def motion_task(task):
     """An OUT to PAD point that also watches every net of its netlist."""
     corner, header_text, cache, setting = bench_setting(task, "arc")
-    watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
-    saves = sorted(set(watch.values()) | {"out", "pad"})
-    lines = [" ".join(f"v({vector})" for vector in saves[start : start + 8]) for start in range(0, len(saves), 8)]
-    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting, saves="\n+ ".join(lines)) as arc_bench:
+    watch, saves = _watched(task["netlist"])
+    with bench.PadArcBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, setting=setting, saves=saves) as arc_bench:
         return arc_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], watch=watch)
 
 
 def weak_point_task(task):
     """One edge of an OUT to PAD point in DM = 3'b010; with "watch", also every net's span."""
     corner, header_text, cache, setting = bench_setting(task, "arc")
-    watch, saves = None, "v(out) v(pad)"
-    if task.get("watch"):
-        watch = reduce.vectors(reduce.read(task["netlist"]), bench.node)
-        names = sorted(set(watch.values()) | {"out", "pad"})
-        saves = "\n+ ".join(" ".join(f"v({vector})" for vector in names[start : start + 8]) for start in range(0, len(names), 8))
+    watch, saves = _watched(task["netlist"]) if task.get("watch") else (None, "v(out) v(pad)")
     with bench.PadWeakBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, saves=saves, setting=setting) as weak_bench:
         return weak_bench.run(task["slew"], task["load"], task["pad_capacitance"], task["drive_ohm"], task["edge"], watch=watch)
 

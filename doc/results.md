@@ -267,7 +267,7 @@ tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of t
 | ss_125 | DM = 3'b110 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
 | ss_125 | DM = 3'b110 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
 
-The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, so its tau is short and a line sees it as the brief's pi class; the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
+The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, so its tau is short and the net writer will write such an edge as a pi (architecture, "Board nets"); the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
 
 Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. Its cost is in the next section.
 
