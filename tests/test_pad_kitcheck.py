@@ -133,3 +133,14 @@ def test_a_mode_s_tables_are_read_from_the_record_by_its_when_with_its_own_loads
     del record["modes"][1]["tables"]["fall_transition"]
     with pytest.raises(kitcheck.KitCheckError, match="fall_transition"):
         kitcheck.mode_tables(record, kitcheck.WEAK_WHEN)
+
+
+def test_the_kit_corner_record_missing_or_garbled_stops_with_its_path(tmp_path):
+    from ketline import cli
+
+    with pytest.raises(SystemExit, match="tt_027.json is missing"):
+        cli._kit_corner_record(tmp_path)
+    (tmp_path / "build" / "pad").mkdir(parents=True)
+    (tmp_path / "build" / "pad" / "tt_027.json").write_text("{garbled")
+    with pytest.raises(SystemExit, match="tt_027.json cannot be read"):
+        cli._kit_corner_record(tmp_path)

@@ -247,18 +247,22 @@ def _pad_kit(record, root):
     return missed
 
 
-def pad_kit(args):
+def _kit_corner_record(root):
+    """The pad record of the kit's corner, or a clear stop where it is missing or garbled."""
     from .pad import run
 
-    root = _root()
     path = root / "build" / "pad" / f"{run.KIT_CORNER}.json"
     if not path.is_file():
         raise SystemExit(f"ketline: {path.relative_to(root)} is missing; `ketline pad` writes it")
     try:
-        record = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SystemExit(f"ketline: {path.relative_to(root)} cannot be read: {error}")
-    missed = _pad_kit(record, root)
+
+
+def pad_kit(args):
+    root = _root()
+    missed = _pad_kit(_kit_corner_record(root), root)
     for line in missed:
         _say(f"FAILED: {line}")
     return 1 if missed else 0
@@ -269,11 +273,7 @@ def weak_gap(args):
     from .pad import run, weakgap
 
     root = _root()
-    path = root / "build" / "pad" / f"{run.KIT_CORNER}.json"
-    if not path.is_file():
-        raise SystemExit(f"ketline: {path.relative_to(root)} is missing; `ketline pad` writes it")
-    record = json.loads(path.read_text())
-    _, report = weakgap.probe(record, root, kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "lib" / run.KIT_LIBERTY, log=_say)
+    _, report = weakgap.probe(_kit_corner_record(root), root, kit.kit_dir() / "libs.ref" / "sky130_fd_io" / "lib" / run.KIT_LIBERTY, log=_say)
     _say(f"wrote {report.relative_to(root)}")
     return 0
 
