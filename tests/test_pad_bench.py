@@ -226,7 +226,11 @@ def test_a_weak_mode_point_steps_at_its_own_window_with_no_ceiling(tmp_path, edg
     edges = [at for at, before, after in zip(times[1:], levels, levels[1:]) if before != after]
     assert len(edges) == (3 if edge == "rise" else 4)
     measured = edges[-1] - 0.5e-9 / 0.6
-    assert stop == pytest.approx(measured + windows[edge], rel=1e-9)
+    # The fall settles over twice its window and at its undoubled window's TMAX
+    settle = windows[edge] * (bench.WEAK_FALL_GROWTH if edge == "fall" else 1.0)
+    assert stop == pytest.approx(measured + settle, rel=1e-9)
+    if edge == "fall":
+        assert edges[2] - edges[1] == pytest.approx(2 * windows["fall"], rel=1e-9)
     # A corner with no step marks the end of the fast part, so the step can grow after it
     assert times[-2] == pytest.approx(measured + 0.5e-9 / 0.6 + bench.EDGE_TIME, rel=1e-9) and levels[-2] == levels[-3]
 

@@ -208,6 +208,12 @@ PRECHARGE_OHM = 10.0
 PRECHARGE_SETTLE = 6 * NS
 # Accepted time points allowed for each TMAX of a weak-mode transient
 WEAK_POINTS_PER_TMAX = 4
+# The pull-down's gate creeps, so the weak-mode fall can need more than 6 R C of its DC resistance
+# to settle (tt_027, slew 0.05 ns: 9.31 ns after OUT at 19.2 pF against a window of 8.73 ns). Each
+# fall is given twice its window from the start, because a window that fails costs a whole run.
+# Its TMAX still follows the undoubled window, which held the fall's delay within 0.01 % of
+# reltol=1e-4 at 60 pF where a doubled TMAX moved it by 0.36 %
+WEAK_FALL_GROWTH = 2.0
 
 
 class PadWeakBench(PadArcBench):
@@ -255,6 +261,7 @@ class PadWeakBench(PadArcBench):
 
         # Toggle OUT with each unmeasured rise precharged, then the measured edge
         out, helper = [(0.0, 0.0)], [(0.0, 0.0)]
+        settle = {"rise": windows["rise"], "fall": WEAK_FALL_GROWTH * windows["fall"]}
         at = 1 * NS
         sequence = ("rise", "fall", "rise") if edge == "rise" else ("rise", "fall", "rise", "fall")
         for number, step in enumerate(sequence):
@@ -266,9 +273,9 @@ class PadWeakBench(PadArcBench):
                 helper += [(at, 0.0), (at + ramp, 1.0), (at + precharge, 1.0), (at + precharge + ramp, 0.0)]
                 at += precharge + ramp + PRECHARGE_SETTLE
             else:
-                at += windows["fall"]
+                at += settle["fall"]
         measured = at
-        stop = measured + windows[edge]
+        stop = measured + settle[edge]
 
         # Mark the end of the edge's fast part, so that the step can grow on the slow tail
         out.append((measured + ramp + EDGE_TIME, out[-1][1]))
