@@ -105,6 +105,47 @@ def test_tau_of_a_pad_that_does_not_move_or_a_window_outside_the_run_fails():
         bench.step_tau(time, time * 1e8, 1e-9, 11e-9, 1.0)
 
 
+@pytest.mark.parametrize(
+    "mode, edge, timing",
+    [
+        ("DM=010", "rise", (bench.WEAK_RISE_TAU_WINDOW, bench.WEAK_RISE_TAU_TMAX)),
+        ("DM=010", "fall", (bench.TAU_WINDOW, bench.TAU_TMAX)),
+        ("DM=110", "rise", (bench.TAU_WINDOW, bench.TAU_TMAX)),
+        ("DM=110", "fall", (bench.TAU_WINDOW, bench.TAU_TMAX)),
+    ],
+)
+def test_only_the_weak_rise_into_z0_runs_a_short_window_at_a_fine_tmax(tmp_path, monkeypatch, mode, edge, timing):
+    asked = []
+
+    class Recorder:
+        def __init__(self, *arguments, **options):
+            self.static = options["static"]
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def run(self, slew, z0, edge, window, tmax):
+            asked.append((self.static, slew, z0, edge, window, tmax))
+            return {}
+
+    monkeypatch.setattr(bench, "PadTauBench", Recorder)
+    payload = {**tasks.corner_payload(corners.corner("tt_027"), tmp_path / "pad.spice", tmp_path, None, False), "workdir": str(tmp_path), "mode": mode, "z0": 50.0, "edge": edge}
+    tasks.tau_task(payload)
+    static = bench.WEAK if mode == "DM=010" else bench.STRONG
+    assert asked == [(static, tasks.TAU_SLEW, 50.0, edge, *timing)]
+
+
+def test_a_tau_window_short_of_the_creep_sample_or_without_a_tmax_fails(tmp_path):
+    tau = bench.PadTauBench(corners.corner("tt_027"), "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
+    with pytest.raises(bench.PadBenchError, match="does not reach"):
+        tau.run(0.1, 50.0, "rise", window=bench.TAU_CREEP_AT * (1 - 1e-6))
+    with pytest.raises(bench.PadBenchError, match="does not reach"):
+        tau.run(0.1, 50.0, "rise", window=bench.TAU_WINDOW, tmax=0.0)
+
+
 def test_an_edge_that_stops_short_of_80_per_cent_of_its_dc_step_fails():
     import numpy as np
 

@@ -393,6 +393,12 @@ TAU_FIRST = 15 * NS
 TAU_WINDOW = 60 * NS
 TAU_TMAX = 0.1 * NS
 TAU_CREEP_AT = 10 * NS
+# The weak rise into Z0 makes a step of a few tens of mV, 20 to 80 % of it within about 0.3 ns, and
+# is run over a short window at a fine TMAX. At TAU_TMAX it got four points on its edge, its tau
+# read 4 % long, and that of the reduced netlist moved 3 to 5 % from the full extraction's, where
+# both agree within 0.1 % at a TMAX of 50 ps or less (tt_027, 50 ohm)
+WEAK_RISE_TAU_WINDOW = 12 * NS
+WEAK_RISE_TAU_TMAX = 20e-12
 
 
 class PadTauBench(PadArcBench):
@@ -402,8 +408,11 @@ class PadTauBench(PadArcBench):
         super().__init__(corner, header_text, netlist, workdir, cache, static=static, ports=ports,
                          load="rz pad zrail 50\nvzrail zrail 0 0", name="tau into Z0", setting=setting)
 
-    def run(self, slew, z0, edge):
-        """tau in ns of one edge of the second OUT cycle into `z0` ohm, with the step's levels."""
+    def run(self, slew, z0, edge, window=TAU_WINDOW, tmax=TAU_TMAX):
+        """tau in ns of one edge of the second OUT cycle into `z0` ohm, measured over `window` at
+        `tmax` before the setting's scale, with the step's levels."""
+        if not (window >= TAU_CREEP_AT and tmax > 0):
+            raise PadBenchError(f"a tau window of {window:g} s at a TMAX of {tmax:g} s does not reach {TAU_CREEP_AT:g} s after OUT")
         rail = 0.0 if edge == "rise" else self.vddio
         settings = [f"alter rz = {z0:g}", f"alter vzrail = {rail:g}"]
 
@@ -416,7 +425,7 @@ class PadTauBench(PadArcBench):
         edges = Edges(slew * NS, TAU_FIRST, TAU_FIRST)
         times = edges.times()[:3] if edge == "rise" else edges.times()
         at = times[-1]
-        stop = at + TAU_WINDOW
+        stop = at + window
         points = [(0.0, 0.0)]
         for when, high in zip(times, (True, False, True, False)):
             target = self.vccd if high else 0.0
@@ -424,7 +433,7 @@ class PadTauBench(PadArcBench):
         commands = [f"alter @vout[pwl] = {stimuli.pwl(points)}"] + settings
         limit = int(POINTS_PER_NS * stop / NS) + POINTS_SPARE
         label = f"{edge} into {z0:g} ohm, slew {slew:g} ns"
-        tmax = self.setting.tmax_scale * TAU_TMAX
+        tmax = self.setting.tmax_scale * tmax
         values = self.session.run(Point(label, tran(tmax / 10, stop, tmax), limit, [Trace("time", "time"), Trace("pad", "v(pad)")], commands))
         # The last time point can fall a rounding short of the stop time
         stop = min(stop, float(values["time"][-1])) if values["time"][-1] >= stop * (1 - 1e-9) else stop

@@ -128,6 +128,8 @@ def run_tasks(tasks, jobs, log):
 
 def tau_task(task):
     corner, header_text, cache, setting = bench_setting(task, "tau")
-    static = bench.WEAK if task.get("mode") == "DM=010" else bench.STRONG
+    weak = task.get("mode") == "DM=010"
+    static = bench.WEAK if weak else bench.STRONG
+    timing = (bench.WEAK_RISE_TAU_WINDOW, bench.WEAK_RISE_TAU_TMAX) if weak and task["edge"] == "rise" else (bench.TAU_WINDOW, bench.TAU_TMAX)
     with bench.PadTauBench(corner, header_text, task["netlist"], Path(task["workdir"]), cache, static=static, setting=setting) as tau_bench:
-        return tau_bench.run(TAU_SLEW, task["z0"], task["edge"])
+        return tau_bench.run(TAU_SLEW, task["z0"], task["edge"], *timing)
