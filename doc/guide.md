@@ -241,7 +241,7 @@ The pad is characterised in two drive modes, both with SLOW = 0 and OE_N low: DM
 
 `decks/pad_arc.sp` holds one pad with its supplies (VDDIO, VDDIO_Q, VDDA and VSWITCH at VDDIO; VCCD and VCCHIB at VCCD) and its controls held for the mode with SLOW = 0, OE_N low, the input path off (INP_DIS high, ENABLE_INP_H low) and the analog mux off. Each point drives OUT through two full cycles at the index slew and measures the second, since nodes held only by leakage start wherever the operating point puts them. Each edge is given 6 ns, the input ramp and 6 R C to settle, where C is the total load and R the larger of the pull-up's and pull-down's V/I with PAD held at half of VDDIO in an operating point of the corner. The driver's gate reaches its DC level slowly, so a point whose PAD does not come within 2 % of its rail before the next edge, or does not cross its thresholds in its window, is run again with both windows doubled, three runs at most; the last failure names the deck, the point and every window tried.
 
-In DM = 3'b010 each edge is a transient of its own, since the weak rise needs 6 R C of a 4.8 kOhm pull-up (about 1.7 us at 60 pF) and the fall a few ns. A rise point toggles OUT up, down and up and measures the last rise; a fall point toggles it up, down, up and down and measures the last fall. Each edge's window is 6 ns, the input ramp and 6 R C with R its own side's V/I at half swing. The TMAX of a point is its measured edge's window / 200 with no ceiling, and OUT's waveform carries a corner with no step 6 ns after the measured edge's ramp, so that the step can grow on the slow tail. The rises that are not measured are helped by a 10 Ohm precharge from VDDIO (a behavioural source that is off, with no current and no conductance, outside its PWL control), which is released 6 ns before OUT falls: without it a measured fall would follow a weak rise stepped at the fall's TMAX, thousands of points at the top load. A weak-mode point is bounded at four accepted points for each TMAX of its stop time plus 20,000. A point that does not settle within 2 % before and after its measured edge is run again with its windows doubled, as above.
+In DM = 3'b010 each edge is a transient of its own, since the weak rise needs 6 R C of a 4.8 kOhm pull-up (about 1.7 us at 60 pF) and the fall a few ns. A rise point toggles OUT up, down and up and measures the last rise; a fall point toggles it up, down, up and down and measures the last fall. Each edge's window is 6 ns, the input ramp and 6 R C with R its own side's V/I at half swing. The pull-down's gate creeps, so a fall can need more than that to settle within 2 % (9.31 ns after OUT at tt_027, 19.2 pF and a 0.05 ns slew, against a window of 8.73 ns), and every fall is given twice its window. The TMAX of a point is its measured edge's window / 200 with no ceiling, from the undoubled window for a fall, and OUT's waveform carries a corner with no step 6 ns after the measured edge's ramp, so that the step can grow on the slow tail. The rises that are not measured are helped by a 10 Ohm precharge from VDDIO (a behavioural source that is off, with no current and no conductance, outside its PWL control), which is released 6 ns before OUT falls: without it a measured fall would follow a weak rise stepped at the fall's TMAX, thousands of points at the top load. A weak-mode point is bounded at four accepted points for each TMAX of its stop time plus 20,000. A point that does not settle within 2 % before and after its measured edge is run again with its windows doubled, as above.
 
 | quantity | bench |
 |---|---|
@@ -250,7 +250,7 @@ In DM = 3'b010 each edge is a transient of its own, since the weak rise needs 6 
 | input pin capacitance | every control pin and OUT swung in turn in one transient (0.5 ns ramps) from its level in the mode to its other rail and back, with every other pin held; the charge through its source over the swing, divided by the swing, each edge. A pin whose current has not settled by the end of its window fails with its name |
 | OUT to PAD | cell_rise and cell_fall from OUT's 50 % (of VCCD) to PAD's 50 % (of VDDIO), rise and fall transitions 20 to 80 % of VDDIO |
 | between grid points | two off-grid points a corner, the middle of the first slew interval at the middle load interval and the middle of both last intervals; each table's bilinear value there against ngspice, at most 5 % or 2 ps |
-| tau (`--tau`) | in each mode, PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its level at the edge to its DC level from an operating point, divided by 0.6, with OUT at a 0.1 ns slew after one short OUT cycle; an edge that does not pass 80 % within 60 ns fails |
+| tau (`--tau`) | in each mode, PAD into a resistor Z0 of 30, 50 and 75 Ohm to VSSIO (rising) or VDDIO (falling), 20 to 80 % of the step from its level at the edge to its DC level from an operating point, divided by 0.6, with OUT at a 0.1 ns slew after one short OUT cycle; the edge runs over 60 ns at a 0.1 ns TMAX, or, for the weak rise, whose step of a few tens of mV takes about 0.3 ns, over 12 ns at 20 ps, and an edge that does not pass 80 % in its window fails |
 
 The tau step ends at the operating point because PAD makes most of its step within a few ns and then creeps towards its DC level for tens of ns (the share reached 10 ns after OUT is written beside each tau), so no window length would give a settled level.
 

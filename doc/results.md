@@ -256,18 +256,18 @@ The input pin capacitances (mean of rise and fall, fF) read higher than the kit'
 | HLD_OVR, VTRIP_SEL, IB_MODE_SEL | 8.7, 8.5, 5.8 | 8.6, 8.4, 5.7 | 6.9, 6.7, 5.3 |
 | ANALOG_EN, ANALOG_POL, ANALOG_SEL | 39.0, 23.0, 25.8 | 38.9, 23.0, 25.7 | 32.8, 17.7, 16.8 |
 
-tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT:
+tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT. The tt_027 rows come from `ketline pad --tau` of ab05d99 (8 cores, 2026-12-22), the ss_125 rows from the `make full` of cd0fe9c:
 
 | corner | mode | edge | 30 Ohm | 50 Ohm | 75 Ohm |
 |---|---|---|---|---|---|
 | tt_027 | DM = 3'b110 | rise | 3.89 ns (83 %) | 3.80 ns (84 %) | 3.39 ns (86 %) |
 | tt_027 | DM = 3'b110 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
-| tt_027 | DM = 3'b010 | rise | 0.31 ns (100 %) | 0.36 ns (100 %) | 0.44 ns (100 %) |
+| tt_027 | DM = 3'b010 | rise | 0.28 ns (100 %) | 0.33 ns (100 %) | 0.42 ns (100 %) |
 | tt_027 | DM = 3'b010 | fall | 16.61 ns (53 %) | 13.62 ns (62 %) | 11.16 ns (74 %) |
 | ss_125 | DM = 3'b110 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
 | ss_125 | DM = 3'b110 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
 
-The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, so its tau is short and the net writer will write such an edge as a pi (architecture, "Board nets"); the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
+The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, and runs over a 12 ns window at a 20 ps TMAX. At the other edges' 0.1 ns it got four points on its edge and read 0.31, 0.36 and 0.44 ns (2d55ed9). Its tau is short and the net writer will write such an edge as a pi (architecture, "Board nets"); the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
 
 Into a resistor to the other rail, PAD makes most of a rising step within a few ns and then creeps towards its DC level (0.77 V 10 ns after OUT and 0.91 V after 100 ns against a DC level of 0.92 V, rising into 30 Ohm at tt_027), and the pull-down takes tens of ns to reach its DC strength, so the falling tau is three to four times the rising one. The DC level of the operating point and the transient's level after 100 ns agree within 0.01 V, which is the second simulation for the step's end. Its cost is in the next section.
 
@@ -286,6 +286,8 @@ The netlist (`ketline pad` of c80f741, 2026-12-21) holds 1,799 MOS devices, the 
 | drive (operating point) | 2 | 0.000 % / 0.000 % | 0.94 / 0.98 | the same deck | | `reltol=1e-3` |
 
 Each bench takes the cheapest candidate whose every value moved by at most 1 %, a fifth of the arcs bound, at both corners. Twice the TMAX missed that on the OUT to PAD table at the slowest input slew and 60 pF (cell_rise 8.414 ns moved by -1.275 % at tt_027) and on the rising tau into 75 Ohm (3.371 ns moved by +1.538 %), so those benches keep their TMAX and take the tolerance alone. Over the benches of one corner the chosen settings take 0.73 (tt_027) and 0.84 (ss_125) of the reference's task seconds in these runs, 45 % of it in the OUT to PAD table; the cost of a point is otherwise unchanged, so the netlist itself, reduced and with its fingers merged (section "Pad netlist: merged fingers and reduction"), is the larger lever. signoff's decks add their own options after `[spice] options` (its arcs deck: `method=gear reltol=1e-3 trtol=0.15`), so its runs do not change.
+
+A further lever was measured and not taken: one OUT cycle started from the state that the first cycle leaves. The operating point puts the pad's level shifters in the other state from the one that the first OUT edges leave them in (133 of the 428 inner nets of the reduced tt_027 netlist of 8f5d7f6 move by more than 1 mV over the first cycle, some from 0 to 3.30 V and others from 3.30 to 0.40 V), which is why the benches measure the second cycle. With those 133 nets set by `.ic` from a two-cycle run at 0.5 ns and 15.35 pF, one cycle took 0.47 to 0.75 of the two cycles' CPU at each DM = 3'b110 point (one core at nice 19 beside a CI run, 2026-12-22), but it moved the rise at the smallest load by +0.39 % (cell_rise, 0.05 ns and 1.96 pF) and its slew by -0.30 %, against at most 0.16 % at 60.5 and 120 pF and 0.02 % at the reference point itself. The state at the second cycle depends on the window before it, since some nets still drift (by up to 56 mV between the ends of the two cycles) and the window grows with the load, so one state cannot stand for every point.
 
 ## hd transient setting
 
@@ -318,13 +320,35 @@ A midpoint that lies off the grid in both axes now splits only the axis along wh
 
 ## Pad netlist: merged fingers and reduction
 
-The tables, tau and signoff's pad deck simulate the extraction with its parallel fingers merged and then reduced at the corner to the nets that move in either drive mode (user guide, "Pad"). In `ketline pad` of 2d55ed9 at tt_027, 1,799 MOS devices become 961 in 375 groups, and the reduction over both modes ties 256 of 734 nets and keeps 846 of 1,209 devices and 3,631 of 10,909 capacitors; the strongest mode alone (c80f741) tied 313 nets and kept 709 devices and 2,837 capacitors. Each netlist against the unmerged extraction at the check points, slew 0.5 ns, with the bound of 0.5 %:
+The tables, tau and signoff's pad deck simulate the extraction with its parallel fingers merged and then reduced at the corner to the nets that move in either drive mode (user guide, "Pad"). In `ketline pad` of 8f5d7f6 at tt_027, 1,799 MOS devices become 961 in 375 groups, and the reduction over both modes ties 267 of 734 nets and keeps 816 of 1,209 devices and 3,394 of 10,909 capacitors; the strongest mode alone (c80f741) tied 313 nets and kept 709 devices and 2,837 capacitors. Each netlist against the unmerged extraction at the check points, slew 0.5 ns, with the bound of 0.5 %:
 
 | corner | mode | check loads | merged netlist | reduced merged netlist | tau on the reduced merged netlist |
 |---|---|---|---|---|---|
 | tt_027 | DM = 3'b110 | 15.35 pF | +0.001 % (rise_transition) | -0.132 % (cell_fall) | -0.072 % (rise into 50 Ohm) |
-| tt_027 | DM = 3'b010 | 10.86 pF | -0.001 % (cell_rise) | +0.087 % (cell_rise) | -0.083 % (rise into 50 Ohm) |
+| tt_027 | DM = 3'b010 | 10.86 pF | -0.001 % (cell_rise) | +0.087 % (cell_rise) | +0.032 % (rise into 50 Ohm, ab05d99) |
 | ss_125 | DM = 3'b110, cd0fe9c | 3.92, 15.53 and 60.69 pF | -0.062 % (cell_rise, 60.69 pF) | +0.198 % (cell_fall, 15.53 pF) | +0.152 % (rise into 30 Ohm, all six points) |
+
+Up to 2d55ed9 the weak-mode fall was first run in a window of 6 R C of its DC resistance, which the pull-down's creeping gate did not always settle in, and the mid loads ran a second time with both windows and TMAX doubled. From 8f5d7f6 each fall settles over twice its window at the undoubled window's TMAX. The watched runs of the weak mode then left 11 more inner nets within 1 % of their rail, and the reduction of 8f5d7f6 keeps 816 devices where that of bfbbd48 kept 846. Both pass the check above. At a point that no check runs, slew 1.5 ns and 120 pF in DM = 3'b110, one run of each netlist on one core (2026-12-22) gave:
+
+| netlist | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| unmerged full extraction | 12.4717 ns | 12.0029 ns | 12.1128 ns | 6.4080 ns |
+| reduction of 8f5d7f6, 816 devices | -0.01 % | +0.43 % | +0.16 % | +0.02 % |
+| reduction of bfbbd48, 846 devices | -0.30 % | +0.29 % | -0.47 % | -0.01 % |
+
+A net whose span lies near the 1 % bound can fall on either side of it with the run's time steps, so the reduction is held by its check and not by the count of nets it keeps.
+
+The CI run of 8f5d7f6 (clean clone, 8 cores, 2026-12-22) showed what a miss of the tau check costs. With the 816 devices, tau of the DM = 3'b010 rise into 50 Ohm lay -3.381 % from the full extraction, so all twelve tau runs took the unmerged extraction, whose three DM = 3'b010 falls crawl (the row of `signoff/pending`). Tau took 89.4 CPU-minutes against 12.5 in the 8-core run of 2872769, and the whole run 2,792 s against 1,538 s. That edge makes a step of 34 mV, 20 to 80 % of it in about 0.3 ns, and TMAX was 0.1 ns. One run of each netlist on one core at finer TMAX gave:
+
+| TMAX | reduced netlist, 816 devices | unmerged full extraction | move |
+|---|---|---|---|
+| 0.1 ns, the CI run | | | -3.381 % |
+| 50 ps | 0.3387 ns | 0.3390 ns | -0.09 % |
+| 30 ps | 0.3318 ns | 0.3316 ns | +0.06 % |
+| 20 ps | 0.3305 ns | 0.3304 ns | +0.03 % |
+| 10 ps | 0.3295 ns | 0.3294 ns | +0.03 % |
+
+So the two netlists agree, and the miss was the time steps' placement on an edge of four points. From ab05d99 the weak rise into Z0 runs at 20 ps over a 12 ns window, which gave the same 0.3305 ns as the 60 ns window, and its check holds at +0.032 %. A shorter first cycle does not serve: PAD starts the measured rise 0.8 mV (8 ns) or 2.5 mV (5 ns) above ground instead of 0.2 mV, and the tau moves by -1 and -4 %. Each such tau run costs about 60 CPU s on the reduced netlist and 130 s on the extraction, against 16 to 40 s and 80 s at 0.1 ns (`ketline pad --tau` of ab05d99, 8 cores).
 
 The DM = 3'b010 fall into Z0 is not held to the unmerged extraction: that run crawls from about 6 ns after OUT rises, with PAD held at VDDIO through Z0, and took 1,070 s against 72 s for the rise (tt_027, 50 Ohm, under trap and gear alike, in an ngspice batch run of the bench's deck as well). The merged netlist runs it in 65 s and gives 13.609 ns against the reduced netlist's 13.615 ns. It stands in `signoff/pending`.
 
