@@ -142,7 +142,7 @@ def test_a_tau_window_short_of_the_creep_sample_or_without_a_tmax_fails(tmp_path
     tau = bench.PadTauBench(corners.corner("tt_027"), "* no models", tmp_path / "pad.spice", tmp_path, NoCache())
     with pytest.raises(bench.PadBenchError, match="does not reach"):
         tau.run(0.1, 50.0, "rise", window=bench.TAU_CREEP_AT * (1 - 1e-6))
-    with pytest.raises(bench.PadBenchError, match="does not reach"):
+    with pytest.raises(bench.PadBenchError, match="TMAX above zero"):
         tau.run(0.1, 50.0, "rise", window=bench.TAU_WINDOW, tmax=0.0)
 
 
@@ -270,8 +270,8 @@ def test_a_weak_mode_point_steps_at_its_own_window_with_no_ceiling(tmp_path, edg
     # The fall settles over twice its window and at its undoubled window's TMAX
     settle = windows[edge] * (bench.WEAK_FALL_GROWTH if edge == "fall" else 1.0)
     assert stop == pytest.approx(measured + settle, rel=1e-9)
-    if edge == "fall":
-        assert edges[2] - edges[1] == pytest.approx(2 * windows["fall"], rel=1e-9)
+    # Either edge follows a fall that had twice its window
+    assert edges[2] - edges[1] == pytest.approx(2 * windows["fall"], rel=1e-9)
     # A corner with no step marks the end of the fast part, so the step can grow after it
     assert times[-2] == pytest.approx(measured + 0.5e-9 / 0.6 + bench.EDGE_TIME, rel=1e-9) and levels[-2] == levels[-3]
 

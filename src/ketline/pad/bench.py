@@ -411,8 +411,10 @@ class PadTauBench(PadArcBench):
     def run(self, slew, z0, edge, window=TAU_WINDOW, tmax=TAU_TMAX):
         """tau in ns of one edge of the second OUT cycle into `z0` ohm, measured over `window` at
         `tmax` before the setting's scale, with the step's levels."""
-        if not (window >= TAU_CREEP_AT and tmax > 0):
-            raise PadBenchError(f"a tau window of {window:g} s at a TMAX of {tmax:g} s does not reach {TAU_CREEP_AT:g} s after OUT")
+        if not window >= TAU_CREEP_AT:
+            raise PadBenchError(f"a tau window of {window:g} s does not reach {TAU_CREEP_AT:g} s after OUT")
+        if not tmax > 0:
+            raise PadBenchError(f"a tau run needs a TMAX above zero, not {tmax!r}")
         rail = 0.0 if edge == "rise" else self.vddio
         settings = [f"alter rz = {z0:g}", f"alter vzrail = {rail:g}"]
 

@@ -256,7 +256,7 @@ The input pin capacitances (mean of rise and fall, fF) read higher than the kit'
 | HLD_OVR, VTRIP_SEL, IB_MODE_SEL | 8.7, 8.5, 5.8 | 8.6, 8.4, 5.7 | 6.9, 6.7, 5.3 |
 | ANALOG_EN, ANALOG_POL, ANALOG_SEL | 39.0, 23.0, 25.8 | 38.9, 23.0, 25.7 | 32.8, 17.7, 16.8 |
 
-tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT. The tt_027 rows come from `ketline pad --tau` of ab05d99 (8 cores, 2026-12-22), the ss_125 rows from the `make full` of cd0fe9c:
+tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of the DC step that PAD has made 10 ns after OUT. The tt_027 rows come from `ketline pad --tau` of ab05d99 (8 cores, 2026-12-22), the ss_125 rows from the run of the same commit for `make full` (section "Make full"):
 
 | corner | mode | edge | 30 Ohm | 50 Ohm | 75 Ohm |
 |---|---|---|---|---|---|
@@ -264,8 +264,10 @@ tau into Z0 (`build/tau/CORNER.json`, OUT at a 0.1 ns slew), with the share of t
 | tt_027 | DM = 3'b110 | fall | 16.61 ns (53 %) | 13.61 ns (62 %) | 11.17 ns (74 %) |
 | tt_027 | DM = 3'b010 | rise | 0.28 ns (100 %) | 0.33 ns (100 %) | 0.42 ns (100 %) |
 | tt_027 | DM = 3'b010 | fall | 16.61 ns (53 %) | 13.62 ns (62 %) | 11.16 ns (74 %) |
-| ss_125 | DM = 3'b110 | rise | 6.60 ns (81 %) | 6.52 ns (81 %) | 6.06 ns (82 %) |
+| ss_125 | DM = 3'b110 | rise | 6.59 ns (81 %) | 6.51 ns (81 %) | 6.06 ns (82 %) |
 | ss_125 | DM = 3'b110 | fall | 25.39 ns (29 %) | 23.49 ns (32 %) | 19.82 ns (38 %) |
+| ss_125 | DM = 3'b010 | rise | 0.41 ns (100 %) | 0.45 ns (100 %) | 0.53 ns (100 %) |
+| ss_125 | DM = 3'b010 | fall | 25.39 ns (29 %) | 23.50 ns (32 %) | 19.82 ns (38 %) |
 
 The weak rise makes a step of only 20, 34 and 51 mV into 30, 50 and 75 Ohm, reached within half a ns, and runs over a 12 ns window at a 20 ps TMAX. At the other edges' 0.1 ns it got four points on its edge and read 0.31, 0.36 and 0.44 ns (2d55ed9). Its tau is short and the net writer will write such an edge as a pi (architecture, "Board nets"); the weak fall is the strong pull-down's and equals DM = 3'b110's within 0.01 %.
 
@@ -324,9 +326,9 @@ The tables, tau and signoff's pad deck simulate the extraction with its parallel
 
 | corner | mode | check loads | merged netlist | reduced merged netlist | tau on the reduced merged netlist |
 |---|---|---|---|---|---|
-| tt_027 | DM = 3'b110 | 15.35 pF | +0.001 % (rise_transition) | -0.132 % (cell_fall) | -0.072 % (rise into 50 Ohm) |
-| tt_027 | DM = 3'b010 | 10.86 pF | -0.001 % (cell_rise) | +0.087 % (cell_rise) | +0.032 % (rise into 50 Ohm, ab05d99) |
-| ss_125 | DM = 3'b110, cd0fe9c | 3.92, 15.53 and 60.69 pF | -0.062 % (cell_rise, 60.69 pF) | +0.198 % (cell_fall, 15.53 pF) | +0.152 % (rise into 30 Ohm, all six points) |
+| tt_027, ab05d99 | DM = 3'b110 | 15.35 pF | +0.001 % (rise_transition) | -0.137 % (cell_fall) | -0.035 % (rise into 50 Ohm) |
+| tt_027, ab05d99 | DM = 3'b010 | 10.86 pF | +0.001 % (cell_rise) | +0.136 % (cell_rise) | +0.032 % (rise into 50 Ohm) |
+| ss_125, ab05d99 | both | three loads of each mode | -0.062 % (DM = 3'b110 cell_rise, 60.69 pF) | -0.188 % (DM = 3'b010 cell_rise, 3.54 pF) | -0.137 % (DM = 3'b110 rise into 75 Ohm, all nine points) |
 
 Up to 2d55ed9 the weak-mode fall was first run in a window of 6 R C of its DC resistance, which the pull-down's creeping gate did not always settle in, and the mid loads ran a second time with both windows and TMAX doubled. From 8f5d7f6 each fall settles over twice its window at the undoubled window's TMAX. The watched runs of the weak mode then left 11 more inner nets within 1 % of their rail, and the reduction of 8f5d7f6 keeps 816 devices where that of bfbbd48 kept 846. Both pass the check above. At a point that no check runs, slew 1.5 ns and 120 pF in DM = 3'b110, one run of each netlist on one core (2026-12-22) gave:
 
@@ -441,6 +443,13 @@ The pad's part of `make full` ran again at ss_125 for both drive modes, on 2d55e
 |---|---|---|---|
 | `ketline pad --tau --corners ss_125 --reduction-loads 3` | 944 s | 54.3 min | the merged netlist within +0.072 % (DM = 3'b010 cell_rise at 3.54 pF) and the reduced one within +0.185 % (DM = 3'b110 cell_fall at 15.53 pF) of the unmerged extraction at three loads of each mode; 231 of 734 nets tied, 890 of 1,209 devices and 4,245 of 10,909 capacitors kept; DM = 3'b010 drive 5,460 and 32.5 Ohm; between grid points DM = 3'b110 rise_transition +2.95 % (0.59 of the bound) and DM = 3'b010 fall_transition -1.69 % at 1.0 ns, 47.03 pF (0.34); tau of the reduced netlist 2.15 % from the extraction in the DM = 3'b010 rise into 50 Ohm (0.480 against 0.470 ns, a 27 mV step), so tau ran on the unmerged extraction, as it must: DM = 3'b010 rise 0.44, 0.47 and 0.55 ns and fall 25.39, 23.50 and 19.82 ns into 30, 50 and 75 Ohm |
 | `signoff run signoff/full/pad.toml` | 1406 s | 23.4 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (117 s), arcs 20 of 30 (1406 s), the ten misses OUT to PAD items of both modes under the pad's `tool:` row, every one on the slow side |
+
+The pad's part ran a third time at ss_125 on ab05d99 (2026-12-22, `ketline pad --tau --corners ss_125 --reduction-loads 3` on cores 2 to 7 and then `signoff run signoff/full/pad.toml` on cores 6 and 7, beside a 2-core CI run on cores 0 and 1; the DM = 3'b110 points of the earlier runs came from the cache), with the weak mode's doubled fall window and the weak rise's finer tau:
+
+| step | wall | CPU | outcome |
+|---|---|---|---|
+| `ketline pad --tau --corners ss_125 --reduction-loads 3` | 477 s | 38.7 min | the same reduction as 2d55ed9 (231 nets tied, 890 devices and 4,245 capacitors kept); the merged netlist within -0.062 % and the reduced one within -0.188 % (DM = 3'b010 cell_rise at 3.54 pF) of the unmerged extraction at three loads of each mode; between grid points DM = 3'b110 rise_transition +2.95 % (0.59 of the bound) and DM = 3'b010 fall_transition -1.66 % at 1.0 ns, 47.03 pF (0.33); tau of the reduced netlist within -0.137 % of the extraction at all nine points (DM = 3'b110 rise into 75 Ohm), so tau ran on the reduced netlist (the 2.15 % of 2d55ed9 in the DM = 3'b010 rise was the coarse TMAX's, section "Pad netlist: merged fingers and reduction"): DM = 3'b010 rise 0.41, 0.45 and 0.53 ns into 30, 50 and 75 Ohm |
+| `signoff run signoff/full/pad.toml` | 1554 s | 25.9 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (130 s), arcs 20 of 30 (1552 s), the ten misses OUT to PAD items under the pad's `tool:` row |
 
 ss_n40 passes with buf_8 because the corner's median is taken over every entry of every cell: dfrtp_4's clear arc holds fewer slews since 8177852, and the cell's median fell from 13.7 % to 12.1 % over 294 entries, while buf_8 lies as far from the kit as before. The rows of `signoff/pending` for the cells left out at ff_n40 name this run.
 
