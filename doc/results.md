@@ -1,6 +1,6 @@
 # Results
 
-Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those from the merged pad netlist on (d4153a9 to bfbbd48, 2026-12-21 and 22) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running. Costs are therefore compared only between runs made side by side.
+Every figure here names the run that made it. The runs up to 2026-12-20 were made on an 8-core AMD EPYC machine, those of 2026-12-21 up to db88426 on an 8-core Intel Xeon at 2.0 GHz, which ran the line comparison of tt_027 (`ketline driver --part line`) under `taskset -c 0,1` in 127 s against the EPYC's 101 s, and those from the merged pad netlist on (d4153a9 to 61c90c4, 2026-12-21 and 22) on an 8-core AMD EPYC at 2.0 GHz with 23 GB, which `lscpu` names no further. On this machine the CPU of one step of the same code varies by up to a factor of two from run to run: the hd characterisation at tt_027 took 2,931 CPU seconds on eight workers in the 8-core CI run of 25d18c1 and 1,392 in that of 17c4c93 two hours later, and 1,537 and 1,012 on two workers in the 2-core runs of the same two commits, with nothing else running. Costs are therefore compared only between runs made side by side.
 
 ## Libraries
 
@@ -457,29 +457,31 @@ ss_n40 passes with buf_8 because the corner's median is taken over every entry o
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. On four cores or more `signoff run signoff/driver.toml`, which reads nothing that `make check` writes, starts beside `make check` at nice 10 and fills the cores that the serial unit tests leave idle. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the background signoff runs from their own.
 
-Clean clones with an empty HOME on the AMD machine, each alone on it, 2026-12-22: bfbbd48 under `taskset -c 0,1` (a single-core probe ran beside it for its first 4 minutes), and 2872769, which differs from it by a test and documents, on 8 cores. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+Clean clones with an empty HOME on the AMD machine, each alone on it, 2026-12-22: 61c90c4 on 8 cores and then under `taskset -c 0,1`. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
 
 | step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
 |---|---|---|---|---|---|
-| set-up | 2 | 46 s | 0.8 | 61 s | 1.0 |
-| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 767 s | 24.2 | 349 s | 36.7 |
-| unit tests | 3 | 300 s | 4.2 | 229 s | 2.3 |
-| hd characterisation at tt_027 | 17 | 1116 s | 24.4 | 326 s | 27.5 |
-| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 14 s | 0.4 | 17 s | 0.6 |
-| `ketline pad` again, every point cached | | 75 s | 2.3 | 56 s | 5.3 |
-| pad tau at tt_027, both modes | in the pad's 20 | 402 s, beside the next row | 11.4 | 202 s, beside the next row | 17.7 |
-| tests of what was written | | 158 s, beside tau | 0.4 | 149 s, beside tau | 0.5 |
-| `signoff run signoff/cells.toml` | 2 | 17 s | 0.5 | 9 s | 0.5 |
-| `signoff run signoff/driver.toml` | in the fit's 8 | 350 s | 11.1 | 121 s (411 to 532 s), beside `make check` | 11.9 |
-| `signoff run signoff/pad.toml`, in the background | 30 | 1064 s (814 to 1878 s) | 17.3 | 1126 s (411 to 1537 s) | 18.2 |
+| set-up | 2 | 57 s | 0.9 | 51 s | 0.8 |
+| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 809 s | 25.7 | 367 s | 37.6 |
+| unit tests (858) | 3 | 343 s | 4.6 | 308 s | 3.0 |
+| hd characterisation at tt_027 | 17 | 1087 s | 24.1 | 415 s | 39.1 |
+| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 15 s | 0.4 | 15 s | 0.5 |
+| `ketline pad` again, every point cached | | 10 s | 0.3 | 10 s | 0.6 |
+| pad tau at tt_027, both modes, with the pad cached once more | in the pad's 20 | 335 s, beside the next row | 9.2 | 217 s, beside the next row | 16.5 |
+| tests of what was written | | 139 s, beside tau | 0.4 | 155 s, beside tau | 0.4 |
+| `signoff run signoff/cells.toml` | 2 | 20 s | 0.6 | 10 s | 0.5 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 318 s | 10.2 | 148 s (418 to 566 s), beside `make check` | 14.4 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 1064 s (866 to 1930 s) | 17.4 | 1144 s (418 to 1562 s) | 19.1 |
 | nets, OpenSTA and the paths (not built yet) | 10 | | | | |
-| whole run | 52 minutes on 2 cores | 3090 s (51.5 minutes) | 97.0 | 1538 s (25.6 minutes) | 122.2 |
+| whole run | 52 minutes on 2 cores | 2994 s (49.9 minutes) | 93.8 | 1563 s (26.0 minutes) | 132.7 |
 
-On 2 cores the pad's signoff holds one core from 814 to 1878 s while the unit tests and the hd characterisation take the other, and the run ends half a minute inside the architecture's 52 and 8.5 minutes inside CI's 60. On 8 cores the pad's signoff is the run's critical path: `make check` ends at 1242 s, and the deck, one serial ngspice run from the moment the library exists, ends at 1537 s. A 2-core run of 7add9d0, the same code, took 2882 s (48.0 minutes, 90.6 CPU-minutes) the day before beside a signoff run on two other cores, which is this machine's scatter.
+On 2 cores the pad's signoff holds one core from 866 to 1930 s while the unit tests and the hd characterisation take the other, and the run ends 2.1 minutes inside the architecture's 52 and 10.1 inside CI's 60. On 8 cores the pad's signoff is the run's critical path: `make check` ends at 1384 s, and the deck, one serial ngspice run from the moment the library exists, ends at 1562 s. Alone on an idle core the same deck (`signoff run signoff/pad.toml --only arcs` on the library of d301b02) took 1,024 s over its 13 transients, each 41 to 124 s. An 8-core run therefore cannot end before about 60 s of set-up, 350 s of `ketline pad` and that deck.
 
-Against the 2-core run of 25d18c1 (2026-12-21, alone on the machine: `ketline pad` 9.5 and tau 4.3 CPU-minutes, signoff's deck 6.6 minutes), the weak mode cost the pad 15.4 more CPU-minutes in its tables and 5.3 more in tau, and signoff's deck 10.0 more minutes on its own core. Per point on 6 cores of the otherwise idle machine (`ketline pad --tau` of 2d55ed9, nothing cached): 17.8 CPU s for a DM = 3'b110 point with both edges, 10.3 s for a DM = 3'b010 rise and 21.9 s for its fall, whose transient runs four windows at the fall's TMAX; the netlist reduced over both modes keeps 846 devices and 3,631 capacitors against 709 and 2,837 for the strongest mode alone, which made a DM = 3'b110 point about 8 % dearer. The check runs on the unmerged full extraction took 61 CPU s for a DM = 3'b110 point, 37 s for a DM = 3'b010 rise and 75 s for its fall, the reduced netlist about a third of that.
+Against the 2-core run of bfbbd48 (3090 s, 97.0 CPU-minutes, the same machine alone), the doubled weak-mode fall window of 8f5d7f6 took the cached `ketline pad` from 75 s to 10 s, and the weak rise's finer tau of ab05d99 (about 60 CPU s a run on the reduced netlist instead of 16 to 40) did not show against the run-to-run scatter; the pad's table, tau and cached runs took 35.2 CPU-minutes against 37.9. On this machine the CPU of one step varies by up to a factor of two between runs (the hd characterisation took 27.5 CPU-minutes on 8 cores in the run of 2872769 and 39.1 in this one), so a difference of a few per cent between two runs is not a measurement.
 
-Against the architecture's budget the pad with tau takes 37.9 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 17.3 of its 30 minutes, and the hd characterisation 24.4 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 8.5 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
+Two runs beside other work show the same steps under load: 7dee54a under `taskset -c 0,1` beside `make full`'s pad at ss_125 on the other six cores for its first 42 minutes passed in 3201 s, its `ketline pad` 13 % slower than alone; and 8f5d7f6 on 8 cores passed in 2792 s, the extra 20 minutes being its tau's fall-back to the unmerged extraction (section "Pad netlist: merged fingers and reduction").
+
+Against the architecture's budget the pad with tau takes 35.2 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 17.4 of its 30 minutes, and the hd characterisation 24.1 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 10 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
 
 The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
