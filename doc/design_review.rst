@@ -34,7 +34,7 @@ First review
      - With tau up to 2·T_D the first plateau was read while the input was still moving, and a few pF at the far end shifted each step by 200 to 500 ps.
      - high
      - A far-end load of at most 0.5 pF, plateaus read three quarters into their window from the observed wavefront, and Z0 and T_D taken from the deck's own parameters in ngspice.
-     - The staircase is built: 0.1 pF at the far end, plateaus read at t0 + (2k - 0.5)·T_D from the observed wavefront (``tests/test_line_compare.py`` holds the sampler to a staircase with a Miller dip before each step), T elements whose Z0 and T_D come from the deck's ``.param`` values, the ``staircase`` row of ``signoff/driver.toml``, and the fault ``tests/faults/z0_swapped.patch``, caught at 99.98 % (``doc/results.md``). The matched width is built too: the ``matched_width`` row holds the near end within 5 % of VDDIO from 2·T_D + tau + 3·Z0·C_far after the wavefront, the instant the report states.
+     - The staircase is built: 0.1 pF at the far end, plateaus read at t0 + (2k - 0.5)·T_D from the observed wavefront (``tests/test_line_compare.py`` holds the sampler to a staircase with a Miller dip before each step), T elements whose Z0 and T_D come from the deck's ``.param`` values, the ``staircase`` row of ``signoff/driver.toml``, and the fault ``tests/faults/z0_swapped.patch``, caught at 99.98 % (``doc/results.md``). Eq. (9) stands only where the term it drops moves V_k by at most 1 %, and gated bands between the grid's widths hold the staircase within 1.56 %. The matched width is built too: the ``matched_width`` row holds the near end within 5 % of VDDIO from 2·T_D + tau + 3·Z0·C_far after the wavefront, the instant the report states.
    * - R5 The short-circuit energy measured the wrong thing
      - On the rising output the supply integral holds the line's charge, 12 to 28 times the short-circuit part, and one fJ bound had no fixed scale.
      - medium-high
@@ -99,4 +99,4 @@ The second review read the plan and simulated nothing. Every case lies in a part
      - Charge lost while the input ramps puts the crossing near 1.17·T_D against a 1.05·T_D limit, and an accuracy gate may not stand on the pending list.
      - medium
      - Predict the crossing as (2k-1)·T_D plus the delay from the charge lost in the ramp, from the fitted law, and keep 5 % or 2 ps.
-     - Built: the ``crossing`` row of ``signoff/driver.toml``. The ramp's lost charge alone left 42 (tt_027) and 69 (ss_125) of 756 crossings past their limit, because lambda, the linear region and the driver's own capacitance also move the crossing. The prediction integrates the fitted law into C_t, the far end and the driver's drain capacitance, less the gate-to-drain charge of the ramp, with both capacitances from an ac run at the corner; worst 0.64 and 0.73 of the limit (``doc/results.md``). With lambda = 0 and no capacitance it reduces to the paper's form, which ``tests/test_line_staircase.py`` checks.
+     - Built: the ``crossing`` row holds the lumped crossing to (2k-1)·T_D from the line's wavefront. It misses at 2.41 (tt_027) and 2.35 (ss_125) times the limit and stands unmet in ``signoff/pending``; ``crossing_predicted`` gates the fitted law's prediction.

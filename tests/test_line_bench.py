@@ -13,16 +13,27 @@ P_LAW = Law(B=1.8e-5, n=1.37, K=0.98, m=0.66, lam=0.12, vt=0.95, w_over_l=10 / 0
 N_LAW = Law(B=5.5e-5, n=1.19, K=0.87, m=0.5, lam=0.06, vt=0.96, w_over_l=10 / 0.6)
 
 
-def test_the_gated_points_are_the_brief_s_and_the_drift_sweep_is_not_gated():
+def test_the_gated_points_are_the_grid_and_its_bands_and_the_drift_sweep_is_not_gated():
     cases = [case for group in bench.groups().values() for case in group]
     gated = [case for case in cases if case.gated]
-    assert len(gated) == 6 * 3 * 3 * 3 * 2
-    assert {case.ratio for case in gated} == {0.2, 0.3, 0.5, 0.75, 1.0, 1.2}
-    assert {case.z0 for case in gated} == {30.0, 50.0, 75.0}
-    assert {case.td_ns for case in gated} == {0.5, 1.0, 2.0}
-    assert {case.ramp_share for case in gated} == {0.1, 0.25, 0.5}
+    grid = [case for case in gated if case.td_ns in (0.5, 1.0, 2.0)]
+    assert len(grid) == 6 * 3 * 3 * 3 * 2
+    assert {case.ratio for case in grid} == {0.2, 0.3, 0.5, 0.75, 1.0, 1.2}
+    assert {case.z0 for case in grid} == {30.0, 50.0, 75.0}
+    assert {case.ramp_share for case in grid} == {0.1, 0.25, 0.5}
+    # The bands hold W/W_M 0.58 and 0.65 falling on 40 Ohm at T_D 0.75 ns and tau 0.15 ns, and 0.65 on 45 Ohm at 1.5 ns
+    for ratio, z0, td, share in ((0.58, 40.0, 0.75, 0.2), (0.65, 40.0, 0.75, 0.2), (0.65, 45.0, 1.5, 0.1)):
+        assert bench.Case(ratio, z0, td, share, "fall") in gated
+    assert len(gated) == len(grid) + 4 * 4 * 2 * 2 * 2 + 5 * 2 * 2
+    assert len(set(gated)) == len(gated)
     drift = [case for case in cases if not case.gated]
     assert drift and all(1 < case.ramp_share < 2 for case in drift)
+
+
+def test_each_band_edge_has_a_transient_of_its_own():
+    for (td, share, edges), cases in bench.groups().items():
+        assert {case.edge for case in cases} == ({"rise", "fall"} if edges == "both" else {edges})
+        assert {(case.td_ns, case.ramp_share) for case in cases} == {(td, share)}
 
 
 def test_the_deck_takes_z0_and_t_d_from_its_own_parameters():

@@ -124,3 +124,38 @@ def test_a_model_whose_first_wave_stays_within_two_per_cent_times_no_step():
     steps = model.staircase(drive, 0.02, 4)
     assert compare.model_step_times(drive, 0.02, TD, 0.1 * TD, steps) == [None] * 3
     assert compare.model_half_times(drive, 0.02, TD, 0.1 * TD, steps) == [None] * 4
+
+
+def _lumped(time, points):
+    """A lumped near end through (time, swing) points, straight between them."""
+    times, swings = zip(*points)
+    return np.interp(time, times, swings)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_lumped_crossing_is_timed_from_the_line_s_wavefront(edge):
+    from ketline.fit.law import Law
+    from ketline.line import bench, run
+
+    levels = [0.6, 1.5, 2.3, 2.9, 3.1, 3.2]
+    time, line = staircase(levels, end=T0 + 12 * TD)
+    # Plateau 1 is reached 3 % late and plateau 3 3 % early, counted from the step's start at T0
+    lumped = _lumped(time, [(0.0, 0.0), (T0, 0.0), (T0 + 1.03 * TD, 0.6), (T0 + 3 * TD, 1.5), (T0 + 0.97 * 5 * TD, 2.3), (T0 + 7 * TD, 2.9), (time[-1], 3.3)])
+    if edge == "fall":
+        line, lumped = VDD - line, VDD - lumped
+    law = Law(B=2e-5, n=1.4, K=1.0, m=0.66, lam=0.12, vt=0.95, w_over_l=10 / 0.6)
+    case = bench.Case(0.5, 50.0, TD / 1e-9, 0.25, edge)
+    capacitances = {(p, gate, driven): 1e-15 for p in "pn" for gate in (0.0, VDD) for driven in ("drain", "gate")}
+    row = run.judge(case, {"p": 10.0, "n": 10.0}, {"p": law, "n": law}, capacitances, VDD, time, line, lumped)
+    # The wavefront is 0.066 V up the 0.6 V step of 20 ps, 2.2 ps after T0
+    t0 = T0 + 2.2e-12
+    assert row["t0_ns"] == pytest.approx(t0 / 1e-9, abs=1e-4)
+    crossings = {item["k"]: item for item in row["crossings"]}
+    assert sorted(crossings) == [1, 2, 3, 4]
+    late = 1.03 * TD - 2.2e-12
+    early = 0.97 * 5 * TD - 2.2e-12
+    assert crossings[1]["invariant_ratio"] == pytest.approx((late - TD) / (0.05 * late), rel=1e-3)
+    assert crossings[3]["invariant_ratio"] == pytest.approx((5 * TD - early) / (0.05 * early), rel=1e-3)
+    # Plateau 3 is the worst, 0.1522 ns early against 5 % of 4.8478 ns, 0.2424 ns
+    assert row["invariant_ratio"] == pytest.approx(0.6279, abs=2e-3)
+    assert row["invariant_k"] == 3

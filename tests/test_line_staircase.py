@@ -33,6 +33,49 @@ def test_eq_9_in_closed_form():
     assert model.linear_wave(DRIVE, Z0, 1.2) == pytest.approx(0.32159, rel=1e-4)
 
 
+def test_the_linearisation_error_in_closed_form():
+    # Same point: Z0 I_ps1 / V_dsp1 = 0.55124 / 1.7575 = 0.31365, u = 0.32159 / 1.7575 = 0.18298,
+    # 0.31365 x 0.18298 / 1.30626 = 0.043936
+    assert model.linearisation_error(DRIVE, Z0, 1.2, 0.32159) == pytest.approx(0.043936, rel=1e-3)
+
+
+def test_the_linearisation_error_is_the_first_order_gap_to_eq_8():
+    # Without lambda eq. (8) is solved exactly, and eq. (9) lies above it by about the stated share
+    flat = model.Drive(Law(B=2e-5, n=1.4, K=1.0, m=0.66, lam=0.0, vt=0.95, w_over_l=10 / 0.6), 10, 3.3)
+    linearised = model.linear_wave(flat, Z0, 1.2)
+    solved = model.solved_wave(flat, Z0, 1.2)
+    gap = linearised / solved - 1
+    assert gap > 0
+    assert model.linearisation_error(flat, Z0, 1.2, linearised) == pytest.approx(gap, rel=0.1)
+
+
+def _total_at(drive, goal):
+    """The sum of earlier waves at which eq. (9)'s linearisation error is `goal`, with P <= 1."""
+    low = (drive.vdd - drive.saturation_voltage) / 2
+    high = drive.vdd / 2
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        error = model.linearisation_error(drive, Z0, middle, model.linear_wave(drive, Z0, middle))
+        low, high = (middle, high) if error > goal else (low, middle)
+    return 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("side, equation", [(-1e-6, "8"), (1e-6, "9")])
+def test_eq_9_stands_only_within_its_linearisation_limit(side, equation):
+    total = _total_at(DRIVE, model.LINEARISATION_LIMIT) + side
+    assert model.linear_share(DRIVE, total) < 1
+    assert model.linear_step(DRIVE, Z0, total)[1] == equation
+
+
+def test_the_linear_step_does_not_jump_at_p_equal_to_one():
+    # At P = 1 eq. (8) is solved on either side, so V_k is continuous there
+    total = (DRIVE.vdd - DRIVE.saturation_voltage) / 2
+    below, above = (model.linear_step(DRIVE, Z0, total + side) for side in (1e-7, -1e-7))
+    assert model.linear_share(DRIVE, total + 1e-7) < 1 < model.linear_share(DRIVE, total - 1e-7)
+    assert below[1] == above[1] == "8"
+    assert below[0] == pytest.approx(above[0], rel=1e-5)
+
+
 def test_eq_8_solved_meets_itself():
     wave = model.solved_wave(DRIVE, Z0, 0.3)
     assert wave == pytest.approx(Z0 * DRIVE.current(3.3, 3.3 - 0.6 - wave), rel=1e-7)
@@ -60,10 +103,11 @@ def test_the_staircase_uses_each_equation_where_it_belongs():
     # 24 units saturate less than half the supply off the first wave, so the first step is linear and
     # the device is saturated at V_k = 0: eq. (8) is solved
     assert steps[0].equation == "8" and steps[0].region == "linear"
-    # 4 units stay saturated for three steps and then take the linear region from P <= 1
+    # 4 units stay saturated for three steps and then enter the linear region just below P = 1, where
+    # eq. (9) would overstate V_k, so eq. (8) is solved until the linearisation holds
     narrow = model.staircase(model.Drive(LAW, 4, 3.3), Z0, 8)
     print([(step.k, step.equation, round(step.level, 4)) for step in narrow])
-    assert [step.equation for step in narrow] == ["6", "7", "7", "9", "9", "9", "9", "9"]
+    assert [step.equation for step in narrow] == ["6", "7", "7", "8", "8", "9", "9", "9"]
     # Each level is twice the earlier waves plus its own
     for step in narrow[1:]:
         assert step.level == pytest.approx(2 * sum(earlier.wave for earlier in narrow[: step.k - 1]) + step.wave)

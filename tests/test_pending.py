@@ -85,6 +85,23 @@ def test_a_row_on_an_accuracy_spec_row_is_a_problem(tmp_path):
     assert not pending.problems(pending.read(write(tmp_path, "pad:spec:playback  later\ndriver:faults:x  later\n")), specs)
 
 
+@pytest.mark.parametrize("attempts, gate", [(2, True), (3, False)])
+def test_a_spec_row_leaves_the_gates_only_with_three_attempts_out_of_reach(tmp_path, attempts, gate):
+    config = tmp_path / "driver.toml"
+    records = ", ".join(f'"attempt {number}: 2.4 of its limit"' for number in range(attempts))
+    config.write_text(f'name = "driver"\n[[spec]]\nname = "crossing"\nfigure = "line.x"\nmax = 1\nout_of_reach = [{records}]\n')
+    specs, unmet = pending.accuracy_specs([config]), pending.unmet_specs([config])
+    assert (specs == ["driver:spec:crossing"]) is gate
+    assert (unmet == ["driver:spec:crossing"]) is not gate
+    rows = pending.read(write(tmp_path, "driver*:spec:crossing  unmet: 2.41 of its limit at tt_027\n"))
+    assert bool(pending.problems(rows, specs, unmet)) is gate
+
+
+def test_a_row_out_of_reach_must_give_its_figure(tmp_path):
+    rows = pending.read(write(tmp_path, "driver*:spec:crossing  later\n"))
+    assert pending.problems(rows, [], ["driver:spec:crossing"])
+
+
 def test_a_garbled_configuration_fails(tmp_path):
     config = tmp_path / "driver.toml"
     config.write_text("name = \n")
@@ -92,6 +109,10 @@ def test_a_garbled_configuration_fails(tmp_path):
         pending.accuracy_specs([config])
     with pytest.raises(pending.PendingError):
         pending.accuracy_specs([tmp_path / "missing.toml"])
+    # A string of three letters is not three attempts
+    config.write_text('[[spec]]\nname = "crossing"\nout_of_reach = "abc"\n')
+    with pytest.raises(pending.PendingError):
+        pending.unmet_specs([config])
 
 
 @pytest.mark.parametrize("reason, allowed", [("tool: signoff loads the pin twice; the own check stands in", True), ("misses by 12%", False), ("a tool: in the middle", False)])

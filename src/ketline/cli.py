@@ -114,7 +114,7 @@ def check_pending(args):
     root = _root()
     rows = pending.read(root / "signoff" / "pending")
     configs = sorted((root / "signoff").glob("*.toml")) + sorted((root / "signoff").glob("full/*.toml"))
-    problems = pending.problems(rows, pending.accuracy_specs(configs))
+    problems = pending.problems(rows, pending.accuracy_specs(configs), pending.unmet_specs(configs))
     left_out = root / "build" / "char" / "left_out.json"
     if left_out.is_file():
         problems += pending.unlisted(rows, json.loads(left_out.read_text()))

@@ -49,9 +49,11 @@ def read(path):
     return rows
 
 
-def accuracy_specs(configs):
-    """NAME:spec:ROW for every [[spec]] row of the given configurations; each is an accuracy gate."""
-    keys = []
+# signoff asks for three attempts' records before a [[spec]] row is out of reach
+ATTEMPTS = 3
+
+
+def _spec_rows(configs):
     for config in configs:
         config = Path(config)
         try:
@@ -59,11 +61,24 @@ def accuracy_specs(configs):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise PendingError(f"{config} cannot be read: {error}") from None
         name = data.get("name", config.stem)
-        keys += [f"{name}:spec:{row['name']}" for row in data.get("spec", []) if "name" in row]
-    return keys
+        for row in data.get("spec", []):
+            if not isinstance(row.get("out_of_reach", []), list):
+                raise PendingError(f"{config}: out_of_reach of {row.get('name')} must be a list of attempts")
+            if "name" in row:
+                yield f"{name}:spec:{row['name']}", row
 
 
-def problems(rows, specs=()):
+def accuracy_specs(configs):
+    """NAME:spec:ROW for every [[spec]] row of the given configurations but those out of reach; each is an accuracy gate."""
+    return [key for key, row in _spec_rows(configs) if len(row.get("out_of_reach", [])) < ATTEMPTS]
+
+
+def unmet_specs(configs):
+    """NAME:spec:ROW for every [[spec]] row that records its attempts as out of reach; measured and unmet, it may stand."""
+    return [key for key, row in _spec_rows(configs) if len(row.get("out_of_reach", [])) >= ATTEMPTS]
+
+
+def problems(rows, specs=(), unmet=()):
     found = []
     seen = set()
     for row in rows:
@@ -77,6 +92,9 @@ def problems(rows, specs=()):
         gates = [key for key in specs if fnmatch.fnmatchcase(key, row.key) or row.key.startswith(key + "/")]
         if gates:
             found.append(f"pending line {row.line}: {row.key} covers the accuracy spec row {gates[0]}, which may never be pending")
+        # A row out of reach stands with its measured figure
+        if any(fnmatch.fnmatchcase(key, row.key) for key in unmet) and not row.reason.startswith("unmet:"):
+            found.append(f"pending line {row.line}: {row.key} stands on a spec row out of reach, so its reason must begin with 'unmet:' and give the figure")
     return found
 
 

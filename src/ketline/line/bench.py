@@ -19,6 +19,12 @@ RATIOS = (0.2, 0.3, 0.5, 0.75, 1.0, 1.2)
 IMPEDANCES = (30.0, 50.0, 75.0)
 DELAYS_NS = (0.5, 1.0, 2.0)
 RAMP_SHARES = (0.1, 0.25, 0.5)
+# Gated bands between the grid's widths and lines, where the later steps start near the edge of
+# saturation: (W/W_M, Z0, T_D in ns, tau / T_D)
+BANDS = (
+    ((0.4, 0.58, 0.65, 0.9), (35.0, 40.0, 45.0, 60.0), (0.75, 1.5), (0.1, 0.2)),
+    ((0.45, 0.55, 0.62, 0.7, 0.8), (38.0, 55.0), (1.2,), (0.15,)),
+)
 DRIFT_SHARES = (1.2, 1.5, 1.8)
 DRIFT_DELAY_NS = 1.0
 
@@ -46,7 +52,7 @@ class Case:
 
     @property
     def gated(self):
-        return self.ramp_share in RAMP_SHARES
+        return self.ramp_share not in DRIFT_SHARES
 
     @property
     def lc(self):
@@ -58,13 +64,21 @@ class Case:
 
 
 def groups():
-    """The cases of each transient, one transient for each line delay and ramp."""
+    """The cases of each transient, keyed by line delay, ramp and edge ("both" where one transient holds both)."""
+    both = ("rise", "fall")
     found = {}
     for td in DELAYS_NS:
         for share in RAMP_SHARES:
-            found[(td, share)] = [Case(ratio, z0, td, share, edge) for ratio in RATIOS for z0 in IMPEDANCES for edge in ("rise", "fall")]
+            found[(td, share, "both")] = [Case(ratio, z0, td, share, edge) for ratio in RATIOS for z0 in IMPEDANCES for edge in both]
+    # Give each edge of the band its own transient: at ss_125, T_D 0.75 ns and tau 0.1 T_D, its 32 cases
+    # in one transient collapsed the time step 5 ps into the input ramp, while either edge alone ran in 5 s
+    for ratios, impedances, delays, shares in BANDS:
+        for td in delays:
+            for share in shares:
+                for edge in both:
+                    found[(td, share, edge)] = [Case(ratio, z0, td, share, edge) for ratio in ratios for z0 in impedances]
     for share in DRIFT_SHARES:
-        found[(DRIFT_DELAY_NS, share)] = [Case(ratio, z0, DRIFT_DELAY_NS, share, edge) for ratio in RATIOS for z0 in IMPEDANCES for edge in ("rise", "fall")]
+        found[(DRIFT_DELAY_NS, share, "both")] = [Case(ratio, z0, DRIFT_DELAY_NS, share, edge) for ratio in RATIOS for z0 in IMPEDANCES for edge in both]
     return found
 
 

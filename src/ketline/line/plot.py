@@ -67,7 +67,7 @@ def staircases(rows, corner, path):
 
 
 def crossing(rows, corner, path):
-    """The line and the lumped C_t at one case, with the predicted crossings."""
+    """The line and the lumped C_t at one case, with the crossings at (2k - 1) T_D and the predicted ones."""
     candidates = [row for row in rows if row["gated"] and row["crossings"] and row["z0"] == 50 and row["td_ns"] == 1 and row["ramp_share"] == 0.5]
     candidates = candidates or [row for row in rows if row["crossings"]]
     if not candidates:
@@ -84,10 +84,10 @@ def crossing(rows, corner, path):
         level = initial + sign * item["swing_v"]
         plot.plot(start + item["measured_ns"], level, "ko", markersize=4)
         plot.plot(start + item["predicted_ns"], level, "rx", markersize=7)
-        plot.plot(start + item["paper_ns"], level, "g+", markersize=7)
+        plot.plot(row["t0_ns"] + item["line_ns"], level, "g+", markersize=7)
     plot.plot([], [], "ko", label="lumped reaches the plateau")
+    plot.plot([], [], "g+", label="(2k-1) T_D after the line's wavefront")
     plot.plot([], [], "rx", label="predicted from the fitted law")
-    plot.plot([], [], "g+", label="(2k-1) T_D + ramp loss only")
     plot.set_title(f"{corner.name}: {label(row)}", fontsize=9)
     plot.set_xlabel("time (ns)")
     plot.set_ylabel("near end (V)")
@@ -97,21 +97,25 @@ def crossing(rows, corner, path):
 
 
 def drift(rows, corner, path):
-    """The worst plateau error and crossing share of its limit against tau / T_D, gated and reported points."""
+    """The worst plateau error and crossing errors as shares of their limit against tau / T_D, gated and reported points."""
     shares = sorted({row["ramp_share"] for row in rows})
     plateau = [max(row["plateau_pct"] for row in rows if row["ramp_share"] == share) for share in shares]
-    crossings = [max((row["crossing_ratio"] for row in rows if row["ramp_share"] == share and row["crossing_ratio"] is not None), default=np.nan) for share in shares]
+    def worst_of(key):
+        return [max((row[key] for row in rows if row["ramp_share"] == share and row[key] is not None), default=np.nan) for share in shares]
+
+    crossings, predicted = worst_of("invariant_ratio"), worst_of("crossing_ratio")
     figure, left = plt.subplots(figsize=(7, 4.5))
     left.plot(shares, plateau, "o-", label="worst plateau error (%)")
     left.axhline(compare.LEVEL_LIMIT_PCT, color="C0", linestyle=":", linewidth=1)
     left.set_xlabel("tau / T_D (past 1: reported, not gated)")
     left.set_ylabel("worst plateau error (%)")
     right = left.twinx()
-    right.plot(shares, crossings, "s-", color="C1", label="worst crossing error / its limit")
+    right.plot(shares, crossings, "s-", color="C1", label="worst crossing at (2k-1) T_D, error / its limit")
+    right.plot(shares, predicted, "^--", color="C2", label="worst predicted crossing, error / its limit")
     right.axhline(1.0, color="C1", linestyle=":", linewidth=1)
     right.set_ylabel("crossing error / limit")
     left.set_ylim(0, max(max(plateau), compare.LEVEL_LIMIT_PCT) * 1.15)
-    right.set_ylim(0, max(np.nanmax(crossings), 1.0) * 1.15)
+    right.set_ylim(0, max(np.nanmax(crossings), np.nanmax(predicted), 1.0) * 1.15)
     left.axvspan(1.0, max(shares) + 0.1, color="grey", alpha=0.1)
     left.set_title(f"{corner.name}: the closed form as the ramp approaches the round trip", fontsize=9)
     left.grid(True, alpha=0.3)
@@ -140,7 +144,8 @@ def report(rows, worst, found, corner, path):
     described = [
         ("plateau", "plateau_pct", "plateau error, eqs. (6) to (9)", "{:.2f} %", "5 %"),
         ("step", "step_ratio", "step time error / limit", "{:.3f}", "1"),
-        ("crossing", "crossing_ratio", "crossing error / limit", "{:.3f}", "1"),
+        ("crossing", "invariant_ratio", "crossing at (2k-1) T_D from the line's wavefront, error / limit (unmet, pending)", "{:.3f}", "1"),
+        ("predicted_crossing", "crossing_ratio", "crossing predicted from the fitted law, error / limit", "{:.3f}", "1"),
         ("ideal", "ideal_pct", "plateau error, eq. (10), lambda = 0, saturated steps (reported)", "{:.1f} %", "none"),
         ("first_half", "first_half_ratio", "first wave, wavefront to half swing, error / limit (reported)", "{:.2f}", "none"),
         ("law_alone", "law_alone_ratio", "crossing from the law alone, without the driver's capacitance, error / limit (reported)", "{:.2f}", "none"),
@@ -158,14 +163,17 @@ def report(rows, worst, found, corner, path):
         "",
         "Unit capacitances from the corner's ac run (fF): " + ", ".join(f"{p} {driven} at gate {gate:g} V {value * 1e15:.2f}" for (p, gate, driven), value in sorted(found.items())) + ".",
         "",
-        "| tau / T_D | gated | worst plateau error (%) | worst crossing error / limit |",
-        "|---|---|---|---|",
+        "| tau / T_D | gated | worst plateau error (%) | worst crossing at (2k-1) T_D, error / limit | worst predicted crossing, error / limit |",
+        "|---|---|---|---|---|",
     ]
     for share in sorted({row["ramp_share"] for row in rows}):
         chosen = [row for row in rows if row["ramp_share"] == share]
         plateau = max(row["plateau_pct"] for row in chosen)
-        ratios = [row["crossing_ratio"] for row in chosen if row["crossing_ratio"] is not None]
-        lines.append(f"| {share:g} | {'yes' if chosen[0]['gated'] else 'no'} | {plateau:.2f} | {max(ratios):.3f} |" if ratios else f"| {share:g} | {'yes' if chosen[0]['gated'] else 'no'} | {plateau:.2f} | none compared |")
+        worst_ratios = []
+        for key in ("invariant_ratio", "crossing_ratio"):
+            ratios = [row[key] for row in chosen if row[key] is not None]
+            worst_ratios.append(f"{max(ratios):.3f}" if ratios else "none compared")
+        lines.append(f"| {share:g} | {'yes' if chosen[0]['gated'] else 'no'} | {plateau:.2f} | {worst_ratios[0]} | {worst_ratios[1]} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path

@@ -51,7 +51,8 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
     measured_halves = compare.half_times(time, sign * (np.asarray(line) - initial), t0, 0.0, swings, td, vddio)
     predicted_halves = compare.model_half_times(drive, z0, td, tau, steps)
 
-    # Crossings of the lumped run with each plateau, from the start of the ramp
+    # Crossings of the lumped run with each plateau, against (2k - 1) T_D from the line's own wavefront
+    # and against the fitted law's charge from the start of the ramp
     load = bench.lumped_load(case, width, capacitances, vddio)
     bare = model.Lumped(case.lc[1], 0.0)
     limit = 2 * bench.PLATEAUS * td + tau
@@ -66,6 +67,7 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
         measured = crossing(time, lumped_swing, swing, "rise", bench.START)
         if measured is None:
             raise MeasureError(f"{case.label}: the lumped run never reaches plateau {k} at {swing:.4g} V")
+        from_wavefront = measured - t0
         measured -= bench.START
         predicted = crossing(*charged, swing, "rise", 0.0)
         if predicted is None:
@@ -74,6 +76,8 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
         crossings.append(
             {
                 "k": k, "swing_v": swing, "measured_ns": measured / NS, "predicted_ns": predicted / NS,
+                "from_wavefront_ns": from_wavefront / NS, "line_ns": (2 * k - 1) * td / NS,
+                "invariant_ratio": compare.time_error_of_limit(from_wavefront, (2 * k - 1) * td),
                 "ratio": compare.time_error_of_limit(measured, predicted),
                 "paper_ns": ((2 * k - 1) * td + delay) / NS,
                 "paper_ratio": compare.time_error_of_limit(measured, (2 * k - 1) * td + delay),
@@ -102,6 +106,8 @@ def judge(case, width, laws, capacitances, vddio, time, line, lumped):
         "first_half_ns": [None if value is None else value / NS for value in first_half],
         "first_half_ratio": None if None in first_half else compare.time_error_of_limit(*first_half),
         "crossings": crossings,
+        "invariant_ratio": max((item["invariant_ratio"] for item in crossings), default=None),
+        "invariant_k": None if not crossings else max(crossings, key=lambda item: item["invariant_ratio"])["k"],
         "crossing_ratio": max((item["ratio"] for item in crossings), default=None),
         "law_alone_ratio": max((item["law_alone_ratio"] for item in crossings if item["law_alone_ratio"] is not None), default=None),
         "paper_ratio": max((item["paper_ratio"] for item in crossings), default=None),
@@ -166,7 +172,7 @@ def compare_corner(corner, laws, out, header_path=None, use_cache=False, jobs=No
     groups = bench.groups()
     tasks = [
         Task(
-            f"line {corner.name} T_D {td:g} ns tau {share:g} T_D",
+            f"line {corner.name} T_D {td:g} ns tau {share:g} T_D" + ("" if edges == "both" else f", {edges}"),
             _group_task,
             {
                 "corner": corner.name,
@@ -174,12 +180,12 @@ def compare_corner(corner, laws, out, header_path=None, use_cache=False, jobs=No
                 "capacitances": [[list(key), value] for key, value in found.items()],
                 "cases": [asdict(case) for case in cases],
                 "header": str(Path(header_path).resolve()) if header_path else None,
-                "workdir": str(out / f"td{td:g}_tau{share:g}"),
+                "workdir": str(out / (f"td{td:g}_tau{share:g}" + ("" if edges == "both" else f"_{edges}"))),
                 "cache": cache_dir,
             },
-            (corner.name, "line", td, share),
+            (corner.name, "line", td, share, edges),
         )
-        for (td, share), cases in groups.items()
+        for (td, share, edges), cases in groups.items()
     ]
     outcomes = Pool(min(jobs or available_cores(), len(tasks))).run(tasks, log)
     failures = [f"{outcome.task.name}: {outcome.error}" for outcome in outcomes if outcome.error]
@@ -194,7 +200,8 @@ def compare_corner(corner, laws, out, header_path=None, use_cache=False, jobs=No
 FIGURES = {
     "staircase_plateau_error_pct": ("plateau", "plateau_pct"),
     "staircase_step_error_of_limit": ("step", "step_ratio"),
-    "crossing_error_of_limit": ("crossing", "crossing_ratio"),
+    "crossing_error_of_limit": ("crossing", "invariant_ratio"),
+    "predicted_crossing_error_of_limit": ("predicted_crossing", "crossing_ratio"),
 }
 REPORTED = {"ideal": "ideal_pct", "first_half": "first_half_ratio", "law_alone": "law_alone_ratio", "paper": "paper_ratio"}
 

@@ -8,6 +8,10 @@ from scipy.optimize import brentq
 from .model import LineError
 
 
+# Eq. (9) stands where the term it drops moves V_k by at most this share, a fifth of the plateau limit
+LINEARISATION_LIMIT = 0.01
+
+
 @dataclass(frozen=True)
 class Drive:
     """The driving device of one edge: its fitted law, its width in units and the supply.
@@ -83,6 +87,18 @@ def linear_wave(drive, z0, total):
     return z0 * current * (2 - share) * share / (1 + 2 * z0 * current * (1 - share) / vdsat)
 
 
+def linearisation_error(drive, z0, total, wave):
+    """The share by which eq. (9) overstates its V_k, to first order.
+
+    Eq. (8)'s linear-region current, lambda neglected, is Z0 I_ps1 ((2 - P) P - 2 (1 - P) u - u^2) with
+    u = V_k / V_dsp1. Eq. (9) drops the u^2 term, which to first order makes V_k high by
+    Z0 I_ps1 u / (V_dsp1 (1 + 2 Z0 I_ps1 (1 - P) / V_dsp1)) of itself.
+    """
+    current, vdsat = drive.saturation_current, drive.saturation_voltage
+    share = linear_share(drive, total)
+    return z0 * current * (wave / vdsat) / (vdsat * (1 + 2 * z0 * current * (1 - share) / vdsat))
+
+
 def solved_wave(drive, z0, total):
     """V_k of eq. (8), V_k = Z0 I(V_SD = VDD - 2 sum V_i - V_k), solved with the whole fitted law."""
     def residual(wave):
@@ -94,14 +110,26 @@ def solved_wave(drive, z0, total):
     return brentq(residual, low, high, xtol=1e-9)
 
 
+def linear_step(drive, z0, total):
+    """V_k of a step in the linear region and the equation that gave it, "9" or "8"."""
+    if linear_share(drive, total) <= 1:
+        wave = linear_wave(drive, z0, total)
+        if linearisation_error(drive, z0, total, wave) <= LINEARISATION_LIMIT:
+            return wave, "9"
+    return solved_wave(drive, z0, total), "8"
+
+
 def staircase(drive, z0, count):
     """Steps 1 to `count` of the near end.
 
     Each step is first taken as saturated (eq. (6) for the first, eq. (7) after it). Where the
     condition before eq. (8) then puts the device in its linear region, eq. (9) is used if its
-    linearisation point V_k = 0 lies in that region (P <= 1); otherwise the device is saturated at
-    V_k = 0 and only enters the linear region on the way to V_k, so eq. (8) is solved directly. The
-    first step is held to the same condition, with an empty sum.
+    linearisation point V_k = 0 lies in that region (P <= 1) and the term it drops moves V_k by at
+    most LINEARISATION_LIMIT of itself. Otherwise eq. (8) is solved directly: for P > 1 the device is
+    saturated at V_k = 0 and only enters the linear region on the way to V_k, and just below P = 1
+    the current's slope at V_k = 0 is near zero, so the linearisation holds the current near I_ps1
+    through a step that takes V_DS well into the linear region. The first step is held to the same
+    condition, with an empty sum.
     """
     if count < 1:
         raise LineError("a staircase needs at least one step")
@@ -112,10 +140,7 @@ def staircase(drive, z0, count):
         region, equation = "saturation", "6" if k == 1 else "7"
         if is_linear(drive, total, wave):
             region = "linear"
-            if linear_share(drive, total) <= 1:
-                wave, equation = linear_wave(drive, z0, total), "9"
-            else:
-                wave, equation = solved_wave(drive, z0, total), "8"
+            wave, equation = linear_step(drive, z0, total)
         level = wave if k == 1 else 2 * total + wave
         steps.append(Step(k, wave, level, region, equation))
         total += wave

@@ -140,7 +140,7 @@ Below V_DS = 0 the law carries on in its linear form with the channel-length ter
 
 `ketline driver` plays the fitted law back in ngspice. `decks/inverter_line.sp` places, for each case, an inverter of the kit's transistors (m = twice the number of units) and an inverter whose pull-up and pull-down are the fitted law as B sources, each driving its own lossless line (a T element whose Z0 and T_D come from the deck's own `.param` expressions of L_t and C_t) with 0.1 pF at the far end. The input ramps in a quarter of T_D. The cases are three lines (30 Ohm and 0.5 ns, 50 Ohm and 1 ns, 75 Ohm and 2 ns), three stage widths (4, 12 and 28 units) and both output edges, all in one transient. The near end is sampled three quarters into each round trip, at t0 + (2k - 0.5) T_D for k = 1 to 4, where t0 is the instant it leaves its initial level by 2 % of VDDIO. The figure is the worst difference between the two inverters' plateaus, in per cent of the transistor inverter's swing at that plateau.
 
-`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as four `[[bench]]` commands, `--part playback`, `line`, `matched` and `energy`, each of which fits the devices afresh under the corner's header. A part that cannot run then leaves the other's figures standing. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one.
+`signoff/driver.toml` runs `ketline driver` at tt_027 and ss_125 as four `[[bench]]` commands, `--part playback`, `line`, `matched` and `energy`, each of which fits the devices afresh under the corner's header. A part that cannot run then leaves the other's figures standing. signoff's header sets the models, the temperature and `vddio`, and the command refuses a corner whose process, temperature or VDDIO differ from the corner table. Its `[[spec]]` row holds the playback error to 5 %. The `[[fault]]` `tests/faults/fit_temperature.patch` sweeps the devices at 27 C on the 125 C corners, while the playback's transistors stay at the corner's temperature, and must fail that row. `signoff/full/driver.toml` holds every corner but the 150 C option and is run by `make full`. Each `[[spec]]` row is an accuracy gate: `ketline pending` fails on a row of the pending list that names one. The one exception is a row whose `out_of_reach` names at least three records of attempts, signoff's form for a figure measured and unmet. Its pending row must begin with 'unmet:' and give the figure, and the line driver's `crossing` row is the only such row.
 
 ## Line-driver model
 
@@ -150,38 +150,40 @@ Below V_DS = 0 the law carries on in its linear form with the channel-length ter
 |---|---|
 | first wave V1 | eq. (6) |
 | later waves V_k, device saturated | eq. (7), with V1 replaced by the sum of the earlier waves |
-| later waves V_k, device linear, P_(k-1) <= 1 | eq. (9) |
-| later waves V_k, device linear, P_(k-1) > 1 | eq. (8) solved with the whole fitted law |
+| later waves V_k, device linear, P_(k-1) <= 1, the term eq. (9) drops at most 1 % of V_k | eq. (9) |
+| later waves V_k, device linear, otherwise | eq. (8) solved with the whole fitted law |
 | plateau after step k | twice the earlier waves plus V_k |
 | plateaus with lambda = 0 | (2k - 1) I_ps1 Z0, eq. (10), reported only |
 | rising edge of each step | V0(t) of eq. (5) |
 | matched width | eq. (15), in units of the fitted device |
 
-The region of each step is decided by the condition before eq. (8), applied to the first step as well with an empty sum. Eq. (9) linearises the linear-region current about V_k = 0, which only lies in the linear region when P_(k-1) <= 1. Where P_(k-1) > 1 the device is still saturated at V_k = 0 and enters the linear region on the way to V_k, so eq. (8) is solved directly instead. The printed eq. (9) has 4 I_ps1 (1 - P) / V_dsp1 in its denominator and leaves out Z0. Linearising eq. (8) gives Z0 I_ps1 (2 - P) P / (1 + 2 Z0 I_ps1 (1 - P) / V_dsp1), which is what the model uses. The rising edge uses the PMOS law and the falling edge the NMOS law, both as swings from the start level.
+The region of each step is decided by the condition before eq. (8), applied to the first step as well with an empty sum. Eq. (9) linearises the linear-region current about V_k = 0, which only lies in the linear region when P_(k-1) <= 1. Where P_(k-1) > 1 the device is still saturated at V_k = 0 and enters the linear region on the way to V_k, so eq. (8) is solved directly instead. Eq. (9) drops the term Z0 I_ps1 (V_k / V_dsp1)^2 of eq. (8), which to first order makes V_k high by Z0 I_ps1 V_k / (V_dsp1^2 (1 + 2 Z0 I_ps1 (1 - P) / V_dsp1)) of itself. Eq. (9) is used only where that share is at most 1 %, a fifth of the plateau limit, and eq. (8) is solved elsewhere. The share is large just below P = 1, where the current's slope at V_k = 0 is near zero, so the linearisation holds the current near I_ps1 through a step that takes V_DS well into the linear region. The printed eq. (9) has 4 I_ps1 (1 - P) / V_dsp1 in its denominator and leaves out Z0. Linearising eq. (8) gives Z0 I_ps1 (2 - P) P / (1 + 2 Z0 I_ps1 (1 - P) / V_dsp1), which is what the model uses. The rising edge uses the PMOS law and the falling edge the NMOS law, both as swings from the start level.
 
 ### Comparison with ngspice
 
-`ketline driver` runs the comparison after the playback. Each case is an inverter whose p and n widths are the same share W/W_M of their matched widths from eq. (15), driving a T element (`rel=10 abs=10`, `.option method=gear`) with 0.1 pF at the far end. A second copy of the same inverter drives a capacitor of C_t plus 0.1 pF. One transient holds every width, Z0 and edge of one T_D and ramp, so a corner runs twelve transients on its workers.
+`ketline driver` runs the comparison after the playback. Each case is an inverter whose p and n widths are the same share W/W_M of their matched widths from eq. (15), driving a T element (`rel=10 abs=10`, `.option method=gear`) with 0.1 pF at the far end. A second copy of the same inverter drives a capacitor of C_t plus 0.1 pF. One transient holds every width, Z0 and edge of one T_D and ramp on the grid, and every width and Z0 of one T_D, ramp and edge in the bands, so a corner runs 22 transients on its workers. The bands have a transient for each edge because all 32 cases of one band transient stalled the time step at ss_125.
 
-| points | values |
-|---|---|
-| W/W_M | 0.2, 0.3, 0.5, 0.75, 1.0, 1.2 |
-| Z0 (Ohm) | 30, 50, 75 |
-| T_D (ns) | 0.5, 1, 2 |
-| tau / T_D, gated | 0.1, 0.25, 0.5 |
-| tau / T_D, reported only, at T_D = 1 ns | 1.2, 1.5, 1.8 |
+| points | W/W_M | Z0 (Ohm) | T_D (ns) | tau / T_D |
+|---|---|---|---|---|
+| grid, gated | 0.2, 0.3, 0.5, 0.75, 1.0, 1.2 | 30, 50, 75 | 0.5, 1, 2 | 0.1, 0.25, 0.5 |
+| first band, gated | 0.4, 0.58, 0.65, 0.9 | 35, 40, 45, 60 | 0.75, 1.5 | 0.1, 0.2 |
+| second band, gated | 0.45, 0.55, 0.62, 0.7, 0.8 | 38, 55 | 1.2 | 0.15 |
+| drift, reported only | as the grid | as the grid | 1 | 1.2, 1.5, 1.8 |
 
-None of these points is used by the fit. Plateau k is sampled at t0 + (2k - 0.5) T_D for k = 1 to 6, where t0 is the instant the near end leaves its initial level by 2 % of VDDIO.
+The bands lie between the grid's widths, where the later steps start near the edge of saturation. None of these points is used by the fit. Plateau k is sampled at t0 + (2k - 0.5) T_D for k = 1 to 6, where t0 is the instant the near end leaves its initial level by 2 % of VDDIO.
 
 | figure | how it is measured | limit |
 |---|---|---|
 | plateau error | model plateau against ngspice, in per cent of the ngspice swing | 5 % |
 | step time | when the near end leaves plateau k - 1 for step k by 2 % of VDDIO, from t0; the model's step leaves 2 (k - 1) T_D after its own wavefront, delayed by V0(t)'s time to reach that share of the step | 5 % of the ngspice time or 2 ps |
-| crossing | when the lumped copy reaches the line's plateau k, from the start of the input ramp, where the plateau is at most 0.9 VDDIO | 5 % or 2 ps |
+| crossing | when the lumped copy reaches the line's plateau k, from t0, against (2k - 1) T_D, where the plateau is at most 0.9 VDDIO | 5 % or 2 ps, unmet |
+| predicted crossing | the same crossing from the start of the input ramp, against the fitted law's charge into the lumped node | 5 % or 2 ps |
 
 Steps under 5 % of VDDIO are not timed. The step-time and crossing figures are printed as the error divided by its limit, so 1 is the limit.
 
-The crossing is predicted by integrating the fitted law's current into the lumped node, with the input ramping and the device's V_DS taken from the node's own voltage, until it holds the plateau's level. The node holds C_t, the far-end 0.1 pF and the drain capacitance of both devices. While the input moves, the gate-to-drain capacitance of both devices takes its charge out of the node. Both capacitances come from an ac run of one unit of each device at the corner (`decks/driver_capacitance.sp`, drain at VDDIO/2, gate at either input level). With lambda = 0, no device capacitance and a device that saturates at once, the prediction is the paper's (2k - 1) T_D plus the charge lost while the input ramps divided by I_ps1, which a test checks. The report also gives the crossing predicted without the device capacitances.
+The crossing row is the paper's capacitive approximation: a gate that drives C_eq = C_t meets its line's staircase at (2k - 1) T_D. It holds for a driver of constant current, and it does not hold within its limit for these devices (`doc/results.md`, "Line driver"). The lumped node's current follows the node's own V_DS through lambda and the linear region, while the line holds the driver at each plateau's V_DS for a whole round trip. No origin taken from the line brings it within its limit. The row therefore stands in `signoff/pending` as unmet, with its attempts recorded in `doc/attempts/` and named by the row's `out_of_reach`.
+
+The predicted crossing integrates the fitted law's current into the lumped node, with the input ramping and the device's V_DS taken from the node's own voltage, until it holds the plateau's level. The node holds C_t, the far-end 0.1 pF and the drain capacitance of both devices. While the input moves, the gate-to-drain capacitance of both devices takes its charge out of the node. Both capacitances come from an ac run of one unit of each device at the corner (`decks/driver_capacitance.sp`, drain at VDDIO/2, gate at either input level). With lambda = 0, no device capacitance and a device that saturates at once, the prediction is the paper's (2k - 1) T_D plus the charge lost while the input ramps divided by I_ps1, which a test checks. The report also gives the crossing predicted without the device capacitances.
 
 ### Outputs
 
@@ -190,10 +192,10 @@ The crossing is predicted by integrating the fitted law's current into the lumpe
 | `build/driver/CORNER/line.json` (or `$SIGNOFF_DIR/line.json`) | every case: widths, t0, ngspice and model plateaus, the equation of each step, step times, crossings |
 | `build/report/line/CORNER.md` | the worst of each figure with its case, the equations used and the sweep against tau / T_D |
 | `build/report/line/CORNER_staircases.png` | ngspice and model near ends at the worst case, a typical one and one that uses the linear region |
-| `build/report/line/CORNER_crossing.png` | a line and its lumped copy with the measured and predicted crossings |
-| `build/report/line/CORNER_drift.png` | the worst plateau error and crossing error against tau / T_D, gated and reported |
+| `build/report/line/CORNER_crossing.png` | a line and its lumped copy, with the lumped crossings, (2k - 1) T_D after t0 and the predicted crossings |
+| `build/report/line/CORNER_drift.png` | the worst plateau error and both crossing errors against tau / T_D, gated and reported |
 
-The inverter's widths belong to the point: they are the share W/W_M of the matched widths at the Z0 that names the point, so the decks take nothing from the model's own Z0. `signoff/driver.toml` holds the three figures to their limits as `[[spec]]` rows `staircase`, `step_time` and `crossing` of the `line` bench. Its `[[fault]]` `tests/faults/z0_swapped.patch` computes Z0 as sqrt(C_t/L_t) in `line_parameters` and must fail the staircase row, since the decks keep their own Z0. A figure that no gated case holds is not printed, so signoff fails its row for want of a value.
+The inverter's widths belong to the point: they are the share W/W_M of the matched widths at the Z0 that names the point, so the decks take nothing from the model's own Z0. `signoff/driver.toml` holds the four figures to their limits as `[[spec]]` rows `staircase`, `step_time`, `crossing` and `crossing_predicted` of the `line` bench. Its `[[fault]]` `tests/faults/z0_swapped.patch` computes Z0 as sqrt(C_t/L_t) in `line_parameters` and must fail the staircase row, since the decks keep their own Z0. A figure that no gated case holds is not printed, so signoff fails its row for want of a value.
 
 ## Matched width and short-circuit energy
 

@@ -132,37 +132,49 @@ The `[[fault]]` that sweeps the devices at 27 C on the 125 C corners raised the 
 
 ## Line driver
 
-`signoff run signoff/driver.toml` (2026-12-20, SIGNOFF PASS): the staircase of eqs. (6) to (9) and the lumped crossing against ngspice over the 324 gated cases of each corner (W/W_M 0.2 to 1.2, Z0 30 to 75 Ohm, T_D 0.5 to 2 ns, tau 0.1 to 0.5 T_D, both edges), with 1944 plateaus, 864 step times and 756 crossings compared at each.
+`signoff run signoff/driver.toml` (2026-12-22, SIGNOFF OPEN, the crossing row unmet and pending): the staircase of eqs. (6) to (9) and the lumped crossing against ngspice over the 472 gated cases of each corner (the grid of 324 and the two bands of 148, both edges), with 2832 plateaus, 1164 step times and 1048 crossings compared at each.
 
-| corner | worst plateau error | where | worst step time, error / limit | where | worst crossing, error / limit | where |
+| corner | worst plateau error | where | worst step time, error / limit | where | worst predicted crossing, error / limit | where |
 |---|---|---|---|---|---|---|
-| tt_027 | 2.39 % | falling, W/W_M 0.75, 50 Ohm, 2 ns, tau 0.1 T_D | 0.791 | falling, W/W_M 1, 75 Ohm, 0.5 ns, tau 0.1 T_D | 0.640 | falling, W/W_M 0.2, 30 Ohm, 0.5 ns, tau 0.1 T_D |
+| tt_027 | 1.37 % | falling, W/W_M 1.2, 75 Ohm, 2 ns, tau 0.5 T_D | 0.791 | falling, W/W_M 1, 75 Ohm, 0.5 ns, tau 0.1 T_D | 0.640 | falling, W/W_M 0.2, 30 Ohm, 0.5 ns, tau 0.1 T_D |
 | ss_125 | 1.56 % | falling, W/W_M 1.2, 50 Ohm, 0.5 ns, tau 0.25 T_D | 0.905 | falling, W/W_M 1, 75 Ohm, 0.5 ns, tau 0.1 T_D | 0.727 | falling, W/W_M 0.2, 30 Ohm, 0.5 ns, tau 0.1 T_D |
 
-The limits are 5 % of the ngspice swing for a plateau and 5 % or 2 ps for a time, which is 1 in the error / limit columns. The `[[fault]]` that computes Z0 as sqrt(C_t/L_t) raised the plateau error to 99.98 % at both corners, and signoff counted it caught. The plots and the full report of each corner are in `build/report/line/`.
+The limits are 5 % of the ngspice swing for a plateau and 5 % or 2 ps for a time, which is 1 in the error / limit columns. Over the bands alone the worst plateau error is 0.83 % at tt_027 and 0.95 % at ss_125. The `[[fault]]` that computes Z0 as sqrt(C_t/L_t) fails the staircase row at both corners, and signoff counted it caught. The plots and the full report of each corner are in `build/report/line/`.
 
-The worst step time is the second step of a fast ramp (tau = 50 ps) on a short line. The transistor inverter's first wavefront is held back by its Miller dip, which the paper's V0(t) of eq. (5) leaves out, so the returning step leaves its plateau 38 to 43 ps sooner after t0 than 2 T_D. The same dip makes the first wave's time from its wavefront to half its swing disagree with eq. (5) by 9.4 (tt_027) and 12.2 (ss_125) times the 5 % or 2 ps limit. That figure is reported and not gated: a step's time is when it leaves its plateau, and the first step leaves at t0 by definition.
+The paper's crossing is not met. The lumped copy reaches the line's plateau k at (2k - 1) T_D after the line's wavefront within 2.41 times the limit at tt_027 and 2.35 at ss_125, and 171 and 164 of the 1048 crossings lie past it. The worst case is the first plateau of a falling edge with a ramp of half T_D (W/W_M 0.5, 75 Ohm, T_D 0.5 ns), where the wavefront lies early in the ramp and the charge that the ramp loses is still to come. The widest inverters cross their first plateau early, because the lumped node passes through a higher V_DS than the line's plateau holds and draws more current through lambda, and later plateaus that start near the edge of saturation cross late. Three other origins taken from the line's own first step and the start of the input ramp each gave a larger worst figure (`doc/attempts/`), so the row stands in `signoff/pending` as unmet. The crossing predicted from the fitted law meets its limit at every corner.
+
+The worst step time is the second step of a fast ramp (tau = 50 ps) on a short line. The transistor inverter's first wavefront is held back by its Miller dip, which the paper's V0(t) of eq. (5) leaves out, so the returning step leaves its plateau 38 to 43 ps sooner after t0 than 2 T_D. The same dip makes the first wave's time from its wavefront to half its swing disagree with eq. (5) by 9.8 (tt_027) and 12.2 (ss_125) times the 5 % or 2 ps limit. That figure is reported and not gated: a step's time is when it leaves its plateau, and the first step leaves at t0 by definition.
 
 The same runs give these figures, which are reported only:
 
 | figure | tt_027 | ss_125 |
 |---|---|---|
 | eq. (10), lambda = 0, on saturated steps, worst plateau error | 25.1 % | 26.6 % |
-| crossing at (2k-1) T_D plus the ramp's lost charge over I_ps1, error / limit | 2.15 | 2.40 |
+| crossing at (2k-1) T_D plus the ramp's lost charge over I_ps1, from the start of the ramp, error / limit | 2.15 | 2.40 |
 | crossing from the fitted law into C_t and the far end, without the driver's capacitance, error / limit | 1.54 | 1.95 |
 | tau / T_D = 1.2, 1.5, 1.8 at T_D = 1 ns, worst plateau error | 5.10, 4.53, 3.97 % | 6.39, 5.55, 4.65 % |
-| steps by eq. (6), (7), (8) solved, (9) | 270, 108, 135, 1431 | 243, 108, 162, 1431 |
+| the same, crossing at (2k-1) T_D after the wavefront, error / limit | 5.04, 5.85, 6.75 | 4.74, 5.63, 6.58 |
+| steps by eq. (6), (7), (8) solved, (9) | 418, 108, 753, 1553 | 375, 108, 785, 1564 |
 
-Three choices in the model were made after looking at its errors on these same gated cases, so the cases are unseen by the device fit but not by those choices. The limits were not changed. The variants that were set aside gave these worst values on the same ngspice runs (a probe of 2026-12-20, run before the signoff run above):
+Four choices in the model were made after looking at its errors on gated cases, so those cases are unseen by the device fit but not by the choices. The limits were not changed. The first three were made on the grid (a probe of 2026-12-20 over its 324 cases a corner), and these worst values are from that probe:
 
-| variant | tt_027 | ss_125 |
+| variant set aside | tt_027 | ss_125 |
 |---|---|---|
 | eq. (9) wherever the device is linear, including P_(k-1) > 1 | 9.72 % | 5.24 % |
 | the first step always by eq. (6), without the region condition | 3.94 % | 5.24 % |
 | the printed denominator of eq. (9), 4 Z0 I_ps1 (1 - P) / V_dsp1, with the rest as used | 6.55 % | 6.14 % |
 | crossings past their limit with the paper's prediction, the law alone, and the law with the driver's capacitance | 42, 47 and 0 of 756 | 69, 96 and 0 of 756 |
 
-The driver's capacitance per unit, from the corner's ac run, is 3.0 to 4.3 fF at the drain and 2.1 to 7.4 fF from gate to drain. The off n unit's drain value agrees with a ramped-drain transient to four digits (`tests/test_line_bench.py`). A corner's line comparison (twelve transients of 36 inverter pairs each on its workers, one ac run, the fit before it) took 48 s at tt_027 on 8 cores and 101 s (tt_027) and 96 s (ss_125) under `taskset -c 0,1`, run apart with `ketline driver --part line`. The whole `signoff run signoff/driver.toml`, both benches at both corners and both faults, took 71 s on 8 cores.
+The fourth, the 1 % bound on the term that eq. (9) drops, was made on the grid and the first band. The second band was first run after it was set. On the runs above:
+
+| variant | all gated cases, tt_027 | ss_125 | second band, tt_027 | ss_125 |
+|---|---|---|---|---|
+| eq. (9) wherever P_(k-1) <= 1 | 7.53 % | 4.09 % | 6.19 % | 4.52 % |
+| eq. (9) where the dropped term is at most 1 % of V_k, as used | 1.37 % | 1.56 % | 0.65 % | 0.66 % |
+| the same with a bound of 2, 5 or 10 % | 1.37 % | 1.56 % | | |
+| eq. (8) solved at every linear step | 1.28 % | 1.56 % | | |
+
+The driver's capacitance per unit, from the corner's ac run, is 3.0 to 4.3 fF at the drain and 2.1 to 7.4 fF from gate to drain. The off n unit's drain value agrees with a ramped-drain transient to four digits (`tests/test_line_bench.py`). A corner's line comparison (22 transients of 10 to 36 inverter pairs on its workers, one ac run, the fit before it) took 35 s at tt_027 on 8 cores and 102 s (tt_027) and 96 s (ss_125) under `taskset -c 0,1`, run apart with `ketline driver --part line` on 2026-12-22. The whole `signoff run signoff/driver.toml`, all four benches at both corners and both faults, took 74 s on 8 cores.
 
 ## Matched width, sizing rule and short-circuit energy
 
@@ -403,6 +415,8 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 | V1, V2 and a linear-region V_k of eqs. (6), (7) and (9), 10 units on 50 Ohm | 0.72179, 0.63222 and 0.32159 V | closed form, the same to five digits | `tests/test_line_staircase.py` |
 | matched width of eq. (15), 50 Ohm | 24.985 units | closed form | `tests/test_line_staircase.py` |
 | lumped crossing of a constant-current driver | within 0.2 % of (2k-1) T_D plus the ramp's lost charge | closed form | `tests/test_line_staircase.py` |
+| eq. (9)'s linearisation error, 10 units on 50 Ohm after 1.2 V of waves | 0.043936 | closed form, the same to four digits; without lambda, eq. (9) over eq. (8) solved lies within 10 % of it | `tests/test_line_staircase.py` |
+| crossing at (2k-1) T_D from the line's wavefront, a made-up staircase and lumped ramp, rising and falling | 0.6279 of its limit at plateau 3 | 0.1522 ns early against 5 % of 4.8478 ns, by hand | `tests/test_line_compare.py` |
 | drain capacitance of an off n unit at VDDIO/2 | 3.071 fF from the ac run | 3.071 fF from a ramped drain | `tests/test_line_bench.py` |
 | eq. (21) at 28 p and 12 n units, 50 Ohm, tau 0.25 ns, without and with 100 and 80 fF of C_GS | 610.2 and 258.9 fJ | closed form | `tests/test_line_energy.py` |
 | channel energy at W/W_M = 1 (24.99 p, 12.99 n units of the test's laws) | 850.8 fJ | 789.2 fJ from the fitted law's current over the ramp with eq. (5)'s output, summed at 11 points in the test | `tests/test_line_energy.py` |
@@ -434,7 +448,7 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 | `ketline pad --tau --corners ss_125 --reduction-loads 3` | 141 s | 12.1 min | tau on the reduced merged netlist within +0.152 % of the unmerged extraction at all six points; rise 6.60, 6.52 and 6.06 ns and fall 25.39, 23.49 and 19.82 ns into 30, 50 and 75 Ohm |
 | tests of what was written | 80 s | | 14 passed; the ff_n40 mapping miss stands as listed |
 | `signoff run signoff/full/cells.toml` | 19 s | 1.2 min | SIGNOFF OPEN: liberty 57 of 60 (the three listed cells of ff_n40), reference 2 of 2, logic 18 of 18, arcs 231 of 231 |
-| `signoff run signoff/full/driver.toml` | 768 s | 74.3 min | SIGNOFF PASS: spec 6 of 6 (playback 1.60 % at ss_027, staircase 3.86 % at ff_n40, step time 0.905 and crossing 0.727 of their limits at ss_125, matched width 4.09 % at ff_n40, energy 47.6 fJ at tt_027), faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
+| `signoff run signoff/full/driver.toml`, run again alone on 8 cores on 2026-12-22 with the line bench's bands and eq. (9)'s bound | 301 s | 37.7 min | SIGNOFF OPEN: spec 6 of 7 (playback 1.60 % at ss_027, staircase 1.56 %, step time 0.905 and predicted crossing 0.727 of their limits at ss_125, matched width 4.09 % at ff_n40, energy 47.6 fJ at tt_027), the crossing at (2k-1) T_D unmet at 2.33 (ss_027) to 2.54 (ff_n40) of its limit and pending, faults 2 of 2; the energy row that is only reported is 70.8 fJ at ff_125 |
 | `signoff run signoff/full/pad.toml`, in the background | 1054 s | 14.8 min | SIGNOFF OPEN: liberty 7 of 7, logic 1 of 1 (75 s), arcs 17 of 21 (1053 s) with the four misses under the pad's `tool:` row, against 1759 s for the arcs deck of the unmerged reduced netlist in the `make full` of 8177852 |
 
 The pad's part of `make full` ran again at ss_125 for both drive modes, on 2d55ed9 (2026-12-21, `ketline pad --tau --corners ss_125 --reduction-loads 3` on four cores and then `signoff run signoff/full/pad.toml` on two, beside a 2-core CI run; the runs of DM = 3'b110 that the run of cd0fe9c had cached were taken from the cache):
