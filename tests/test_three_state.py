@@ -71,6 +71,35 @@ def test_the_disable_sense_follows_the_disabling_edge(enabling_level, edge, sens
     assert disable.phases[0].related_edge == edge and disable.sense == sense
 
 
+@pytest.mark.parametrize("output_edge, data, rail", [("rise", 1, 0), ("fall", 0, 1)])
+def test_each_enable_edge_starts_from_its_output_held_since_the_operating_point(output_edge, data, rail):
+    from ketline.characterise import stimulus
+
+    enable = stimulus.three_state_enable("TE_B", "Z", "A", 0)
+    assert enable.tables == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    (part,) = [part for part in enable.parts if part.phases[0].output_edge == output_edge]
+    print(f"enable part for Z {output_edge}: A at {data}, Z held at rail {rail}")
+    assert part.initial == {"TE_B": 1, "A": data} and len(part.phases) == 1
+    line = stimulus.timeline(part, 0.1, 1e-9, 1.8)
+    (phase, edge, _), = line.windows
+    held = line.pulls[rail]
+    # On at the operating point, let go 50 ps before the edge, and the other rail never pulls
+    assert held[0] == (0.0, stimulus.PULL_SIEMENS)
+    assert held[-2] == pytest.approx((edge - stimulus.PULL_RELEASE, 0.0))
+    assert all(level == 0.0 for _, level in line.pulls[1 - rail])
+
+
+def test_a_later_phase_s_pull_engages_at_its_own_start():
+    from ketline.characterise import stimulus
+
+    clear = stimulus.clear("RESET_B", 0, "Q", "CLK", "D", 0)
+    line = stimulus.timeline(clear, 0.1, 1e-9, 1.8)
+    held = line.pulls[1]
+    first_end = line.windows[0][2]
+    assert held[0] == (0.0, 0.0)
+    assert held[1] == pytest.approx((first_end, 0.0)) and held[2][1] == stimulus.PULL_SIEMENS
+
+
 @pytest.mark.built
 @pytest.mark.parametrize("corner_name", ["tt_027"])
 def test_z_capacitance_is_taken_with_the_driver_off(tmp_path, corner_name):
@@ -140,3 +169,90 @@ def test_disable_delays_agree_with_a_second_simulation(tmp_path):
     assert ours["cell_rise"] == pytest.approx(second_rise, rel=0.02, abs=0.001)
     assert ours["cell_fall"] == pytest.approx(second_fall, rel=0.02, abs=0.001)
     assert abs(second_rise - second_fall) > 0.1 * min(second_rise, second_fall)
+
+
+HELD = """* ebufn_2 enabled from Z held at the other rail
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+.option method=gear reltol=1e-4
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+vvpb vpb 0 {vdd}
+vvnb vnb 0 0
+va a 0 {a_level}
+vte te_b 0 pwl(0 {vdd} {edge} {vdd} {edge_end} 0)
+vg g 0 pwl(0 0.01 {release} 0.01 {released} 0)
+bpull z 0 i = v(g) * (v(z) - {rail})
+cload z 0 {load}p
+x1 a te_b vgnd vnb vpb vpwr z {cell}
+.control
+tran 1p {stop} 0 1p
+meas tran delay trig v(te_b) val={half} fall=1 targ v(z) val={half} {edge_name}=1
+meas tran transition trig v(z) val={first} {edge_name}=1 targ v(z) val={second} {edge_name}=1
+.endc
+.end
+"""
+
+
+def held_run(workdir, netlist, corner_name, output_edge, slew, load):
+    """TE_B to Z delay and 20 to 80 % transition (ns) of ebufn_2 in a plain deck, Z held at the other rail
+    through 100 Ohm from the operating point until 50 ps before TE_B falls."""
+    from ketline import corners, kit
+
+    corner = corners.corner(corner_name)
+    ramp = slew / 0.6
+    edge = 2.0
+    values = {
+        "models": kit.model_library(), "process": corner.process, "netlist": netlist, "temp": corner.temp, "vdd": corner.vdd,
+        "a_level": corner.vdd if output_edge == "rise" else 0, "rail": 0 if output_edge == "rise" else corner.vdd,
+        "edge": f"{edge}n", "edge_end": f"{edge + ramp:.6g}n", "release": f"{edge - 0.07}n", "released": f"{edge - 0.05}n",
+        "load": f"{load:.6g}", "cell": CELL, "stop": f"{edge + 3 + 2 * ramp:.6g}n", "half": corner.vdd / 2, "edge_name": output_edge,
+        "first": (0.2 if output_edge == "rise" else 0.8) * corner.vdd, "second": (0.8 if output_edge == "rise" else 0.2) * corner.vdd,
+    }
+    deck = Path(workdir) / f"held_{output_edge}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(HELD.format(**values))
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    if done.returncode != 0 or not {"delay", "transition"} <= set(found):
+        pytest.fail(f"the held-output deck did not measure a delay and a transition:\n{done.stdout[-2000:]}{done.stderr[-1000:]}")
+    return float(found["delay"]) * 1e9, float(found["transition"]) * 1e9
+
+
+# (output edge, slew in ns, load in pF): the smallest slew at a light load, the rise's worst light-load point
+# of the earlier floating start, and the three points where signoff's arcs check, which starts from a
+# floating output, disagrees (tt_027 rise transition, ss_125 fall transition and rise delay)
+HELD_POINTS = [
+    ("rise", 0.01655, 0.001027),
+    ("rise", 0.08755, 0.000647),
+    ("fall", 0.01655, 0.001027),
+    ("rise", 0.651, 0.00319),
+    ("fall", 1.244, 0.002357),
+    ("rise", 0.010, 0.00286),
+]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner_name", ["tt_027", "ss_n40", "ss_125"])
+@pytest.mark.parametrize("output_edge, slew, load", HELD_POINTS)
+def test_the_enable_tables_meet_a_run_from_a_held_output(tmp_path, corner_name, output_edge, slew, load):
+    from ketline.characterise.table import allowed, bilinear
+    from ketline.liberty.parse import read_library, table_values
+
+    path = built("liberty", f"ketline_hd__{corner_name}.lib")
+    netlist = built("extracted", f"{CELL}.spice")
+    parsed = read_library(path)
+    (timing,) = [
+        group for group in parsed.subgroup("cell", CELL).subgroup("pin", "Z").subgroups("timing")
+        if group.attribute("timing_type") == "three_state_enable"
+    ]
+    print(f"{corner_name} TE_B->Z enable, Z {output_edge}, slew {slew} ns, {load * 1000:.3f} fF: running the held-output deck")
+    measured = dict(zip(("cell", "transition"), held_run(tmp_path, str(netlist), corner_name, output_edge, slew, load)))
+    errors = {}
+    for kind, table_name in (("cell", f"cell_{output_edge}"), ("transition", f"{output_edge}_transition")):
+        table = bilinear(*table_values(timing.subgroups(table_name)[0], parsed), slew, load)
+        errors[kind] = table - measured[kind]
+        print(f"{table_name}: table {table * 1000:.2f} ps, ngspice {measured[kind] * 1000:.2f} ps, error {errors[kind] * 1000:+.2f} ps against {allowed(measured[kind]) * 1000:.2f} ps")
+    assert all(abs(errors[kind]) <= allowed(measured[kind]) for kind in errors)

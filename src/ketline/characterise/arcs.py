@@ -128,13 +128,17 @@ class ArcBench(Bench):
 
     def drive_resistance(self):
         """The weaker side's resistance from the forced copy's current once each measured edge has settled."""
-        line = stimuli.timeline(self.stimulus, DRIVE_SLEW, DRIVE_WINDOW, self.vdd)
-        measures = [Sample(f"i{phase.name}", "vforce#branch", self._drive_instant(start, end)) for phase, start, end in line.windows if phase.measured]
         tmax = stimuli.NS * DRIVE_SLEW / 0.6 / TMAX_PER_RAMP
         label = f"{self.spec.label}: drive, slew {DRIVE_SLEW:g} ns"
-        values = self.session.run(
-            Point(label, tran(tmax, line.stop, tmax), int(POINTS_PER_TMAX * line.stop / tmax) + POINTS_SPARE, measures, self._commands(line, [LOAD_LOW] * self.copies))
-        )
+        values = {}
+        for part in self.stimulus.parts:
+            line = stimuli.timeline(part, DRIVE_SLEW, DRIVE_WINDOW, self.vdd)
+            measures = [Sample(f"i{phase.name}", "vforce#branch", self._drive_instant(start, end)) for phase, start, end in line.windows if phase.measured]
+            values.update(
+                self.session.run(
+                    Point(label, tran(tmax, line.stop, tmax), int(POINTS_PER_TMAX * line.stop / tmax) + POINTS_SPARE, measures, self._commands(line, [LOAD_LOW] * self.copies))
+                )
+            )
         resistances = []
         for name, current in sorted(values.items()):
             if abs(current) <= 0:
@@ -149,38 +153,40 @@ class ArcBench(Bench):
         return geometric(LOAD_LOW, float(f"{high:.2g}"), GRID_POINTS)
 
     def transient(self, slew, loads):
-        """Every phase of the stimulus at one slew, each copy loaded with one of `loads` (pF)."""
+        """Every phase of the stimulus at one slew, a transient for each of its parts, each copy loaded with one of `loads` (pF)."""
         loads = list(loads) + [loads[-1]] * (self.copies - len(loads))
         t_ramp = slew / 0.6 * NS
         window = t_ramp + FLOOR + SETTLE_RC * self.resistance * max(loads) * PF
-        line = stimuli.timeline(self.stimulus, slew, window, self.vdd, quiet=t_ramp + FLOOR)
-        tmax = max(t_ramp / TMAX_PER_RAMP, window / TMAX_PER_WINDOW)
-        related = f"n_{self.stimulus.related.lower()}"
         if self.spec.timing_type == "three_state_disable":
             return self._disable(slew, loads)
 
-        measures = []
-        for k in range(self.copies):
-            node = f"y{k}"
-            for phase, start, end in line.windows:
-                if not phase.measured:
-                    continue
-                measures.append(Delay(f"d{phase.name}{k}", related, phase.related_edge, node, phase.output_edge, self.vdd, start, end))
-                measures.append(Slew(f"s{phase.name}{k}", node, phase.output_edge, self.vdd, start, end))
-                final = self.vdd if phase.output_edge == "rise" else 0.0
-                measures.append(Settled(f"e{phase.name}{k}", node, final, SETTLED_SHARE * self.vdd, end * (1 - 1e-5)))
+        entries = {load: {} for load in loads}
+        for part in self.stimulus.parts:
+            line = stimuli.timeline(part, slew, window, self.vdd, quiet=t_ramp + FLOOR)
+            tmax = max(t_ramp / TMAX_PER_RAMP, window / TMAX_PER_WINDOW)
+            related = f"n_{part.related.lower()}"
+            measures = []
+            for k in range(self.copies):
+                node = f"y{k}"
+                for phase, start, end in line.windows:
+                    if not phase.measured:
+                        continue
+                    measures.append(Delay(f"d{phase.name}{k}", related, phase.related_edge, node, phase.output_edge, self.vdd, start, end))
+                    measures.append(Slew(f"s{phase.name}{k}", node, phase.output_edge, self.vdd, start, end))
+                    final = self.vdd if phase.output_edge == "rise" else 0.0
+                    measures.append(Settled(f"e{phase.name}{k}", node, final, SETTLED_SHARE * self.vdd, end * (1 - 1e-5)))
 
-        limit = int(POINTS_PER_TMAX * line.stop / tmax) + POINTS_SPARE
-        label = f"{self.spec.label}: slew {slew:g} ns, loads {loads[0]:g} to {loads[-1]:g} pF"
-        values = self.session.run(Point(label, tran(tmax, line.stop, tmax), limit, measures, self._commands(line, loads)))
-        self.transients += 1
+            limit = int(POINTS_PER_TMAX * line.stop / tmax) + POINTS_SPARE
+            label = f"{self.spec.label}: slew {slew:g} ns, loads {loads[0]:g} to {loads[-1]:g} pF"
+            values = self.session.run(Point(label, tran(tmax, line.stop, tmax), limit, measures, self._commands(line, loads)))
+            self.transients += 1
 
-        for k, load in enumerate(loads):
-            entry = {}
-            for phase, _, _ in line.windows:
-                if phase.measured:
-                    entry[phase.delay_table] = values[f"d{phase.name}{k}"] / NS
-                    entry[phase.slew_table] = values[f"s{phase.name}{k}"] / NS
+            for k, load in enumerate(loads):
+                for phase, _, _ in line.windows:
+                    if phase.measured:
+                        entries[load][phase.delay_table] = values[f"d{phase.name}{k}"] / NS
+                        entries[load][phase.slew_table] = values[f"s{phase.name}{k}"] / NS
+        for load, entry in entries.items():
             self.results[(slew, load)] = entry
 
     def _disable(self, slew, loads):

@@ -39,6 +39,12 @@ class Stimulus:
     phases: list
     static: dict = field(default_factory=dict)
     when: str = None
+    # Stimuli of their own transients, whose measured phases together make this one's
+    split: list = None
+
+    @property
+    def parts(self):
+        return self.split or [self]
 
     @property
     def driven(self):
@@ -116,18 +122,17 @@ def clear(clear_pin, clear_level, output, clock, data, clock_level):
 
 
 def three_state_enable(enable_pin, output, data, enabling_level):
-    """The output starts at the other rail, held there until just before the enabling edge."""
+    """Each edge in a transient of its own, the output held at the other rail from the operating point
+    until just before the enabling edge, as on a bus held by another driver."""
     enable_edge = "rise" if enabling_level else "fall"
-    disable_edge = "fall" if enabling_level else "rise"
-    return Stimulus(
-        enable_pin, output, "three_state_enable", "negative_unate" if enable_edge == "fall" else "positive_unate",
-        {enable_pin: 1 - enabling_level, data: 1},
-        [
-            _measured("r", enable_edge, "rise", pull=0),
-            Phase(disable_edge),
-            _measured("f", enable_edge, "fall", prep=[(0.0, data, 0)], pull=1),
-        ],
-    )
+    sense = "negative_unate" if enable_edge == "fall" else "positive_unate"
+
+    def part(data_level, name, output_edge, rail):
+        initial = {enable_pin: 1 - enabling_level, data: data_level}
+        return Stimulus(enable_pin, output, "three_state_enable", sense, initial, [_measured(name, enable_edge, output_edge, pull=rail)])
+
+    rise, fall = part(1, "r", "rise", 0), part(0, "f", "fall", 1)
+    return Stimulus(enable_pin, output, "three_state_enable", sense, dict(rise.initial), rise.phases + fall.phases, split=[rise, fall])
 
 
 def three_state_disable(enable_pin, output, data, enabling_level):
@@ -163,9 +168,8 @@ def timeline(stimulus, slew, window, vdd, quiet=None):
     """
     t_ramp = slew / 0.6 * NS
     waveforms = {pin: [(0.0, level * vdd)] for pin, level in stimulus.initial.items()}
-    # A pull engages only after the operating point, so that a floating output starts where its
-    # leakage puts it, as in signoff's benches; a disabled ebufn_2 whose output was held from the
-    # operating point on enabled measurably slower at small loads than signoff's runs
+    # The first phase's pull holds the output from the operating point on, so that the inner nodes
+    # start settled: a disabled ebufn_2 held for only the prep time enabled 3.5 ps faster at 1 fF
     pulls = {0: [(0.0, 0.0)], 1: [(0.0, 0.0)]}
     windows = []
     start = LEAD
@@ -176,7 +180,9 @@ def timeline(stimulus, slew, window, vdd, quiet=None):
         edge = start + prep
         if phase.pull is not None:
             held = pulls[phase.pull]
-            if held[-1][1] == 0.0:
+            if not windows:
+                held[:] = [(0.0, PULL_SIEMENS)]
+            elif held[-1][1] == 0.0:
                 held += [(start, 0.0), (start + SIDE_RAMP, PULL_SIEMENS)]
             held += [(edge - PULL_RELEASE - SIDE_RAMP, PULL_SIEMENS), (edge - PULL_RELEASE, 0.0)]
         level = 1 if phase.related_edge == "rise" else 0

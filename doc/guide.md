@@ -84,12 +84,12 @@ Input pins get `rise_capacitance` and `fall_capacitance` from the charge they dr
 | combinational | the related pin rises, then falls, at the index slew | cell_rise, cell_fall and both transitions |
 | `rising_edge` (CLK to Q) | the clear is released, then two rising clock edges load a 1 and a 0 | all four |
 | `clear` (RESET_B to Q) | a clock pulse loads a 1 while Q is also pulled to the supply through 100 Ohm, the pull lets go 50 ps before RESET_B falls | cell_fall, fall_transition |
-| `three_state_enable` (TE_B to Z) | Z is held at the other rail through 100 Ohm until 50 ps before TE_B falls | all four |
+| `three_state_enable` (TE_B to Z) | each edge in a transient of its own, with Z held at the other rail through 100 Ohm from the operating point until 50 ps before TE_B falls, so that the cell's inner nodes start settled | all four |
 | `three_state_disable` (TE_B to Z) | Z is held at half supply by an ideal source, and the delay runs from TE_B's 50 % point to the driver's current falling to 10 % of its on value; the transition is the 90 to 10 % fall of that current | all four, the same for every load |
 
-The disable arc, like the kit's, does not depend on the load, because the output does not move when its driver lets go. cell_rise is the output leaving 0 and cell_fall the output leaving 1, as Liberty names them. signoff does not simulate disable arcs; `tests/test_three_state.py` checks them against a plain ngspice deck with the same definition.
+The disable arc, like the kit's, does not depend on the load, because the output does not move when its driver lets go. cell_rise is the output leaving 0 and cell_fall the output leaving 1, as Liberty names them. signoff does not simulate disable arcs; `tests/test_three_state.py` checks them against a plain ngspice deck with the same definition. signoff's arcs check starts the enable runs from a Z that floats at the operating point, which leaves the node between the enable and data PMOS of `ebufn_2` unsettled. Where that moves an enable entry past the bound, the item stands under a `tool:` row of the pending list, and `tests/test_three_state.py` holds both enable tables, delay and transition, to a plain deck with Z held from the operating point at six points of tt_027, ss_n40 and ss_125, within 5 % or 2 ps.
 
-`sky130_fd_sc_hd__a2bb2o_1` gets one arc for each input without `when`, at the side state whose slower edge is slowest. The spread between side states at one point of the grid is in `build/report/characterise.md`. For A1_N and A2_N it reaches 24 % in cell_fall, which asks for arcs with `when`; until they are written, the single slowest arc is pessimistic for max and optimistic for min delay, and the pending list says so. `sky130_fd_sc_hd__conb_1` has its pins and functions and no timing.
+`sky130_fd_sc_hd__a2bb2o_1` gets one arc for each input without `when`, at the side state whose slower edge is slowest. The spread between side states at one point of the grid is in `build/report/characterise.md`. For A1_N and A2_N it reaches 24 % in cell_fall at a slew of 0.122 ns and the middle load, and more at the smallest slews, which asks for arcs with `when`; until they are written, the single slowest arc is pessimistic for max and optimistic for min delay, and the pending list says so. `sky130_fd_sc_hd__conb_1` has its pins and functions and no timing.
 
 ## Constraints
 
@@ -258,7 +258,7 @@ The tau step ends at the operating point because PAD makes most of its step with
 
 The load index is the total load on PAD, as OpenSTA counts it (`report_net` adds PAD's declared capacitance to the net), and runs in seven equal ratios from the measured PAD capacitance plus 0.01 pF to 120 pF in DM = 3'b110 and to 60 pF in DM = 3'b010, so that no weak-mode run, the project's or signoff's, spans more than about 2 us and the nets of a pad in that mode stay within its index; the deck's capacitor is the index less the PAD capacitance, and a total below it fails. The slews are 0.05, 0.5 and 1.5 ns. `ketline pad` runs tt_027 by default and writes `build/pad/CORNER.json`, the library `build/liberty/ketline_io__CORNER.lib`, and with `--tau` also `build/tau/CORNER.json`. A table that misses between grid points fails the command.
 
-The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc for each mode, with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW" and "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", each on its own load index.
+The library takes its header (units, thresholds and the voltage_map of all eleven rails) from the kit's pad Liberty of the corner's process and supplies at the nearest temperature (`tt_tt_025C_1v80_3v30` for tt_027, `ss_ss_100C_1v60_3v00` for ss_125), and a test compares it field by field. It holds every pin of the kit's cell, the DM bus included, the measured input pin capacitances, PAD's capacitance with the driver off and one OUT to PAD arc for each mode, with `when` "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW" and "!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", each on its own load index. OpenSTA merges the slews of both arcs on PAD. With the written library and `set_case_analysis` on DM = 3'b110, OE_N and SLOW, OpenSTA reports PAD's DM = 3'b110 transition from the weak mode's table, which fails against ngspice, while the delay to PAD is not affected.
 
 At tt_027 `ketline pad` also compares each mode's OUT to PAD tables with the kit's tables of the same arc and `when` (`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`), interpolating the kit's table bilinearly at each of the 168 entries, and divides each error by the kit's value. The median magnitude of all entries must be at most 10 %. Each table of DM = 3'b010 must also lie within 20 % of the kit's table of the same edge (median magnitude), a class bound of twice the pad's with a measured reason: the weak pull-up is a chain of `res_generic_po` that both of the kit's ngspice model sets put about 12 % below the resistance that the kit's own tables imply (`ketline weak-gap`, `doc/results.md`). A swapped rise and fall lands 75 % or more off the kit's. The command fails on any miss; `make check` runs it, so CI holds these gates. `ketline pad-kit` runs the same check again on `build/pad/tt_027.json` alone. The report is `build/report/pad/kit_tt_027.md` with a plot for each mode.
 

@@ -4,7 +4,7 @@ Every figure here names the run that made it. The runs up to 2026-12-20 were mad
 
 ## Libraries
 
-The hd libraries at tt_027 come from the clean-clone CI runs of 25d18c1 (2026-12-21, on 2 and on 8 cores, the same tables as at 253324c), and those at ss_n40, ff_n40 and ss_125 from the `make full` of cd0fe9c (section "Make full"), whose characterisation is the same. Both split one axis of a table where one suffices (section "Splitting one axis of a table"). `signoff run signoff/cells.toml` passed 102 of 102 arcs items at tt_027, and `signoff/full/cells.toml` 231 of 231 at the other three corners, the constraint checks of dfrtp_4 among them.
+The hd libraries come from `ketline characterise --corners tt_027,ss_n40,ff_n40,ss_125` of 2026-12-22 (400 s on 8 cores, 45 CPU-minutes, nothing cached but ebufn_2 at tt_027), with each enable edge of ebufn_2 characterised from Z held at the other rail since the operating point (section "Enable arc from a held output"). Every other table is the same as in the clean-clone CI runs of 25d18c1 and the `make full` of cd0fe9c (section "Make full"). Both split one axis of a table where one suffices (section "Splitting one axis of a table"). `signoff run signoff/cells.toml` passed 101 of 102 arcs items at tt_027, and `signoff/full/cells.toml` 229 of 231 at the other three corners, the constraint checks of dfrtp_4 among them; the three misses are enable items of ebufn_2 under a `tool:` row of the pending list.
 
 | corner | cells written | left out |
 |---|---|---|
@@ -13,12 +13,12 @@ The hd libraries at tt_027 come from the clean-clone CI runs of 25d18c1 (2026-12
 | ff_n40 | buf_8, dfrtp_4, conb_1 | a2bb2o_1 and inv_1 (signoff's reference check); ebufn_2 (its disable fall_transition misses 9.8 % between grid points at the smallest slews) |
 | ss_125 | all six | none; the kit ships no table at this corner |
 
-signoff's reference check of `make full` took three runs. Its corner medians, against the bound of 10 %:
+signoff's reference check took three runs at ff_n40 and one at each other corner. Its corner medians, against the bound of 10 %:
 
 | corner | first run | left out | last run |
 |---|---|---|---|
-| tt_027 | 8.47 % (inv_1 furthest, 10.1 %) | none | 8.47 % |
-| ss_n40 | 9.91 % (buf_8 furthest, 21.7 %) | none | 9.91 % |
+| tt_027 | 8.55 % (inv_1 furthest, 10.1 %) | none | 8.55 % |
+| ss_n40 | 9.93 % (buf_8 furthest, 21.7 %) | none | 9.93 % |
 | ff_n40 | 17.80 % (a2bb2o_1 furthest, 25.2 %), then 12.28 % (inv_1, 24.7 %) | a2bb2o_1, inv_1 | 9.66 % |
 
 Each written cell's median error against the kit's tables, taken over its rows of signoff's `build/signoff/cells/models/reference.CORNER.csv` of the last run (`build/char/reference.json`):
@@ -29,9 +29,22 @@ Each written cell's median error against the kit's tables, taken over its rows o
 | sky130_fd_sc_hd__inv_1 | 10.1 % | 14.8 % | left out |
 | sky130_fd_sc_hd__dfrtp_4 | 3.0 % | 12.1 % | 11.1 % |
 | sky130_fd_sc_hd__a2bb2o_1 | 10.0 % | 4.0 % | left out |
-| sky130_fd_sc_hd__ebufn_2 | 8.7 % | 9.7 % | left out |
+| sky130_fd_sc_hd__ebufn_2 | 9.2 % | 9.8 % | left out |
 
 The mapping test maps the counter onto the tt_027 and ss_125 libraries, and onto ss_n40 since the `make full` of 8177852 first wrote buf_8 there; before it, ABC mapped nothing onto a library without a buffer. The ff_n40 library has no inverter and stands in `signoff/pending` as a listed miss.
+
+## Enable arc from a held output
+
+The enable arc of ebufn_2 is characterised with each edge in a transient of its own and Z held at the other rail through 100 Ohm from the operating point until 50 ps before TE_B falls. A disabled ebufn_2 with A high lets Z float at 1.34 V (tt_027), and the node between its enable and data PMOS starts there. Held at 0 V only for the 1.5 ns before the edge, as the tables were made before, that node is still at 0.80 V when TE_B falls, against 0.47 V once settled, and the rise comes 3.5 ps early at 1 fF. `tests/test_three_state.py` runs a plain deck with Z held from the operating point at six points and holds both enable tables to it, delay and transition, within 5 % or 2 ps (run of 2026-12-22):
+
+| corner | cell_rise, 0.01655 ns, 1.027 fF: table / ngspice | cell_rise, 0.08755 ns, 0.647 fF | cell_fall, 0.01655 ns, 1.027 fF | worst share of the bound over the six points, delay and transition |
+|---|---|---|---|---|
+| tt_027, tables of the floating start | 54.39 / 57.94 ps (1.22 of the bound) | 80.48 / 86.19 ps (1.32) | 89.56 / 92.62 ps (0.66) | not run |
+| tt_027 | 57.91 / 57.94 ps | 85.31 / 86.19 ps | 92.74 / 92.62 ps | 0.37 (rise_transition at 0.08755 ns) |
+| ss_n40 | 104.84 / 104.84 ps | 141.84 / 141.96 ps | 177.76 / 177.61 ps | 0.19 |
+| ss_125 | 81.86 / 81.90 ps | 110.35 / 111.00 ps | 140.98 / 140.91 ps | 0.15 |
+
+ff_n40 has no ebufn_2, which stays left out for its disable arc. signoff's arcs check starts its enable runs from a floating Z, and three of its items now miss: tt_027 rise_transition at 0.651 ns and 3.19 fF (table 124.6 ps, signoff 132.6 ps), and at ss_125 fall_transition at 1.244 ns and 2.357 fF between grid points (61.29 against 64.54 ps) and cell_rise at 10 ps and 2.86 fF (99.26 against 93.8 ps). A plain deck whose Z floats until the last 1.5 ns before the edge gives 132.14, 63.87 and 93.70 ps there, and the held deck 124.36, 61.11 and 99.25 ps, so these items stand under a `tool:` row. The enable arc at tt_027 took 25.9 CPU seconds, against 38.4 for its three-phase transient before.
 
 ## Kit gap at one point
 
@@ -438,7 +451,7 @@ Tying even the nets that moved by less than 1 mV moves cell_fall by +0.2 %, so m
 
 ## Make full
 
-`taskset -c 0-3,6,7 make full` of cd0fe9c (2026-12-21, six cores of the AMD machine, beside a 2-core CI run of the same commit on the other two for its first 20 minutes) built and signed off the corners that CI leaves out, with the pad at ss_125 on its merged and reduced netlist. Nothing was cached.
+The hd cells of every corner ran again on 2026-12-22 with the enable arc from a held output (section "Libraries"), and the line driver's signoff ran again (its row below). `taskset -c 0-3,6,7 make full` of cd0fe9c (2026-12-21, six cores of the AMD machine, beside a 2-core CI run of the same commit on the other two for its first 20 minutes) built and signed off the corners that CI leaves out, with the pad at ss_125 on its merged and reduced netlist. Nothing was cached.
 
 | step | wall | CPU | outcome |
 |---|---|---|---|
