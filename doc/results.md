@@ -484,7 +484,29 @@ ss_n40 passes with buf_8 because the corner's median is taken over every entry o
 
 CI holds the whole chain at tt_027 and the device fit with the line driver at tt_027 and ss_125 (architecture, "Sign-off and CI"). `.ci/run` characterises the pad's table on every core and starts `signoff run signoff/pad.toml` as soon as its library is written, pinned to a core of its own (two on a machine of four or more). `make check` and the other configurations run on every core at nice 10, so they take the pad's core only while its signoff leaves it idle, and no core idles once that signoff has ended. On four cores or more `signoff run signoff/driver.toml`, which reads nothing that `make check` writes, starts beside `make check` at nice 10 and fills the cores that the serial unit tests leave idle. Each step prints its wall time and the CPU of the processes it waited for, and `make check` prints both for each of its commands. The unit and built tests fork their simulations from a server that the step does not wait for, so their CPU is undercounted; as serial steps they take about a core-minute a minute. A step's CPU also counts a background job that ended within it, so the table takes the commands of `make check` from their own lines and the background signoff runs from their own.
 
-Clean clones with an empty HOME on the AMD machine, each alone on it, 2026-12-22: 61c90c4 on 8 cores and then under `taskset -c 0,1`. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+Clean clones with an empty HOME, each alone on the machine, 2026-12-22: 073eae9 on 8 cores and then under `taskset -c 0,1`. The machine is an AMD EPYC of family 25, model 1, at 2.45 GHz with one 32 MB L3 and 23 GB (`lscpu` names no model number), faster than the one of the earlier runs below, which had an 8 MB L3 at 2.0 GHz. The CPU columns are CPU-minutes; the budget is the architecture's for 2 cores, in core-minutes.
+
+| step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
+|---|---|---|---|---|---|
+| set-up | 2 | 30 s | 0.5 | 28 s | 0.5 |
+| `ketline pad`: netlist, merge, PAD, drives, pins, reduction and both modes' tables at tt_027 | 20 with tau and the three-state arcs | 446 s | 14.1 | 157 s | 14.2 |
+| unit tests (872) | 3 | 248 s | 3.6 | 135 s | 1.4 |
+| hd characterisation at tt_027 | 17 | 473 s | 11.7 | 129 s | 11.5 |
+| device fit at tt_027 and ss_125 | 8 with the driver's signoff | 8 s | 0.2 | 8 s | 0.3 |
+| `ketline pad` again, every point cached | | 7 s | 0.2 | 5 s | 0.3 |
+| pad tau at tt_027, both modes, with the pad cached once more | in the pad's 20 | 365 s, beside the next row | 6.4 | 112 s, beside the next row | 7.5 |
+| tests of what was written | | 374 s, beside tau | not separated from tau's | 93 s, beside tau | 0.7 |
+| `signoff run signoff/cells.toml` | 2 | 9 s | 0.3 | 5 s | 0.3 |
+| `signoff run signoff/driver.toml` | in the fit's 8 | 212 s | 6.8 | 73 s (186 to 259 s), beside `make check` | 7.1 |
+| `signoff run signoff/pad.toml`, in the background | 30 | 467 s (476 to 943 s) | 7.7 | 451 s (186 to 637 s) | 7.5 |
+| nets, OpenSTA and the paths (not built yet) | 10 | | | | |
+| whole run | 52 minutes on 2 cores | 1809 s (30.2 minutes) | 56.7 | 638 s (10.6 minutes) | 51.2 |
+
+On 2 cores the run ends 21.8 minutes inside the architecture's 52 and 29.8 inside CI's 60; on 8 cores the pad's signoff deck, which starts once the library exists, is still the critical path. Against the budget the pad's table, cached run and tau take 20.7 of the 20 CPU-minutes that the architecture gives both modes and the three-state arcs, the unit tests 3.6 of 3, the hd characterisation 11.7 of 17, the fit with the driver's signoff 7.0 of 8, and the pad's signoff deck 7.7 of its 30 minutes. The bands of the line bench cost 37 s of wall and 68 CPU seconds a corner on 2 cores (`ketline driver --part line` at tt_027 under `taskset -c 0,1`: 60 s at fe8717d, 97 s at 073eae9, on this machine), and the driver's signoff runs the line bench four times (two corners and the Z0 fault's two). The held-output test of ebufn_2 runs six plain decks at tt_027 among the tests of what was written, and the enable arc's two short transients took 25.9 CPU seconds at tt_027 against 38.4 for its three-phase one.
+
+The runs below were made on the earlier machine (8 MB L3, 2.0 GHz), whose times are two to three times these.
+
+Clean clones with an empty HOME on that machine, each alone on it, 2026-12-22: 61c90c4 on 8 cores and then under `taskset -c 0,1`.
 
 | step | budget | `taskset -c 0,1`: wall | CPU | 8 cores: wall | CPU |
 |---|---|---|---|---|---|
@@ -508,7 +530,7 @@ Against the 2-core run of bfbbd48 (3090 s, 97.0 CPU-minutes, the same machine al
 
 Two runs beside other work show the same steps under load: 7dee54a under `taskset -c 0,1` beside `make full`'s pad at ss_125 on the other six cores for its first 42 minutes passed in 3201 s, its `ketline pad` 13 % slower than alone; and 8f5d7f6 on 8 cores passed in 2792 s, the extra 20 minutes being its tau's fall-back to the unmerged extraction (section "Pad netlist: merged fingers and reduction").
 
-Against the architecture's budget the pad with tau takes 35.2 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 17.4 of its 30 minutes, and the hd characterisation 24.1 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 10 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
+On that machine, against the architecture's budget, the pad with tau took 35.2 of the 20 CPU-minutes that it gives both modes and the three-state arcs, its signoff deck 17.4 of its 30 minutes, and the hd characterisation 24.1 of its 17. The three-state enable tables would cost about as much as four OUT to PAD tables (a probe of one point, `signoff/pending`), which the 10 minutes left inside CI's 60 on 2 cores would not hold without savings elsewhere; the nets, OpenSTA and the paths have their 10 CPU-minutes unspent.
 
 The merge's share of the whole run was measured by two more 2-core CI runs side by side on the same machine (2026-12-21, clean clones, empty HOME): db88426, the last commit before the merge, under `taskset -c 0,1`, and 25d18c1 under `taskset -c 2,3`. Each slows the other somewhat, so both take longer than a run alone.
 
